@@ -1,0 +1,66 @@
+# ONECIM compute-in-memory column macro: build, benches and sign-off.
+# Leaf cells are xschem schematics in cells/, netlisted into build/; the
+# calibration logic is compiled for Icarus (d_cosim in the column benches).
+
+SHELL    := /bin/bash
+PDK_ROOT ?= /opt/pdk
+PDK      ?= ihp-sg13g2
+export PDK_ROOT PDK
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+CONFIG   := signoff/onecim.toml
+PYTHON   ?= python3
+
+CELLS    := cim8t rwldrv precharge senseamp saedelay
+NETLISTS := $(CELLS:%=build/%.spice)
+
+# one evaluation (make mac): defaults as in the datasheet
+COUNT  ?= 9
+THRESH ?= 8
+CORNER ?= ss
+TEMP   ?= 100
+VDD    ?= 1.08
+
+.PHONY: build netlists logic mac offset wake test signoff pytest clean
+
+build: netlists logic
+
+netlists: $(NETLISTS)
+
+# xschem needs $HOME/.xschem (CI starts with an empty HOME); undo_type memory
+# lets several netlisters run at once.
+build/%.spice: cells/%.sch | build
+	@mkdir -p $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(CURDIR)/build -N $*.spice $< >build/$*.xschem.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; exit 1; }
+
+logic: build/onecim_ctrl.vvp
+
+build/onecim_ctrl.vvp: rtl/onecim_ctrl.sv | build
+	iverilog -g2012 -o $@ $<
+
+build:
+	mkdir -p build
+
+mac: build
+	signoff sim $(CONFIG) mac1 --corner $(CORNER) --at temp=$(TEMP) --at vdd=$(VDD) \
+	  --at count=$(COUNT) --at thresh=$(THRESH)
+
+offset: build
+	signoff sim $(CONFIG) offset --corner tt
+
+wake: build
+	signoff sim $(CONFIG) wake --corner tt
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	signoff run $(CONFIG)
+
+# what CI runs
+test: build pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,72 @@
+# ONECIM design: signals, ports and timing
+
+The column's blocks, their ports in netlist order, and the timing that ties
+them together. Sizes and their reasons stand beside the devices in each
+schematic (cells/*.sch) and hand-written level (spice/*.sp).
+
+## Supplies
+
+| net | what | where |
+|---|---|---|
+| VDD | always-on supply, 1.08-1.32 V | bit cells (storage and read stack), PMOS headers, WWL gate, RWL clamps |
+| VDDV | switched periphery supply, VDD through the headers when PD = 0 | precharge, input switches, sense amplifier, drivers, replica chain, phases |
+| VSS | ground | everything |
+
+## Leaf cells (xschem, cells/NAME.sch, netlisted to build/NAME.spice)
+
+| cell | ports, in order | function |
+|---|---|---|
+| cim8t | WWL WBL WBLB RWL RBL VDD VSS | 6T storage (Q on the WBL side); read stack RBL - long NMOS gated by Q - RWL switch - VSS. Q = 1 conducts. |
+| rwldrv | A WLEN CALB PD RWL VDDV VSS | RWL = A AND WLEN AND CALB on VDDV; an NMOS on RWL, gated by PD (always-on level), clamps it low in power-down. |
+| precharge | RBL RBLR PCB CAL TRK PD INP INN VDD VDDV VSS | PMOS precharge of RBL and RBLR to VDDV and PMOS equalizer, all on PCB = 0; matched transmission gates RBL->INP (TRK AND NOT CAL), RBLR->INP (TRK AND CAL), RBLR->INN (TRK); PMOS headers VDD->VDDV on PD = 0; MOS decap on VDDV. |
+| senseamp | INP INN SAE T0 T1 T2 T3 T4 T5 T6 T7 Y VDDV VSS | current-controlled latch, inputs on NMOS gates, PMOS reset while SAE = 0; signed trim (T7 side, T6..T0 binary magnitude of long-L fingers beside the input devices); SR latch holds Y from one SAE to the next. |
+| saedelay | CLKD WLEN TRK SAE VDDV VSS | replica chain: WLEN rises with CLKD, falls when the replica read stacks have discharged their stages; TRK falls after WLEN falls; SAE rises after TRK falls; all three return with CLKD low. |
+
+## Hand-written levels (spice/NAME.sp)
+
+| level | ports, in order |
+|---|---|
+| array16 | WWL0..WWL15 RWL0..RWL15 WBL WBLB RBL VDD VSS |
+| refcol16 | WWL0..WWL15 RWLR WBLR WBLBR RBLR VDD VSS |
+| periphery | PD WWL0..WWL15 WD WR CAL RD CLK WLEN WWLG0..WWLG15 WBL WBLB WBLR WBLBR PCB CLKD CALB RWLR VDD VDDV VSS |
+| onecim | VDD VSS CLK PD CAL RD A0..A15 WWL0..WWL15 WD WR T0..T7 Y |
+
+## Polarity
+
+- count = popcount(W AND A). Y = 1 when count > THRESH: the main bitline RBL
+  ends below the reference RBLR, that is V(INN) > V(INP).
+- THRESH is a thermometer code in the reference column: reference cells
+  0..THRESH-1 hold 1. WR is the reference column's write data. Every WWL pulse
+  writes both columns of its row (WD into the weight cell, WR into the
+  reference cell); a host that changes weights alone writes WR with the
+  threshold's bit of that row, and pulses RECAL after any change of the
+  reference column.
+- Trim: T7 = 1 adds fingers on the INP side, which moves the decision toward
+  Y = 0 (the trip point V(INN) - V(INP) rises). The logic searches an
+  offset-binary code c, 0..255, mapped T7 = c7, T6..T0 = c7 ? c6..c0 : NOT
+  c6..c0, so the applied trim runs -127, ..., -0, +0, ..., +127 as c rises.
+- CAL = 1: A is gated off; both amplifier inputs sit on RBLR.
+- RD = 1: RWLR is gated off; RBLR stays at the precharge level.
+
+## Timing, one clock cycle (100 MHz: 5 ns high, 5 ns low)
+
+1. CLK low: PCB = 0, RBL and RBLR precharged and equalized to VDDV; TRK = 1,
+   so INP and INN follow them; SAE = 0 resets the amplifier; Y is held.
+2. CLK rises: PCB rises (precharge off), then CLKD (CLK through the phase
+   buffers) starts the replica chain: WLEN = 1 opens RWL[i] = A[i] and RWLR.
+3. The replica chain completes: WLEN falls, the bitlines stop.
+4. TRK falls: the input switches open and INP, INN hold the sampled levels,
+   so any further droop of the bitlines (channel charge of the read devices
+   after RWL closes) does not reach the amplifier.
+5. SAE rises: the latch resolves; the SR latch takes Y.
+6. CLK falls: the logic samples Y and only then changes T, CAL and RD, so
+   they settle during precharge, a half period before the next SAE.
+
+## Power-down
+
+PD = 1: headers off, VDDV collapses, RWL and RWLR clamped low, WWLG held low by
+an always-on gate on VDD; the 32 storage cells stay on VDD. The WWL gate stays
+closed after PD falls until VDDV is up (a level detector on VDDV in the
+periphery), so a write during wake-up cannot reach a cell whose bitlines are
+still dead. The logic waits four cycles, then runs both searches; READY rises
+after them.
