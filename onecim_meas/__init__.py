@@ -1,0 +1,1 @@
+"""ONECIM measurement code: figures taken from ngspice waveforms outside meas."""
