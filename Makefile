@@ -4,7 +4,8 @@
 
 SHELL    := /bin/bash
 PDK_ROOT ?= /opt/pdk
-PDK      ?= ihp-sg13g2
+# the kit is fixed: the machine's environment may name another
+PDK      := ihp-sg13g2
 export PDK_ROOT PDK
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CONFIG   := signoff/onecim.toml
@@ -20,7 +21,7 @@ CORNER ?= ss
 TEMP   ?= 100
 VDD    ?= 1.08
 
-.PHONY: build netlists logic mac offset wake test signoff pytest clean
+.PHONY: build netlists logic benches mac offset wake test signoff pytest clean
 
 build: netlists logic
 
@@ -28,8 +29,8 @@ netlists: $(NETLISTS)
 
 # xschem needs $HOME/.xschem (CI starts with an empty HOME); undo_type memory
 # lets several netlisters run at once.
-build/%.spice: cells/%.sch | build
-	@mkdir -p $(HOME)/.xschem
+build/%.spice: cells/%.sch
+	@mkdir -p build $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(CURDIR)/build -N $*.spice $< >build/$*.xschem.log 2>&1
@@ -37,11 +38,13 @@ build/%.spice: cells/%.sch | build
 
 logic: build/onecim_ctrl.vvp
 
-build/onecim_ctrl.vvp: rtl/onecim_ctrl.sv | build
+build/onecim_ctrl.vvp: rtl/onecim_ctrl.sv
+	@mkdir -p build
 	iverilog -g2012 -o $@ $<
 
-build:
-	mkdir -p build
+# the whole-column decks are typed out by a script (committed with them)
+benches:
+	$(PYTHON) benches/gen_benches.py
 
 mac: build
 	signoff sim $(CONFIG) mac1 --corner $(CORNER) --at temp=$(TEMP) --at vdd=$(VDD) \

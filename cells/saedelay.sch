@@ -1,0 +1,271 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {saedelay: the replica window. Ports: CLKD WLEN TRK SAE VDDV VSS.
+CLKD rises: WLEN rises at once and opens the wordlines (and the four replica stacks) while the precharge still holds the bitlines
+(and PMOS M9 still holds the stage node S), so the turn-on kick of the read stacks is absorbed. REL, CLKD through four inverters
+(about 0.8 ns, tt), releases S; the periphery releases the bitlines (PCB) by the same delay after CLKD. The four replica stacks, the
+same devices as a cell's read stack with the select gate on VDDV, discharge S; when S crosses the detector's threshold, TRK falls
+(the amplifier's input switches open and hold the sampled levels), SAE rises one inverter later, and WLEN falls after TRK, so the
+wordline edges never enter the sample. CLKD low: WLEN 0, TRK 1, SAE 0, S precharged.
+Step per count = I_cell*T/C_BL with T = C_S*(VDDV - V_trip)/(4*I_cell): = C_S*(VDDV - V_trip)/(4*C_BL), a capacitance ratio times the
+supply. C_S is 4 replica drains, M9's drain, the detector's gate and 20 um of Metal2 (CS); C_BL is Metal2, cell drains, precharge
+junctions and the amplifier's gate: the same kinds on both sides.} -200 -1100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=M1 l=0.8u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -570 0 0 {name=p1 sig_type=std_logic lab=D1}
+C {lab_pin.sym} -20 -600 0 0 {name=p2 sig_type=std_logic lab=CLKD}
+C {lab_pin.sym} 20 -630 0 0 {name=p3 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 20 -600 2 0 {name=p4 sig_type=std_logic lab=VDDV}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -450 0 0 {name=M2 l=0.8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -480 0 0 {name=p5 sig_type=std_logic lab=D1}
+C {lab_pin.sym} -20 -450 0 0 {name=p6 sig_type=std_logic lab=CLKD}
+C {lab_pin.sym} 20 -420 0 0 {name=p7 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 -450 2 0 {name=p8 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -600 0 0 {name=M3 l=0.8u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -570 0 0 {name=p9 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 180 -600 0 0 {name=p10 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 220 -630 0 0 {name=p11 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 220 -600 2 0 {name=p12 sig_type=std_logic lab=VDDV}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -450 0 0 {name=M4 l=0.8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -480 0 0 {name=p13 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 180 -450 0 0 {name=p14 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 220 -420 0 0 {name=p15 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 -450 2 0 {name=p16 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -600 0 0 {name=M5 l=0.8u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -570 0 0 {name=p17 sig_type=std_logic lab=D3}
+C {lab_pin.sym} 380 -600 0 0 {name=p18 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 420 -630 0 0 {name=p19 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 420 -600 2 0 {name=p20 sig_type=std_logic lab=VDDV}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -450 0 0 {name=M6 l=0.8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -480 0 0 {name=p21 sig_type=std_logic lab=D3}
+C {lab_pin.sym} 380 -450 0 0 {name=p22 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 420 -420 0 0 {name=p23 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 -450 2 0 {name=p24 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -600 0 0 {name=M7 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -570 0 0 {name=p25 sig_type=std_logic lab=REL}
+C {lab_pin.sym} 580 -600 0 0 {name=p26 sig_type=std_logic lab=D3}
+C {lab_pin.sym} 620 -630 0 0 {name=p27 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 620 -600 2 0 {name=p28 sig_type=std_logic lab=VDDV}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -450 0 0 {name=M8 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -480 0 0 {name=p29 sig_type=std_logic lab=REL}
+C {lab_pin.sym} 580 -450 0 0 {name=p30 sig_type=std_logic lab=D3}
+C {lab_pin.sym} 620 -420 0 0 {name=p31 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 -450 2 0 {name=p32 sig_type=std_logic lab=VSS}
+T {M1-M8: release delay CLKD -> REL, three inverters of
+L 0.8 (slow, about 0.18 ns each at tt) and a minimum one to
+square the edge: the kick of the read stacks settles within
+about 0.3 ns of RWL rising (scratch bench, tt); CLKD to the
+release is about 0.8 ns at tt with this chain} 0 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -600 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 -570 0 0 {name=p33 sig_type=std_logic lab=S}
+C {lab_pin.sym} 880 -600 0 0 {name=p34 sig_type=std_logic lab=REL}
+C {lab_pin.sym} 920 -630 0 0 {name=p35 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 920 -600 2 0 {name=p36 sig_type=std_logic lab=VDDV}
+T {M9: stage precharge, W 1: holds S within a few mV
+while the four stacks kick (0.3 um let S sag 0.1 V)} 940 -680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -450 0 0 {name=M10 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.102p pd=1.28u as=0.03p ps=0.2u}
+C {lab_pin.sym} 920 -480 0 0 {name=p37 sig_type=std_logic lab=S}
+C {lab_pin.sym} 880 -450 0 0 {name=p38 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 920 -420 0 0 {name=p39 sig_type=std_logic lab=X1}
+C {lab_pin.sym} 920 -450 2 0 {name=p40 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -300 0 0 {name=M11 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.015p pd=0.2u as=0.015p ps=0.2u}
+C {lab_pin.sym} 920 -330 0 0 {name=p41 sig_type=std_logic lab=X1}
+C {lab_pin.sym} 880 -300 0 0 {name=p42 sig_type=std_logic lab=WLEN}
+C {lab_pin.sym} 920 -270 0 0 {name=p43 sig_type=std_logic lab=Y1}
+C {lab_pin.sym} 920 -300 2 0 {name=p44 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -150 0 0 {name=M12 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.015p pd=0.2u as=0.051p ps=0.98u}
+C {lab_pin.sym} 920 -180 0 0 {name=p45 sig_type=std_logic lab=Y1}
+C {lab_pin.sym} 880 -150 0 0 {name=p46 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 920 -120 0 0 {name=p47 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 -150 2 0 {name=p48 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -450 0 0 {name=M13 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.102p pd=1.28u as=0.03p ps=0.2u}
+C {lab_pin.sym} 1120 -480 0 0 {name=p49 sig_type=std_logic lab=S}
+C {lab_pin.sym} 1080 -450 0 0 {name=p50 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 1120 -420 0 0 {name=p51 sig_type=std_logic lab=X2}
+C {lab_pin.sym} 1120 -450 2 0 {name=p52 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -300 0 0 {name=M14 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.015p pd=0.2u as=0.015p ps=0.2u}
+C {lab_pin.sym} 1120 -330 0 0 {name=p53 sig_type=std_logic lab=X2}
+C {lab_pin.sym} 1080 -300 0 0 {name=p54 sig_type=std_logic lab=WLEN}
+C {lab_pin.sym} 1120 -270 0 0 {name=p55 sig_type=std_logic lab=Y2}
+C {lab_pin.sym} 1120 -300 2 0 {name=p56 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -150 0 0 {name=M15 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.015p pd=0.2u as=0.051p ps=0.98u}
+C {lab_pin.sym} 1120 -180 0 0 {name=p57 sig_type=std_logic lab=Y2}
+C {lab_pin.sym} 1080 -150 0 0 {name=p58 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 1120 -120 0 0 {name=p59 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1120 -150 2 0 {name=p60 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -450 0 0 {name=M16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.102p pd=1.28u as=0.03p ps=0.2u}
+C {lab_pin.sym} 1320 -480 0 0 {name=p61 sig_type=std_logic lab=S}
+C {lab_pin.sym} 1280 -450 0 0 {name=p62 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 1320 -420 0 0 {name=p63 sig_type=std_logic lab=X3}
+C {lab_pin.sym} 1320 -450 2 0 {name=p64 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -300 0 0 {name=M17 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.015p pd=0.2u as=0.015p ps=0.2u}
+C {lab_pin.sym} 1320 -330 0 0 {name=p65 sig_type=std_logic lab=X3}
+C {lab_pin.sym} 1280 -300 0 0 {name=p66 sig_type=std_logic lab=WLEN}
+C {lab_pin.sym} 1320 -270 0 0 {name=p67 sig_type=std_logic lab=Y3}
+C {lab_pin.sym} 1320 -300 2 0 {name=p68 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -150 0 0 {name=M18 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.015p pd=0.2u as=0.051p ps=0.98u}
+C {lab_pin.sym} 1320 -180 0 0 {name=p69 sig_type=std_logic lab=Y3}
+C {lab_pin.sym} 1280 -150 0 0 {name=p70 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 1320 -120 0 0 {name=p71 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1320 -150 2 0 {name=p72 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -450 0 0 {name=M19 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.102p pd=1.28u as=0.03p ps=0.2u}
+C {lab_pin.sym} 1520 -480 0 0 {name=p73 sig_type=std_logic lab=S}
+C {lab_pin.sym} 1480 -450 0 0 {name=p74 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 1520 -420 0 0 {name=p75 sig_type=std_logic lab=X4}
+C {lab_pin.sym} 1520 -450 2 0 {name=p76 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -300 0 0 {name=M20 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.015p pd=0.2u as=0.015p ps=0.2u}
+C {lab_pin.sym} 1520 -330 0 0 {name=p77 sig_type=std_logic lab=X4}
+C {lab_pin.sym} 1480 -300 0 0 {name=p78 sig_type=std_logic lab=WLEN}
+C {lab_pin.sym} 1520 -270 0 0 {name=p79 sig_type=std_logic lab=Y4}
+C {lab_pin.sym} 1520 -300 2 0 {name=p80 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -150 0 0 {name=M21 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.015p pd=0.2u as=0.051p ps=0.98u}
+C {lab_pin.sym} 1520 -180 0 0 {name=p81 sig_type=std_logic lab=Y4}
+C {lab_pin.sym} 1480 -150 0 0 {name=p82 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 1520 -120 0 0 {name=p83 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 -150 2 0 {name=p84 sig_type=std_logic lab=VSS}
+T {M10-M21: four replica read stacks, each the cell's MRS (W 0.3, gate on VDDV
+as a stored 1 is on VDD), MRW (minimum, gate WLEN as a cell's RWL) and MRI
+(W 0.15 L 10, gate VDDV), with the cell's junction areas. Four in parallel
+average their mismatch (sigma(I)/I about 0.5 %)} 900 -80 0 0 0.2 0.2 {}
+C {capa.sym} 1700 -420 0 0 {name=C1 m=1 value=3.7f}
+C {lab_pin.sym} 1700 -450 0 0 {name=p85 sig_type=std_logic lab=S}
+C {lab_pin.sym} 1700 -390 0 0 {name=p86 sig_type=std_logic lab=VSS}
+T {C1: wire load of the stage, estimated: 20 um of minimum Metal2
+between neighbours at 0.2 fF/um, the same estimate as the bitline's;
+sets the window: 3.7 fF gives 0.75 ns at tt and 1.08 ns at ss, 1.08 V, 0 C
+(scratch column bench, schematic); the step scales with C1 + about 3.3 fF} 1740 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -600 0 0 {name=M22 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 -570 0 0 {name=p87 sig_type=std_logic lab=DONE}
+C {lab_pin.sym} 1980 -600 0 0 {name=p88 sig_type=std_logic lab=S}
+C {lab_pin.sym} 2020 -630 0 0 {name=p89 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 2020 -600 2 0 {name=p90 sig_type=std_logic lab=VDDV}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -450 0 0 {name=M23 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 -480 0 0 {name=p91 sig_type=std_logic lab=DONE}
+C {lab_pin.sym} 1980 -450 0 0 {name=p92 sig_type=std_logic lab=S}
+C {lab_pin.sym} 2020 -420 0 0 {name=p93 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2020 -450 2 0 {name=p94 sig_type=std_logic lab=VSS}
+T {M22, M23: detector, minimum inverter: the smallest gate on S;
+its threshold (about VDDV/2) is the V_trip of the window} 1960 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -600 0 0 {name=M24 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 -570 0 0 {name=p95 sig_type=std_logic lab=TRK}
+C {lab_pin.sym} 2180 -600 0 0 {name=p96 sig_type=std_logic lab=CLKD}
+C {lab_pin.sym} 2220 -630 0 0 {name=p97 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 2220 -600 2 0 {name=p98 sig_type=std_logic lab=VDDV}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -600 0 0 {name=M25 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -570 0 0 {name=p99 sig_type=std_logic lab=TRK}
+C {lab_pin.sym} 2380 -600 0 0 {name=p100 sig_type=std_logic lab=DONE}
+C {lab_pin.sym} 2420 -630 0 0 {name=p101 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 2420 -600 2 0 {name=p102 sig_type=std_logic lab=VDDV}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -450 0 0 {name=M26 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.102p pd=1.28u as=0.03p ps=0.2u}
+C {lab_pin.sym} 2320 -480 0 0 {name=p103 sig_type=std_logic lab=TRK}
+C {lab_pin.sym} 2280 -450 0 0 {name=p104 sig_type=std_logic lab=DONE}
+C {lab_pin.sym} 2320 -420 0 0 {name=p105 sig_type=std_logic lab=T1}
+C {lab_pin.sym} 2320 -450 2 0 {name=p106 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -300 0 0 {name=M27 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.03p pd=0.2u as=0.102p ps=1.28u}
+C {lab_pin.sym} 2320 -330 0 0 {name=p107 sig_type=std_logic lab=T1}
+C {lab_pin.sym} 2280 -300 0 0 {name=p108 sig_type=std_logic lab=CLKD}
+C {lab_pin.sym} 2320 -270 0 0 {name=p109 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2320 -300 2 0 {name=p110 sig_type=std_logic lab=VSS}
+T {M24-M27: TRK = NAND(CLKD, DONE), W 0.3: drives three
+transmission gates (about 5 fF) and the SAE inverter in
+about 40 ps (tt); DONE on the top NMOS for the fast fall; T1 and W1
+are shared uncontacted diffusion (0.2 um)} 2180 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -600 0 0 {name=M28 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 -570 0 0 {name=p111 sig_type=std_logic lab=SAE}
+C {lab_pin.sym} 2580 -600 0 0 {name=p112 sig_type=std_logic lab=TRK}
+C {lab_pin.sym} 2620 -630 0 0 {name=p113 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 2620 -600 2 0 {name=p114 sig_type=std_logic lab=VDDV}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -450 0 0 {name=M29 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 -480 0 0 {name=p115 sig_type=std_logic lab=SAE}
+C {lab_pin.sym} 2580 -450 0 0 {name=p116 sig_type=std_logic lab=TRK}
+C {lab_pin.sym} 2620 -420 0 0 {name=p117 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2620 -450 2 0 {name=p118 sig_type=std_logic lab=VSS}
+T {M28, M29: SAE = NOT TRK, so SAE rises only after TRK has
+fallen and falls with TRK's rise; W 0.6/0.3 for the
+amplifier's clock load (about 5 fF)} 2580 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -600 0 0 {name=M30 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 -570 0 0 {name=p119 sig_type=std_logic lab=SLB}
+C {lab_pin.sym} 2780 -600 0 0 {name=p120 sig_type=std_logic lab=DONE}
+C {lab_pin.sym} 2820 -630 0 0 {name=p121 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 2820 -600 2 0 {name=p122 sig_type=std_logic lab=VDDV}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -450 0 0 {name=M31 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 -480 0 0 {name=p123 sig_type=std_logic lab=SLB}
+C {lab_pin.sym} 2780 -450 0 0 {name=p124 sig_type=std_logic lab=DONE}
+C {lab_pin.sym} 2820 -420 0 0 {name=p125 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2820 -450 2 0 {name=p126 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -600 0 0 {name=M32 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 -570 0 0 {name=p127 sig_type=std_logic lab=WB}
+C {lab_pin.sym} 2980 -600 0 0 {name=p128 sig_type=std_logic lab=CLKD}
+C {lab_pin.sym} 3020 -630 0 0 {name=p129 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 3020 -600 2 0 {name=p130 sig_type=std_logic lab=VDDV}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -600 0 0 {name=M33 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 -570 0 0 {name=p131 sig_type=std_logic lab=WB}
+C {lab_pin.sym} 3180 -600 0 0 {name=p132 sig_type=std_logic lab=SLB}
+C {lab_pin.sym} 3220 -630 0 0 {name=p133 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 3220 -600 2 0 {name=p134 sig_type=std_logic lab=VDDV}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -450 0 0 {name=M34 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.204p pd=1.88u as=0.06p ps=0.2u}
+C {lab_pin.sym} 3120 -480 0 0 {name=p135 sig_type=std_logic lab=WB}
+C {lab_pin.sym} 3080 -450 0 0 {name=p136 sig_type=std_logic lab=SLB}
+C {lab_pin.sym} 3120 -420 0 0 {name=p137 sig_type=std_logic lab=W1}
+C {lab_pin.sym} 3120 -450 2 0 {name=p138 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -300 0 0 {name=M35 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.06p pd=0.2u as=0.204p ps=1.88u}
+C {lab_pin.sym} 3120 -330 0 0 {name=p139 sig_type=std_logic lab=W1}
+C {lab_pin.sym} 3080 -300 0 0 {name=p140 sig_type=std_logic lab=CLKD}
+C {lab_pin.sym} 3120 -270 0 0 {name=p141 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3120 -300 2 0 {name=p142 sig_type=std_logic lab=VSS}
+T {M30-M35: WB = NAND(CLKD, NOT DONE): WLEN rises with CLKD and
+falls two gates after TRK. W 0.6 to drive the 4.5 um output stage} 2780 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -600 0 0 {name=M36 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3420 -570 0 0 {name=p143 sig_type=std_logic lab=WLEN}
+C {lab_pin.sym} 3380 -600 0 0 {name=p144 sig_type=std_logic lab=WB}
+C {lab_pin.sym} 3420 -630 0 0 {name=p145 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 3420 -600 2 0 {name=p146 sig_type=std_logic lab=VDDV}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 -450 0 0 {name=M37 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3420 -480 0 0 {name=p147 sig_type=std_logic lab=WLEN}
+C {lab_pin.sym} 3380 -450 0 0 {name=p148 sig_type=std_logic lab=WB}
+C {lab_pin.sym} 3420 -420 0 0 {name=p149 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3420 -450 2 0 {name=p150 sig_type=std_logic lab=VSS}
+T {M36, M37: WLEN driver, W 3/1.5: the WLEN net is about 50 fF
+(17 drivers' NAND3 inputs, four replica switches and about
+185 um of wire); at W 1.2 its rise took about 400 ps (tt)} 3380 -380 0 0 0.2 0.2 {}
+C {ipin.sym} -300 -600 0 0 {name=p151 lab=CLKD}
+C {opin.sym} -300 -570 0 0 {name=p152 lab=WLEN}
+C {opin.sym} -300 -540 0 0 {name=p153 lab=TRK}
+C {opin.sym} -300 -510 0 0 {name=p154 lab=SAE}
+C {iopin.sym} -300 -480 0 0 {name=p155 lab=VDDV}
+C {iopin.sym} -300 -450 0 0 {name=p156 lab=VSS}

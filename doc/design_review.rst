@@ -1,0 +1,87 @@
+Second design review: cases that held
+=====================================
+
+Five cases were raised by reading the block contract and the specification;
+each that held for the design as first planned is entered here, with what the
+design does about it and the bench or configuration row that keeps it. The
+status of each figure is in doc/review.md and signoff/pending.
+
+1. Trim, CAL and RD changing inside the evaluation
+--------------------------------------------------
+
+Held. Registers that change on the rising clock edge, which also starts the
+evaluation, would move T, CAL and RD about one clock-to-output plus routing
+after CLK rises; SAE follows CLK by only about a nanosecond, so a routed
+logic could fire the amplifier on a half-changed trim code or switch its
+inputs inside the window.
+
+Design: every register of rtl/onecim_ctrl.sv changes on the falling clock
+edge, after Y has been sampled there, so T, CAL and RD settle during the
+precharge half (5 ns at 100 MHz). The d_cosim wrapper (spice/ctrl.sp) gives
+the outputs a flip-flop's clock-to-output delay and kit output buffers.
+
+Kept by: the column and mac benches (decisions after calibration through the
+logic). Not yet built: an output-delay constraint tied to the next rising edge
+in the flow script, and the routed delays fed back into the d_cosim outputs;
+both are listed in signoff/pending.
+
+2. Bitlines falling after the wordlines close
+---------------------------------------------
+
+Held. The long read device sits on the bitline side of the stack; its channel
+charge keeps flowing onto the bitline after RWL closes, so a bitline sampled
+at SAE and then left on the amplifier's gates would keep falling while the
+latch resolves.
+
+Design: the replica chain (saedelay) lowers TRK after WLEN falls and before
+SAE rises; TRK opens the matched input switches in the precharge block, in
+use and in calibration, so INP and INN hold the levels of the moment the
+wordlines closed.
+
+Kept by: the step bench, which prints the held input at SAE for counts 0..16
+and again where Y is sampled at count 15.
+
+3. Power-down measured before VDDV had collapsed
+------------------------------------------------
+
+Held. With only leakage to empty the switched supply's decap, VDDV and the
+write bitlines stay high for microseconds after PD rises; current and wake-up
+measured at 2 us would see a half-powered periphery.
+
+Design: an NMOS on PD in the periphery discharges VDDV at once in
+power-down, so the write drivers and both write bitlines fall to 0 V within
+nanoseconds and the state at 2 us is the settled one.
+
+Kept by: the powerdown bench takes the current over the last 200 ns of a
+2.3 us power-down in two halves and prints their drift and VDDV there; the
+wake bench prints VDDV at the release of PD.
+
+4. A weight write overwriting the threshold
+-------------------------------------------
+
+Held. Both columns share the write wordlines; a host that reads WR as 'write
+the reference' and writes weights with WR = 0 would clear the threshold.
+
+Design: WR is the reference column's data; every WWL pulse writes both
+columns of its row; a host that changes weights alone writes each row's WR
+with that row's threshold bit, and pulses RECAL after any change of the
+reference column (doc/design.md, Polarity).
+
+Kept by: the mac bench rewrites the weights alone twice for each threshold,
+with the reference rewritten with its own bits and no RECAL, and checks the
+decisions that follow against the kept threshold.
+
+5. The write-wordline gate opening before the write drivers have a supply
+-------------------------------------------------------------------------
+
+Held. A gate controlled by PD alone opens the write wordlines at once when PD
+falls, while VDDV and the write bitlines are still near 0 V; a write held or
+issued then connects both storage nodes of a row to dead bitlines.
+
+Design: the always-on gate is WWL AND NOT PD AND VOK, where VOK comes from a
+level detector on VDDV (a NAND2 on VDD with its inputs on VDDV), so a write
+reaches the cells only once the drivers have their supply.
+
+Kept by: the powerdown bench holds row 5's write wordline high (with that
+row's own data) from two cycles before the release of PD to three cycles
+after, and reads every row back after wake-up.

@@ -1,0 +1,49 @@
+* onecim: the ONECIM column top, hand-written SPICE.
+*
+* 16 8T cells (array16) and a reference column of the same cells (refcol16)
+* on equal bitline loads; 16 wordline drivers (rwldrv) open RWL[i] = A[i]
+* while WLEN is high and CAL is low; the periphery gates the write wordlines,
+* drives the write bitlines and makes the phases; the replica chain
+* (saedelay) times WLEN, then TRK and SAE; the precharge block holds the
+* headers, the bitline precharge and the amplifier's input switches; the sense
+* amplifier with its 8-bit signed trim gives Y = 1 when count > THRESH.
+* Leaf cells (cim8t, rwldrv, precharge, senseamp, saedelay) come from their
+* schematics; array16, refcol16 and periphery are included by the benches.
+*
+* Wire loads, estimated: WLEN runs along the 16 drivers, about 16 cell
+* pitches of 2.5 um = 40 um of Metal2 at 0.2 fF/um = 8 fF; CALB and PD the
+* same; TRK and SAE are local to the amplifier (in the leaves' benches).
+.subckt onecim VDD VSS CLK PD CAL RD A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 A10 A11 A12 A13 A14 A15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 WD WR T0 T1 T2 T3 T4 T5 T6 T7 Y
+
+XPER PD WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 WD WR CAL RD CLK WLEN WWLG0 WWLG1 WWLG2 WWLG3 WWLG4 WWLG5 WWLG6 WWLG7 WWLG8 WWLG9 WWLG10 WWLG11 WWLG12 WWLG13 WWLG14 WWLG15
++ WBL WBLB WBLR WBLBR PCB CLKD CALB RWLR VDD VDDV VSS periphery
+
+XARR WWLG0 WWLG1 WWLG2 WWLG3 WWLG4 WWLG5 WWLG6 WWLG7 WWLG8 WWLG9 WWLG10 WWLG11 WWLG12 WWLG13 WWLG14 WWLG15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WBL WBLB RBL VDD VDDV VSS array16
+XREF WWLG0 WWLG1 WWLG2 WWLG3 WWLG4 WWLG5 WWLG6 WWLG7 WWLG8 WWLG9 WWLG10 WWLG11 WWLG12 WWLG13 WWLG14 WWLG15 RWLR WBLR WBLBR RBLR VDD VDDV VSS refcol16
+
+XD0 A0 WLEN CALB PD RWL0 VDDV VSS rwldrv
+XD1 A1 WLEN CALB PD RWL1 VDDV VSS rwldrv
+XD2 A2 WLEN CALB PD RWL2 VDDV VSS rwldrv
+XD3 A3 WLEN CALB PD RWL3 VDDV VSS rwldrv
+XD4 A4 WLEN CALB PD RWL4 VDDV VSS rwldrv
+XD5 A5 WLEN CALB PD RWL5 VDDV VSS rwldrv
+XD6 A6 WLEN CALB PD RWL6 VDDV VSS rwldrv
+XD7 A7 WLEN CALB PD RWL7 VDDV VSS rwldrv
+XD8 A8 WLEN CALB PD RWL8 VDDV VSS rwldrv
+XD9 A9 WLEN CALB PD RWL9 VDDV VSS rwldrv
+XD10 A10 WLEN CALB PD RWL10 VDDV VSS rwldrv
+XD11 A11 WLEN CALB PD RWL11 VDDV VSS rwldrv
+XD12 A12 WLEN CALB PD RWL12 VDDV VSS rwldrv
+XD13 A13 WLEN CALB PD RWL13 VDDV VSS rwldrv
+XD14 A14 WLEN CALB PD RWL14 VDDV VSS rwldrv
+XD15 A15 WLEN CALB PD RWL15 VDDV VSS rwldrv
+
+XDLY CLKD WLEN TRK SAE VDDV VSS saedelay
+XPRE RBL RBLR PCB CAL TRK PD INP INN VDD VDDV VSS precharge
+XSA INP INN SAE T0 T1 T2 T3 T4 T5 T6 T7 Y VDDV VSS senseamp
+
+* estimated wire loads (see above)
+CWLEN WLEN VSS 8f
+CCALB CALB VSS 8f
+CPD PD VSS 8f
+.ends onecim
