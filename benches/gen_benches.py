@@ -4,16 +4,19 @@ powerdown and wake (benches/NAME.sp).
 Each bench is a plain ngspice deck: the column top (spice/onecim.sp) on its
 leaf cells, the calibration logic through d_cosim (spice/ctrl.sp) on its own
 supply VDDL, which no figure measures, and a host made of PWL sources, each
-through 100 ohm with 30 ps edges, that writes, powers down and evaluates on a
-clock grid. This script only types out those sources and the list of checked
-samples, which are long and regular; the decks' measurements are plain meas
-lines in their .control blocks. Run: python3 benches/gen_benches.py
+through 100 ohm with 30 ps edges, that writes, powers down and evaluates.
+This script only types out those sources and the lists of checked samples,
+which are long and regular; the measurements are meas lines in each deck's
+.control block. Run: python3 benches/gen_benches.py (make benches).
 
-Clock grid: cycle k runs from k*per to (k+1)*per. CLK is low (precharge) in
-its first half and high (evaluate) in its second; the logic acts on the
-falling edge that ends the cycle. The host changes its inputs at 0.05-0.1 of
-a cycle, pulses a write wordline from 0.1 to 0.4 of a cycle (all in the
-precharge half), and a check samples Y at 0.95 of a cycle, after SAE.
+Time is counted in clock cycles of the period per (from .param fclk) plus
+nanoseconds during which the host holds the clock low. A clocked cycle runs
+from its start to one period later: CLK low (precharge) in its first half,
+high (evaluate) in its second; the logic acts on the falling edge that ends
+it. The host changes activations at 0.1 of a cycle and samples Y at 0.95,
+after SAE. Writes are asynchronous: the host writes with the clock held low,
+a row every 2.5 ns (data 0.1 ns, WWL from 0.3 to 1.8 ns), and holds the clock
+low in power-down as well.
 """
 from pathlib import Path
 
@@ -23,6 +26,7 @@ ROWS = 16
 # largest internal step unless told, and 20 ps made the runs ten times longer;
 # the edges get their small steps from the truncation-error control
 TSTEP = "200p"
+WRITE_SLOT_NS = 2.5
 HOST_SIGNALS = (["rstn", "pd", "rdreq", "recal", "wd", "wr"]
                 + [f"wwl{i}" for i in range(ROWS)] + [f"a{i}" for i in range(ROWS)])
 
@@ -33,76 +37,113 @@ def thermo(t):
 
 
 def bits(rows):
+    rows = set(rows)
     return [1 if i in rows else 0 for i in range(ROWS)]
 
 
+def tex(t):
+    """A time (cycles, ns) as a netlist expression."""
+    c, x = t
+    return f"{{{c:g}*per+{x:g}n}}"
+
+
 class Host:
-    """A timeline of host inputs and of checked Y samples, in clock cycles."""
+    """A timeline of host inputs, clock cycles and checked Y samples."""
 
     def __init__(self):
         self.level = {s: 0 for s in HOST_SIGNALS}
         self.events = {s: [] for s in HOST_SIGNALS}
-        self.checks = []          # (group, cycle, expected Y)
-        self.cyc = 0
+        self.checks = []          # (group, (cycles, ns) of the cycle's start, expected Y)
+        self.clock = []           # starts of the clocked cycles
+        self.c, self.x = 0, 0.0
         self.marks = {}
 
-    def reset(self):
-        """RSTN starts high and falls at 0.02 of cycle 0: the logic in d_cosim
-        takes its asynchronous reset from an edge, not from a level held since
-        t = 0."""
-        self.level["rstn"] = 1
-        self.set(0.02, "rstn", 0)
+    def now(self, dc=0.0, dx=0.0):
+        return (self.c + dc, self.x + dx)
 
-    def set(self, cyc, sig, val):
+    def set(self, t, sig, val):
         if self.level[sig] != val:
-            self.events[sig].append((cyc, self.level[sig], val))
+            self.events[sig].append((t, self.level[sig], val))
             self.level[sig] = val
 
-    def idle(self, n):
-        self.cyc += n
+    def reset(self):
+        """RSTN starts high and falls 0.1 ns in: the logic in d_cosim takes its
+        asynchronous reset from an edge, not from a level held since t = 0."""
+        self.level["rstn"] = 1
+        self.set((0, 0.1), "rstn", 0)
+        self.x += 0.5
+
+    def release(self):
+        self.set(self.now(dx=0.1), "rstn", 1)
+
+    def cycles(self, n):
+        """n clocked cycles with the host's inputs unchanged."""
+        for _ in range(n):
+            self.clock.append(self.now())
+            self.c += 1
+
+    def hold(self, ns):
+        """The clock held low for ns."""
+        self.x += ns
 
     def mark(self, name):
-        self.marks[name] = self.cyc
+        self.marks[name] = self.now()
+
+    def write_row(self, i, wd, wr):
+        self.set(self.now(dx=0.1), "wd", wd)
+        self.set(self.now(dx=0.1), "wr", wr)
+        self.set(self.now(dx=0.3), f"wwl{i}", 1)
+        self.set(self.now(dx=1.8), f"wwl{i}", 0)
+        self.x += WRITE_SLOT_NS
 
     def write(self, w, r):
-        """Write weight w[i] and reference bit r[i] into every row, a row a cycle."""
+        """Write weight w[i] and reference bit r[i] into every row."""
         for i in range(ROWS):
-            c = self.cyc
-            self.set(c + 0.05, "wd", w[i])
-            self.set(c + 0.05, "wr", r[i])
-            self.set(c + 0.1, f"wwl{i}", 1)
-            self.set(c + 0.4, f"wwl{i}", 0)
-            self.cyc += 1
+            self.write_row(i, w[i], r[i])
+
+    def activate(self, a):
+        for i in range(ROWS):
+            self.set(self.now(0.1), f"a{i}", a[i])
 
     def evaluate(self, a, expect, group):
-        """One evaluation with activations a; Y is checked against expect."""
-        c = self.cyc
-        for i in range(ROWS):
-            self.set(c + 0.1, f"a{i}", a[i])
-        self.checks.append((group, c, expect))
-        self.cyc += 1
+        """One clocked evaluation with activations a; Y checked against expect."""
+        self.activate(a)
+        self.checks.append((group, self.now(), expect))
+        self.cycles(1)
 
-    def clear_a(self):
-        for i in range(ROWS):
-            self.set(self.cyc + 0.1, f"a{i}", 0)
+    def recal(self):
+        """RECAL high for two cycles; both searches end 17 falling edges after
+        the first edge that sees it, so READY is back within 19 cycles."""
+        self.set(self.now(0.1), "recal", 1)
+        self.cycles(2)
+        self.set(self.now(0.1), "recal", 0)
+        self.cycles(17)
 
-    def recal(self, wait=20):
-        """Pulse RECAL for two cycles and wait for both searches (17 edges)."""
-        self.set(self.cyc + 0.1, "recal", 1)
-        self.set(self.cyc + 2.1, "recal", 0)
-        self.cyc += wait
+    def wake_up(self):
+        """From reset release or PD falling: 4 edges of wait, 16 of search,
+        READY on the 21st falling edge."""
+        self.cycles(21)
 
     def readback(self, w, group):
         """Read mode: one row at a time; Y = the stored weight."""
-        self.set(self.cyc + 0.1, "rdreq", 1)      # RD follows at this cycle's end
-        self.cyc += 1
+        self.set(self.now(0.1), "rdreq", 1)      # RD follows at this cycle's end
+        self.cycles(1)
         for i in range(ROWS):
             self.evaluate(bits([i]), w[i], group)
-        self.clear_a()
-        self.set(self.cyc + 0.1, "rdreq", 0)
-        self.cyc += 1
+        self.activate([0] * ROWS)
+        self.set(self.now(0.1), "rdreq", 0)
+        self.cycles(1)
 
     # ---- deck text ----
+    def clock_source(self):
+        pts = ["0", "0"]
+        for (c, x) in self.clock:
+            pts += [tex((c + 0.5, x)), "0", f"{{{c + 0.5:g}*per+{x:g}n+tr}}", "{vdd}",
+                    tex((c + 1, x)), "{vdd}", f"{{{c + 1:g}*per+{x:g}n+tr}}", "0"]
+        lines = ["+ " + " ".join(pts[k:k + 8]) for k in range(0, len(pts), 8)]
+        return ("* clock: 30 ps edges through 50 ohm, held low where the host waits\n"
+                "VCLK clk_s 0 pwl(\n" + "\n".join(lines) + " )\nRCLK clk_s clk 50")
+
     def sources(self, skip=()):
         out = []
         for s in HOST_SIGNALS:
@@ -111,18 +152,18 @@ class Host:
             if not self.events[s]:
                 out.append(f"V{s} {s}_s 0 {{{self.level[s]}*vdd}}")
             else:
-                pts = ["0", f"{{{self.initial(s)}*vdd}}"]
-                for cyc, old, new in self.events[s]:
-                    pts += [f"{{{cyc:g}*per}}", f"{{{old}*vdd}}",
-                            f"{{{cyc:g}*per+tr}}", f"{{{new}*vdd}}"]
+                first = self.events[s][0][1]
+                pts = ["0", f"{{{first}*vdd}}"]
+                for (c, x), old, new in self.events[s]:
+                    pts += [tex((c, x)), f"{{{old}*vdd}}",
+                            f"{{{c:g}*per+{x:g}n+tr}}", f"{{{new}*vdd}}"]
                 lines = ["+ " + " ".join(pts[k:k + 8]) for k in range(0, len(pts), 8)]
                 out.append(f"V{s} {s}_s 0 pwl(\n" + "\n".join(lines) + " )")
             out.append(f"R{s} {s}_s {s} {{rs}}")
         return "\n".join(out)
 
-    def initial(self, s):
-        ev = self.events[s]
-        return ev[0][1] if ev else self.level[s]
+    def end(self):
+        return self.now()
 
 
 HEADER = """\
@@ -139,9 +180,6 @@ HEADER = """\
 * the macro's measured supply, and the logic's own
 VDD vdd 0 {{vdd}}
 VDDL vddl 0 {{vdd}}
-* clock: 30 ps edges through 50 ohm
-VCLK clk_s 0 pulse(0 {{vdd}} {{per/2}} {{tr}} {{tr}} {{per/2-tr}} {{per}})
-RCLK clk_s clk 50
 * the period in ns and the supply, as nodes that .control can read
 VPER pern 0 {{per*1e9}}
 RPER pern 0 1meg
@@ -161,20 +199,6 @@ def header():
                          t=" ".join(f"t{i}" for i in range(8)))
 
 
-CHECK_LOOP = """\
-* checked samples of Y: cycle and expected value, group {group}
-compose ck_{group} values {cycles}
-compose ex_{group} values {expects}
-let fails_{group} = 0
-let i = 0
-while i < length(ck_{group})
-  let tk = (ck_{group}[i] + 0.95) * perv
-  meas tran yv find v(y) at=$&tk
-  let fails_{group} = fails_{group} + abs((yv gt half) - ex_{group}[i])
-  let i = i + 1
-end
-"""
-
 CONTROL_HEAD = """\
 .control
 save v(pern) v(supn) {save}
@@ -185,27 +209,62 @@ meas tran vsup find v(supn) at=0
 let half = vsup / 2
 """
 
+CHECK_LOOP = """\
+* checked samples of Y, group {group}: cycles and ns of each cycle's start,
+* expected Y; Y is read at 0.95 of the cycle
+compose ck_{group} values {cycles}
+compose xk_{group} values {ns}
+compose ex_{group} values {expects}
+let fails_{group} = 0
+let i = 0
+while i < length(ck_{group})
+  let tk = (ck_{group}[i] + 0.95) * perv + xk_{group}[i] * 1e-9
+  meas tran yv find v(y) at=$&tk
+  let fails_{group} = fails_{group} + abs((yv gt half) - ex_{group}[i])
+  let i = i + 1
+end
+"""
+
 
 def checks_text(host, groups):
     out = []
     for g in groups:
-        ch = [(c, e) for (gr, c, e) in host.checks if gr == g]
-        if not ch:
-            continue
-        cycles = " ".join(str(c) for c, _ in ch)
-        expects = " ".join(str(e) for _, e in ch)
-        out.append(CHECK_LOOP.format(group=g, cycles=cycles, expects=expects))
+        ch = [(t, e) for (gr, t, e) in host.checks if gr == g]
+        out.append(CHECK_LOOP.format(
+            group=g, cycles=" ".join(f"{t[0]:g}" for t, _ in ch),
+            ns=" ".join(f"{t[1]:g}" for t, _ in ch),
+            expects=" ".join(str(e) for _, e in ch)))
     return "\n".join(out)
 
 
-def deck(name, about, host, tstop, control, save="v(y) v(ready)", tstart=0):
+def at(var, t, dc=0.0):
+    """A control line setting var to the time t (+ dc cycles), in seconds."""
+    return f"let {var} = {t[0] + dc:g} * perv + {t[1]:g} * 1e-9"
+
+
+DECISION_OPTIONS = """\
+* a decision bench: reltol 1e-3 (the configuration's 1e-4 stays for the step
+* and energy benches, whose figures are millivolts and femtojoules); it
+* halves the run time, and a decision needs only the sign of a 15-30 mV input
+.options reltol=1e-3"""
+
+
+def deck(name, about, host, control, save="v(y) v(ready)", tstart=None, params="",
+         options=DECISION_OPTIONS):
+    t_end = host.end()
     text = [f"* {name}: {about[0]}",
             "* Generated by benches/gen_benches.py; edit that script, not this deck."]
     text += ["* " + line for line in about[1:]]
+    if params:
+        text.append(params)
+    if options:
+        text.append(options)
     text.append(header())
+    text.append(host.clock_source())
     text.append("* ---- host ----")
-    text.append(host.sources())
-    text.append(f".tran {TSTEP} {{{tstop:g}*per}} {{{tstart:g}*per}} {TSTEP}")
+    text.append(host.extra_sources if hasattr(host, "extra_sources") else host.sources())
+    start = tex(tstart) if tstart else "0"
+    text.append(f".tran {TSTEP} {tex(t_end)} {start} {TSTEP}")
     text.append(CONTROL_HEAD.format(save=save))
     text.append(control)
     text.append(".endc\n.end\n")
@@ -221,26 +280,22 @@ T_COLUMN = 8
 def column():
     h = Host()
     h.reset()
-    h.cyc = 1
-    h.write(W_COLUMN, thermo(T_COLUMN))          # cycles 1..16, logic in reset
-    h.set(h.cyc + 0.1, "rstn", 1)                 # wait 4, two searches: 21 edges
-    h.idle(24)
-    h.mark("recal")
+    h.write(W_COLUMN, thermo(T_COLUMN))           # logic in reset, clock held
+    h.release()
+    h.wake_up()
     h.recal()
+    h.mark("ready1")
     h.readback(W_COLUMN, "rb1")
-    # power-down, 2.2 us, with every write wordline toggling on inverted data
-    h.set(h.cyc + 0.1, "pd", 1)
-    h.idle(20)
+    # power-down with every write wordline toggling on inverted data
+    h.set(h.now(dx=0.1), "pd", 1)
+    h.hold(50)
     for i in range(ROWS):
-        h.set(h.cyc + 0.05, "wd", 1 - W_COLUMN[i])
-        h.set(h.cyc + 0.05, "wr", 1 - thermo(T_COLUMN)[i])
-        h.set(h.cyc + 0.1, f"wwl{i}", 1)
-        h.set(h.cyc + 0.4, f"wwl{i}", 0)
-        h.cyc += 1
-    h.idle(184)
-    h.set(h.cyc + 0.1, "pd", 0)
-    h.mark("wake")
-    h.idle(24)
+        h.write_row(i, 1 - W_COLUMN[i], 1 - thermo(T_COLUMN)[i])
+    h.hold(150)
+    h.set(h.now(dx=0.1), "pd", 0)
+    h.hold(1)
+    h.wake_up()
+    h.mark("ready2")
     h.readback(W_COLUMN, "rb2")
     ones = [i for i in range(ROWS) if W_COLUMN[i]]
     zeros = [i for i in range(ROWS) if not W_COLUMN[i]]
@@ -249,45 +304,43 @@ def column():
     h.evaluate(bits(ones[:7]), 0, "mac")                     # 7 < 8
     h.evaluate(bits(ones[:7] + zeros), 0, "mac")             # dense A, 7
     h.evaluate(bits(ones), 1, "mac")
-    h.clear_a()
-    h.idle(1)
-    control = checks_text(h, ["rb1", "rb2", "mac"]) + f"""
-* READY must be high when the reads start after RECAL and after wake-up
-meas tran rdy1 find v(ready) at={{{h.marks['recal'] + 19.5}*perv}}
-meas tran rdy2 find v(ready) at={{{h.marks['wake'] + 23.5}*perv}}
-let ready_fails = (rdy1 lt half) + (rdy2 lt half)
-let failures = fails_rb1 + fails_rb2 + fails_mac + ready_fails
-echo "readback_before_pd_failures = $&fails_rb1"
-echo "readback_after_wake_failures = $&fails_rb2"
-echo "mac_failures = $&fails_mac"
-echo "ready_failures = $&ready_fails"
-echo "failures = $&failures"
-"""
+    h.activate([0] * ROWS)
+    h.cycles(1)
+    control = checks_text(h, ["rb1", "rb2", "mac"]) + "\n".join([
+        "* READY must be high when the reads start after RECAL and after wake-up",
+        at("t1", h.marks["ready1"], 0.05), "meas tran rdy1 find v(ready) at=$&t1",
+        at("t2", h.marks["ready2"], 0.05), "meas tran rdy2 find v(ready) at=$&t2",
+        "let ready_fails = (rdy1 lt half) + (rdy2 lt half)",
+        "let failures = fails_rb1 + fails_rb2 + fails_mac + ready_fails",
+        'echo "readback_before_pd_failures = $&fails_rb1"',
+        'echo "readback_after_wake_failures = $&fails_rb2"',
+        'echo "mac_failures = $&fails_mac"',
+        'echo "ready_failures = $&ready_fails"',
+        'echo "failures = $&failures"', ""])
     deck("column", [
         "the whole column with its logic.",
         f"Writes a weight pattern (popcount 9) and threshold {T_COLUMN} through the write",
         "port while the logic is in reset, releases reset (wait, two searches),",
-        "pulses RECAL, reads back all 16 rows in read mode, powers down for 2.2 us",
-        "with every write wordline toggling on inverted data, wakes, reads all",
-        "rows back and makes five MAC decisions at counts 7 and 9. Prints the",
-        "failures of each group and their sum.",
-    ], h, h.cyc, control)
+        "pulses RECAL, reads back all 16 rows in read mode, powers down with",
+        "every write wordline toggling on inverted data, wakes (wait and both",
+        "searches), reads all rows back and makes five MAC decisions at counts 7",
+        "and 9. Prints the failures of each group and their sum.",
+    ], h, control)
 
 
 def mac():
     h = Host()
     h.reset()
-    h.cyc = 1
     first = True
     for t in (2, 8, 14):
         ref = thermo(t)
         # weights with t+1 ones, spread over the column
         step = ROWS / (t + 1)
-        wa = bits(sorted({int(k * step) for k in range(t + 1)}))
+        wa = bits(int(k * step) for k in range(t + 1))
         h.write(wa, ref)
         if first:
-            h.set(h.cyc + 0.1, "rstn", 1)
-            h.idle(24)
+            h.release()
+            h.wake_up()
             first = False
         else:
             h.recal()
@@ -296,26 +349,24 @@ def mac():
         h.evaluate(wa, 1, g)                       # A = W rows only: t+1
         h.evaluate([1] * ROWS, 1, g)               # A all ones: t+1
         h.evaluate(bits(on[:t - 1]), 0, g)         # A on W rows only: t-1
-        # weights alone change (reference written with its own bits): t-1 ones
+        # the weights alone change (reference rewritten with its own bits)
         wb = bits(on[:t - 1])
         h.write(wb, ref)
         h.evaluate([1] * ROWS, 0, g)               # dense A, sparse W: t-1
         h.evaluate(wb, 0, g)
         # dense weights (15 ones), sparse activations
-        wc = [1] * ROWS
-        wc[ROWS - 1] = 0
+        wc = [1] * (ROWS - 1) + [0]
         h.write(wc, ref)
         h.evaluate(bits(range(t + 1)), 1, g)       # sparse A: t+1
         h.evaluate(bits(range(t - 1)), 0, g)       # sparse A: t-1
-        h.clear_a()
-        h.idle(1)
-    control = checks_text(h, ["t2", "t8", "t14"]) + """
-let wrong = fails_t2 + fails_t8 + fails_t14
-echo "wrong_t2 = $&fails_t2"
-echo "wrong_t8 = $&fails_t8"
-echo "wrong_t14 = $&fails_t14"
-echo "wrong_decisions = $&wrong"
-"""
+        h.activate([0] * ROWS)
+        h.cycles(1)
+    control = checks_text(h, ["t2", "t8", "t14"]) + "\n".join([
+        "let wrong = fails_t2 + fails_t8 + fails_t14",
+        'echo "wrong_t2 = $&fails_t2"',
+        'echo "wrong_t8 = $&fails_t8"',
+        'echo "wrong_t14 = $&fails_t14"',
+        'echo "wrong_decisions = $&wrong"', ""])
     deck("mac", [
         "decisions at count = threshold -1 and +1, thresholds 2, 8, 14.",
         "For each threshold: write weights with t+1 ones and the reference's",
@@ -325,86 +376,82 @@ echo "wrong_decisions = $&wrong"
         "RECAL) with t-1 ones: A all ones (dense A, sparse W) and A = W; then",
         "15 weights of one: sparse A with t+1 and t-1 ones. The threshold must be",
         "kept across the weight-only writes. Clock from .param fclk.",
-    ], h, h.cyc, control)
+    ], h, control)
 
 
 def mac1():
     """One evaluation, COUNT and THRESH from .params (make mac)."""
     h = Host()
     h.reset()
-    h.cyc = 1
-    c0 = h.cyc
+    w0 = h.now()
     h.write([1] * ROWS, [0] * ROWS)   # WR follows thresh: typed out below
-    h.set(h.cyc + 0.1, "rstn", 1)
-    h.idle(24)
-    c_eval = h.cyc
-    h.cyc += 2
-    # WR holds row i's reference bit (1 when i < thresh) from 0.05 of row i's
-    # write cycle; A[i] = 1 when i < count, for the one evaluation cycle
+    h.release()
+    h.wake_up()
+    t_eval = h.now()
+    h.checks.append(("one", t_eval, None))
+    h.cycles(2)
+    # WR holds row i's reference bit (1 when i < thresh) from 0.1 ns into row
+    # i's write slot; A[i] = 1 when i < count, for the one evaluation cycle
     pts = ["0", "0"]
     for i in range(ROWS):
         old = f"{{(thresh>{i - 1})*vdd}}" if i else "0"
-        pts += [f"{{{c0 + i + 0.05:g}*per}}", old,
-                f"{{{c0 + i + 0.05:g}*per+tr}}", f"{{(thresh>{i})*vdd}}"]
+        tx = w0[1] + i * WRITE_SLOT_NS + 0.1
+        pts += [f"{{{tx:g}n}}", old, f"{{{tx:g}n+tr}}", f"{{(thresh>{i})*vdd}}"]
     wr = ["+ " + " ".join(pts[k:k + 8]) for k in range(0, len(pts), 8)]
     host_text = [h.sources(skip=["wr"] + [f"a{i}" for i in range(ROWS)]),
                  "Vwr wr_s 0 pwl(\n" + "\n".join(wr) + " )", "Rwr wr_s wr {rs}"]
+    c, x = t_eval
     for i in range(ROWS):
-        host_text.append(f"Va{i} a{i}_s 0 pwl(0 0 {{{c_eval + 0.1:g}*per}} 0 "
-                         f"{{{c_eval + 0.1:g}*per+tr}} {{(count>{i})*vdd}} "
-                         f"{{{c_eval + 1.1:g}*per}} {{(count>{i})*vdd}} "
-                         f"{{{c_eval + 1.1:g}*per+tr}} 0)")
+        host_text.append(
+            f"Va{i} a{i}_s 0 pwl(0 0 {tex((c + 0.1, x))} 0 "
+            f"{{{c + 0.1:g}*per+{x:g}n+tr}} {{(count>{i})*vdd}} "
+            f"{tex((c + 1.1, x))} {{(count>{i})*vdd}} {{{c + 1.1:g}*per+{x:g}n+tr}} 0)")
         host_text.append(f"Ra{i} a{i}_s a{i} {{rs}}")
-    control = f"""meas tran yv find v(y) at={{{c_eval + 0.95}*perv}}
-meas tran cnt find v(cntn) at=0
-meas tran thr find v(thrn) at=0
-let decision = yv gt half
-let expected = cnt gt thr
-let wrong = abs(decision - expected)
-meas tran ready_at_eval find v(ready) at={{{c_eval + 0.5}*perv}}
-let not_ready = ready_at_eval lt half
-echo "count = $&cnt"
-echo "thresh = $&thr"
-echo "y_volts = $&yv"
-echo "decision = $&decision"
-echo "expected = $&expected"
-echo "not_ready = $&not_ready"
-echo "wrong_decisions = $&wrong"
-"""
-    text = ["* mac1: one evaluation on transistors, count and threshold from .params.",
-            "* Generated by benches/gen_benches.py; edit that script, not this deck.",
-            "* Writes weights of one into all 16 rows and the threshold's thermometer",
-            "* code into the reference column while the logic is in reset, releases",
-            "* reset (wait, both searches), then evaluates A = the first COUNT rows.",
-            "* make mac COUNT=9 THRESH=8 CORNER=ss TEMP=100 VDD=1.08 sets them.",
-            "* A count equal to the threshold is a tie, whose decision is not defined.",
-            ".param count=9 thresh=8",
-            header(),
-            "VCNT cntn 0 {count}\nRCNT cntn 0 1meg\nVTHR thrn 0 {thresh}\nRTHR thrn 0 1meg",
-            "* ---- host ----"] + host_text + [
-            f".tran {TSTEP} {{{h.cyc:g}*per}} 0 {TSTEP}",
-            CONTROL_HEAD.format(save="v(y) v(ready) v(cntn) v(thrn)"), control, ".endc\n.end\n"]
-    (HERE / "mac1.sp").write_text("\n".join(text))
+    h.extra_sources = "\n".join(host_text)
+    control = "\n".join([
+        at("te", t_eval, 0.95), "meas tran yv find v(y) at=$&te",
+        at("tr0", t_eval, 0.05), "meas tran ready_at_eval find v(ready) at=$&tr0",
+        "meas tran cnt find v(cntn) at=0",
+        "meas tran thr find v(thrn) at=0",
+        "let decision = yv gt half",
+        "let expected = cnt gt thr",
+        "let wrong = abs(decision - expected)",
+        "let not_ready = ready_at_eval lt half",
+        'echo "count = $&cnt"',
+        'echo "thresh = $&thr"',
+        'echo "y_volts = $&yv"',
+        'echo "decision = $&decision"',
+        'echo "expected = $&expected"',
+        'echo "not_ready = $&not_ready"',
+        'echo "wrong_decisions = $&wrong"', ""])
+    deck("mac1", [
+        "one evaluation on transistors, count and threshold from .params.",
+        "Writes weights of one into all 16 rows and the threshold's thermometer",
+        "code into the reference column while the logic is in reset, releases",
+        "reset (wait, both searches), then evaluates A = the first COUNT rows.",
+        "make mac COUNT=9 THRESH=8 CORNER=ss TEMP=100 VDD=1.08 sets them.",
+        "A count equal to the threshold is a tie, whose decision is not defined.",
+    ], h, control, save="v(y) v(ready) v(cntn) v(thrn)",
+        params=".param count=9 thresh=8\nVCNT cntn 0 {count}\nRCNT cntn 0 1meg\n"
+               "VTHR thrn 0 {thresh}\nRTHR thrn 0 1meg")
 
 
 def step():
     h = Host()
     h.reset()
-    h.cyc = 1
     h.write([1] * ROWS, thermo(8))
-    h.set(h.cyc + 0.1, "rstn", 1)
-    h.idle(24)
-    start = h.cyc
+    h.release()
+    h.wake_up()
+    start = h.now()
     for k in range(ROWS + 1):
         h.evaluate(bits(range(k)), 1 if k > 8 else 0, "step")
-    h.clear_a()
-    h.idle(1)
-    control = """wrdata step.dat v(xdut.inp) v(xdut.sae)
-meas tran vbl_y15 find v(xdut.inp) at={%g*perv}
-echo "inp_at_y_count15_v = $&vbl_y15"
-""" % (start + 15 + 0.95) + checks_text(h, ["step"]) + """
-echo "step_decision_failures = $&fails_step"
-"""
+    h.activate([0] * ROWS)
+    h.cycles(1)
+    control = "\n".join([
+        "wrdata step.dat v(xdut.inp) v(xdut.sae)",
+        at("t15", start, 15.95), "meas tran vbl_y15 find v(xdut.inp) at=$&t15",
+        'echo "inp_at_y_count15_v = $&vbl_y15"', ""]) + checks_text(h, ["step"]) + \
+        'echo "step_decision_failures = $&fails_step"\n'
     deck("step", [
         "bitline step per count, counts 0..16 against threshold 8.",
         "Weights of one in all rows, the threshold's thermometer code in the",
@@ -413,38 +460,36 @@ echo "step_decision_failures = $&fails_step"
         "are written to step.dat from the first step cycle on; the post-processor",
         "(python3 -m onecim_meas.step_post) takes INP at each SAE rise and prints",
         "the levels and steps. Also prints INP when Y is sampled at count 15.",
-    ], h, h.cyc, control, save="v(y) v(ready) v(xdut.inp) v(xdut.sae)",
-        tstart=start - 0.5)
+    ], h, control, save="v(y) v(ready) v(xdut.inp) v(xdut.sae)",
+        tstart=(start[0] - 0.5, start[1]), options="")
 
 
 def energy():
     h = Host()
     h.reset()
-    h.cyc = 1
-    w = [1] * ROWS
-    w[ROWS - 1] = 0
+    w = [1] * (ROWS - 1) + [0]
     h.write(w, thermo(14))
-    h.set(h.cyc + 0.1, "rstn", 1)
-    h.idle(24)
+    h.release()
+    h.wake_up()
     h.evaluate([1] * ROWS, 1, "e")
-    start = h.cyc
+    start = h.now()
     for _ in range(4):
         h.evaluate([1] * ROWS, 1, "e")
-    end = h.cyc
-    h.idle(1)
-    control = checks_text(h, ["e"]) + """
-* charge from VDD over four whole cycles of evaluation and precharge
-meas tran q integ i(vdd) from={%g*perv} to={%g*perv}
-let energy_pj = -q * vsup / 4 * 1e12
-echo "energy_failures = $&fails_e"
-echo "energy_pj = $&energy_pj"
-""" % (start, end)
+    end = h.now()
+    h.cycles(1)
+    control = checks_text(h, ["e"]) + "\n".join([
+        "* charge from VDD over four whole cycles of evaluation and precharge",
+        at("ta", start), at("tb", end),
+        "meas tran q integ i(vdd) from=$&ta to=$&tb",
+        "let energy_pj = -q * vsup / 4 * 1e12",
+        'echo "energy_failures = $&fails_e"',
+        'echo "energy_pj = $&energy_pj"', ""])
     deck("energy", [
         "supply energy per evaluation at 100 MHz, every row active.",
         "Weights: 15 ones; reference: threshold 14; A all ones, so count 15",
         "against 14 each cycle. Energy = VDD x charge from VDD over four cycles,",
         "a quarter each. The logic is on VDDL, not measured.",
-    ], h, h.cyc, control, save="v(y) v(ready) i(vdd)")
+    ], h, control, save="v(y) v(ready) i(vdd)", options="")
 
 
 W_CHECKER = [i % 2 for i in range(ROWS)]
@@ -453,129 +498,127 @@ W_CHECKER = [i % 2 for i in range(ROWS)]
 def powerdown():
     h = Host()
     h.reset()
-    h.cyc = 1
     ref = thermo(6)
     h.write(W_CHECKER, ref)
-    h.set(h.cyc + 0.1, "rstn", 1)
-    h.idle(24)
-    h.set(h.cyc + 0.1, "pd", 1)
-    h.mark("pd")
-    h.idle(10)
+    h.release()
+    h.wake_up()
+    h.set(h.now(dx=0.1), "pd", 1)
+    h.hold(20)
     # every write wordline toggles, on inverted data, early in power-down
     for i in range(ROWS):
-        h.set(h.cyc + 0.05, "wd", 1 - W_CHECKER[i])
-        h.set(h.cyc + 0.05, "wr", 1 - ref[i])
-        h.set(h.cyc + 0.1, f"wwl{i}", 1)
-        h.set(h.cyc + 0.4, f"wwl{i}", 0)
-        h.cyc += 1
-    h.idle(180)
+        h.write_row(i, 1 - W_CHECKER[i], 1 - ref[i])
+    h.hold(2000)
     h.mark("meas_from")
-    h.idle(20)
+    h.hold(200)
     h.mark("meas_to")
-    # row 5 is held written with its own data across the release of PD
-    h.set(h.cyc - 2 + 0.05, "wd", W_CHECKER[5])
-    h.set(h.cyc - 2 + 0.05, "wr", ref[5])
-    h.set(h.cyc - 2 + 0.1, "wwl5", 1)
-    h.set(h.cyc + 0.1, "pd", 0)
-    h.set(h.cyc + 3.1, "wwl5", 0)
-    h.idle(24)
+    # row 5 held written with its own data across the release of PD
+    h.set(h.now(dx=0.1), "wd", W_CHECKER[5])
+    h.set(h.now(dx=0.1), "wr", ref[5])
+    h.set(h.now(dx=0.3), "wwl5", 1)
+    h.set(h.now(dx=1.0), "pd", 0)
+    h.hold(2)
+    h.cycles(3)
+    h.set(h.now(0.1), "wwl5", 0)
+    h.cycles(18)
     h.readback(W_CHECKER, "rb")
     on = [i for i in range(ROWS) if W_CHECKER[i]]
-    h.evaluate(bits(on[:7]), 1, "dec")          # count 7 > 6
-    h.evaluate(bits(on[:5] + [0, 2]), 0, "dec")  # count 5 < 6, two zero rows open
-    h.clear_a()
-    h.idle(1)
-    control = checks_text(h, ["rb", "dec"]) + """
-* supply current in the last 200 ns of a 2.2 us power-down, and its drift
-meas tran qa integ i(vdd) from={%(a)g*perv} to={%(m)g*perv}
-meas tran qb integ i(vdd) from={%(m)g*perv} to={%(b)g*perv}
-let ia = -qa / (10 * perv)
-let ib = -qb / (10 * perv)
-let idd_na = (ia + ib) / 2 * 1e9
-let drift_pct = 100 * (ia - ib) / ib
-meas tran vddv_pd find v(xdut.vddv) at={%(b)g*perv}
-let vddv_mv = vddv_pd * 1000
-echo "idd_na = $&idd_na"
-echo "idd_drift_pct = $&drift_pct"
-echo "vddv_in_pd_mv = $&vddv_mv"
-echo "lost_bits = $&fails_rb"
-echo "wrong_decisions = $&fails_dec"
-""" % {"a": h.marks["meas_from"], "m": h.marks["meas_from"] + 10,
-       "b": h.marks["meas_to"]}
+    h.evaluate(bits(on[:7]), 1, "dec")              # count 7 > 6
+    h.evaluate(bits(on[:5] + [0, 2]), 0, "dec")     # count 5 < 6, two zero rows open
+    h.activate([0] * ROWS)
+    h.cycles(1)
+    a, b = h.marks["meas_from"], h.marks["meas_to"]
+    mid = (a[0], a[1] + 100)
+    control = checks_text(h, ["rb", "dec"]) + "\n".join([
+        "* supply current over the last 200 ns of power-down, in two halves whose",
+        "* drift shows whether it has settled",
+        at("ta", a), at("tm", mid), at("tb", b),
+        "meas tran qa integ i(vdd) from=$&ta to=$&tm",
+        "meas tran qb integ i(vdd) from=$&tm to=$&tb",
+        "let ia = -qa / 100e-9",
+        "let ib = -qb / 100e-9",
+        "let idd_na = (ia + ib) / 2 * 1e9",
+        "let drift_pct = 100 * (ia - ib) / ib",
+        "meas tran vddv_pd find v(xdut.vddv) at=$&tb",
+        "let vddv_mv = vddv_pd * 1000",
+        'echo "idd_na = $&idd_na"',
+        'echo "idd_drift_pct = $&drift_pct"',
+        'echo "vddv_in_pd_mv = $&vddv_mv"',
+        'echo "lost_bits = $&fails_rb"',
+        'echo "wrong_decisions = $&fails_dec"', ""])
     deck("powerdown", [
         "supply current in power-down, and retention.",
         "Writes a checkerboard and threshold 6, calibrates, powers down for",
-        "2.3 us: every write wordline toggles on inverted data early on; the",
-        "current is taken over the last 200 ns (two 100 ns halves, whose drift is",
-        "printed: a settled power-down has a flat current), with VDDV printed",
-        "there. Row 5 is held written with its own data from 2 cycles before the",
-        "release of PD to 3 cycles after. After wake-up: read back every row",
-        "(lost_bits) and two decisions, counts 7 and 5 against threshold 6.",
-    ], h, h.cyc, control, save="v(y) v(ready) i(vdd) v(xdut.vddv)")
+        "2.5 us with the clock held low: every write wordline toggles on inverted",
+        "data early on; the current is taken over the last 200 ns (two 100 ns",
+        "halves, whose drift is printed: a settled power-down has a flat",
+        "current), with VDDV printed there. Row 5's write wordline is held high",
+        "with that row's own data from before the release of PD to 3 cycles",
+        "after. After wake-up: read back every row (lost_bits) and two decisions,",
+        "counts 7 and 5 against threshold 6.",
+    ], h, control, save="v(y) v(ready) i(vdd) v(xdut.vddv)")
 
 
 def wake():
     h = Host()
     h.reset()
-    h.cyc = 1
-    ref = thermo(8)
-    w = [1] * ROWS
-    h.write(w, ref)
-    h.set(h.cyc + 0.1, "rstn", 1)
-    h.idle(24)
-    h.set(h.cyc + 0.1, "pd", 1)
-    h.idle(60)
+    h.write([1] * ROWS, thermo(8))
+    h.release()
+    h.wake_up()
+    h.set(h.now(dx=0.1), "pd", 1)
+    h.hold(300)
     h.mark("release")
-    h.set(h.cyc + 0.1, "pd", 0)
-    # from the release on, every cycle evaluates alternately count 9 and 7
-    for k in range(40):
+    h.set(h.now(dx=0.1), "pd", 0)
+    h.hold(0.5)
+    # from the release on, every cycle evaluates count 9 and count 7 in turn
+    rel = h.now()
+    for k in range(30):
         h.evaluate(bits(range(9 if k % 2 == 0 else 7)), 1 if k % 2 == 0 else 0, "w")
-    h.clear_a()
-    h.idle(1)
-    rel = h.marks["release"]
-    control = """* the first correct read: the first cycle after READY has risen whose
-* decision is right, counted from the release of PD (cycle 1 = the cycle in
-* which PD falls); every later cycle must be right too
-meas tran vddv_rel find v(xdut.vddv) at={%(rel)g*perv}
-let vddv_mv = vddv_rel * 1000
-compose ck values %(cycles)s
-compose ex values %(expects)s
-let cycles = 999
-let late_errors = 0
-let i = 0
-while i < length(ck)
-  let tk = (ck[i] + 0.95) * perv
-  meas tran yv find v(y) at=$&tk
-  let tr0 = (ck[i] + 0.05) * perv
-  meas tran rdy find v(ready) at=$&tr0
-  let ok = abs((yv gt half) - ex[i]) lt 0.5
-  if cycles gt 998
-    if rdy gt half
-      if ok
-        let cycles = ck[i] - %(rel)g + 1
-      end
-    end
-  else
-    if ok eq 0
-      let late_errors = late_errors + 1
-    end
-  end
-  let i = i + 1
-end
-echo "vddv_at_release_mv = $&vddv_mv"
-echo "late_errors = $&late_errors"
-echo "cycles = $&cycles"
-""" % {"rel": rel,
-       "cycles": " ".join(str(c) for (_, c, _) in h.checks),
-       "expects": " ".join(str(e) for (_, _, e) in h.checks)}
+    h.activate([0] * ROWS)
+    h.cycles(1)
+    ch = [(t, e) for (_, t, e) in h.checks]
+    control = "\n".join([
+        "* the first correct read: the first cycle after READY has risen whose",
+        "* decision is right, counted from the release of PD (cycle 1 = the first",
+        "* clock cycle after it); every later cycle must be right too",
+        at("trel", h.marks["release"], 0), "let trel = trel + 0.1e-9",
+        "meas tran vddv_rel find v(xdut.vddv) at=$&trel",
+        "let vddv_mv = vddv_rel * 1000",
+        "compose ck values " + " ".join(f"{t[0]:g}" for t, _ in ch),
+        "compose xk values " + " ".join(f"{t[1]:g}" for t, _ in ch),
+        "compose ex values " + " ".join(str(e) for _, e in ch),
+        "let cycles = 999",
+        "let late_errors = 0",
+        "let i = 0",
+        "while i < length(ck)",
+        "  let tk = (ck[i] + 0.95) * perv + xk[i] * 1e-9",
+        "  meas tran yv find v(y) at=$&tk",
+        "  let tr0 = (ck[i] + 0.05) * perv + xk[i] * 1e-9",
+        "  meas tran rdy find v(ready) at=$&tr0",
+        "  let ok = abs((yv gt half) - ex[i]) lt 0.5",
+        "  if cycles gt 998",
+        "    if rdy gt half",
+        "      if ok",
+        f"        let cycles = ck[i] - {rel[0]:g} + 1",
+        "      end",
+        "    end",
+        "  else",
+        "    if ok eq 0",
+        "      let late_errors = late_errors + 1",
+        "    end",
+        "  end",
+        "  let i = i + 1",
+        "end",
+        'echo "vddv_at_release_mv = $&vddv_mv"',
+        'echo "late_errors = $&late_errors"',
+        'echo "cycles = $&cycles"', ""])
     deck("wake", [
         "cycles from power-down release to the first correct read.",
-        "Weights of one, threshold 8; after 600 ns of power-down (VDDV discharged,",
+        "Weights of one, threshold 8; after 300 ns of power-down (VDDV discharged,",
         "printed at the release), PD falls and every cycle evaluates count 9 and",
-        "count 7 in turn. cycles counts from the cycle of the release to the",
-        "first right decision made with READY high; a wrong decision after it is",
-        "counted in late_errors. 999 means no right decision was seen.",
-    ], h, h.cyc, control, save="v(y) v(ready) v(xdut.vddv)")
+        "count 7 in turn. cycles counts from the first cycle after the release to",
+        "the first right decision made with READY high; a wrong decision after it",
+        "is counted in late_errors. 999 means no right decision was seen.",
+    ], h, control, save="v(y) v(ready) v(xdut.vddv)")
 
 
 if __name__ == "__main__":

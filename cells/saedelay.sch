@@ -202,18 +202,18 @@ transmission gates (about 5 fF) and the SAE inverter in
 about 40 ps (tt); DONE on the top NMOS for the fast fall; T1 and W1
 are shared uncontacted diffusion (0.2 um)} 2180 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -600 0 0 {name=M28 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 -570 0 0 {name=p111 sig_type=std_logic lab=SAE}
+C {lab_pin.sym} 2620 -570 0 0 {name=p111 sig_type=std_logic lab=SAE1}
 C {lab_pin.sym} 2580 -600 0 0 {name=p112 sig_type=std_logic lab=TRK}
 C {lab_pin.sym} 2620 -630 0 0 {name=p113 sig_type=std_logic lab=VDDV}
 C {lab_pin.sym} 2620 -600 2 0 {name=p114 sig_type=std_logic lab=VDDV}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -450 0 0 {name=M29 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 -480 0 0 {name=p115 sig_type=std_logic lab=SAE}
+C {lab_pin.sym} 2620 -480 0 0 {name=p115 sig_type=std_logic lab=SAE1}
 C {lab_pin.sym} 2580 -450 0 0 {name=p116 sig_type=std_logic lab=TRK}
 C {lab_pin.sym} 2620 -420 0 0 {name=p117 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2620 -450 2 0 {name=p118 sig_type=std_logic lab=VSS}
-T {M28, M29: SAE = NOT TRK, so SAE rises only after TRK has
-fallen and falls with TRK's rise; W 0.6/0.3 for the
-amplifier's clock load (about 5 fF)} 2580 -380 0 0 0.2 0.2 {}
+T {M28, M29: SAE1 = NOT TRK, so SAE rises only after TRK has
+fallen and falls with TRK's rise; W 0.6/0.3, a light load
+on TRK; M38-M41 buffer it to SAE} 2580 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -600 0 0 {name=M30 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 -570 0 0 {name=p119 sig_type=std_logic lab=SLB}
 C {lab_pin.sym} 2780 -600 0 0 {name=p120 sig_type=std_logic lab=DONE}
@@ -269,3 +269,28 @@ C {opin.sym} -300 -540 0 0 {name=p153 lab=TRK}
 C {opin.sym} -300 -510 0 0 {name=p154 lab=SAE}
 C {iopin.sym} -300 -480 0 0 {name=p155 lab=VDDV}
 C {iopin.sym} -300 -450 0 0 {name=p156 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -600 0 0 {name=M38 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 -570 0 0 {name=p300 sig_type=std_logic lab=SAE2}
+C {lab_pin.sym} 3580 -600 0 0 {name=p301 sig_type=std_logic lab=SAE1}
+C {lab_pin.sym} 3620 -630 0 0 {name=p302 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 3620 -600 2 0 {name=p303 sig_type=std_logic lab=VDDV}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -450 0 0 {name=M39 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 -480 0 0 {name=p304 sig_type=std_logic lab=SAE2}
+C {lab_pin.sym} 3580 -450 0 0 {name=p305 sig_type=std_logic lab=SAE1}
+C {lab_pin.sym} 3620 -420 0 0 {name=p306 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3620 -450 2 0 {name=p307 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3800 -600 0 0 {name=M40 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3820 -570 0 0 {name=p310 sig_type=std_logic lab=SAE}
+C {lab_pin.sym} 3780 -600 0 0 {name=p311 sig_type=std_logic lab=SAE2}
+C {lab_pin.sym} 3820 -630 0 0 {name=p312 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 3820 -600 2 0 {name=p313 sig_type=std_logic lab=VDDV}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3800 -450 0 0 {name=M41 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3820 -480 0 0 {name=p314 sig_type=std_logic lab=SAE}
+C {lab_pin.sym} 3780 -450 0 0 {name=p315 sig_type=std_logic lab=SAE2}
+C {lab_pin.sym} 3820 -420 0 0 {name=p316 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3820 -450 2 0 {name=p317 sig_type=std_logic lab=VSS}
+T {M38-M41: SAE2 = NOT SAE1, SAE = NOT SAE2, a taper of about
+2.5 a stage: the amplifier's SAE switch (6 um) and reset gates
+load SAE with about 15 fF; 3/1.5 um gives an edge of about 40 ps
+(tt) where the single 0.6/0.3 inverter gave a slow edge with a
+shelf at mid-supply (column bench, mac1 at tt)} 3560 -380 0 0 0.2 0.2 {}

@@ -98,49 +98,72 @@ C {lab_pin.sym} 1220 570 0 1 {name=l45 sig_type=std_logic lab=VDDV}
 C {lab_pin.sym} 1180 600 0 0 {name=l46 sig_type=std_logic lab=SAE}
 C {lab_pin.sym} 1220 630 0 1 {name=l47 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 1220 600 0 1 {name=l48 sig_type=std_logic lab=VDDV}
-T {SR latch of two NAND2 (set_b = ON, reset_b = OP): holds Y while both are reset high, so Y
-changes only after SAE rises. Each latch output sees one NAND input in the same stack position,
-so OP and ON are loaded alike. 0.3u devices: light load on OP/ON.} 0 980 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MP7 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 870 0 1 {name=l49 sig_type=std_logic lab=VDDV}
-C {lab_pin.sym} -20 900 0 0 {name=l50 sig_type=std_logic lab=ON}
-C {lab_pin.sym} 20 930 0 1 {name=l51 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 20 900 0 1 {name=l52 sig_type=std_logic lab=VDDV}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 900 0 0 {name=MP8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 870 0 1 {name=l53 sig_type=std_logic lab=VDDV}
-C {lab_pin.sym} 380 900 0 0 {name=l54 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 420 930 0 1 {name=l55 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 420 900 0 1 {name=l56 sig_type=std_logic lab=VDDV}
+T {Latch outputs OP/ON each drive one inverter (0.6u/0.3u), identical on both sides and
+whatever the stored state, so the decision sees no load that depends on the previous Y; an SR
+latch of two NOR2 on OPB/ONB (reset = OPB, set = ONB) holds Y while both are low (OP, ON reset
+high), so Y changes only after SAE rises. The first cut fed OP/ON into NAND2 gates directly: the
+stored state changed their gate load, and a 17 mV input at the common mode of the count-8 level
+resolved the wrong way (column bench mac1, tt).} 0 980 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 900 0 0 {name=MPI1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 870 0 1 {name=ls500 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 1580 900 0 0 {name=ls501 sig_type=std_logic lab=OP}
+C {lab_pin.sym} 1620 930 0 1 {name=ls502 sig_type=std_logic lab=OPB}
+C {lab_pin.sym} 1620 900 0 1 {name=ls503 sig_type=std_logic lab=VDDV}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 900 0 0 {name=MNI1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 870 0 1 {name=ls504 sig_type=std_logic lab=OPB}
+C {lab_pin.sym} 1980 900 0 0 {name=ls505 sig_type=std_logic lab=OP}
+C {lab_pin.sym} 2020 930 0 1 {name=ls506 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2020 900 0 1 {name=ls507 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1200 0 0 {name=MPI2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 1170 0 1 {name=ls508 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 1580 1200 0 0 {name=ls509 sig_type=std_logic lab=ON}
+C {lab_pin.sym} 1620 1230 0 1 {name=ls510 sig_type=std_logic lab=ONB}
+C {lab_pin.sym} 1620 1200 0 1 {name=ls511 sig_type=std_logic lab=VDDV}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1200 0 0 {name=MNI2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 1170 0 1 {name=ls512 sig_type=std_logic lab=ONB}
+C {lab_pin.sym} 1980 1200 0 0 {name=ls513 sig_type=std_logic lab=ON}
+C {lab_pin.sym} 2020 1230 0 1 {name=ls514 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2020 1200 0 1 {name=ls515 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MP7 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 870 0 1 {name=ls516 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} -20 900 0 0 {name=ls517 sig_type=std_logic lab=OPB}
+C {lab_pin.sym} 20 930 0 1 {name=ls518 sig_type=std_logic lab=NA1}
+C {lab_pin.sym} 20 900 0 1 {name=ls519 sig_type=std_logic lab=VDDV}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 900 0 0 {name=MP8 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 870 0 1 {name=ls520 sig_type=std_logic lab=NA1}
+C {lab_pin.sym} 380 900 0 0 {name=ls521 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 420 930 0 1 {name=ls522 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 420 900 0 1 {name=ls523 sig_type=std_logic lab=VDDV}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 900 0 0 {name=MN7 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 870 0 1 {name=l57 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 780 900 0 0 {name=l58 sig_type=std_logic lab=ON}
-C {lab_pin.sym} 820 930 0 1 {name=l59 sig_type=std_logic lab=NA1}
-C {lab_pin.sym} 820 900 0 1 {name=l60 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 900 0 0 {name=MN8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 870 0 1 {name=l61 sig_type=std_logic lab=NA1}
-C {lab_pin.sym} 1180 900 0 0 {name=l62 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 1220 930 0 1 {name=l63 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1220 900 0 1 {name=l64 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MP9 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 1 {name=l65 sig_type=std_logic lab=VDDV}
-C {lab_pin.sym} -20 1200 0 0 {name=l66 sig_type=std_logic lab=OP}
-C {lab_pin.sym} 20 1230 0 1 {name=l67 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 20 1200 0 1 {name=l68 sig_type=std_logic lab=VDDV}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1200 0 0 {name=MP10 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 1170 0 1 {name=l69 sig_type=std_logic lab=VDDV}
-C {lab_pin.sym} 380 1200 0 0 {name=l70 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 420 1230 0 1 {name=l71 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 420 1200 0 1 {name=l72 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 820 870 0 1 {name=ls524 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 780 900 0 0 {name=ls525 sig_type=std_logic lab=OPB}
+C {lab_pin.sym} 820 930 0 1 {name=ls526 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 900 0 1 {name=ls527 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 900 0 0 {name=MN8 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 870 0 1 {name=ls528 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 1180 900 0 0 {name=ls529 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 1220 930 0 1 {name=ls530 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 900 0 1 {name=ls531 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MP9 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 1 {name=ls532 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} -20 1200 0 0 {name=ls533 sig_type=std_logic lab=ONB}
+C {lab_pin.sym} 20 1230 0 1 {name=ls534 sig_type=std_logic lab=NB1}
+C {lab_pin.sym} 20 1200 0 1 {name=ls535 sig_type=std_logic lab=VDDV}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1200 0 0 {name=MP10 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1170 0 1 {name=ls536 sig_type=std_logic lab=NB1}
+C {lab_pin.sym} 380 1200 0 0 {name=ls537 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 420 1230 0 1 {name=ls538 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 420 1200 0 1 {name=ls539 sig_type=std_logic lab=VDDV}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1200 0 0 {name=MN9 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 1170 0 1 {name=l73 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 780 1200 0 0 {name=l74 sig_type=std_logic lab=OP}
-C {lab_pin.sym} 820 1230 0 1 {name=l75 sig_type=std_logic lab=NB1}
-C {lab_pin.sym} 820 1200 0 1 {name=l76 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=MN10 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1170 0 1 {name=l77 sig_type=std_logic lab=NB1}
-C {lab_pin.sym} 1180 1200 0 0 {name=l78 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 1220 1230 0 1 {name=l79 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1220 1200 0 1 {name=l80 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 1170 0 1 {name=ls540 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 780 1200 0 0 {name=ls541 sig_type=std_logic lab=ONB}
+C {lab_pin.sym} 820 1230 0 1 {name=ls542 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 1200 0 1 {name=ls543 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=MN10 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1170 0 1 {name=ls544 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 1180 1200 0 0 {name=ls545 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 1220 1230 0 1 {name=ls546 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 1200 0 1 {name=ls547 sig_type=std_logic lab=VSS}
 T {Output: Y = Q through two inverters; QB drives an equal dummy inverter so Q and QB are
 loaded alike. Last stage 1.6u/0.8u drives the logic's input and a wire.} 0 1580 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=MP11 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -33,10 +33,14 @@ charge keeps flowing onto the bitline after RWL closes, so a bitline sampled
 at SAE and then left on the amplifier's gates would keep falling while the
 latch resolves.
 
-Design: the replica chain (saedelay) lowers TRK after WLEN falls and before
-SAE rises; TRK opens the matched input switches in the precharge block, in
-use and in calibration, so INP and INN hold the levels of the moment the
-wordlines closed.
+Design: two changes. The cell's long device moved to the bottom of the read
+stack, gated by VDDV, behind the RWL switch and the select device gated by Q,
+so its channel charge has no path to RBL once RWL closes. And the amplifier
+samples before the wordlines close: the replica chain (saedelay) lowers TRK
+at the end of the window, which opens the matched input switches in the
+precharge block (in use and in calibration), SAE rises after TRK, and WLEN
+falls last; INP and INN hold the levels of the end of the window whatever
+the bitlines do afterwards.
 
 Kept by: the step bench, which prints the held input at SAE for counts 0..16
 and again where Y is sampled at count 15.
