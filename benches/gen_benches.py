@@ -203,9 +203,8 @@ CONTROL_HEAD = """\
 .control
 save v(pern) v(supn) {save}
 run
-meas tran perv find v(pern) at=0
-let perv = perv * 1e-9
-meas tran vsup find v(supn) at=0
+let perv = v(pern)[0] * 1e-9
+let vsup = v(supn)[0]
 let half = vsup / 2
 """
 
@@ -411,8 +410,8 @@ def mac1():
     control = "\n".join([
         at("te", t_eval, 0.95), "meas tran yv find v(y) at=$&te",
         at("tr0", t_eval, 0.05), "meas tran ready_at_eval find v(ready) at=$&tr0",
-        "meas tran cnt find v(cntn) at=0",
-        "meas tran thr find v(thrn) at=0",
+        "let cnt = v(cntn)[0]",
+        "let thr = v(thrn)[0]",
         "let decision = yv gt half",
         "let expected = cnt gt thr",
         "let wrong = abs(decision - expected)",
@@ -445,8 +444,8 @@ def step():
     start = h.now()
     for k in range(ROWS + 1):
         h.evaluate(bits(range(k)), 1 if k > 8 else 0, "step")
-    h.activate([0] * ROWS)
-    h.cycles(1)
+    # the record (step.dat) runs from 0.3 of the first step cycle, after the
+    # SAE of the cycle before has fallen, to the end of the last: 17 SAE rises
     control = "\n".join([
         "wrdata step.dat v(xdut.inp) v(xdut.sae)",
         at("t15", start, 15.95), "meas tran vbl_y15 find v(xdut.inp) at=$&t15",
@@ -461,7 +460,7 @@ def step():
         "(python3 -m onecim_meas.step_post) takes INP at each SAE rise and prints",
         "the levels and steps. Also prints INP when Y is sampled at count 15.",
     ], h, control, save="v(y) v(ready) v(xdut.inp) v(xdut.sae)",
-        tstart=(start[0] - 0.5, start[1]), options="")
+        tstart=(start[0] + 0.3, start[1]), options="")
 
 
 def energy():

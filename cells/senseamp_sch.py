@@ -52,10 +52,10 @@ The input sources sit on VSS and their drains are held low by the pair itself wh
 are already formed when SAE rises: the held INP/INN nodes see no kick from a falling tail.
 Trim: T7 = 1 acts on INP, T7 = 0 on INN; T6..T0 the magnitude. At the SAE rise the selected binary capacitors
 (gate overlap of NMOS whose source/drain is SAE) lift a node XP (XN) that reaches INP (INN) through a 1.5 um MIM, so
-the held input rises by about 0.5 mV an LSB at every level and corner; the pair switch sees SAE one buffer later
-(SAEI), after the injection. Figures: scratch trip bisection, schematic, inputs held by the precharge's switch sizes:
-LSB 0.50 mV ff 100 C read level, 0.52 mV ss 0 C threshold-14 level; range +-44 / +-39 mV there; carry steps
-0.23-0.70 mV. benches/trim.sp measures every code transition.""", 0.25)
+the held input rises by the same step at every level; the pair switch sees SAE one buffer later (SAEI), after the
+injection. benches/trim.sp at tt, schematic: mean LSB 0.32-0.33 mV at the read level and thresholds 2, 8, 14 (about
+0.5 mV at small codes, the X swing compresses the top), range +-40.5 to +-41.4 mV, largest step 0.56 mV, no step of
+the wrong sign. Scratch bisection, schematic: LSB at +1 0.50 mV (ff 100 C, read level), 0.52 mV (ss 0 C, threshold 14).""", 0.25)
 
 # ------------------------------------------------------------- ports
 y0 = -200

@@ -30,8 +30,8 @@
 // In ready: rd = rd_req (registered); t = map(c_thr) when rd = 0 and
 // t = map(min(c_read + READ_BIAS, 255)) when rd = 1 (saturating).
 //
-// Power-down (pd = 1, sampled at the falling edge): ready = 0, cal = 0,
-// rd = 0, any search stops, t holds. The wait restarts from zero at every
+// Power-down (pd = 1, at once, with or without a clock edge): ready = 0,
+// cal = 0, rd = 0, any search stops, t holds. The wait restarts from zero at every
 // falling edge that samples pd = 1; WAIT_CYCLES falling edges with pd = 0
 // follow before the first search edge. From pd falling to ready rising:
 // WAIT_CYCLES + 1 + 16 falling edges (21 with WAIT_CYCLES = 4).
@@ -201,31 +201,44 @@ module onecim_ctrl #(
         end
     end
 
+    // state, wait counter and the mode outputs: reset by rst_n and, without
+    // a clock edge, by pd, so that a host that holds the clock in power-down
+    // still gets the wait and both searches after it (a clock stopped while
+    // pd is high would otherwise leave ready high and the old codes in use)
+    wire arst = ~rst_n | pd;
+
+    always_ff @(negedge clk or posedge arst) begin
+        if (arst) begin
+            state <= S_WAIT;
+            cnt   <= '0;
+            cal   <= 1'b0;
+            rd    <= 1'b0;
+            ready <= 1'b0;
+        end else begin
+            state <= state_n;
+            cnt   <= cnt_n;
+            cal   <= cal_n;
+            rd    <= rd_n;
+            ready <= ready_n;
+        end
+    end
+
+    // codes and trim: reset by rst_n only; held through power-down
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state   <= S_WAIT;
-            cnt     <= '0;
             c       <= 8'h80;
             bitm    <= 8'h80;
             c_read  <= 8'h80;
             c_thr   <= 8'h80;
             recal_q <= 1'b0;
             t       <= T_START;
-            cal     <= 1'b0;
-            rd      <= 1'b0;
-            ready   <= 1'b0;
         end else begin
-            state   <= state_n;
-            cnt     <= cnt_n;
             c       <= c_n;
             bitm    <= bitm_n;
             c_read  <= c_read_n;
             c_thr   <= c_thr_n;
             recal_q <= recal;
             t       <= t_n;
-            cal     <= cal_n;
-            rd      <= rd_n;
-            ready   <= ready_n;
         end
     end
 

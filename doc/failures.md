@@ -4,3 +4,63 @@ Each failure met while designing, its cause and its fix; and the attempts
 on any limit still missed. Figures name the bench and corner that made them;
 all are schematic-level (no layout is drawn yet).
 
+## Bit cell and read stack
+
+1. **Long read device gated by Q, on the bitline side.** The first stack (RBL -
+   long NMOS gated by Q - RWL switch - VSS) formed its channel at every read:
+   Q dipped to 0.52 V (L = 10 um) when RWL opened, the channel charge pushed
+   onto RBL (about 2.5 fC) exceeded one count's charge (about 1.6 fC), so RBL
+   ended the window higher than it started, and the charge depended on how
+   recently the cell was read (2.62 against 1.77 fC). Scratch column runs at
+   tt. Fix: RBL - select NMOS gated by Q - RWL switch - long NMOS gated by
+   VDDV - VSS, with the wordlines opened under the precharge.
+2. **Gate tunnelling of the long device.** About 9 nA/um2 at ff, 100 C: over
+   300 nA for 32 cells if its gate sat on an always-on node. Fix: its gate is
+   on VDDV, which collapses in power-down.
+3. **Leakage against length.** In this kit the lv NMOS off current rises with
+   L (0.73 nA at 0.13 um, 2.7 nA at 0.2 um, 9 nA at 0.5 um, ff 100 C): the
+   storage NMOS stay at minimum L, the PMOS at 0.5 um.
+
+## Replica timing chain
+
+4. **WLEN too slow.** A 1.2 um driver gave a 400 ps rise; 3/1.5 um now. A
+   0.3 um stage PMOS let the replica node sag during the turn-on kick; 1 um.
+5. **SAE from one small inverter.** 0.6/0.3 um driving the amplifier's SAE
+   switch (6 um) and reset gates gave a slow edge with a shelf at mid-supply
+   (mac1 bench, tt). Fix: a taper of three inverters to 3/1.5 um.
+
+## Precharge and headers
+
+6. **Header leakage.** 8/0.13 um headers leaked 56 nA at ff, 1.32 V, 100 C;
+   4/0.25 um leak 4.9 nA (scratch run).
+
+## Sense amplifier
+
+7. **Tail-switched latch with held inputs.** When SAE rose, the falling tail
+   pulled the held INP/INN from 0.72 V to about 0.35-0.4 V through the input
+   devices' Cgs, and the latch did not resolve in 3.4 ns (ss, 0 C). Fix: the
+   SAE switch above the input pair, the pair's sources on VSS.
+8. **Slow latch.** 1 um latch devices with a 4 um SAE switch: 0.90/0.94 ns at
+   ss; 2 um and 6 um give 0.62/0.73 ns (sense bench).
+9. **SR latch on the latch outputs.** OP and ON drove NAND2 inputs directly,
+   whose gate load depends on the stored state; in the column (mac1 bench,
+   tt, count 9 against threshold 8) a 17 mV input resolved the wrong way, and
+   the calibration saw Y = 0 at every code. The same amplifier resolved 5 mV
+   correctly with a sharp SAE and fixed inputs. Fix: OP and ON each drive an
+   identical inverter, and a NOR2 SR latch on the inverted outputs; the
+   column's own INP, INN and SAE waveforms then resolve correctly.
+10. **Trim.** The first finger trim (127 units of 0.15/0.5 um a side) was far
+    too strong (+-300 mV, not monotonic) and slowed sensing; capacitive and
+    current-injection trims moved the trip 8x to 57x between the lowest and
+    highest overdrive, or with the wrong sign. See the trim entry below for
+    the design that followed.
+
+## Benches
+
+11. **Reset held from t = 0.** The logic in d_cosim takes its asynchronous
+    reset from an edge: a reset low from the start acted only at the first
+    falling clock edge. The benches start RSTN high and pull it low at 0.1 ns.
+12. **Run time.** With a 20 ps output step ngspice limited its internal step
+    to 20 ps: a 430 ns mac1 run took 6 minutes. A 200 ps output step, the
+    clock held low while the host writes or the macro is powered down, and
+    reltol 1e-3 in the decision benches brought it to about 2.5 minutes.
