@@ -1,56 +1,49 @@
-* offset: sense offset of one mismatch sample before and after the wake-up calibration
-* precharge + senseamp (schematic leaves) with the calibration logic
-* (spice/ctrl.sp: rtl/onecim_ctrl.sv through d_cosim, kit buffers on VDDL).
+* offset: sense offset of one mismatch sample before and after calibration
+* precharge + senseamp (schematic leaves). The trim code is searched by the
+* bench with the calibration logic's own rule (rtl/onecim_ctrl.sv: offset
+* binary c, trial bit kept on Y = 1, monotone map t7 = c7, t6..t0 = c7 ? c6..c0
+* : NOT c6..c0), with both amplifier inputs on the reference bitline (CAL = 1)
+* while the reference sits at the threshold's level, as in the logic's
+* threshold search. The logic itself, through d_cosim, calibrates in the
+* column, wake and mac benches; here the search is bench-side so that a
+* mismatch sample runs without Icarus (about four times faster: d_cosim makes
+* ngspice cut trtol to 1).
+*
 * Bitline load: an estimated 45 fF on each bitline (as in benches/sense.sp).
-* The bench pulls the bitlines through 500 ohm from behavioural sources that sit
-* at vdd while the precharge is on and fall over 1 ns to their levels; PCB, TRK
-* and SAE come through 100 ohm with 30 ps edges, timed as in benches/sense.sp
-* (PCB rises +0.1 ns, bitlines fall 0.2-1.2 ns, TRK falls +1.4 ns, SAE rises
-* +1.6 ns, all return at +5 ns). Clock 100 MHz, high 0-5 ns; the logic samples
-* Y and moves T, CAL, RD at the falling edge.
-* The reference bitline's drive follows RD (a bench-side source): at RD = 1 it
-* stays at the precharge level, as RWLR is gated off; at RD = 0 it falls to the
-* threshold level. In CAL both amplifier inputs sit on RBLR (precharge block).
+* The bench pulls the bitlines through 500 ohm from behavioural sources that
+* sit at vdd while the precharge is on and fall over 1 ns to their levels; PCB,
+* TRK and SAE come through 100 ohm with 30 ps edges, timed as in
+* benches/sense.sp (PCB rises +0.1 ns, bitlines fall 0.2-1.2 ns, TRK falls
+* +1.4 ns, SAE rises +1.6 ns, all return at +5 ns). Clock 100 MHz. The trim
+* lines and CAL change 5.5-6.0 ns into a cycle (precharge), through 100 ohm
+* with a 100 fF bench load each (10 ps edges).
 *
 * Levels: threshold k is at vdd - k * 0.026 V (the count step of the
-* specification); INP = RBL = lev - d/2, INN = RBLR = lev + d/2. A trip point is
-* the d at which Y turns to 1; the offset is that d.
+* specification); outside CAL, INP = RBL = lev - d/2 and INN = RBLR = lev + d/2.
+* A trip point is the d at which Y turns to 1; the offset is that d.
 *
-* Bisection: node acc holds d; 0.5 ns after each decision (3.5-4.0 ns into the
-* cycle) it moves by -u (Y = 1) or +u (Y = 0), u halving each cycle.
-* One transient (d_cosim starts Icarus once a run), cycle n at n x 10 ns:
-*   0-77    the logic runs: reset released at 12 ns; both searches (read code
-*           with RD = 1, threshold code with RD = 0) at threshold 2, READY at
-*           215 ns; cycles 22-28 bisect the residual with the logic holding
-*           T = map(c_thr), u = 4 mV .. 62 uV (reach +-7.9 mV; a residual
-*           beyond that prints residual_mv = 99). RECAL at 291 ns with the
-*           reference at threshold 8: READY at 455 ns, residual cycles 46-52;
-*           RECAL at 531 ns, threshold 14: READY at 695 ns, residual cycles 70-76.
-*   78-97   untrimmed: from 775 ns the bench forces T = map(128) = +0 and
-*           CAL = RD = 0 over the logic's output buffers (sg13g2_buf_2, several
-*           hundred ohm) through 20 ohm behavioural sources; cycles 78-87 at
-*           threshold 8, 88-97 at threshold 14; the first cycle of each makes no
-*           step, then u = 32 mV .. 0.125 mV (reach +-64 mV).
-*   98-107  range: the full code of the side that corrects the sample (code 0
-*           if the untrimmed trip at threshold 14 is positive, else 255),
-*           threshold 14, the same search.
-* Prints residual_mv_thrK and code_thrK for K = 2, 8, 14, residual_mv (worst
-* magnitude of the three), untrimmed_mv (threshold 8, code +0),
-* untrimmed14_mv, range14_mv (trip of the full code less the untrimmed trip,
-* threshold 14), untrimmed_over_range (untrimmed14_mv / |range14_mv|, signed)
-* and sample_s (wall time). The read search's code is not measured as a
-* residual: in READY with RDREQ = 1 the logic adds READ_BIAS on purpose, and
-* the bench keeps RDREQ = 0.
-
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include $ROOT/spice/ctrl.sp
+* Cycle n at n x 10 ns (65 cycles, 650 ns):
+*   0         threshold 2, CAL = 1, c = 128; the first decision is not used
+*   1-8       code search at threshold 2 (8 decisions)
+*   9-14      residual at the found code, CAL = 0: d moves by -u (Y = 1) or
+*             +u (Y = 0) 3.5-4.0 ns into a cycle, u = 8 mV .. 0.25 mV
+*             (reach +-15.75 mV; beyond it residual_mv = 99)
+*   15-22     code search at threshold 8; 23-28 its residual
+*   29-36     code search at threshold 14; 37-42 its residual
+*   43-49     untrimmed, threshold 14, code 127 (-0): u = 32 mV .. 0.5 mV
+*   50-56     the same at code 128 (+0)
+*   57-64     range: the full code of the side that corrects the sample (code 0
+*             if the trip at +0 is positive, else 255), u = 64 mV .. 0.5 mV
+* Codes -0 and +0 both apply the side unit (one LSB, cells/senseamp.sch), so the
+* untrimmed offset is the mean of their trip points.
+* Prints code_thrK and residual_mv_thrK for K = 2, 8, 14, residual_mv (worst
+* magnitude of the three), untrimmed_mv (threshold 14), range14_mv (trip of the
+* full code less the untrimmed trip), untrimmed_over_range (untrimmed_mv /
+* |range14_mv|, signed) and sample_s (wall time).
 
 vdda vdda 0 {vdd}
-VDDL vddl 0 {vdd}
 
-* ---- clock and amplifier phases ----
-VCLK clks 0 pulse(0 {vdd} 0 30p 30p 4.97n 10n)
-RCLK clks clk 100
+* ---- clock phases ----
 vpcb pcbs 0 pulse(0 {vdd} 0.1n 30p 30p 4.9n 10n)
 vtrk trks 0 pulse({vdd} 0 1.4n 30p 30p 3.6n 10n)
 vsae saes 0 pulse(0 {vdd} 1.6n 30p 30p 3.4n 10n)
@@ -64,65 +57,89 @@ rpd 0 pd 100
 * bitline envelope: 0 in precharge, 1 after the 1 ns fall
 venv env 0 pulse(0 1 0.2n 1n 30p 3.8n 10n)
 
-* ---- logic ----
-* reset falls at 1 ns (the logic acts on edges), released at 12 ns;
-* RECAL pulses at 291 and 531 ns (seen at the falling edges 295 and 535 ns)
-VRST rsts 0 pwl(0 {vdd} 1n {vdd} 1.03n 0 12n 0 12.03n {vdd})
-RRST rsts rstn 100
-rrdq 0 rdreq 100
-VREC recs 0 pwl(0 0 291n 0 291.03n {vdd} 311n {vdd} 311.03n 0
-+ 531n 0 531.03n {vdd} 551n {vdd} 551.03n 0)
-RREC recs recal 100
+* ---- CAL: 1 in cycles 0-8, 15-22, 29-36 (changes 5.5 ns into the cycle before) ----
+vcal cals 0 pwl(0 {vdd} 85.5n {vdd} 85.53n 0 145.5n 0 145.53n {vdd}
++ 225.5n {vdd} 225.53n 0 285.5n 0 285.53n {vdd} 365.5n {vdd} 365.53n 0)
+rcal cals cal 100
+ccal cal 0 100f
 
-XCTL clk rstn pd rdreq recal y t0 t1 t2 t3 t4 t5 t6 t7 cal rd ready vddl 0 ctrl vddl={vdd}
+* ---- levels: threshold 2 in 0-14, 8 in 15-28, 14 from 29 (changes in precharge) ----
+vlev lev 0 pwl(0 {vdd - 2*0.026} 145.5n {vdd - 2*0.026} 145.53n {vdd - 8*0.026}
++ 285.5n {vdd - 8*0.026} 285.53n {vdd - 14*0.026})
 
-* ---- override of the logic's outputs from 775 ns: 20 ohm to a target ----
-* en rises over 30 ps at 775 ns (clock low: the trim settles in precharge);
-* T6..T0: 0 (code +0) until 975.5 ns, then 1; T7: 1 until 975.5 ns, then the
-* correcting side held in sgn (sampled from acc at 975-979 ns).
-benv oven 0 v = min(1, max(0, (time - 775n)/30p))
-benf ovf 0 v = min(1, max(0, (time - 975.5n)/30p))
+* ---- code search: node cc holds c/100 V ----
+* Decisions at cycles s..s+7 (s = 1, 15, 29); in the 5.5-6.0 ns window the
+* trial moves by +-2^(6-k)/100 (k = n - s = 0..6) and, at k = 7, by 0 (Y = 1)
+* or -1/100 (Y = 0). cc is set to 1.28 (c = 128) before each search.
+vwc wc 0 pulse(0 1 5.5n 30p 30p 0.47n 10n)
+ccc cc 0 1p
+rcc cc 0 1e12
+.ic v(cc)=1.28
+* ncy: the cycle n; kof: the decision k of a search (-1 outside the searches)
+bncy ncy 0 v = floor(time/10n)
+bkof kof 0 v = (v(ncy) > 0.5 && v(ncy) < 8.5) ? v(ncy) - 1 : ((v(ncy) > 14.5 && v(ncy) < 22.5) ? v(ncy) - 15
++ : ((v(ncy) > 28.5 && v(ncy) < 36.5) ? v(ncy) - 29 : -1))
+bcc 0 cc i = v(wc)*2e-3*(v(kof) < -0.5 ? 0 :
++ (v(kof) < 6.5 ? (v(y) > {vdd/2} ? 1 : -1)*0.01*pow(2, 6 - v(kof))
++ : (v(y) > {vdd/2} ? 0 : -0.01)))
++ + 1e-1*(1.28 - v(cc))*((v(ncy) > 13.5 && v(ncy) < 14.5) || (v(ncy) > 27.5 && v(ncy) < 28.5) ? v(wc) : 0)
+
+* the code applied in cycle n (n from the time 4 ns later, so a change falls
+* 6 ns into the cycle before): the search code, then 127, 128, 0 or 255
 csgn sgn 0 1p
 rsgn sgn 0 1e12
-bsgn 0 sgn i = ((time > 975n) && (time < 979n) ? 1e-2 : 0)*((v(acc) > 0 ? 0 : {vdd}) - v(sgn))
-bov0 0 t0 i = v(oven)*({vdd}*v(ovf) - v(t0))/20
-bov1 0 t1 i = v(oven)*({vdd}*v(ovf) - v(t1))/20
-bov2 0 t2 i = v(oven)*({vdd}*v(ovf) - v(t2))/20
-bov3 0 t3 i = v(oven)*({vdd}*v(ovf) - v(t3))/20
-bov4 0 t4 i = v(oven)*({vdd}*v(ovf) - v(t4))/20
-bov5 0 t5 i = v(oven)*({vdd}*v(ovf) - v(t5))/20
-bov6 0 t6 i = v(oven)*({vdd}*v(ovf) - v(t6))/20
-bov7 0 t7 i = v(oven)*({vdd}*(1 - v(ovf)) + v(sgn)*v(ovf) - v(t7))/20
-bovc 0 cal i = -v(oven)*v(cal)/20
-bovr 0 rd i = -v(oven)*v(rd)/20
+bsgn 0 sgn i = ((time > 564.6n) && (time < 565.5n) ? 1e-2 : 0)*((v(acc) > 0 ? 0 : 1) - v(sgn))
+bcode code 0 v = floor((time + 4n)/10n) < 43 ? floor(100*v(cc) + 0.5) : (floor((time + 4n)/10n) < 50 ? 127
++ : (floor((time + 4n)/10n) < 57 ? 128 : (v(sgn) > 0.5 ? 255 : 0)))
+* side and magnitude: t7 = c >= 128; m = t7 ? c - 128 : 127 - c; bit k of m
+* (the 0.25 keeps floor() off the solver's last digit)
+bmag mag 0 v = v(code) > 127.5 ? v(code) - 128 : 127 - v(code)
+bt7 t7s 0 v = v(code) > 127.5 ? {vdd} : 0
+bt6 t6s 0 v = {vdd}*(floor((v(mag) + 0.25)/64) - 2*floor((v(mag) + 0.25)/128))
+bt5 t5s 0 v = {vdd}*(floor((v(mag) + 0.25)/32) - 2*floor((v(mag) + 0.25)/64))
+bt4 t4s 0 v = {vdd}*(floor((v(mag) + 0.25)/16) - 2*floor((v(mag) + 0.25)/32))
+bt3 t3s 0 v = {vdd}*(floor((v(mag) + 0.25)/8) - 2*floor((v(mag) + 0.25)/16))
+bt2 t2s 0 v = {vdd}*(floor((v(mag) + 0.25)/4) - 2*floor((v(mag) + 0.25)/8))
+bt1 t1s 0 v = {vdd}*(floor((v(mag) + 0.25)/2) - 2*floor((v(mag) + 0.25)/4))
+bt0 t0s 0 v = {vdd}*(floor((v(mag) + 0.25)/1) - 2*floor((v(mag) + 0.25)/2))
+rt7 t7s t7 100
+rt6 t6s t6 100
+rt5 t5s t5 100
+rt4 t4s t4 100
+rt3 t3s t3 100
+rt2 t2s t2 100
+rt1 t1s t1 100
+rt0 t0s t0 100
+ct7 t7 0 100f
+ct6 t6 0 100f
+ct5 t5 0 100f
+ct4 t4 0 100f
+ct3 t3 0 100f
+ct2 t2 0 100f
+ct1 t1 0 100f
+ct0 t0 0 100f
 
-* ---- levels (changes during precharge) ----
-* threshold 2; 8 from 291 ns; 14 from 531 ns; 8 from 775 ns; 14 from 875.5 ns
-VLEV lev 0 pwl(0 {vdd - 2*0.026} 291n {vdd - 2*0.026} 291.03n {vdd - 8*0.026}
-+ 531n {vdd - 8*0.026} 531.03n {vdd - 14*0.026} 775n {vdd - 14*0.026} 775.03n {vdd - 8*0.026}
-+ 875.5n {vdd - 8*0.026} 875.53n {vdd - 14*0.026})
-
-* ---- bisection ----
-* u by cycle n = floor(time/10n), see above; acc is cleared during CAL and in
-* the last 4 ns of cycles 77, 87 and 97.
+* ---- bisection of d: node acc holds d ----
+* u by cycle n = floor(time/10n), see above; acc is cleared during CAL and
+* 6-9 ns into cycles 42, 49 and 56.
 vwa wa 0 pulse(0 1 3.5n 30p 30p 0.47n 10n)
 cacc acc 0 1p
 racc acc 0 1e12
 bacc 0 acc i = v(wa)*(v(y) > {vdd/2} ? -2e-3 : 2e-3) * (
-+ (floor(time/10n) >= 22 && floor(time/10n) <= 28) ? 0.004*pow(2, 22 - floor(time/10n)) :
-+ (floor(time/10n) >= 46 && floor(time/10n) <= 52) ? 0.004*pow(2, 46 - floor(time/10n)) :
-+ (floor(time/10n) >= 70 && floor(time/10n) <= 76) ? 0.004*pow(2, 70 - floor(time/10n)) :
-+ (floor(time/10n) >= 79 && floor(time/10n) <= 87) ? 0.032*pow(2, 79 - floor(time/10n)) :
-+ (floor(time/10n) >= 89 && floor(time/10n) <= 97) ? 0.032*pow(2, 89 - floor(time/10n)) :
-+ (floor(time/10n) >= 99 && floor(time/10n) <= 107) ? 0.032*pow(2, 99 - floor(time/10n)) : 0)
-+ - v(acc)*1e-2*((v(cal) > {vdd/2}) || (time > 776n && time < 780n)
-+ || (time > 876n && time < 880n) || (time > 976n && time < 980n) ? 1 : 0)
++ (floor(time/10n) >= 9 && floor(time/10n) <= 14) ? 0.008*pow(2, 9 - floor(time/10n)) :
++ (floor(time/10n) >= 23 && floor(time/10n) <= 28) ? 0.008*pow(2, 23 - floor(time/10n)) :
++ (floor(time/10n) >= 37 && floor(time/10n) <= 42) ? 0.008*pow(2, 37 - floor(time/10n)) :
++ (floor(time/10n) >= 43 && floor(time/10n) <= 49) ? 0.032*pow(2, 43 - floor(time/10n)) :
++ (floor(time/10n) >= 50 && floor(time/10n) <= 56) ? 0.032*pow(2, 50 - floor(time/10n)) :
++ (floor(time/10n) >= 57 && floor(time/10n) <= 64) ? 0.064*pow(2, 57 - floor(time/10n)) : 0)
++ - v(acc)*1e-2*((v(cal) > {vdd/2}) || (time > 426n && time < 429n) || (time > 496n && time < 499n)
++ || (time > 566n && time < 569n) ? 1 : 0)
 * the differential applies outside CAL only
 bd dd 0 v = v(cal) > {vdd/2} ? 0 : v(acc)
 
-* ---- bitlines ----
+* ---- bitlines: RD = 0 throughout, so the reference falls to the level ----
 bbl bls 0 v = {vdd} - v(env)*({vdd} - v(lev) + v(dd)/2)
-bblr blrs 0 v = {vdd} - v(env)*(v(rd) > {vdd/2} ? 0 : ({vdd} - v(lev) - v(dd)/2))
+bblr blrs 0 v = {vdd} - v(env)*({vdd} - v(lev) - v(dd)/2)
 rbl bls rbl 500
 rblr blrs rblr 500
 * estimated bitline loads, 45 fF each (see above)
@@ -137,71 +154,34 @@ set num_threads=1
 * wall time of the sample (ngspice has no clock of its own; python3 writes and
 * reads a time stamp in the run folder)
 shell python3 -c "import time;open('sample_start.txt','w').write(str(time.time()))"
-save acc y t0 t1 t2 t3 t4 t5 t6 t7 vdda ready
-tran 10p 1080n 0 0.5n
+save acc y cc code vdda cal
+tran 200p 650n 0 0.5n
 * a transient that stopped early fails the sample
 let tend = time[length(time) - 1]
-let vs = v(vdda)[0]
-let half = vs/2
-let tcode = (t7 gt half)*128 + (t6 gt half)*64 + (t5 gt half)*32 + (t4 gt half)*16
-+ + (t3 gt half)*8 + (t2 gt half)*4 + (t1 gt half)*2 + (t0 gt half)
-meas tran tc2 find tcode at=284n
-meas tran tc8 find tcode at=524n
-meas tran tc14 find tcode at=764n
-meas tran tcu find tcode at=874n
-meas tran tcf find tcode at=1074n
-meas tran rdy1 find v(ready) at=284n
-meas tran rdy3 find v(ready) at=764n
-* offset-binary code c from the applied T: T7 = c7, T6..T0 = c7 ? c6..c0 : NOT c6..c0
-let c2 = tc2
-if tc2 < 128
-  let c2 = 127 - tc2
+set bads = 0
+if tend < 649e-9
+  set bads = 1
+  echo "offset: the transient stopped at $&tend s"
 end
-let c8 = tc8
-if tc8 < 128
-  let c8 = 127 - tc8
-end
-let c14 = tc14
-if tc14 < 128
-  let c14 = 127 - tc14
-end
+meas tran c2 find v(code) at=144n
+meas tran c8 find v(code) at=284n
+meas tran c14 find v(code) at=424n
+meas tran cfull find v(code) at=644n
 echo "code_thr2 = $&c2"
 echo "code_thr8 = $&c8"
 echo "code_thr14 = $&c14"
-* the forced codes: +0 (128) and the full code (0 or 255)
-let cu = tcu
-if tcu < 128
-  let cu = 127 - tcu
-end
-let cf = tcf
-if tcf < 128
-  let cf = 127 - tcf
-end
-echo "code_untrimmed = $&cu"
-echo "code_full = $&cf"
-* no READY, or a wrong forced code, voids the residual
-let bad = 0
-if rdy1 < half
-  let bad = 1
-end
-if rdy3 < half
-  let bad = 1
-end
-if abs(tcu - 128) > 0.5
-  let bad = 1
-end
-if tend < 1079e-9
-  let bad = 1
-  echo "offset: the transient stopped at $&tend s"
-end
-set bads = "$&bad"
-linearize acc
-let r2 = acc[floor(284.5e-9/10e-12 + 0.5)]*1000
-let r8 = acc[floor(524.5e-9/10e-12 + 0.5)]*1000
-let r14 = acc[floor(764.5e-9/10e-12 + 0.5)]*1000
-let u8 = acc[floor(874.5e-9/10e-12 + 0.5)]*1000
-let u14 = acc[floor(974.5e-9/10e-12 + 0.5)]*1000
-let tfull = acc[floor(1074.5e-9/10e-12 + 0.5)]*1000
+echo "code_full = $&cfull"
+meas tran r2v find v(acc) at=144.5n
+meas tran r8v find v(acc) at=284.5n
+meas tran r14v find v(acc) at=424.5n
+meas tran tm0 find v(acc) at=494.5n
+meas tran tp0 find v(acc) at=564.5n
+meas tran tfv find v(acc) at=644.5n
+let r2 = r2v*1000
+let r8 = r8v*1000
+let r14 = r14v*1000
+let u14 = (tm0 + tp0)*500
+let tfull = tfv*1000
 let worst = abs(r2)
 if abs(r8) > worst
   let worst = abs(r8)
@@ -210,7 +190,7 @@ if abs(r14) > worst
   let worst = abs(r14)
 end
 * a residual at the end of its search window fails
-if worst > 7.8
+if worst > 15.5
   let worst = 99
 end
 if $bads > 0
@@ -222,8 +202,7 @@ echo "residual_mv_thr2 = $&r2"
 echo "residual_mv_thr8 = $&r8"
 echo "residual_mv_thr14 = $&r14"
 echo "residual_mv = $&worst"
-echo "untrimmed_mv = $&u8"
-echo "untrimmed14_mv = $&u14"
+echo "untrimmed_mv = $&u14"
 echo "range14_mv = $&rng"
 echo "untrimmed_over_range = $&ratio"
 shell python3 -c "import time;print('sample_s%c=%c%.1f'%(32,32,time.time()-float(open('sample_start.txt').read())))"

@@ -90,15 +90,16 @@ vwb wb 0 pulse(0 1 8n 30p 30p 0.47n {tcyc})
 * n = floor(time / 10 ns) is the cycle; m = n - 13 - 5*floor((n - 13)/5) the
 * cycle within a narrow slot. Cycle 0 makes no step (the latch starts from the
 * operating point); cycles 1..12: u = 32 mV * 2^(1-n); narrow: 0.5 mV * 2^-m;
-* preload 0.5 mV in the last cycle (m = 4) of each narrow slot.
+* preload 0.5 mV in the last cycle of the wide slot (n = 12) and of each
+* narrow slot (m = 4).
 * 1 pF integrates i over the 0.5 ns window: dV = i * 0.5n / 1p
 cacc acc 0 1p
 racc acc 0 1e12
 bacc 0 acc i = v(wa)*(v(y) > vdd/2 ? -2e-3 : 2e-3)
 + * (floor(time/10n) < 1 ? 0 : (floor(time/10n) < 13 ? 0.032*pow(2, 1 - floor(time/10n))
 + : 0.0005*pow(2, -(floor(time/10n) - 13 - 5*floor((floor(time/10n) - 13)/5)))))
-+ + v(wb)*2e-3*(floor(time/10n) < 13 ? 0
-+ : ((floor(time/10n) - 13 - 5*floor((floor(time/10n) - 13)/5)) > 3.5 ? 0.0005 : 0))
++ + v(wb)*2e-3*(floor(time/10n) < 12 ? 0 : (floor(time/10n) < 13 ? 0.0005
++ : ((floor(time/10n) - 13 - 5*floor((floor(time/10n) - 13)/5)) > 3.5 ? 0.0005 : 0)))
 
 * ---- bitlines and the held-input switches ----
 bbl bls 0 v = lev - v(acc)/2
@@ -160,16 +161,12 @@ foreach kk 0 2 8 14
     if st > mx
       let mx = st
     end
-    * wrong sign beyond two search resolutions (the -0 -> +0 step is zero
-    * by design, both apply no capacitor)
+    * wrong sign beyond two search resolutions
     if st < -0.06
       let nm = nm + 1
     end
     * the search ended at the edge of its window (start: previous + 0.5 mV)
     let st0 = st - 0.5
-    if j = 1
-      let st0 = st
-    end
     if abs(st0) > 0.94
       let ur = ur + 1
     end

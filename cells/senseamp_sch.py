@@ -183,5 +183,15 @@ for k in range(7):
     mos("n", f"MSP{k}", xb + 4800, yk, f"TOP{k}", f"EP{k}", "XP", "VSS", wsw, "0.13u", ngs)
     mos("n", f"MSN{k}", xb + 5200, yk, f"TOP{k}", f"EN{k}", "XN", "VSS", wsw, "0.13u", ngs)
 
+# ---------------------------------------------------- trim: side unit
+text(1700, 3100, """Side unit U: one bit-0 capacitor always joined to the side that T7 selects (MSPU on T7, MSNU on T7B; no
+MDU), so code +m applies m + 1 units on XP and -m applies m + 1 on XN. Without it the codes -0 and +0 applied
+nothing: in the calibration (both inputs on one node) the nominal latch then sat exactly balanced and did not
+resolve (column bench at ss and fs stopped with a too small time step, schematic). The -0 -> +0 step is two
+units, inside the trim step limit.""")
+mos("n", "MCU", xb + 4000, 3200, "SAE", "TOPU", "SAE", "VSS", "0.15u", "0.13u")
+mos("n", "MSPU", xb + 4800, 3200, "TOPU", "T7", "XP", "VSS", "0.15u", "0.13u")
+mos("n", "MSNU", xb + 5200, 3200, "TOPU", "T7B", "XN", "VSS", "0.15u", "0.13u")
+
 with open(OUT, "w") as f:
     f.write("\n".join(lines) + "\n")

@@ -55,6 +55,36 @@ all are schematic-level (no layout is drawn yet).
     highest overdrive, or with the wrong sign. See the trim entry below for
     the design that followed.
 
+13. **Trim: the design that followed.** A capacitive trim on the held inputs
+    moves the trip by the same step at every level when its edge reaches the
+    inputs before the pair switches close: SAE itself drives the binary
+    capacitors (NMOS gate overlap, source and drain on SAE), through a divider
+    (3.6 fF MIM into a 48 fF node X held low until SAE), while the pair's
+    switches wait one buffer (SAEI). Attempts: injection 30 ps after the
+    switches turned the trim's sign (ff, ss; scratch runs); a 9.6 um bit 6
+    gave a 2.1-2.7 mV step at the 63 -> 64 carry (X swing compresses the sum
+    of the low bits), 9.0 um fixed it; a 0.15 um bit-6 switch was too slow at
+    ff, switches now half their capacitor's width. trim bench at tt before the
+    side unit of entry 14: LSB 0.32-0.33 mV, range +-40.5 to +-41.4 mV,
+    largest step 0.56 mV.
+14. **No trim at codes -0 and +0.** Both codes applied no capacitor. In the
+    calibration both inputs sit on one node, so the nominal (mismatch-free)
+    latch was exactly balanced at those codes and did not resolve: the column
+    bench stopped with a too small time step at ss (239 ns) and fs (349 ns),
+    and the wake bench at ss (first whole sign-off run). Fix: a side unit
+    (one bit-0 capacitor always on the side that T7 selects), so code +-m
+    applies m + 1 units and no code is balanced; the -0 -> +0 step is two
+    units.
+
+## Logic
+
+15. **Power-down seen only on a clock edge.** The logic sampled PD at the
+    falling clock edge; the benches hold the clock low in power-down, as a
+    host may, so the logic never left READY, kept the old codes, and wake
+    printed 1 cycle (wake bench at tt, ff, sf). Fix: PD resets the state,
+    wait counter, CAL, RD and READY asynchronously; the codes and T are kept.
+    Logic bench after the change: failures 0, unknown after reset 0.
+
 ## Benches
 
 11. **Reset held from t = 0.** The logic in d_cosim takes its asynchronous
