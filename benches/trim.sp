@@ -39,6 +39,12 @@
 * levels at tt on one thread. The largest time step is 0.5 ns: with 3 ns the
 * ff and ss runs stopped with a too small time step on TRK; a transient that
 * stops early fails its level (max_step_mv = 99, unresolved = 999).
+* Integration is backward Euler (gear, maxord = 1): with second order the tt
+* run stopped with a too small time step at 4.15 us (code +79, read level), in
+* the latch's regeneration as the search closed in on a trip point; first
+* order, and separately tighter abstol/chgtol, ran that level through (scratch
+* runs, tt: LSB 0.318 and 0.316 mV, largest step 0.97 and 1.03 mV).
+.options maxord=1
 
 * level: lsel = 0 the read level (vdd), else the threshold-lsel level
 .param lsel = 0
@@ -130,7 +136,7 @@ foreach kk 0 2 8 14
   let nn = 5
   let tstop = (nw + 128*nn)*tc
   set tstops = "$&tstop"
-  tran 50p $tstops 0 0.5n
+  tran 200p $tstops 0 0.5n
   * a transient that stopped early fails the level
   let tend = time[length(time) - 1]
   set endok = 1
@@ -147,7 +153,7 @@ foreach kk 0 2 8 14
   let trip = vector(129)
   let j = 0
   while j < 129
-    let idx = floor(((nw - 1 + nn*j)*tc + 7.8e-9)/50e-12 + 0.5)
+    let idx = floor(((nw - 1 + nn*j)*tc + 7.8e-9)/200e-12 + 0.5)
     let trip[j] = acc[idx]*1000
     let j = j + 1
   end
@@ -210,7 +216,7 @@ foreach kk 0 2 8 14
   alter @vt4[pulse] = [ $vh $vh 0 30p 30p 1 2 ]
   alter @vt5[pulse] = [ $vh $vh 0 30p 30p 1 2 ]
   alter @vt6[pulse] = [ $vh $vh 0 30p 30p 1 2 ]
-  tran 50p 130n 0 0.5n
+  tran 200p 130n 0 0.5n
   let tend = time[length(time) - 1]
   set mok = 1
   if tend < 129.9e-9
@@ -218,7 +224,7 @@ foreach kk 0 2 8 14
     echo "trim: the mirror run stopped at $&tend s"
   end
   linearize acc
-  let idx = floor((12*10e-9 + 7.8e-9)/50e-12 + 0.5)
+  let idx = floor((12*10e-9 + 7.8e-9)/200e-12 + 0.5)
   let tp0 = acc[idx]*1000
   let mir = abs(tp0 + $tp255s)
   if $mok = 0

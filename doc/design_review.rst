@@ -21,9 +21,11 @@ precharge half (5 ns at 100 MHz). The d_cosim wrapper (spice/ctrl.sp) gives
 the outputs a flip-flop's clock-to-output delay and kit output buffers.
 
 Kept by: the column and mac benches (decisions after calibration through the
-logic). Not yet built: an output-delay constraint tied to the next rising edge
-in the flow script, and the routed delays fed back into the d_cosim outputs;
-both are listed in signoff/pending.
+logic), and the flow's constraints (flow/constraint.sdc): T, CAL, RD and
+READY launched at the falling edge must settle 1 ns before the next rising
+edge, timed at the slow and fast corners with a 5 % derate (rows
+flow_setup_slack and flow_hold_slack). Not yet built: the routed delays fed
+back into the d_cosim outputs; listed in signoff/pending (flow_delays_in_cosim).
 
 2. Bitlines falling after the wordlines close
 ---------------------------------------------
@@ -43,7 +45,9 @@ falls last; INP and INN hold the levels of the end of the window whatever
 the bitlines do afterwards.
 
 Kept by: the step bench, which prints the held input at SAE for counts 0..16
-and again where Y is sampled at count 15.
+and again where Y is sampled at count 15, and checks the decisions of counts
+0..16 against threshold 8 with the inputs held until Y is read (own row
+hold_after_window in signoff/onecim.toml).
 
 3. Power-down measured before VDDV had collapsed
 ------------------------------------------------
@@ -57,8 +61,10 @@ power-down, so the write drivers and both write bitlines fall to 0 V within
 nanoseconds and the state at 2 us is the settled one.
 
 Kept by: the powerdown bench takes the current over the last 200 ns of a
-2.3 us power-down in two halves and prints their drift and VDDV there; the
-wake bench prints VDDV at the release of PD.
+2.5 us power-down in two halves and prints their drift and VDDV there; the
+wake bench prints VDDV at the release of PD. Own rows in
+signoff/onecim.toml: pd_vddv_collapsed, pd_current_flat and
+wake_from_collapsed.
 
 4. A weight write overwriting the threshold
 -------------------------------------------
@@ -73,7 +79,8 @@ reference column (doc/design.md, Polarity).
 
 Kept by: the mac bench rewrites the weights alone twice for each threshold,
 with the reference rewritten with its own bits and no RECAL, and checks the
-decisions that follow against the kept threshold.
+decisions that follow against the kept threshold; they count in the row
+decision (mac.wrong_decisions).
 
 5. The write-wordline gate opening before the write drivers have a supply
 -------------------------------------------------------------------------
@@ -88,4 +95,5 @@ reaches the cells only once the drivers have their supply.
 
 Kept by: the powerdown bench holds row 5's write wordline high (with that
 row's own data) from two cycles before the release of PD to three cycles
-after, and reads every row back after wake-up.
+after, and reads every row back after wake-up (own row write_across_release
+in signoff/onecim.toml).

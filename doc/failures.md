@@ -87,10 +87,43 @@ all are schematic-level (no layout is drawn yet).
 
 ## Benches
 
-11. **Reset held from t = 0.** The logic in d_cosim takes its asynchronous
+16. **Reset held from t = 0.** The logic in d_cosim takes its asynchronous
     reset from an edge: a reset low from the start acted only at the first
     falling clock edge. The benches start RSTN high and pull it low at 0.1 ns.
-12. **Run time.** With a 20 ps output step ngspice limited its internal step
+17. **Run time.** With a 20 ps output step ngspice limited its internal step
     to 20 ps: a 430 ns mac1 run took 6 minutes. A 200 ps output step, the
     clock held low while the host writes or the macro is powered down, and
     reltol 1e-3 in the decision benches brought it to about 2.5 minutes.
+18. **Trim bench stopped in a regeneration.** At tt the trim search stopped
+    with a too small time step at 4.15 us (code +79, read level), in the
+    latch's regeneration as the bisection closed in on a trip point. Fix:
+    backward Euler in that bench (gear, maxord 1); a separate scratch run with
+    tighter abstol and chgtol also ran through.
+19. **Offset bench time.** With the logic in d_cosim a mismatch sample took
+    250-350 s (ngspice cuts trtol to 1 for XSPICE devices; 108 cycles of three
+    calibrations, two searches each). The bench now runs the logic's search
+    rule bench-side: 65 cycles and no XSPICE device, 85-120 s a sample at tt
+    with eight runs at once. Still above the 30 s a sample that CI needs.
+
+## Limits still missed
+
+20. **Sense offset (offset_residual, trim_range), attempt 1.** The offset
+    bench at tt over six mismatch samples (schematic, the bench of this
+    commit) gave untrimmed offsets of 0.0, 3.0, 4.0, 47.5, -51 and beyond
+    -63.5 mV: three samples beyond the trim's +-41 mV range, so their
+    residual after the search is out of reach. The same six samples on the
+    former bench with the logic in d_cosim were alike (two small, four beyond
+    +-29 mV). A fixed-input sweep on sample 1 (scratch, no bisection) showed
+    no hysteresis: its trip point is at +47 mV. The per-device draws of three
+    samples (ngspice `listing e` of the kit's mismatch parameters) show no
+    one input-pair difference above 8.3 mV; the large samples have 2-3 sigma
+    differences on the per-side SAE switches MN3/MN4 (+16.6 mV), on the reset
+    PMOS of DP/DN or OP/ON (+-24 mV) or on the trim clamps MR (-71 mV).
+    Reading of the circuit: with the SAE switch above each half of the pair
+    (entry 7), the pair's drains start near 0 V, in deep triode with little
+    gain, so the first current is set by which side's switch turns on first
+    and by the reset PMOS still on while SAEI rises; their mismatch reaches
+    the input with a gain near one or above. Not yet fixed. Ways to try: one
+    shared tail switch with larger hold capacitance on INP/INN against the
+    kick of entry 7; reset PMOS off before the switches open (a separate
+    earlier phase); larger switch and reset devices.
