@@ -247,6 +247,11 @@ DECISION_OPTIONS = """\
 * halves the run time, and a decision needs only the sign of a 15-30 mV input
 .options reltol=1e-3"""
 
+MAC_OPTIONS = DECISION_OPTIONS + """
+* backward Euler (gear, maxord 1): second order stopped with a too small time
+* step in a latch's regeneration (tt at 928 ns, sf at 548 ns)
+.options maxord=1"""
+
 
 def deck(name, about, host, control, save="v(y) v(ready)", tstart=None, params="",
          options=DECISION_OPTIONS):
@@ -375,7 +380,7 @@ def mac():
         "RECAL) with t-1 ones: A all ones (dense A, sparse W) and A = W; then",
         "15 weights of one: sparse A with t+1 and t-1 ones. The threshold must be",
         "kept across the weight-only writes. Clock from .param fclk.",
-    ], h, control)
+    ], h, control, options=MAC_OPTIONS)
 
 
 def mac1():
