@@ -248,9 +248,11 @@ DECISION_OPTIONS = """\
 .options reltol=1e-3"""
 
 MAC_OPTIONS = DECISION_OPTIONS + """
-* backward Euler (gear, maxord 1): second order stopped with a too small time
-* step in a latch's regeneration (tt at 928 ns, sf at 548 ns)
-.options maxord=1"""
+* trapezoidal integration and 100 Newton iterations a time point: gear 2
+* stopped with a too small time step in a latch's regeneration
+* (tt at 928 ns, sf at 548 ns), at tt also with 100 iterations;
+* backward Euler ran through but took over 30 minutes at every corner
+.options method=trap itl4=100"""
 
 
 def deck(name, about, host, control, save="v(y) v(ready)", tstart=None, params="",

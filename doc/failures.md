@@ -55,7 +55,7 @@ all are schematic-level (no layout is drawn yet).
     highest overdrive, or with the wrong sign. See the trim entry below for
     the design that followed.
 
-13. **Trim: the design that followed.** A capacitive trim on the held inputs
+11. **Trim: the design that followed.** A capacitive trim on the held inputs
     moves the trip by the same step at every level when its edge reaches the
     inputs before the pair switches close: SAE itself drives the binary
     capacitors (NMOS gate overlap, source and drain on SAE), through a divider
@@ -65,9 +65,9 @@ all are schematic-level (no layout is drawn yet).
     gave a 2.1-2.7 mV step at the 63 -> 64 carry (X swing compresses the sum
     of the low bits), 9.0 um fixed it; a 0.15 um bit-6 switch was too slow at
     ff, switches now half their capacitor's width. trim bench at tt before the
-    side unit of entry 14: LSB 0.32-0.33 mV, range +-40.5 to +-41.4 mV,
+    side unit of entry 12: LSB 0.32-0.33 mV, range +-40.5 to +-41.4 mV,
     largest step 0.56 mV.
-14. **No trim at codes -0 and +0.** Both codes applied no capacitor. In the
+12. **No trim at codes -0 and +0.** Both codes applied no capacitor. In the
     calibration both inputs sit on one node, so the nominal (mismatch-free)
     latch was exactly balanced at those codes and did not resolve: the column
     bench stopped with a too small time step at ss (239 ns) and fs (349 ns),
@@ -78,7 +78,7 @@ all are schematic-level (no layout is drawn yet).
 
 ## Logic
 
-15. **Power-down seen only on a clock edge.** The logic sampled PD at the
+13. **Power-down seen only on a clock edge.** The logic sampled PD at the
     falling clock edge; the benches hold the clock low in power-down, as a
     host may, so the logic never left READY, kept the old codes, and wake
     printed 1 cycle (wake bench at tt, ff, sf). Fix: PD resets the state,
@@ -87,19 +87,28 @@ all are schematic-level (no layout is drawn yet).
 
 ## Benches
 
-16. **Reset held from t = 0.** The logic in d_cosim takes its asynchronous
+14. **Reset held from t = 0.** The logic in d_cosim takes its asynchronous
     reset from an edge: a reset low from the start acted only at the first
     falling clock edge. The benches start RSTN high and pull it low at 0.1 ns.
-17. **Run time.** With a 20 ps output step ngspice limited its internal step
+15. **Run time.** With a 20 ps output step ngspice limited its internal step
     to 20 ps: a 430 ns mac1 run took 6 minutes. A 200 ps output step, the
     clock held low while the host writes or the macro is powered down, and
     reltol 1e-3 in the decision benches brought it to about 2.5 minutes.
-18. **Trim bench stopped in a regeneration.** At tt the trim search stopped
+16. **Trim bench stopped in a regeneration.** At tt the trim search stopped
     with a too small time step at 4.15 us (code +79, read level), in the
     latch's regeneration as the bisection closed in on a trip point. Fix:
     backward Euler in that bench (gear, maxord 1); a separate scratch run with
     tighter abstol and chgtol also ran through.
-19. **Offset bench time.** With the logic in d_cosim a mismatch sample took
+17. **mac bench stopped in a regeneration.** With gear 2 the mac bench
+    stopped with a too small time step in a latch's regeneration (first whole
+    sign-off run: tt at 928 ns, sf at 548 ns). Backward Euler (maxord 1) ran
+    through but took over 30 minutes, and the second whole run timed out at
+    every corner; gear 2 with 100 Newton iterations a time point stopped at
+    928 ns again (scratch run at tt, 22 minutes). Fix: trapezoidal integration
+    with 100 iterations, which ran through at tt in 22 minutes beside a
+    loaded sign-off run, with wrong_decisions = 0 (scratch run of the deck
+    of this commit).
+18. **Offset bench time.** With the logic in d_cosim a mismatch sample took
     250-350 s (ngspice cuts trtol to 1 for XSPICE devices; 108 cycles of three
     calibrations, two searches each). The bench now runs the logic's search
     rule bench-side: 65 cycles and no XSPICE device, 85-120 s a sample at tt
@@ -107,7 +116,7 @@ all are schematic-level (no layout is drawn yet).
 
 ## Limits still missed
 
-20. **Sense offset (offset_residual, trim_range), attempt 1.** The offset
+19. **Sense offset (offset_residual, trim_range), attempt 1.** The offset
     bench at tt over six mismatch samples (schematic, the bench of this
     commit) gave untrimmed offsets of 0.0, 3.0, 4.0, 47.5, -51 and beyond
     -63.5 mV: three samples beyond the trim's +-41 mV range, so their
