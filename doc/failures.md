@@ -114,9 +114,26 @@ all are schematic-level (no layout is drawn yet).
     rule bench-side: 65 cycles and no XSPICE device, 85-120 s a sample at tt
     with eight runs at once. Still above the 30 s a sample that CI needs.
 
+19. **Too small time steps elsewhere in the full run (commit 240ea72).**
+    The column bench stopped at ss (269 ns) and sf (318 ns), the powerdown
+    bench at tt (98 ns), 8 of the 200 offset runs near 52 ns (node pcb), and
+    the trim bench's read level at ss and fs. Tried: trapezoidal integration
+    with 100 iterations on the column deck (scratch): tt ran through with 0
+    failures, ss with 2 MAC failures, sf stopped; on the trim deck at tt every
+    level stopped early. Not fixed yet; the column, powerdown and trim decks
+    keep their integration, and the rows stand in signoff/pending.
+20. **Millivolt figures read as volts.** VDDV in power-down and at the
+    release of PD are tens of microvolts, printed in mV (0.0014-0.033);
+    signoff took them for figures without their prefix and failed
+    wake_from_collapsed. Fix: the powerdown and wake benches list them in
+    as_printed.
+21. **Trim bench run time.** Backward Euler and a bisection over 128
+    transitions at four levels: the bench timed out at 30 minutes at every
+    corner in the full run (tt had finished the read level). Not fixed yet.
+
 ## Limits still missed
 
-19. **Sense offset (offset_residual, trim_range), attempt 1.** The offset
+22. **Sense offset (offset_residual, trim_range), attempt 1.** The offset
     bench at tt over six mismatch samples (schematic, the bench of this
     commit) gave untrimmed offsets of 0.0, 3.0, 4.0, 47.5, -51 and beyond
     -63.5 mV: three samples beyond the trim's +-41 mV range, so their
@@ -136,3 +153,6 @@ all are schematic-level (no layout is drawn yet).
     shared tail switch with larger hold capacitance on INP/INN against the
     kick of entry 7; reset PMOS off before the switches open (a separate
     earlier phase); larger switch and reset devices.
+    Full run of commit 240ea72, 40 samples a corner: residual at most 8 mV
+    in 11 to 13 samples a corner, untrimmed sigma 31 to 44 mV; the spread
+    stays as in the six samples above. Attempts 2 and 3 are still to come.
