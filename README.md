@@ -47,18 +47,20 @@ All figures are from the schematic (leaf cells netlisted from xschem, with
 junction areas and estimated wire loads); no layout is drawn yet, so no figure
 is extracted, and no model exists yet. "Full run" is `signoff run
 signoff/onecim.toml` of commit 240ea72 (2026-12-25); "scratch" is the named
-deck of this commit run by ngspice outside signoff at one corner. Rows not met
-stand in signoff/pending with their reasons.
+deck run by ngspice outside signoff at one corner; "CI run" is .ci/run on a
+clean clone of commit 113f297, which ended SIGNOFF OPEN with function_tt met.
+Rows not met stand in signoff/pending with their reasons.
 
 | row | limit | figure | corner | source, run | status |
 |---|---|---|---|---|---|
-| function_tt: whole column with logic | 0 failures | 0 | tt | schematic, full run (column) | met |
+| function_tt: whole column with logic | 0 failures | 0 | tt | schematic, full run and CI run (column) | met |
 | function: whole column, every corner | 0 failures | 0 at tt, ff, fs; ss and sf stopped with a too small time step | all | schematic, full run (column) | pending |
-| decision: count = threshold -1, +1 | 0 wrong | tt 0, sf 0, fs 0, ff 6; ss still running | all | schematic, scratch (mac, trapezoidal) | pending |
+| decision: count = threshold -1, +1 | 0 wrong | tt 0, ss 5; ff, sf, fs stopped with a too small time step | all | schematic, CI run of 113f297 (mac) | pending |
+| decision_200mhz (stretch, gates nothing) | 0 wrong | 11-12 wrong at every corner | all | schematic, CI run of 113f297 (mac at 200 MHz) | missed |
 | step15: bitline step at count 15 | >= 20 mV | 14.18 mV (tt 22.5, ff 25.9, sf 18.9, fs 21.4) | ss | schematic, full run (step) | pending |
 | offset_residual: after trim | <= 8 mV, 40 samples | <= 8 mV in 11-13 of 38-39 samples a corner | all | schematic, full run (offset) | pending |
 | trim_range: untrimmed over range, 3 sigma | within +-1 | untrimmed sigma 31-44 mV against a range of about +-41 mV | all | schematic, full run (offset) | pending |
-| trim_step: largest trim step | <= 2.5 mV | 1.03 mV at the read level (LSB 0.318 mV); bench timed out at 30 min | tt | schematic, full run (trim) | pending |
+| trim_step: largest trim step | <= 2.5 mV | 1.09 mV over the four levels (LSB 0.318-0.325 mV, range 40.9-41.8 mV); in the full run the bench timed out at 30 min | tt | schematic, scratch (trim deck alone, 81 min) | pending |
 | sense_delay: SAE to Y, 20 mV | <= 1.5 ns | 1.071 ns at 0 C, 0.941 ns at 100 C | ss | schematic, full run (sense) | met |
 | energy: per evaluation, 100 MHz | <= 0.4 pJ | 0.785 pJ | tt | schematic, full run (energy) | pending |
 | powerdown_current | <= 100 nA | 204.6 nA | ff | schematic, full run (powerdown) | pending |
@@ -66,7 +68,7 @@ stand in signoff/pending with their reasons.
 | model_bitline | <= 5 mV | no model yet | tt | - | pending |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | - | RTL in Icarus, full run (logic) | met |
 | flow_violations, setup, hold slack | 0, >= 0, >= 0 | 0, 0.1929 ns, 0.1352 ns | slow, fast | stock flow on the logic, full run (flow) | met |
-| wake_from_collapsed (own) | <= 50 mV | 0.015-0.033 mV | all | schematic, full run (wake) | met |
+| wake_from_collapsed (own) | <= 50 mV | 0.015-0.033 mV | all | schematic, full run and CI run (wake) | met |
 | pd_current_flat (own) | +-10 % | -0.16 % | ff | schematic, full run (powerdown) | met |
 | pd_vddv_collapsed, write_across_release, pd_decisions (own) | 50 mV, 0, 0 | 0.0014-0.0095 mV, 0 bits lost, 0 wrong (ss 1 wrong); tt stopped at 98 ns | all | schematic, full run (powerdown) | pending |
 | hold_after_window (own) | 0 | 0, ss 1 | all | schematic, full run (step) | pending |

@@ -107,7 +107,9 @@ all are schematic-level (no layout is drawn yet).
     928 ns again (scratch run at tt, 22 minutes). Fix: trapezoidal integration
     with 100 iterations, which ran through at tt in 22 minutes beside a
     loaded sign-off run, with wrong_decisions = 0 (scratch run of the deck
-    of this commit).
+    of this commit). At ff, sf and fs it still stops (468, 258 and 239 ns;
+    scratch runs and the CI run of commit 113f297 stopped at the same points).
+    Not fixed there yet.
 18. **Offset bench time.** With the logic in d_cosim a mismatch sample took
     250-350 s (ngspice cuts trtol to 1 for XSPICE devices; 108 cycles of three
     calibrations, two searches each). The bench now runs the logic's search
@@ -129,11 +131,19 @@ all are schematic-level (no layout is drawn yet).
     as_printed.
 21. **Trim bench run time.** Backward Euler and a bisection over 128
     transitions at four levels: the bench timed out at 30 minutes at every
-    corner in the full run (tt had finished the read level). Not fixed yet.
+    corner in the full run (tt had finished the read level); alone at tt
+    beside the CI run it took 81 minutes. Not fixed yet.
+
+22. **A stopped run printed a low count of wrong decisions.** The
+    decision benches' check loop keeps the last value of a measure that
+    failed, so a transient that stopped early still prints a count (fs and
+    sf scratch runs of the mac deck printed 0 after stopping at 239 and
+    258 ns; their ngspice error went to standard error). signoff voids such
+    runs; the loop is not fixed yet and stands in signoff/pending.
 
 ## Limits still missed
 
-22. **Sense offset (offset_residual, trim_range), attempt 1.** The offset
+23. **Sense offset (offset_residual, trim_range), attempt 1.** The offset
     bench at tt over six mismatch samples (schematic, the bench of this
     commit) gave untrimmed offsets of 0.0, 3.0, 4.0, 47.5, -51 and beyond
     -63.5 mV: three samples beyond the trim's +-41 mV range, so their
