@@ -250,8 +250,9 @@ DECISION_OPTIONS = """\
 MAC_OPTIONS = DECISION_OPTIONS + """
 * trapezoidal integration and 100 Newton iterations a time point: gear 2
 * stopped with a too small time step in a latch's regeneration
-* (tt at 928 ns, sf at 548 ns), at tt also with 100 iterations;
-* backward Euler ran through but took over 30 minutes at every corner
+* (tt at 928 ns, sf at 548 ns), at tt also with 100 iterations; backward
+* Euler did not finish within 30 minutes at any corner. Trapezoidal still
+* stops at ff, sf and fs (468, 258, 239 ns)
 .options method=trap itl4=100"""
 
 

@@ -101,9 +101,9 @@ all are schematic-level (no layout is drawn yet).
     tighter abstol and chgtol also ran through.
 17. **mac bench stopped in a regeneration.** With gear 2 the mac bench
     stopped with a too small time step in a latch's regeneration (first whole
-    sign-off run: tt at 928 ns, sf at 548 ns). Backward Euler (maxord 1) ran
-    through but took over 30 minutes, and the second whole run timed out at
-    every corner; gear 2 with 100 Newton iterations a time point stopped at
+    sign-off run: tt at 928 ns, sf at 548 ns). With backward Euler (maxord 1)
+    the second whole run timed out at 30 minutes at every corner, so whether
+    it runs through is not known; gear 2 with 100 Newton iterations a time point stopped at
     928 ns again (scratch run at tt, 22 minutes). Fix: trapezoidal integration
     with 100 iterations, which ran through at tt in 22 minutes beside a
     loaded sign-off run, with wrong_decisions = 0 (scratch run of the deck
