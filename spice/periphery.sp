@@ -1,49 +1,91 @@
-* periphery: the column's kit-cell periphery, hand-written SPICE.
+* periphery: the column's periphery, hand-written SPICE.
 *
-* Always on (VDD): the power-down inverter, the VDDV level detector and the
-* write-wordline gates WWLG[i] = WWL[i] AND NOT PD AND VOK. VOK rises only
-* once VDDV is above the trip of a NAND2 (about 0.6 V at tt, its series NMOS
-* pull the trip above VDD/2), so a write during wake-up cannot reach a cell
-* while the write drivers are still dead, and a WWL toggling in power-down
-* never opens a row.
-* Switched (VDDV): the write drivers, the CAL inverter, the precharge phase
-* PCB and the delayed clock CLKD that starts the replica window, and the one
-* reference wordline RWLR = WLEN AND NOT RD. In power-down an NMOS on PD
-* discharges VDDV, and another clamps RWLR low (the main wordlines have
-* theirs in rwldrv).
+* Always on (VDD): the VDDV level detector, VOK = (VDDV above its trip) AND
+* NOT PD, on thick-oxide devices; and, at each write wordline, an NMOS clamp
+* gated by the PD pin itself. Nothing else of the periphery sits on VDD, so
+* in power-down no always-on gate has an output PMOS off against a low
+* output: the detector's two off paths are stacked thick-oxide devices.
+* Write-wordline gates WWLG[i] = WWL[i] AND VOK sit on VDDV (wwlgate below):
+* in power-down they are unpowered and the clamps hold every WWLG at 0 V, so a
+* WWL pulse or glitch opens no row; after PD falls VOK stays low until VDDV
+* has passed the detector's trip (about half the supply), so a write during
+* wake-up cannot reach a cell while the write drivers are still dead, and a
+* WWLG can never rise above the write drivers' own supply.
+* Switched (VDDV): the write-wordline gates, the write drivers, the CAL
+* inverter, the precharge phase PCB and the delayed clock CLKD that starts
+* the replica window, and the one reference wordline RWLR = WLEN AND NOT RD.
+* In power-down a long NMOS on PD empties VDDV slowly enough that the
+* read stacks' long devices (gates on VDDV) do not couple their source nodes,
+* and through them the bitlines, below ground; another NMOS clamps RWLR low
+* (the main wordlines have theirs in rwldrv).
 *
 * Timing: the wordlines open first, under the precharge, and the precharge
 * releases later (PCB), so the read stacks are already conducting when the
 * window starts; see the phases below.
+
+* wwlgate: one row's write-wordline gate, WWLG = WWL AND VOK on VDDV, and
+* its power-down clamp. Load: two access-gate pairs (4 x 0.2/0.13 um, about
+* 1.5 fF) and the row wire (about 2 fF).
+.subckt wwlgate WWL VOK PD WWLG VDDV VSS
+* NAND2: minimum PMOS, NMOS stack at twice minimum so its fall matches
+XMP1 NB WWL VDDV VDDV sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMP2 NB VOK VDDV VDDV sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMN1 NB WWL S1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.03p ad=0.102p ps=0.2u pd=1.28u
+XMN2 S1 VOK VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.03p ps=1.28u pd=0.2u
+* driver: 0.45/0.13 um PMOS puts WWLG up in well under 0.1 ns on about
+* 4 fF at ss, 1.08 V, 0 C; the write pulse is 1.5 ns
+XMP3 WWLG NB VDDV VDDV sg13_lv_pmos w=0.45u l=0.13u ng=1
+XMN3 WWLG NB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* clamp on the PD pin (always-on level): holds WWLG at 0 V in power-down,
+* when the gate above has no supply; its drain sits at 0 V there, so it
+* leaks nothing. Minimum device: it only holds a node no one drives.
+XMN4 WWLG PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+.ends wwlgate
+
 .subckt periphery PD WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 WD WR CAL RD CLK WLEN WWLG0 WWLG1 WWLG2 WWLG3 WWLG4 WWLG5 WWLG6 WWLG7 WWLG8 WWLG9 WWLG10 WWLG11 WWLG12 WWLG13 WWLG14 WWLG15
 + WBL WBLB WBLR WBLBR PCB CLKD CALB RWLR VDD VDDV VSS
 
 * ---- always on ----
-XPDI PDB PD VDD VSS sg13g2_inv_1
-* VDDV level detector: VOKB low once VDDV passes the NAND2 trip; one inverter
-* restores VOK. Its crowbar current flows only while VDDV ramps.
-XDET VOKB VDDV VDDV VDD VSS sg13g2_nand2_1
-XDETI VOK VOKB VDD VSS sg13g2_inv_1
-* write-wordline gates, one a row; and3_1 is the smallest kit AND3 and drives
-* one row's two access-gate pairs (about 2 fF with the row wire)
-XG0 WWLG0 WWL0 PDB VOK VDD VSS sg13g2_and3_1
-XG1 WWLG1 WWL1 PDB VOK VDD VSS sg13g2_and3_1
-XG2 WWLG2 WWL2 PDB VOK VDD VSS sg13g2_and3_1
-XG3 WWLG3 WWL3 PDB VOK VDD VSS sg13g2_and3_1
-XG4 WWLG4 WWL4 PDB VOK VDD VSS sg13g2_and3_1
-XG5 WWLG5 WWL5 PDB VOK VDD VSS sg13g2_and3_1
-XG6 WWLG6 WWL6 PDB VOK VDD VSS sg13g2_and3_1
-XG7 WWLG7 WWL7 PDB VOK VDD VSS sg13g2_and3_1
-XG8 WWLG8 WWL8 PDB VOK VDD VSS sg13g2_and3_1
-XG9 WWLG9 WWL9 PDB VOK VDD VSS sg13g2_and3_1
-XG10 WWLG10 WWL10 PDB VOK VDD VSS sg13g2_and3_1
-XG11 WWLG11 WWL11 PDB VOK VDD VSS sg13g2_and3_1
-XG12 WWLG12 WWL12 PDB VOK VDD VSS sg13g2_and3_1
-XG13 WWLG13 WWL13 PDB VOK VDD VSS sg13g2_and3_1
-XG14 WWLG14 WWL14 PDB VOK VDD VSS sg13g2_and3_1
-XG15 WWLG15 WWL15 PDB VOK VDD VSS sg13g2_and3_1
+* VDDV level detector on VDD, thick-oxide devices (sg13_hv_*): in power-down
+* VDDV = 0 and PD = 1, so its two off paths are an NMOS stack (first stage,
+* output high) and a PMOS stack (NOR, output low), each of thick-oxide
+* devices, which leak about 0.02-0.05 nA at ff, 1.32 V, 100 C where a kit
+* gate's output PMOS leaks 7.6 nA.
+* First stage: VLB = NOT VDDV. Its PMOS is wide (1 um) and its NMOS stack
+* long (2 x 1 um) to lift the trip: VOK rises at VDDV = 0.59 V at ss, 1.08 V,
+* 0 C and 0.80 V at ff, 1.32 V, 100 C (scratch DC sweep, schematic), well
+* above the NMOS threshold of the write drivers and wordline gates. Its
+* crowbar current flows only while VDDV ramps.
+XDETP1 VLB VDDV VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+XDETN1 VLB VDDV DN1 VSS sg13_hv_nmos w=0.3u l=1u ng=1 as=0.06p ad=0.102p ps=0.4u pd=1.28u
+XDETN2 DN1 VDDV VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.06p ps=1.28u pd=0.4u
+* VOK = NOR(VLB, PD): low at once when PD rises, before VDDV falls; minimum
+* thick-oxide devices; VOK carries 16 gate pairs and about 40 um of wire
+* (about 20 fF in all), and its rise at wake-up has tens of ns to spare
+XDETP2 DM PD VDD VDD sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.06p ps=1.28u pd=0.4u
+XDETP3 VOK VLB DM VDD sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.06p ad=0.102p ps=0.4u pd=1.28u
+XDETN3 VOK VLB VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
+XDETN4 VOK PD VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
+CVOK VOK VSS 8f
 
 * ---- switched supply ----
+* write-wordline gates, one a row (wwlgate above, on VDDV, clamped on PD)
+XG0 WWL0 VOK PD WWLG0 VDDV VSS wwlgate
+XG1 WWL1 VOK PD WWLG1 VDDV VSS wwlgate
+XG2 WWL2 VOK PD WWLG2 VDDV VSS wwlgate
+XG3 WWL3 VOK PD WWLG3 VDDV VSS wwlgate
+XG4 WWL4 VOK PD WWLG4 VDDV VSS wwlgate
+XG5 WWL5 VOK PD WWLG5 VDDV VSS wwlgate
+XG6 WWL6 VOK PD WWLG6 VDDV VSS wwlgate
+XG7 WWL7 VOK PD WWLG7 VDDV VSS wwlgate
+XG8 WWL8 VOK PD WWLG8 VDDV VSS wwlgate
+XG9 WWL9 VOK PD WWLG9 VDDV VSS wwlgate
+XG10 WWL10 VOK PD WWLG10 VDDV VSS wwlgate
+XG11 WWL11 VOK PD WWLG11 VDDV VSS wwlgate
+XG12 WWL12 VOK PD WWLG12 VDDV VSS wwlgate
+XG13 WWL13 VOK PD WWLG13 VDDV VSS wwlgate
+XG14 WWL14 VOK PD WWLG14 VDDV VSS wwlgate
+XG15 WWL15 VOK PD WWLG15 VDDV VSS wwlgate
 * write drivers: buf_2 / inv_2 drive a write bitline of 16 access junctions
 * and its wire (about 20 fF) in well under a nanosecond
 XWD  WBL   WD VDDV VSS sg13g2_buf_2
@@ -78,10 +120,14 @@ XRDI RDB RD VDDV VSS sg13g2_inv_1
 XRWLR RWLR WLEN RDB VDDV VSS sg13g2_and2_2
 * power-down clamp of RWLR (always-on gate PD); minimum device, leakage only
 XMCL RWLR PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-* VDDV discharge in power-down: empties the decap and the drivers' nets in a
-* few ns (1 um: about 0.3 mA at 1.2 V against about 2 pF), so power-down
-* settles at once with VDDV and both write bitlines at 0 V, and wake-up always
-* starts from a collapsed VDDV. Off in use: its leakage is that of a 1 um
-* device (sub-nA at tt).
-XMDIS VDDV PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* VDDV discharge in power-down: a long, minimum-width NMOS, a weak sink that
+* takes VDDV down in about 60 ns to half the supply and to about 1 mV 300 ns
+* after PD rises (ff, 1.32 V, 100 C; 0.9 mV at ss, 1.08 V, 0 C; scratch
+* runs, schematic). A 1 um device emptied it in about 5 ns, and the gates of
+* the read stacks' long devices (on VDDV), falling that fast, coupled their
+* source nodes and through them RBL, RBLR, INP and INN to -0.27 V at ff; at
+* this rate every bitline and amplifier input stays above ground. L = 2 um
+* would leave 48 mV on VDDV at 300 ns at ff, against the header's leakage.
+* Off in use (PD = 0); in power-down its drain sits at 0 V.
+XMDIS VDDV PD VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1
 .ends periphery
