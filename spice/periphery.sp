@@ -59,11 +59,12 @@ XMN4 WWLG PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XDETP1 VLB VDDV VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
 XDETN1 VLB VDDV DN1 VSS sg13_hv_nmos w=0.3u l=1u ng=1 as=0.06p ad=0.102p ps=0.4u pd=1.28u
 XDETN2 DN1 VDDV VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.06p ps=1.28u pd=0.4u
-* VOK = NOR(VLB, PD): low at once when PD rises, before VDDV falls; minimum
-* thick-oxide devices; VOK carries 16 gate pairs and about 40 um of wire
-* (about 20 fF in all), and its rise at wake-up has tens of ns to spare
-XDETP2 DM PD VDD VDD sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.06p ps=1.28u pd=0.4u
-XDETP3 VOK VLB DM VDD sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.06p ad=0.102p ps=0.4u pd=1.28u
+* VOK = NOR(VLB, PD): low at once when PD rises, before VDDV falls. VOK
+* carries 16 gate pairs and about 40 um of wire (about 20 fF in all); the
+* 1 um PMOS stack raises it 5 ns after VLB falls at ss, 1.08 V, 0 C (0.3 um
+* took 11 ns; scratch run), and still leaks only tens of pA in power-down
+XDETP2 DM PD VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.2p ps=2.68u pd=1.4u
+XDETP3 VOK VLB DM VDD sg13_hv_pmos w=1u l=0.4u ng=1 as=0.2p ad=0.34p ps=1.4u pd=2.68u
 XDETN3 VOK VLB VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
 XDETN4 VOK PD VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
 CVOK VOK VSS 8f
