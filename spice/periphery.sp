@@ -8,7 +8,7 @@
 * Write-wordline gates WWLG[i] = WWL[i] AND VOK sit on VDDV (wwlgate below):
 * in power-down they are unpowered and the clamps hold every WWLG at 0 V, so a
 * WWL pulse or glitch opens no row; after PD falls VOK stays low until VDDV
-* has passed the detector's trip (about half the supply), so a write during
+* has passed the detector's trip (0.59-0.80 V), so a write during
 * wake-up cannot reach a cell while the write drivers are still dead, and a
 * WWLG can never rise above the write drivers' own supply.
 * Switched (VDDV): the write-wordline gates, the write drivers, the CAL
@@ -122,9 +122,9 @@ XRWLR RWLR WLEN RDB VDDV VSS sg13g2_and2_2
 * power-down clamp of RWLR (always-on gate PD); minimum device, leakage only
 XMCL RWLR PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * VDDV discharge in power-down: a long, minimum-width NMOS, a weak sink that
-* takes VDDV down in about 60 ns to half the supply and to about 1 mV 300 ns
-* after PD rises (ff, 1.32 V, 100 C; 0.9 mV at ss, 1.08 V, 0 C; scratch
-* runs, schematic). A 1 um device emptied it in about 5 ns, and the gates of
+* takes VDDV to 0.5 V in 55-61 ns and to 1.5 mV 300 ns after PD rises at
+* ff, 1.32 V, 100 C (0.9-2.5 mV at the other corners; scratch runs,
+* schematic). A 1 um device emptied it in about 5 ns, and the gates of
 * the read stacks' long devices (on VDDV), falling that fast, coupled their
 * source nodes and through them RBL, RBLR, INP and INN to -0.27 V at ff; at
 * this rate every bitline and amplifier input stays above ground. L = 2 um

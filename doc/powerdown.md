@@ -1,0 +1,83 @@
+# Power-down current by block
+
+The supply current of the column in power-down at ff, 1.32 V, 100 C (the
+specification's row: at most 100 nA, weights retained, logic excluded),
+split by the block that draws it from VDD, beside the budget of each. All
+figures are from the schematic (leaf cells netlisted from xschem, with
+junction areas and estimated wire loads); no layout is drawn yet.
+
+| block | draws from VDD through | nA | budget, nA |
+|---|---|---|---|
+| storage, weight column (array16) | 16 cells' cross-coupled pairs | 24.05 | |
+| storage, reference column (refcol16) | 16 cells' cross-coupled pairs | 26.62 | |
+| storage, both columns | | 50.67 | 52 |
+| write-wordline gating (16 wwlgate) | nothing: the gates sit on VDDV, which is at 0 V, and each row's clamp on PD has its drain at 0 V | 0 | 15 |
+| VDDV detector (no PD buffer is left) | two stacked thick-oxide paths, both off | -0.06 (below 0.1 in size) | 6 |
+| header (precharge leaf, VDD pin) | 4/0.25 um lv PMOS, off, into the collapsed VDDV | 4.83 | 5 |
+| total | | 55.43 | 78 |
+
+Source: scratch run (schematic), ff, 1.32 V, 100 C, of the periphery of
+commit b45e8b7; mean current over the last 200 ns of a 2.5 us power-down,
+drift between the two 100 ns halves 0.36 %. The powerdown bench
+(`signoff sim signoff/onecim.toml powerdown --corner ff`, with the logic)
+printed 55.54 nA on the same periphery (commit b45e8b7 under test;
+drift 0.004 %, VDDV 0.32 mV in power-down, 0 bits lost, 0 wrong decisions).
+
+Before (commit 05c5706, same scratch deck): 197.3 nA, of which the
+periphery drew 141.7 nA (16 kit AND3 gates on VDD, each leaking through its
+off output PMOS, the kit NAND2 and inverter of the detector and the PD
+inverter), storage 50.7 and the header 4.85 nA. The full run printed
+204.6 nA there.
+
+## How the split was made
+
+A plain ngspice deck, run outside signoff with one thread (`ngspice -b
+DECK` beside the .spiceinit that signoff writes, which loads the kit's PSP
+models): the kit's ff corner (mos ff, res and cap bcs, .temp 100, VDD
+1.32 V), the leaf netlists of build/ (`make build`), spice/array16.sp,
+spice/refcol16.sp and spice/periphery.sp, and the column top spice/onecim.sp
+with one change: the VDD pin of each of XARR, XREF, XPER and XPRE on its own
+net, joined to VDD by a 0 V source (VAMA, VAMR, VAMP, VAMH), whose currents
+are the rows above. No logic: every host pin through 100 ohm (the clock
+through 50 ohm) with 30 ps edges; CLK, CAL, RD, A[15:0] and T[6:0] held low,
+T7 high. The host writes a checkerboard and threshold 6 (a row every 2.5 ns,
+WWL from 0.3 to 1.8 ns of the slot), raises PD at 70 ns, toggles every WWL
+on inverted data 20-60 ns later, holds PD for 2.5 us, and averages the
+current of each source over the last 200 ns
+(`meas tran ... integ i(v.xdut.vama) from=2370n to=2570n`). Then it holds
+row 5's WWL across the release of PD, writes row 3 with inverted data 20 ns
+after it, and reads every cell's Q: 0 bits lost.
+
+## Power-down entry
+
+When VDDV was emptied in about 5 ns (a 1/0.13 um discharge NMOS), the
+gates of the read stacks' long devices, which sit on VDDV, fell faster than
+those devices could hold their source nodes: the source node of every
+cell's long device went to -0.35 V, turned the RWL switches above it on,
+and pulled RBL and RBLR to -0.27 V, INP to -0.16 V and INN to -0.21 V
+(ff, scratch). The replica chain's stage node fell to -0.36 V the same way.
+The discharge device is now 0.15/1 um: VDDV falls to 0.5 V in 55-61 ns
+and is below 3 mV 300 ns after PD rises at every corner. Lowest
+level from PD rising to PD falling (scratch, schematic):
+
+| corner | RBL, RBLR | INP, INN | TRK | WBL, WBLB, WBLR, WBLBR | VDDV 300 ns after PD |
+|---|---|---|---|---|---|
+| ff, 1.32 V, 100 C | +2.5 mV | +2.7 mV | -1.1 mV | -49 mV | 1.5 mV |
+| tt, 1.2 V, 27 C | +182 mV | +182 mV | +56 mV | -46 mV | 1.1 mV |
+| ss, 1.08 V, 0 C | +207 mV | +207 mV | +92 mV | -41 mV | 0.9 mV |
+| sf, 1.08 V, 0 C | +96 mV | +97 mV | +4 mV | -42 mV | 1.3 mV |
+| fs, 1.08 V, 100 C | +152 mV | +156 mV | +61 mV | -41 mV | 2.5 mV |
+
+(ff and ss from the 2.5 us deck above; tt, sf and fs from its first 400 ns.)
+The write bitlines' dip is the dead write drivers' input coupling as WD and
+WR toggle in power-down, not the discharge.
+
+## Wake-up and a write
+
+VOK rises 5.9 ns after PD falls at ff, 1.32 V, 100 C, and 12.0 ns after at
+ss, 1.08 V, 0 C, when VDDV is at 1.16 V and 1.05 V (88 % and 97 % of VDD): the
+detector's trip is 0.59-0.80 V in DC and its thick-oxide stages add their
+delay. At ss, 1.08 V, 0 C a 1.5 ns write pulse reaches WWLG in 99 ps, rises
+in 75 ps (10-90 %) to VDDV (1.06 V) and keeps its 1.52 ns width; row 3,
+written 20 ns after PD falls, flips 72 ps after its WWLG crosses half the
+supply (scratch, schematic).
