@@ -123,7 +123,7 @@ XRWLR RWLR WLEN RDB VDDV VSS sg13g2_and2_2
 XMCL RWLR PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * VDDV discharge in power-down: a long, minimum-width NMOS, a weak sink that
 * takes VDDV to 0.5 V in 55-61 ns and to 1.5 mV 300 ns after PD rises at
-* ff, 1.32 V, 100 C (0.9-2.5 mV at the other corners; scratch runs,
+* ff, 1.32 V, 100 C (0.9-2.6 mV at the other corners; scratch runs,
 * schematic). A 1 um device emptied it in about 5 ns, and the gates of
 * the read stacks' long devices (on VDDV), falling that fast, coupled their
 * source nodes and through them RBL, RBLR, INP and INN to -0.27 V at ff; at

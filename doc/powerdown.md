@@ -66,7 +66,7 @@ level from PD rising to PD falling (scratch, schematic):
 | tt, 1.2 V, 27 C | +182 mV | +182 mV | +56 mV | -46 mV | 1.1 mV |
 | ss, 1.08 V, 0 C | +207 mV | +207 mV | +92 mV | -41 mV | 0.9 mV |
 | sf, 1.08 V, 0 C | +96 mV | +97 mV | +4 mV | -42 mV | 1.3 mV |
-| fs, 1.08 V, 100 C | +152 mV | +156 mV | +61 mV | -41 mV | 2.5 mV |
+| fs, 1.08 V, 100 C | +152 mV | +156 mV | +61 mV | -41 mV | 2.6 mV |
 
 (ff and ss from the 2.5 us deck above; tt, sf and fs from its first 400 ns.)
 The write bitlines' dip is the dead write drivers' input coupling as WD and
