@@ -14,14 +14,17 @@ PYTHON   ?= python3
 CELLS    := cim8t rwldrv precharge senseamp saedelay
 NETLISTS := $(CELLS:%=build/%.spice)
 
-# one evaluation (make mac): defaults as in the datasheet
+# one evaluation (make mac): defaults as in the datasheet. make exports
+# command-line variables to its recipes, and iverilog reads TEMP as its temp
+# folder: none of these reaches a tool's environment.
 COUNT  ?= 9
 THRESH ?= 8
 CORNER ?= ss
 TEMP   ?= 100
 VDD    ?= 1.08
+unexport COUNT THRESH CORNER TEMP VDD
 
-.PHONY: build netlists logic benches mac offset wake test signoff pytest clean
+.PHONY: build netlists logic benches mac offset wake trim crossings test signoff pytest pydeps clean
 
 build: netlists logic
 
@@ -46,9 +49,13 @@ build/onecim_ctrl.vvp: rtl/onecim_ctrl.sv
 benches:
 	$(PYTHON) benches/gen_benches.py
 
+# refuses a count or threshold out of range before any simulation; prints the
+# bench's figures, then one line: decision, expected, PASS or FAIL (exit 1)
 mac: build
-	signoff sim $(CONFIG) mac1 --corner $(CORNER) --at temp=$(TEMP) --at vdd=$(VDD) \
-	  --at count=$(COUNT) --at thresh=$(THRESH)
+	@$(PYTHON) tools/mac_result.py --check $(COUNT) $(THRESH)
+	@signoff sim $(CONFIG) mac1 --corner $(CORNER) --at temp=$(TEMP) --at vdd=$(VDD) \
+	  --at count=$(COUNT) --at thresh=$(THRESH) > build/mac.log 2>&1; \
+	  status=$$?; $(PYTHON) tools/mac_result.py build/mac.log $$status
 
 offset: build
 	signoff sim $(CONFIG) offset --corner tt
@@ -56,7 +63,17 @@ offset: build
 wake: build
 	signoff sim $(CONFIG) wake --corner tt
 
-pytest:
+# the Python packages the project imports, installed where missing
+pydeps:
+	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || \
+	  $(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest
+
+# the crossings of the specification's ranges, outside CI (about 140
+# simulations, at most 8 at once); results recorded in doc/crossings.md
+crossings: build
+	tools/crossings.sh
+
+pytest: pydeps
 	$(PYTHON) -m pytest -q tests
 
 signoff: build

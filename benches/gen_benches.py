@@ -9,6 +9,12 @@ This script only types out those sources and the lists of checked samples,
 which are long and regular; the measurements are meas lines in each deck's
 .control block. Run: python3 benches/gen_benches.py (make benches).
 
+Benches that judge the analog decision alone (mac, step, energy) drive T,
+CAL and RD from the host in place of the logic: CAL = RD = 0 and the trim at
+code +0 (T7 = 1, T6..T0 = 0), on the mismatch-free schematic. Y then drives
+the logic's input buffer and its wire, as in the others. The logic acts
+through d_cosim in mac1, column, powerdown and wake.
+
 Time is counted in clock cycles of the period per (from .param fclk) plus
 nanoseconds during which the host holds the clock low. A clocked cycle runs
 from its start to one period later: CLK low (precharge) in its first half,
@@ -29,6 +35,20 @@ TSTEP = "200p"
 WRITE_SLOT_NS = 2.5
 HOST_SIGNALS = (["rstn", "pd", "rdreq", "recal", "wd", "wr"]
                 + [f"wwl{i}" for i in range(ROWS)] + [f"a{i}" for i in range(ROWS)])
+# what the host drives in place of the logic: CAL, RD and the trim code +0
+BENCH_CODE = {"cal": 0, "rd": 0, "t7": 1, **{f"t{k}": 0 for k in range(7)}}
+
+
+# nodes of the step record, in the order step_post reads them
+STEP_NODES = ["inp", "inn", "rbl", "rblr", "sae", "pcb", "vddv"]
+# the step bench's threshold probe (an instrument outside the macro): a
+# diode-connected lv NMOS of the input devices' length carrying 0.1 uA x W/L,
+# the constant-current threshold, so level16_v can be held to Vth + 0.15 V
+VTH_PROBE = """\
+* threshold probe, outside the macro: constant-current Vth of an lv NMOS
+XMVT vtn vtn 0 0 sg13_lv_nmos w=1u l=0.26u ng=1
+IVT 0 vtn {0.1u*1/0.26}
+RVT vtn 0 1g"""
 
 
 def thermo(t):
@@ -50,9 +70,12 @@ def tex(t):
 class Host:
     """A timeline of host inputs, clock cycles and checked Y samples."""
 
-    def __init__(self):
-        self.level = {s: 0 for s in HOST_SIGNALS}
-        self.events = {s: [] for s in HOST_SIGNALS}
+    def __init__(self, logic=True):
+        self.logic = logic
+        self.signals = HOST_SIGNALS if logic else (
+            [s for s in HOST_SIGNALS if s not in ("rstn", "rdreq", "recal")] + list(BENCH_CODE))
+        self.level = {s: BENCH_CODE.get(s, 0) for s in self.signals}
+        self.events = {s: [] for s in self.signals}
         self.checks = []          # (group, (cycles, ns) of the cycle's start, expected Y)
         self.clock = []           # starts of the clocked cycles
         self.c, self.x = 0, 0.0
@@ -146,7 +169,7 @@ class Host:
 
     def sources(self, skip=()):
         out = []
-        for s in HOST_SIGNALS:
+        for s in self.signals:
             if s in skip:
                 continue
             if not self.events[s]:
@@ -187,16 +210,23 @@ VSUP supn 0 {{vdd}}
 RSUP supn 0 1meg
 
 XDUT vdd 0 clk pd cal rd {a} {wwl} wd wr {t} y onecim
-XCTL clk rstn pd rdreq recal y {t} cal rd ready vddl 0 ctrl vddl={{vdd}}
+{logic}
 * Y's wire to the logic, estimated: 5 fF
 CY y 0 5f
 """
 
+LOGIC = "XCTL clk rstn pd rdreq recal y {t} cal rd ready vddl 0 ctrl vddl={{vdd}}"
+NO_LOGIC = """\
+* the host drives T, CAL and RD; Y drives the logic's input buffer
+XBY yb y vddl 0 sg13g2_buf_1"""
 
-def header():
-    return HEADER.format(a=" ".join(f"a{i}" for i in range(ROWS)),
-                         wwl=" ".join(f"wwl{i}" for i in range(ROWS)),
-                         t=" ".join(f"t{i}" for i in range(8)))
+
+def header(logic=True):
+    t = " ".join(f"t{i}" for i in range(8))
+    text = HEADER.replace(".include $ROOT/spice/ctrl.sp\n", "") if not logic else HEADER
+    return text.format(a=" ".join(f"a{i}" for i in range(ROWS)),
+                       wwl=" ".join(f"wwl{i}" for i in range(ROWS)), t=t,
+                       logic=LOGIC.format(t=t) if logic else NO_LOGIC.replace("{{", "{").replace("}}", "}"))
 
 
 CONTROL_HEAD = """\
@@ -210,16 +240,32 @@ let half = vsup / 2
 
 CHECK_LOOP = """\
 * checked samples of Y, group {group}: cycles and ns of each cycle's start,
-* expected Y; Y is read at 0.95 of the cycle
+* expected Y; Y is read at 0.95 of the cycle (the decision), and 1 ns before
+* CLK falls (late: Y not yet settled there). A measure that fails (a
+* transient that stopped early) leaves -1 and counts as wrong.
 compose ck_{group} values {cycles}
 compose xk_{group} values {ns}
 compose ex_{group} values {expects}
 let fails_{group} = 0
+let late_{group} = 0
 let i = 0
 while i < length(ck_{group})
   let tk = (ck_{group}[i] + 0.95) * perv + xk_{group}[i] * 1e-9
+  let yv = -1
   meas tran yv find v(y) at=$&tk
-  let fails_{group} = fails_{group} + abs((yv gt half) - ex_{group}[i])
+  if yv < 0
+    let fails_{group} = fails_{group} + 1
+  else
+    let fails_{group} = fails_{group} + abs((yv gt half) - ex_{group}[i])
+  end
+  let tk = (ck_{group}[i] + 1) * perv + xk_{group}[i] * 1e-9 - 1e-9
+  let yv = -1
+  meas tran yv find v(y) at=$&tk
+  if yv < 0
+    let late_{group} = late_{group} + 1
+  else
+    let late_{group} = late_{group} + abs((yv gt half) - ex_{group}[i])
+  end
   let i = i + 1
 end
 """
@@ -266,7 +312,7 @@ def deck(name, about, host, control, save="v(y) v(ready)", tstart=None, params="
         text.append(params)
     if options:
         text.append(options)
-    text.append(header())
+    text.append(header(host.logic))
     text.append(host.clock_source())
     text.append("* ---- host ----")
     text.append(host.extra_sources if hasattr(host, "extra_sources") else host.sources())
@@ -274,6 +320,8 @@ def deck(name, about, host, control, save="v(y) v(ready)", tstart=None, params="
     text.append(f".tran {TSTEP} {tex(t_end)} {start} {TSTEP}")
     text.append(CONTROL_HEAD.format(save=save))
     text.append(control)
+    text.append("* CPU time of this run (cpu_s), for the CI budget's table")
+    text.append("shell python3 $ROOT/tools/deck_cpu.py")
     text.append(".endc\n.end\n")
     (HERE / f"{name}.sp").write_text("\n".join(text))
 
@@ -315,6 +363,7 @@ def column():
     h.cycles(1)
     control = checks_text(h, ["rb1", "rb2", "mac"]) + "\n".join([
         "* READY must be high when the reads start after RECAL and after wake-up",
+        "let rdy1 = -1", "let rdy2 = -1",
         at("t1", h.marks["ready1"], 0.05), "meas tran rdy1 find v(ready) at=$&t1",
         at("t2", h.marks["ready2"], 0.05), "meas tran rdy2 find v(ready) at=$&t2",
         "let ready_fails = (rdy1 lt half) + (rdy2 lt half)",
@@ -336,54 +385,83 @@ def column():
 
 
 def mac():
-    h = Host()
-    h.reset()
-    first = True
+    h = Host(logic=False)
+    h.hold(0.5)
     for t in (2, 8, 14):
         ref = thermo(t)
         # weights with t+1 ones, spread over the column
         step = ROWS / (t + 1)
         wa = bits(int(k * step) for k in range(t + 1))
         h.write(wa, ref)
-        if first:
-            h.release()
-            h.wake_up()
-            first = False
-        else:
-            h.recal()
+        h.cycles(2)                                # the clock starts again
         on = [i for i in range(ROWS) if wa[i]]
         g = f"t{t}"
+        h.mark(f"hi{t}")
         h.evaluate(wa, 1, g)                       # A = W rows only: t+1
         h.evaluate([1] * ROWS, 1, g)               # A all ones: t+1
+        h.mark(f"lo{t}")
         h.evaluate(bits(on[:t - 1]), 0, g)         # A on W rows only: t-1
         # the weights alone change (reference rewritten with its own bits)
         wb = bits(on[:t - 1])
         h.write(wb, ref)
+        h.cycles(1)
         h.evaluate([1] * ROWS, 0, g)               # dense A, sparse W: t-1
         h.evaluate(wb, 0, g)
         # dense weights (15 ones), sparse activations
         wc = [1] * (ROWS - 1) + [0]
         h.write(wc, ref)
+        h.cycles(1)
         h.evaluate(bits(range(t + 1)), 1, g)       # sparse A: t+1
         h.evaluate(bits(range(t - 1)), 0, g)       # sparse A: t-1
         h.activate([0] * ROWS)
         h.cycles(1)
+    tie = ["* tie point: the held differential INN - INP as SAE starts to rise",
+           "* (20 % of the supply) at count t+1 and at t-1, same weights; their",
+           "* mean is the amplifier-input offset of the tie itself",
+           "let q = 0.2 * vsup",
+           "let tie_worst = 0"]
+    for t in (2, 8, 14):
+        for side in ("hi", "lo"):
+            tie += [at(f"tc", h.marks[f"{side}{t}"], 0.5),
+                    f"let ts_{side} = -1",
+                    f"meas tran ts_{side} when v(xdut.sae)=$&q rise=1 td=$&tc",
+                    f"let n_{side} = 0",
+                    f"let p_{side} = 0",
+                    f"meas tran n_{side} find v(xdut.inn) at=$&ts_{side}",
+                    f"meas tran p_{side} find v(xdut.inp) at=$&ts_{side}",
+                    f"let d_{side} = n_{side} - p_{side}"]
+        tie += [f"let tie_t{t} = (d_hi + d_lo) / 2 * 1000",
+                "if (ts_hi < 0) | (ts_lo < 0)",
+                f"  let tie_t{t} = 99",
+                "end",
+                f"if abs(tie_t{t}) > tie_worst",
+                f"  let tie_worst = abs(tie_t{t})",
+                "end",
+                f'echo "tie_mv_t{t} = $&tie_t{t}"']
     control = checks_text(h, ["t2", "t8", "t14"]) + "\n".join([
         "let wrong = fails_t2 + fails_t8 + fails_t14",
+        "let late = late_t2 + late_t8 + late_t14",
         'echo "wrong_t2 = $&fails_t2"',
         'echo "wrong_t8 = $&fails_t8"',
         'echo "wrong_t14 = $&fails_t14"',
-        'echo "wrong_decisions = $&wrong"', ""])
+        'echo "wrong_decisions = $&wrong"',
+        "* Y not settled to the right level 1 ns before CLK falls",
+        'echo "late_decisions = $&late"'] + tie + [
+        'echo "tie_offset_mv = $&tie_worst"', ""])
     deck("mac", [
         "decisions at count = threshold -1 and +1, thresholds 2, 8, 14.",
-        "For each threshold: write weights with t+1 ones and the reference's",
-        "thermometer code, calibrate (reset release, then RECAL), evaluate A = W",
-        "rows only, A all ones, and A on t-1 of the W rows; then rewrite the",
-        "weights alone (the reference cells rewritten with their own bits, no",
-        "RECAL) with t-1 ones: A all ones (dense A, sparse W) and A = W; then",
+        "The host drives T at code +0, CAL = RD = 0 (no logic: the decision of",
+        "the mismatch-free column is judged here; the calibration through the",
+        "logic is judged in mac1, column, powerdown and wake). For each",
+        "threshold: write weights with t+1 ones and the reference's thermometer",
+        "code, evaluate A = W rows only, A all ones, and A on t-1 of the W rows;",
+        "then rewrite the weights alone (the reference cells rewritten with their",
+        "own bits) with t-1 ones: A all ones (dense A, sparse W) and A = W; then",
         "15 weights of one: sparse A with t+1 and t-1 ones. The threshold must be",
-        "kept across the weight-only writes. Clock from .param fclk.",
-    ], h, control, options=MAC_OPTIONS)
+        "kept across the weight-only writes. Clock from .param fclk. Also prints",
+        "late_decisions (Y wrong 1 ns before CLK falls) and the tie point's",
+        "offset at the amplifier input for each threshold.",
+    ], h, control, save="v(y) v(xdut.sae) v(xdut.inp) v(xdut.inn)", options=MAC_OPTIONS)
 
 
 def mac1():
@@ -416,6 +494,8 @@ def mac1():
         host_text.append(f"Ra{i} a{i}_s a{i} {{rs}}")
     h.extra_sources = "\n".join(host_text)
     control = "\n".join([
+        "* a measure that fails (a transient that stopped early) leaves -1",
+        "let yv = -1", "let ready_at_eval = -1",
         at("te", t_eval, 0.95), "meas tran yv find v(y) at=$&te",
         at("tr0", t_eval, 0.05), "meas tran ready_at_eval find v(ready) at=$&tr0",
         "let cnt = v(cntn)[0]",
@@ -423,9 +503,10 @@ def mac1():
         "let decision = yv gt half",
         "let expected = cnt gt thr",
         "let wrong = abs(decision - expected)",
+        "if yv < 0",
+        "  let wrong = 1",
+        "end",
         "let not_ready = ready_at_eval lt half",
-        'echo "count = $&cnt"',
-        'echo "thresh = $&thr"',
         'echo "y_volts = $&yv"',
         'echo "decision = $&decision"',
         'echo "expected = $&expected"',
@@ -444,40 +525,45 @@ def mac1():
 
 
 def step():
-    h = Host()
-    h.reset()
+    h = Host(logic=False)
+    h.hold(0.5)
     h.write([1] * ROWS, thermo(8))
-    h.release()
-    h.wake_up()
+    h.cycles(2)
     start = h.now()
     for k in range(ROWS + 1):
-        h.evaluate(bits(range(k)), 1 if k > 8 else 0, "step")
+        if k == 8:                      # the tie: recorded, not judged
+            h.activate(bits(range(k)))
+            h.cycles(1)
+        else:
+            h.evaluate(bits(range(k)), 1 if k > 8 else 0, "step")
     # the record (step.dat) runs from 0.3 of the first step cycle, after the
     # SAE of the cycle before has fallen, to the end of the last: 17 SAE rises
     control = "\n".join([
-        "wrdata step.dat v(xdut.inp) v(xdut.sae)",
+        "wrdata step.dat " + " ".join(f"v(xdut.{n})" for n in STEP_NODES) + " v(vtn)",
         at("t15", start, 15.95), "meas tran vbl_y15 find v(xdut.inp) at=$&t15",
         'echo "inp_at_y_count15_v = $&vbl_y15"', ""]) + checks_text(h, ["step"]) + \
         'echo "step_decision_failures = $&fails_step"\n'
     deck("step", [
         "bitline step per count, counts 0..16 against threshold 8.",
         "Weights of one in all rows, the threshold's thermometer code in the",
-        "reference; after calibration, cycle k opens the first k rows. The held",
-        "amplifier input INP (the main bitline, sampled until TRK falls) and SAE",
-        "are written to step.dat from the first step cycle on; the post-processor",
-        "(python3 -m onecim_meas.step_post) takes INP at each SAE rise and prints",
-        "the levels and steps. Also prints INP when Y is sampled at count 15.",
-    ], h, control, save="v(y) v(ready) v(xdut.inp) v(xdut.sae)",
-        tstart=(start[0] + 0.3, start[1]), options="")
+        "reference, T at code +0 and CAL = RD = 0 from the host (no logic);",
+        "cycle k opens the first k rows. The bitlines, the held amplifier inputs,",
+        "SAE, PCB and VDDV are written to step.dat from the first step cycle on;",
+        "the post-processor (python3 -m onecim_meas.step_post) takes the levels",
+        "at each SAE rise and at each window start and prints steps,",
+        "differentials and levels. Decisions at every count but the tie (8) are",
+        "checked with the inputs held until Y is read. A threshold probe beside",
+        "the macro (vtn) gives the corner's lv NMOS threshold.",
+    ], h, control, save="v(y) v(vtn) " + " ".join(f"v(xdut.{n})" for n in STEP_NODES),
+        tstart=(start[0] + 0.3, start[1]), options="", params=VTH_PROBE)
 
 
 def energy():
-    h = Host()
-    h.reset()
+    h = Host(logic=False)
+    h.hold(0.5)
     w = [1] * (ROWS - 1) + [0]
     h.write(w, thermo(14))
-    h.release()
-    h.wake_up()
+    h.cycles(2)
     h.evaluate([1] * ROWS, 1, "e")
     start = h.now()
     for _ in range(4):
@@ -494,9 +580,10 @@ def energy():
     deck("energy", [
         "supply energy per evaluation at 100 MHz, every row active.",
         "Weights: 15 ones; reference: threshold 14; A all ones, so count 15",
-        "against 14 each cycle. Energy = VDD x charge from VDD over four cycles,",
-        "a quarter each. The logic is on VDDL, not measured.",
-    ], h, control, save="v(y) v(ready) i(vdd)", options="")
+        "against 14 each cycle; T at code +0 and CAL = RD = 0 from the host.",
+        "Energy = VDD x charge from VDD over four cycles, a quarter each. The",
+        "trim and control lines and Y's load are on VDDL, not measured.",
+    ], h, control, save="v(y) i(vdd)", options="")
 
 
 W_CHECKER = [i % 2 for i in range(ROWS)]
@@ -598,10 +685,13 @@ def wake():
         "let i = 0",
         "while i < length(ck)",
         "  let tk = (ck[i] + 0.95) * perv + xk[i] * 1e-9",
+        "  let yv = -1",
         "  meas tran yv find v(y) at=$&tk",
         "  let tr0 = (ck[i] + 0.05) * perv + xk[i] * 1e-9",
+        "  let rdy = -1",
         "  meas tran rdy find v(ready) at=$&tr0",
-        "  let ok = abs((yv gt half) - ex[i]) lt 0.5",
+        "  * a measure that fails (a transient that stopped early) is wrong",
+        "  let ok = (abs((yv gt half) - ex[i]) lt 0.5) & (yv ge 0)",
         "  if cycles gt 998",
         "    if rdy gt half",
         "      if ok",

@@ -12,6 +12,7 @@ import numpy as np
 import pytest
 
 from onecim_meas.step import PolarityError, figures, levels_at_sae, steps
+from onecim_meas.step_post import NODES
 from onecim_meas.wave import WaveformError, crossings, read_wrdata
 
 CASES = Path(__file__).parent / "cases"
@@ -24,7 +25,7 @@ def known(k):
 
 
 def ramp_levels(name="step_ramp.dat"):
-    w = read_wrdata(CASES / name, ["inp", "sae"])
+    w = read_wrdata(CASES / name, NODES)
     return levels_at_sae(*w["inp"], *w["sae"], VDD, 17)
 
 
@@ -48,7 +49,7 @@ def test_swapped_edge_reads_other_levels():
     # the bitline is held from 2.5 to 5.0 ns; SAE rises at 3.0 ns and falls at
     # 5.2 ns, when the bitline is back near VDD: sampling on the wrong edge
     # must not give the known levels
-    w = read_wrdata(CASES / "step_ramp.dat", ["inp", "sae"])
+    w = read_wrdata(CASES / "step_ramp.dat", NODES)
     t_sae, v_sae = w["sae"]
     rise = crossings(t_sae, v_sae, 0.6, "rise")
     fall = crossings(t_sae, v_sae, 0.6, "fall")
@@ -100,7 +101,7 @@ def test_garbled_file_raises(tmp_path, text):
 
 
 def test_wrong_edge_count_raises():
-    w = read_wrdata(CASES / "step_ramp.dat", ["inp", "sae"])
+    w = read_wrdata(CASES / "step_ramp.dat", NODES)
     with pytest.raises(WaveformError):
         levels_at_sae(*w["inp"], *w["sae"], VDD, 16)
 
@@ -119,6 +120,38 @@ def test_post_prints_figures(tmp_path):
     lines = dict(l.split(" = ") for l in r.stdout.splitlines())
     assert float(lines["step15_mv"]) == pytest.approx(22.1, abs=1e-3)
     assert float(lines["vbl0_mv"]) == pytest.approx(1200.0, abs=1e-3)
+
+
+def test_post_differentials_and_levels(tmp_path):
+    # make_cases.py: RBL sits 0.3 mV k below INP, INN equals RBLR, VDDV is
+    # VDD - 1 mV k, RBLR sits 12.5 mV below the count-8 level
+    r = run_post(tmp_path, "step_ramp.dat")
+    assert r.returncode == 0, r.stderr
+    f = {k: float(v) for k, v in (l.split(" = ") for l in r.stdout.splitlines())}
+    assert f["diff_error_mv"] == pytest.approx(4.8, abs=1e-3)
+    ref = known(8) - 12.5e-3
+    for k in (1, 8, 15):
+        assert f[f"held_diff_mv_{k}"] == pytest.approx(1e3 * (ref - known(k)), abs=1e-3)
+        assert f[f"bl_diff_mv_{k}"] == pytest.approx(1e3 * (ref - known(k)) + 0.3 * k, abs=1e-3)
+    assert f["level16_v"] == pytest.approx(known(16), abs=1e-6)
+    assert f["vth_v"] == pytest.approx(0.45, abs=1e-6)
+    assert f["level16_over_vth_v"] == pytest.approx(known(16) - 0.45, abs=1e-6)
+    assert f["vddv_start_v"] == pytest.approx(1.184, abs=1e-6)
+    assert f["vddv_sae_v"] == pytest.approx(1.184, abs=1e-6)
+    # PCB rises at 0.8 ns, before the bitlines fall: they start at VDD
+    assert f["rbl_start_v"] == pytest.approx(1.2, abs=1e-6)
+    assert f["rblr_start_v"] == pytest.approx(1.2, abs=1e-6)
+
+
+def test_post_fails_on_a_missing_node(tmp_path):
+    # a record of two nodes (the former layout) is garbled for the post
+    rows = (CASES / "step_ramp.dat").read_text().splitlines()
+    (tmp_path / "step.dat").write_text("\n".join(" ".join(r.split()[:4]) for r in rows))
+    r = subprocess.run([sys.executable, "-m", "onecim_meas.step_post"], cwd=ROOT,
+                       env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2",
+                            "PATH": "/usr/bin:/bin"}, capture_output=True, text=True)
+    assert r.returncode != 0
+    assert "diff_error_mv" not in r.stdout
 
 
 def test_post_fails_on_missing_and_flipped(tmp_path):

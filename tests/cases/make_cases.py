@@ -1,10 +1,18 @@
 """Generator of the step-measurement test cases in this folder.
 
-Writes known bitline ramps in ngspice's wrdata layout (time, v(inp), time,
-v(sae) on each row): 17 cycles of 10 ns; the bitline falls from VDD = 1.2 V
-between 1.0 and 2.5 ns to a known level, holds until 5.0 ns and returns by
-5.5 ns; SAE rises at 3.0 ns and falls at 5.2 ns (30 ps edges). The files here
-were written by this script: python3 tests/cases/make_cases.py
+Writes known waveforms of the step bench's record in ngspice's wrdata layout
+(time and value of each node of onecim_meas.step_post.NODES on each row: inp,
+inn, rbl, rblr, sae, pcb, vddv): 17 cycles of 10 ns. In cycle k:
+- INP falls from VDD = 1.2 V between 1.0 and 2.5 ns to a known level, holds
+  until 5.0 ns and returns by 5.5 ns; RBL does the same 0.3 mV k lower (a
+  held node that lost 0.3 mV a count), so diff_error_mv is 0.3 mV x 16 =
+  4.8 mV;
+- RBLR and INN fall the same way to the count-8 level less 12.5 mV, alike;
+- SAE rises at 3.0 ns and falls at 5.2 ns; PCB rises at 0.8 ns and falls at
+  5.5 ns (30 ps edges);
+- VDDV sits at VDD - 1 mV k, so the lowest VDDV at a window's start is
+  1.184 V (count 16); the threshold probe vtn sits at 0.45 V.
+The files here were written by this script: python3 tests/cases/make_cases.py
 """
 from pathlib import Path
 
@@ -13,6 +21,7 @@ import numpy as np
 VDD = 1.2
 PERIOD = 10e-9
 HERE = Path(__file__).parent
+HELD_LOSS = 0.3e-3      # RBL below INP, a count
 
 
 def known_levels():
@@ -21,28 +30,36 @@ def known_levels():
     return VDD - 25e-3 * k + 0.1e-3 * k ** 2
 
 
-def cycle_points(level, t0):
-    bl = [(t0, VDD), (t0 + 1.0e-9, VDD), (t0 + 2.5e-9, level), (t0 + 5.0e-9, level),
-          (t0 + 5.5e-9, VDD)]
-    sae = [(t0, 0.0), (t0 + 3.0e-9, 0.0), (t0 + 3.03e-9, VDD), (t0 + 5.2e-9, VDD),
-           (t0 + 5.23e-9, 0.0)]
-    return bl, sae
+def fall(level, t0):
+    return [(t0, VDD), (t0 + 1.0e-9, VDD), (t0 + 2.5e-9, level), (t0 + 5.0e-9, level),
+            (t0 + 5.5e-9, VDD)]
+
+
+def pulse(t0, rise, fall_, low=0.0, high=VDD):
+    return [(t0, low), (t0 + rise, low), (t0 + rise + 30e-12, high), (t0 + fall_, high),
+            (t0 + fall_ + 30e-12, low)]
 
 
 def write(name, levels):
-    bl_pts, sae_pts = [], []
+    ref = known_levels()[8] - 12.5e-3
+    pts = {n: [] for n in ["inp", "inn", "rbl", "rblr", "sae", "pcb", "vddv", "vtn"]}
     for k, lev in enumerate(levels):
-        b, s = cycle_points(lev, k * PERIOD)
-        bl_pts += b
-        sae_pts += s
-    # rows at the corners of both piecewise-linear signals: exact under
-    # linear interpolation, and small
-    t = np.unique(np.round([p[0] for p in bl_pts + sae_pts], 15))
-    bl = np.interp(t, *zip(*bl_pts))
-    sae = np.interp(t, *zip(*sae_pts))
+        t0 = k * PERIOD
+        pts["inp"] += fall(lev, t0)
+        pts["rbl"] += fall(lev - HELD_LOSS * k, t0)
+        pts["rblr"] += fall(ref, t0)
+        pts["inn"] += fall(ref, t0)
+        pts["sae"] += pulse(t0, 3.0e-9, 5.2e-9)
+        pts["pcb"] += pulse(t0, 0.8e-9, 5.5e-9)
+        pts["vddv"] += [(t0, VDD - 1e-3 * k), (t0 + PERIOD - 1e-12, VDD - 1e-3 * k)]
+        pts["vtn"] += [(t0, 0.45), (t0 + PERIOD - 1e-12, 0.45)]
+    # rows at the corners of all piecewise-linear signals: exact under linear
+    # interpolation, and small
+    t = np.unique(np.round([p[0] for v in pts.values() for p in v], 15))
+    cols = [np.interp(t, *zip(*v)) for v in pts.values()]
     with open(HERE / name, "w") as f:
-        for ti, bi, si in zip(t, bl, sae):
-            f.write(f" {ti:.6e} {bi:.6e} {ti:.6e} {si:.6e}\n")
+        for i, ti in enumerate(t):
+            f.write("".join(f" {ti:.6e} {c[i]:.6e}" for c in cols) + "\n")
 
 
 if __name__ == "__main__":
