@@ -56,6 +56,11 @@ def thermo(t):
     return [1 if i < t else 0 for i in range(ROWS)]
 
 
+def changed(old, new):
+    """The rows whose weight differs."""
+    return [i for i in range(ROWS) if old[i] != new[i]]
+
+
 def bits(rows):
     rows = set(rows)
     return [1 if i in rows else 0 for i in range(ROWS)]
@@ -119,9 +124,9 @@ class Host:
         self.set(self.now(dx=1.8), f"wwl{i}", 0)
         self.x += WRITE_SLOT_NS
 
-    def write(self, w, r):
-        """Write weight w[i] and reference bit r[i] into every row."""
-        for i in range(ROWS):
+    def write(self, w, r, rows=range(ROWS)):
+        """Write weight w[i] and reference bit r[i] into the given rows (all)."""
+        for i in rows:
             self.write_row(i, w[i], r[i])
 
     def activate(self, a):
@@ -293,13 +298,10 @@ DECISION_OPTIONS = """\
 * halves the run time, and a decision needs only the sign of a 15-30 mV input
 .options reltol=1e-3"""
 
-MAC_OPTIONS = DECISION_OPTIONS + """
-* trapezoidal integration and 100 Newton iterations a time point: gear 2
-* stopped with a too small time step in a latch's regeneration
-* (tt at 928 ns, sf at 548 ns), at tt also with 100 iterations; backward
-* Euler did not finish within 30 minutes at any corner. Trapezoidal still
-* stops at ff, sf and fs (468, 258, 239 ns)
-.options method=trap itl4=100"""
+MAC_OPTIONS = """\
+* the configuration's integration (gear 2, reltol 1e-4): with the host in
+* place of the logic, reltol 1e-3 stopped with a too small time step at
+* 68 ns (tt, node xdut.xper.pdb) and trapezoidal integration at 618 ns"""
 
 
 def deck(name, about, host, control, save="v(y) v(ready)", tstart=None, params="",
@@ -401,15 +403,16 @@ def mac():
         h.evaluate([1] * ROWS, 1, g)               # A all ones: t+1
         h.mark(f"lo{t}")
         h.evaluate(bits(on[:t - 1]), 0, g)         # A on W rows only: t-1
-        # the weights alone change (reference rewritten with its own bits)
+        # the weights alone change: the host writes the rows that change, each
+        # with its reference cell's own bit
         wb = bits(on[:t - 1])
-        h.write(wb, ref)
+        h.write(wb, ref, changed(wa, wb))
         h.cycles(1)
         h.evaluate([1] * ROWS, 0, g)               # dense A, sparse W: t-1
         h.evaluate(wb, 0, g)
         # dense weights (15 ones), sparse activations
         wc = [1] * (ROWS - 1) + [0]
-        h.write(wc, ref)
+        h.write(wc, ref, changed(wb, wc))
         h.cycles(1)
         h.evaluate(bits(range(t + 1)), 1, g)       # sparse A: t+1
         h.evaluate(bits(range(t - 1)), 0, g)       # sparse A: t-1
@@ -455,12 +458,13 @@ def mac():
         "logic is judged in mac1, column, powerdown and wake). For each",
         "threshold: write weights with t+1 ones and the reference's thermometer",
         "code, evaluate A = W rows only, A all ones, and A on t-1 of the W rows;",
-        "then rewrite the weights alone (the reference cells rewritten with their",
-        "own bits) with t-1 ones: A all ones (dense A, sparse W) and A = W; then",
-        "15 weights of one: sparse A with t+1 and t-1 ones. The threshold must be",
-        "kept across the weight-only writes. Clock from .param fclk. Also prints",
-        "late_decisions (Y wrong 1 ns before CLK falls) and the tie point's",
-        "offset at the amplifier input for each threshold.",
+        "then rewrite the weights alone (the rows that change, their reference",
+        "cells with their own bits) to t-1 ones: A all ones (dense A, sparse W)",
+        "and A = W; then to 15 weights of one: sparse A with t+1 and t-1 ones.",
+        "The threshold must be kept across the weight-only writes. Clock from",
+        ".param fclk. Also prints late_decisions (Y wrong 1 ns before CLK",
+        "falls) and the tie point's offset at the amplifier input for each",
+        "threshold.",
     ], h, control, save="v(y) v(xdut.sae) v(xdut.inp) v(xdut.inn)", options=MAC_OPTIONS)
 
 
@@ -595,8 +599,10 @@ def powerdown():
     ref = thermo(6)
     h.write(W_CHECKER, ref)
     h.release()
-    h.wake_up()
+    # power-down straight after the writes: the logic calibrates after the
+    # wake-up below, where it is judged
     h.set(h.now(dx=0.1), "pd", 1)
+    h.mark("pd_entry")
     h.hold(20)
     # every write wordline toggles, on inverted data, early in power-down
     for i in range(ROWS):
@@ -633,23 +639,35 @@ def powerdown():
         "let idd_na = (ia + ib) / 2 * 1e9",
         "let drift_pct = 100 * (ia - ib) / ib",
         "meas tran vddv_pd find v(xdut.vddv) at=$&tb",
+        "* the lowest level of the nodes that VDDV's discharge pulls on, over",
+        "* the first 100 ns of power-down",
+        at("te0", h.marks["pd_entry"]), "let te1 = te0 + 100e-9",
+        "let low = 0",
+        "foreach nd xdut.rbl xdut.rblr xdut.inp xdut.inn xdut.trk",
+        "  meas tran vlow min v($nd) from=$&te0 to=$&te1",
+        "  if vlow < low",
+        "    let low = vlow",
+        "  end",
+        "end",
         "let vddv_mv = vddv_pd * 1000",
         'echo "idd_na = $&idd_na"',
         'echo "idd_drift_pct = $&drift_pct"',
         'echo "vddv_in_pd_mv = $&vddv_mv"',
         'echo "lost_bits = $&fails_rb"',
-        'echo "wrong_decisions = $&fails_dec"', ""])
+        'echo "wrong_decisions = $&fails_dec"',
+        'echo "pd_entry_low_v = $&low"', ""])
     deck("powerdown", [
         "supply current in power-down, and retention.",
-        "Writes a checkerboard and threshold 6, calibrates, powers down for",
-        "2.5 us with the clock held low: every write wordline toggles on inverted",
-        "data early on; the current is taken over the last 200 ns (two 100 ns",
+        "Writes a checkerboard and threshold 6 with the logic in reset, powers",
+        "down for 2.5 us with the clock held low: every write wordline toggles",
+        "on inverted data early on; the current is taken over the last 200 ns (two 100 ns",
         "halves, whose drift is printed: a settled power-down has a flat",
         "current), with VDDV printed there. Row 5's write wordline is held high",
         "with that row's own data from before the release of PD to 3 cycles",
         "after. After wake-up: read back every row (lost_bits) and two decisions,",
         "counts 7 and 5 against threshold 6.",
-    ], h, control, save="v(y) v(ready) i(vdd) v(xdut.vddv)")
+    ], h, control, save="v(y) v(ready) i(vdd) v(xdut.vddv) v(xdut.rbl) v(xdut.rblr) v(xdut.inp) "
+             "v(xdut.inn) v(xdut.trk)")
 
 
 def wake():
@@ -657,15 +675,15 @@ def wake():
     h.reset()
     h.write([1] * ROWS, thermo(8))
     h.release()
-    h.wake_up()
+    # power-down straight after the writes: the wake-up below calibrates
     h.set(h.now(dx=0.1), "pd", 1)
-    h.hold(300)
+    h.hold(200)
     h.mark("release")
     h.set(h.now(dx=0.1), "pd", 0)
     h.hold(0.5)
     # from the release on, every cycle evaluates count 9 and count 7 in turn
     rel = h.now()
-    for k in range(30):
+    for k in range(26):
         h.evaluate(bits(range(9 if k % 2 == 0 else 7)), 1 if k % 2 == 0 else 0, "w")
     h.activate([0] * ROWS)
     h.cycles(1)
@@ -710,8 +728,9 @@ def wake():
         'echo "cycles = $&cycles"', ""])
     deck("wake", [
         "cycles from power-down release to the first correct read.",
-        "Weights of one, threshold 8; after 300 ns of power-down (VDDV discharged,",
-        "printed at the release), PD falls and every cycle evaluates count 9 and",
+        "Weights of one, threshold 8, written with the logic in reset; after",
+        "200 ns of power-down (VDDV discharged, printed at the release), PD falls",
+        "and each of 26 cycles evaluates count 9 and",
         "count 7 in turn. cycles counts from the first cycle after the release to",
         "the first right decision made with READY high; a wrong decision after it",
         "is counted in late_errors. 999 means no right decision was seen.",
