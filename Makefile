@@ -63,6 +63,13 @@ offset: build
 wake: build
 	signoff sim $(CONFIG) wake --corner tt
 
+# every trim transition at the read level and thresholds 2, 8, 14 (CI checks
+# the carries only); results recorded in doc/trim.md
+TRIM_CORNER ?= tt
+unexport TRIM_CORNER
+trim: build
+	signoff sim $(CONFIG) trim --corner $(TRIM_CORNER) --at full=1
+
 # the Python packages the project imports, installed where missing
 pydeps:
 	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || \

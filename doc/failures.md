@@ -141,6 +141,27 @@ all are schematic-level (no layout is drawn yet).
     258 ns; their ngspice error went to standard error). signoff voids such
     runs; the loop is not fixed yet and stands in signoff/pending.
 
+23. **The check loop counted a stopped run short (entry 22): fixed.** Every
+    check loop of the generated benches now sets the sample to -1 before
+    its measure and counts a sample that stays -1 as wrong; mac1, column
+    and wake do the same for READY. A transient that stops early now prints
+    every unread cycle as a wrong decision (and signoff voids the run).
+24. **The host in place of the logic, and the solver.** The mac, step and
+    energy benches now drive T, CAL and RD from the host (no d_cosim).
+    Without XSPICE devices ngspice keeps trtol at 7 (d_cosim cuts it to 1),
+    and the mac deck's former settings stopped with a too small time step at
+    tt: reltol 1e-3 with gear 2 at 68 ns, trapezoidal integration at 618 ns,
+    both on node xdut.xper.pdb (scratch runs of the deck, commit a165b62).
+    With the configuration's gear 2 and reltol 1e-4 it ran through in 340 s
+    of CPU at tt with no wrong decision (mac bench, commit 920b865); the
+    former deck with the logic took about 17 minutes a corner.
+25. **d_cosim and the time step.** ngspice prints "Reducing trtol to 1 for
+    xspice 'A' devices": every bench with the logic in d_cosim runs with
+    trtol = 1. `set xtrtol=7` in .spiceinit overrides it: the wake deck at
+    tt took 182 s of CPU with it (reltol 1e-3) against 290 s without, and
+    354 s with reltol 1e-4 (scratch runs of the wake deck of commit
+    920b865, 22 cycles each).
+
 ## Limits still missed
 
 23. **Sense offset (offset_residual, trim_range), attempt 1.** The offset
