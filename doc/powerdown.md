@@ -57,20 +57,29 @@ cell's long device went to -0.35 V, turned the RWL switches above it on,
 and pulled RBL and RBLR to -0.27 V, INP to -0.16 V and INN to -0.21 V
 (ff, scratch). The replica chain's stage node fell to -0.36 V the same way.
 The discharge device is now 0.15/1 um: VDDV falls to 0.5 V in 55-61 ns
-and is below 3 mV 300 ns after PD rises at every corner. Lowest
-level from PD rising to PD falling (scratch, schematic):
+and is below 17 mV 200 ns after PD rises at every corner. Lowest level over
+the first 330 ns of power-down (scratch, schematic):
 
-| corner | RBL, RBLR | INP, INN | TRK | WBL, WBLB, WBLR, WBLBR | VDDV 300 ns after PD |
+| corner | RBL, RBLR | INP, INN | TRK | WBL, WBLB, WBLR, WBLBR | VDDV 200 ns after PD |
 |---|---|---|---|---|---|
-| ff, 1.32 V, 100 C | +2.5 mV | +2.7 mV | -1.1 mV | -49 mV | 1.5 mV |
-| tt, 1.2 V, 27 C | +182 mV | +182 mV | +56 mV | -46 mV | 1.1 mV |
-| ss, 1.08 V, 0 C | +207 mV | +207 mV | +92 mV | -41 mV | 0.9 mV |
-| sf, 1.08 V, 0 C | +96 mV | +97 mV | +4 mV | -42 mV | 1.3 mV |
-| fs, 1.08 V, 100 C | +152 mV | +156 mV | +61 mV | -41 mV | 2.6 mV |
+| ff, 1.32 V, 100 C | +51 mV | +56 mV | +4.2 mV | -49 mV | 11 mV |
+| tt, 1.2 V, 27 C | +182 mV | +182 mV | +56 mV | -46 mV | 2.9 mV |
+| ss, 1.08 V, 0 C | +238 mV | +238 mV | +119 mV | -41 mV | 2.5 mV |
+| sf, 1.08 V, 0 C | +96 mV | +97 mV | +4.3 mV | -42 mV | 3.3 mV |
+| fs, 1.08 V, 100 C | +152 mV | +156 mV | +61 mV | -41 mV | 16 mV |
 
-(ff and ss from the 2.5 us deck above; tt, sf and fs from its first 400 ns.)
-The write bitlines' dip is the dead write drivers' input coupling as WD and
-WR toggle in power-down, not the discharge.
+Over the whole 2.5 us at ff the bitlines and amplifier inputs then leak
+down to +2.5 mV and TRK to -1.1 mV. The write bitlines' dip is the dead
+write drivers' input coupling as WD and WR toggle in power-down, not the
+discharge. Inside the cells the long device's source node still falls to
+-0.09 V at ff and -0.21 V at ss, 0 C, at the end of the discharge, when the
+device is already off and its gate's last fall couples a node of a fraction
+of a femtofarad; a slower discharge barely helps there (-0.18 V at ss with
+L = 2 um). Its RWL switch, gate at 0 V, conducts only below threshold, and
+the bitlines stay above ground. A 0.15/0.5 um discharge (40-46 ns to 0.5 V,
+VDDV below 2 mV 200 ns into power-down) keeps the bitlines as high but
+couples the sense amplifier's trim decoder nodes twice as far below ground
+(-0.33 V against -0.17 V at ff).
 
 ## Wake-up and a write
 
