@@ -121,17 +121,15 @@ XRDI RDB RD VDDV VSS sg13g2_inv_1
 XRWLR RWLR WLEN RDB VDDV VSS sg13g2_and2_2
 * power-down clamp of RWLR (always-on gate PD); minimum device, leakage only
 XMCL RWLR PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-* VDDV discharge in power-down: a long, minimum-width NMOS, a weak sink that
-* takes VDDV to 0.5 V in 55-61 ns and to 1.5 mV 300 ns after PD rises at
-* ff, 1.32 V, 100 C (0.9-2.6 mV at the other corners; scratch runs,
-* schematic). A 1 um device emptied it in about 5 ns, and the gates of
-* the read stacks' long devices (on VDDV), falling that fast, coupled their
-* source nodes and through them RBL, RBLR, INP and INN to -0.27 V at ff; at
-* this rate every bitline and amplifier input stays above ground, and VDDV
-* is below 17 mV 200 ns into power-down at every corner (11 mV at ff, 16 mV
-* at fs). L = 0.5 um (40-46 ns to 0.5 V) couples the amplifier's trim nodes
-* twice as far below ground (-0.33 V at ff); L = 2 um would leave 48 mV on
-* VDDV at 300 ns at ff, against the header's leakage.
+* VDDV discharge in power-down: a minimum-width NMOS at L = 0.5 um, a weak
+* sink that takes VDDV to 0.5 V in 40-46 ns and below 2 mV 200 ns after PD
+* rises at every corner (1.2 mV at ff, 1.8 mV at fs; scratch runs,
+* schematic; the wake bench printed 2.3 mV at fs). A 1/0.13 um device
+* emptied it in about 5 ns, and the gates of the read stacks' long devices
+* (on VDDV), falling that fast, coupled their source nodes and through them
+* RBL, RBLR, INP and INN to -0.27 V at ff; at this rate every bitline and
+* amplifier input stays above ground. L = 1 um left 75 mV on VDDV at the
+* wake bench's release at fs, 200 ns into power-down.
 * Off in use (PD = 0); in power-down its drain sits at 0 V.
-XMDIS VDDV PD VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1
+XMDIS VDDV PD VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1
 .ends periphery
