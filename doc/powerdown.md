@@ -56,30 +56,35 @@ those devices could hold their source nodes: the source node of every
 cell's long device went to -0.35 V, turned the RWL switches above it on,
 and pulled RBL and RBLR to -0.27 V, INP to -0.16 V and INN to -0.21 V
 (ff, scratch). The replica chain's stage node fell to -0.36 V the same way.
-The discharge device is now 0.15/1 um: VDDV falls to 0.5 V in 55-61 ns
-and is below 17 mV 200 ns after PD rises at every corner. Lowest level over
+The discharge device is now 0.15/0.5 um: VDDV falls to 0.5 V in 40-46 ns
+and is below 2 mV 200 ns after PD rises at every corner. Lowest level over
 the first 330 ns of power-down (scratch, schematic):
 
 | corner | RBL, RBLR | INP, INN | TRK | WBL, WBLB, WBLR, WBLBR | VDDV 200 ns after PD |
 |---|---|---|---|---|---|
-| ff, 1.32 V, 100 C | +51 mV | +56 mV | +4.2 mV | -49 mV | 11 mV |
-| tt, 1.2 V, 27 C | +182 mV | +182 mV | +56 mV | -46 mV | 2.9 mV |
-| ss, 1.08 V, 0 C | +238 mV | +238 mV | +119 mV | -41 mV | 2.5 mV |
-| sf, 1.08 V, 0 C | +96 mV | +97 mV | +4.3 mV | -42 mV | 3.3 mV |
-| fs, 1.08 V, 100 C | +152 mV | +156 mV | +61 mV | -41 mV | 16 mV |
+| ff, 1.32 V, 100 C | +40 mV | +44 mV | +0.9 mV | -51 mV | 1.2 mV |
+| tt, 1.2 V, 27 C | +181 mV | +181 mV | +57 mV | -47 mV | 0.8 mV |
+| ss, 1.08 V, 0 C | +240 mV | +240 mV | +123 mV | -42 mV | 0.8 mV |
+| sf, 1.08 V, 0 C | +91 mV | +91 mV | +3.4 mV | -42 mV | 0.8 mV |
+| fs, 1.08 V, 100 C | +143 mV | +147 mV | +58 mV | -42 mV | 1.8 mV |
 
-Over the whole 2.5 us at ff the bitlines and amplifier inputs then leak
-down to +2.5 mV and TRK to -1.1 mV. The write bitlines' dip is the dead
-write drivers' input coupling as WD and WR toggle in power-down, not the
-discharge. Inside the cells the long device's source node still falls to
--0.09 V at ff and -0.21 V at ss, 0 C, at the end of the discharge, when the
-device is already off and its gate's last fall couples a node of a fraction
-of a femtofarad; a slower discharge barely helps there (-0.18 V at ss with
-L = 2 um). Its RWL switch, gate at 0 V, conducts only below threshold, and
-the bitlines stay above ground. A 0.15/0.5 um discharge (40-46 ns to 0.5 V,
-VDDV below 2 mV 200 ns into power-down) keeps the bitlines as high but
-couples the sense amplifier's trim decoder nodes twice as far below ground
-(-0.33 V against -0.17 V at ff).
+Over a whole 2.5 us power-down the bitlines and amplifier inputs then leak
+down toward 0 V from above (+2.5 mV at ff with the 0.15/1 um device). The
+write bitlines' dip is the dead write drivers' input coupling as WD and WR
+toggle in power-down, not the discharge. Inside the cells the long
+device's source node still falls to -0.10 V at ff and -0.24 V at ss, 0 C,
+at the end of the discharge, when the device is already off and its gate's
+last fall couples a node of a fraction of a femtofarad; a slower discharge
+barely helps there (-0.21 V at ss with L = 1 um, -0.18 V with L = 2 um).
+Its RWL switch, gate at 0 V, conducts only below threshold, and the
+bitlines stay above ground. The sense amplifier's trim decoder nodes
+between two PMOS (EP0M..EP6M) fall to -0.33 V at ff and -0.54 to -0.61 V at
+tt, ss, sf and fs; they are p+ in the n-well of VDDV, which is at 0 V, so
+their junctions are reverse-biased.
+
+A 0.15/1 um discharge (55-61 ns to 0.5 V) kept the bitlines as high and
+the trim decoder nodes at -0.17 V at ff, but the wake bench released PD
+with 75 mV on VDDV at fs, 200 ns into power-down (limit 50 mV).
 
 ## Wake-up and a write
 
