@@ -8,20 +8,23 @@ junction areas and estimated wire loads); no layout is drawn yet.
 
 | block | draws from VDD through | nA | budget, nA |
 |---|---|---|---|
-| storage, weight column (array16) | 16 cells: cross-coupled pairs, access devices | 24.05 | |
+| storage, weight column (array16) | 16 cells: cross-coupled pairs, access devices | 24.07 | |
 | storage, reference column (refcol16) | 16 cells: cross-coupled pairs, access devices | 26.62 | |
-| storage, both columns | | 50.67 | 52 |
+| storage, both columns | | 50.69 | 52 |
 | write-wordline gating (16 wwlgate) | nothing: the gates sit on VDDV, which is at 0 V, and each row's clamp on PD has its drain at 0 V | 0 | 15 |
-| VDDV detector (no PD buffer is left) | two stacked thick-oxide paths, both off | -0.06 (below 0.1 in size) | 6 |
+| VDDV detector (no PD buffer is left) | two stacked thick-oxide paths, both off | -0.05 (below 0.1 in size) | 6 |
 | header (precharge leaf, VDD pin) | 4/0.25 um lv PMOS, off, into the collapsed VDDV | 4.83 | 5 |
-| total | | 55.43 | 78 |
+| total | | 55.47 | 78 |
 
-Source: scratch run (schematic), ff, 1.32 V, 100 C, of this periphery
-(devices as in commit b45e8b7); mean current over the last 200 ns of a
-2.5 us power-down, drift between the two 100 ns halves 0.36 %. The
-powerdown bench with the logic (`signoff sim signoff/onecim.toml powerdown
---corner ff`, commit 6d8af3c) printed 55.54 nA on the same devices, drift
-0.004 %, VDDV 0.32 mV in power-down, 0 bits lost, 0 wrong decisions.
+Source: scratch run (schematic), ff, 1.32 V, 100 C, of the periphery of
+commit def9850; mean current over the last 200 ns of a 2.5 us power-down,
+drift between the two 100 ns halves 0.31 %. The powerdown bench with the
+logic (`signoff sim signoff/onecim.toml powerdown --corner ff`) printed
+55.54 nA at commit 6d8af3c, whose periphery differs only in a 0.15/1 um
+discharge device (drift 0.004 %, VDDV 0.32 mV in power-down, 0 bits lost,
+0 wrong decisions); at def9850 that bench stopped with a too small time
+step 307 ns after the release of PD, in the wake-up calibration. At fs,
+1.08 V, 100 C it printed 15.03 nA (def9850).
 
 Before (commit 05c5706, same scratch deck): 197.3 nA, of which the
 periphery drew 141.7 nA (16 kit AND3 gates on VDD, each leaking through its
