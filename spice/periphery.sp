@@ -32,8 +32,9 @@ XMP1 NB WWL VDDV VDDV sg13_lv_pmos w=0.15u l=0.13u ng=1
 XMP2 NB VOK VDDV VDDV sg13_lv_pmos w=0.15u l=0.13u ng=1
 XMN1 NB WWL S1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.03p ad=0.102p ps=0.2u pd=1.28u
 XMN2 S1 VOK VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.03p ps=1.28u pd=0.2u
-* driver: 0.45/0.13 um PMOS puts WWLG up in well under 0.1 ns on about
-* 4 fF at ss, 1.08 V, 0 C; the write pulse is 1.5 ns
+* driver: the 0.45/0.13 um PMOS raises WWLG in 75 ps (10-90 %), 99 ps after
+* WWL, to VDDV at ss, 1.08 V, 0 C (scratch run, schematic); the write pulse
+* is 1.5 ns
 XMP3 WWLG NB VDDV VDDV sg13_lv_pmos w=0.45u l=0.13u ng=1
 XMN3 WWLG NB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * clamp on the PD pin (always-on level): holds WWLG at 0 V in power-down,
