@@ -160,7 +160,15 @@ all are schematic-level (no layout is drawn yet).
     trtol = 1. `set xtrtol=7` in .spiceinit overrides it: the wake deck at
     tt took 182 s of CPU with it (reltol 1e-3) against 290 s without, and
     354 s with reltol 1e-4 (scratch runs of the wake deck of commit
-    920b865, 22 cycles each).
+    920b865, 22 cycles each). But the column deck at ss then stopped with a
+    too small time step in a calibration decision (189 ns with the former
+    amplifier, 309.5 ns with the new one). Read on the waveforms of the new
+    one: the latch left the metastable point slowly (OP - ON from 3 to
+    135 mV in 0.3 ns, e-folding about 60 ps) while the accepted steps grew
+    from 25 to 85 ps; the next step failed Newton at every size down to
+    2.5e-22 s. With trtol = 1 (reltol 1e-3), or trtol = 7 with reltol 1e-4,
+    the same deck ran past that point (scratch runs to 330 ns). The benches
+    keep ngspice's trtol = 1 with the logic; no xtrtol is set.
 
 ## Limits still missed
 
