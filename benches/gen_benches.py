@@ -243,6 +243,19 @@ let vsup = v(supn)[0]
 let half = vsup / 2
 """
 
+# one reading of Y at time tk, added to the count {count}: wrong, or -1 from
+# a measure that failed (a transient that stopped early), counts one
+READ_Y = """\
+  let tk = (ck_{group}[i] + {at}) * perv + xk_{group}[i] * 1e-9{shift}
+  let yv = -1
+  meas tran yv find v(y) at=$&tk
+  if yv < 0
+    let {count} = {count} + 1
+  else
+    let {count} = {count} + abs((yv gt half) - ex_{group}[i])
+  end
+"""
+
 CHECK_LOOP = """\
 * checked samples of Y, group {group}: cycles and ns of each cycle's start,
 * expected Y; Y is read at 0.95 of the cycle (the decision), and 1 ns before
@@ -255,23 +268,7 @@ let fails_{group} = 0
 let late_{group} = 0
 let i = 0
 while i < length(ck_{group})
-  let tk = (ck_{group}[i] + 0.95) * perv + xk_{group}[i] * 1e-9
-  let yv = -1
-  meas tran yv find v(y) at=$&tk
-  if yv < 0
-    let fails_{group} = fails_{group} + 1
-  else
-    let fails_{group} = fails_{group} + abs((yv gt half) - ex_{group}[i])
-  end
-  let tk = (ck_{group}[i] + 1) * perv + xk_{group}[i] * 1e-9 - 1e-9
-  let yv = -1
-  meas tran yv find v(y) at=$&tk
-  if yv < 0
-    let late_{group} = late_{group} + 1
-  else
-    let late_{group} = late_{group} + abs((yv gt half) - ex_{group}[i])
-  end
-  let i = i + 1
+{reads}  let i = i + 1
 end
 """
 
@@ -280,8 +277,10 @@ def checks_text(host, groups):
     out = []
     for g in groups:
         ch = [(t, e) for (gr, t, e) in host.checks if gr == g]
+        reads = (READ_Y.format(group=g, at=0.95, shift="", count=f"fails_{g}")
+                 + READ_Y.format(group=g, at=1, shift=" - 1e-9", count=f"late_{g}"))
         out.append(CHECK_LOOP.format(
-            group=g, cycles=" ".join(f"{t[0]:g}" for t, _ in ch),
+            group=g, reads=reads, cycles=" ".join(f"{t[0]:g}" for t, _ in ch),
             ns=" ".join(f"{t[1]:g}" for t, _ in ch),
             expects=" ".join(str(e) for _, e in ch)))
     return "\n".join(out)
@@ -298,10 +297,13 @@ DECISION_OPTIONS = """\
 * halves the run time, and a decision needs only the sign of a 15-30 mV input
 .options reltol=1e-3"""
 
-MAC_OPTIONS = """\
-* the configuration's integration (gear 2, reltol 1e-4): with the host in
-* place of the logic, reltol 1e-3 stopped with a too small time step at
-* 68 ns (tt, node xdut.xper.pdb) and trapezoidal integration at 618 ns"""
+MAC_OPTIONS = DECISION_OPTIONS + """
+* trtol 1, as ngspice sets it for the benches with the logic in d_cosim: with
+* the host in place of the logic (trtol 7) reltol 1e-3 stopped with a too
+* small time step at 68 ns (tt, node xdut.xper.pdb) and trapezoidal
+* integration at 618 ns; a latch leaving its metastable point slowly needs
+* the tighter truncation control (doc/failures.md 24, 25)
+.options trtol=1"""
 
 
 def deck(name, about, host, control, save="v(y) v(ready)", tstart=None, params="",
