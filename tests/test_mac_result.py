@@ -6,8 +6,8 @@ from pathlib import Path
 ROOT = Path(__file__).parent.parent
 TOOL = ROOT / "tools" / "mac_result.py"
 
-LINE = ("mac1 ss temp=100 vdd=1.08 count=9 thresh=8: y_volts=1.07, decision=1, "
-        "expected=1, not_ready=0, wrong_decisions=0")
+LINE = ("mac1 ss temp=100 vdd=1.08 count=9 thresh=8: yv=1.07, ready_at_eval=1.08, "
+        "y_volts=1.07, decision=1, expected=1, not_ready=0, wrong_decisions=0, cpu_s=200.5")
 
 
 def run(*args):
@@ -34,6 +34,8 @@ def test_pass_line_and_each_figure_once(tmp_path):
     assert r.returncode == 0
     assert r.stdout.strip().splitlines()[-1] == "decision 1, expected 1: PASS"
     assert r.stdout.count("decision = ") == 1
+    assert r.stdout.count("1.07") == 1          # y_volts, not also yv
+    assert "ready_at_eval" not in r.stdout
 
 
 def test_wrong_decision_fails(tmp_path):

@@ -3,7 +3,8 @@
     mac_result.py --check COUNT THRESH   refuses values out of range (exit 2)
     mac_result.py LOG STATUS             reads signoff's output of the mac1 bench
 
-With a log, prints each figure of the bench once, with its meaning, and ends
+With a log, prints each figure of the bench once, with its meaning (the
+measures that signoff lists beside them are left out), and ends
 with one plain line: the decision, the expected one, and PASS or FAIL. Exits
 1 on a wrong decision, a tie, a failed or stopped run, or a log without the
 bench's figures.
@@ -17,6 +18,7 @@ MEANING = {
     "expected": "1 when count > threshold",
     "not_ready": "1 when READY was still low at the evaluation",
     "wrong_decisions": "1 when the decision is not the expected one",
+    "cpu_s": "CPU seconds of the simulation",
 }
 
 
@@ -68,8 +70,10 @@ def main(argv):
         print(f"decision -, expected -: FAIL ({why})")
         return 1
     print(where)
-    for k, v in f.items():
-        print(f"  {k} = {v:g}" + (f"    ({MEANING[k]})" if k in MEANING else ""))
+    # the bench's own figures, once each (signoff also lists its measures)
+    for k in MEANING:
+        if k in f:
+            print(f"  {k} = {f[k]:g}    ({MEANING[k]})")
     ok = f["wrong_decisions"] == 0 and f.get("not_ready", 0) == 0
     print(f"decision {f['decision']:g}, expected {f['expected']:g}: {'PASS' if ok else 'FAIL'}")
     return 0 if ok else 1

@@ -80,9 +80,30 @@ On a fresh machine with the tools below on PATH:
     make mac      # one evaluation on transistors: COUNT=9 THRESH=8 CORNER=ss TEMP=100 VDD=1.08
     make test     # what CI runs: build, pytest, and the whole sign-off
 
-`make mac` takes COUNT, THRESH, CORNER, TEMP and VDD. Other targets: `make
-build` (netlists and logic from source), `make offset`, `make wake`, `make
-signoff`, `make benches` (types out the whole-column decks from
+`make mac` takes COUNT (0 to 16), THRESH (0 to 15, not equal to COUNT: that is
+a tie), CORNER (tt, ss, ff, sf, fs), TEMP and VDD; it refuses other values
+before it simulates. It writes the weights of one into all rows and the
+threshold into the reference column, lets the logic calibrate, evaluates A =
+the first COUNT rows once, and prints:
+
+| figure | meaning |
+|---|---|
+| y_volts | Y in volts, read 0.5 ns before CLK falls (where the logic samples it) |
+| decision | Y as a logic level: 1 when the column decided count > threshold |
+| expected | 1 when COUNT > THRESH |
+| not_ready | 1 when READY was still low at the evaluation (calibration not done) |
+| wrong_decisions | 1 when decision differs from expected |
+| cpu_s | CPU seconds of the simulation |
+
+and ends with one line, `decision D, expected E: PASS` or `FAIL`; it exits
+non-zero on FAIL. `make test` installs the Python packages it needs (numpy,
+scipy, pytest) where they are missing.
+
+Other targets: `make build` (netlists and logic from source), `make offset`
+(the offset bench at tt), `make wake`, `make trim` (every trim transition at
+the four levels, at TRIM_CORNER, default tt), `make crossings` (the
+specification's ranges crossed, outside CI; results in doc/crossings.md),
+`make signoff`, `make benches` (types out the whole-column decks from
 benches/gen_benches.py).
 
 ## Tools
