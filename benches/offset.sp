@@ -6,47 +6,62 @@
 * while the reference sits at the threshold's level, as in the logic's
 * threshold search. The logic itself, through d_cosim, calibrates in the
 * column, wake and mac benches; here the search is bench-side so that a
-* mismatch sample runs without Icarus (about four times faster: d_cosim makes
-* ngspice cut trtol to 1).
+* mismatch sample runs without Icarus.
 *
-* Bitline load: an estimated 45 fF on each bitline (as in benches/sense.sp).
-* The bench pulls the bitlines through 500 ohm from behavioural sources that
-* sit at vdd while the precharge is on and fall over 1 ns to their levels; PCB,
-* TRK and SAE come through 100 ohm with 30 ps edges, timed as in
-* benches/sense.sp (PCB rises +0.1 ns, bitlines fall 0.2-1.2 ns, TRK falls
-* +1.4 ns, SAE rises +1.6 ns, all return at +5 ns). Clock 100 MHz. The trim
-* lines and CAL change 5.5-6.0 ns into a cycle (precharge), through 100 ohm
-* with a 100 fF bench load each (10 ps edges).
+* Bitline load: an estimated 45 fF on each bitline. The bench pulls the
+* bitlines through 500 ohm from behavioural sources that sit at vdd while the
+* precharge is on and fall in 0.2 ns to their levels; PCB, TRK and SAE come
+* through 100 ohm with 30 ps edges, in the column's order: the bitlines settle,
+* TRK falls (input switches open) 1.6 ns later, SAE rises 0.2 ns after TRK.
+* One cycle is 5 ns, the bench's own (the column runs at 10 ns):
+*   0.1 ns PCB rises, bitlines fall 0.1-0.3 ns, TRK falls 1.9 ns, SAE rises
+*   2.1 ns, all return at 4.2 ns; Y is held by the SR latch in the precharge,
+*   where the bench reads it (window 4.25-4.72 ns) and changes d, the trim
+*   lines (100 ohm, 100 fF bench load, 10 ps edges) and, at 4.85 ns, CAL and
+*   the level.
 *
 * Levels: threshold k is at vdd - k * 0.026 V (the count step of the
 * specification); outside CAL, INP = RBL = lev - d/2 and INN = RBLR = lev + d/2.
 * A trip point is the d at which Y turns to 1; the offset is that d.
 *
-* Cycle n at n x 10 ns (65 cycles, 650 ns):
+* Cycle n at n x 5 ns (53 cycles, 265 ns):
 *   0         threshold 2, CAL = 1, c = 128; the first decision is not used
 *   1-8       code search at threshold 2 (8 decisions)
-*   9-14      residual at the found code, CAL = 0: d moves by -u (Y = 1) or
-*             +u (Y = 0) 3.5-4.0 ns into a cycle, u = 8 mV .. 0.25 mV
-*             (reach +-15.75 mV; beyond it residual_mv = 99)
-*   15-22     code search at threshold 8; 23-28 its residual
-*   29-36     code search at threshold 14; 37-42 its residual
-*   43-49     untrimmed, threshold 14, code 127 (-0): u = 32 mV .. 0.5 mV
-*   50-56     the same at code 128 (+0)
-*   57-64     range: the full code of the side that corrects the sample (code 0
-*             if the trip at +0 is positive, else 255), u = 64 mV .. 0.5 mV
-* Codes -0 and +0 both apply the side unit (one LSB, cells/senseamp.sch), so the
-* untrimmed offset is the mean of their trip points.
+*   9-13      residual at the found code, CAL = 0: d moves by -u (Y = 1) or
+*             +u (Y = 0), u = 8 mV .. 0.5 mV (reach +-15.5 mV; beyond it
+*             residual_mv = 99)
+*   14-21     code search at threshold 8; 22-26 its residual
+*   27-34     code search at threshold 14; 35-39 its residual
+*   40-45     trip at code 128 (+0), threshold 14: u = 32 mV .. 1 mV
+*   46-52     range: the full code of the side that corrects the sample (code 0
+*             if the trip at +0 is positive, else 255), u = 64 mV .. 1 mV
+* The trim is linear in its units (trip = U + s x LSB, s the signed units: +0
+* applies the side unit, +1; code 255 +128, code 0 -128), so the two trips give
+* the LSB and the untrimmed offset U = trip(+0) - LSB, the mean of the trips at
+* -0 and +0.
 * Prints code_thrK and residual_mv_thrK for K = 2, 8, 14, residual_mv (worst
 * magnitude of the three), untrimmed_mv (threshold 14), range14_mv (trip of the
 * full code less the untrimmed trip), untrimmed_over_range (untrimmed_mv /
 * |range14_mv|, signed) and sample_s (wall time).
+*
+* Solver: trapezoidal, second order, reltol 1e-3, largest step 0.25 ns. The
+* latch regenerating from under 1 mV (the bisections end there) stopped gear-2
+* runs with a too small time step. Through the regeneration the step is held
+* near 10 ps by a pilot: a 200 ps sine on an isolated 1 pF, on only from SAE
+* to 0.6 ns after it, whose truncation error sets the step there; without it
+* trapezoidal steps of 50-100 ps crossed the regeneration and a 64-unit trim
+* resolved the wrong way (scratch, tt, schematic); with it the decisions
+* match a run with a 5 ps largest step, in a third of the time.
+.options method=trap maxord=2 reltol=1e-3
+
+.param tc = 5n
 
 vdda vdda 0 {vdd}
 
 * ---- clock phases ----
-vpcb pcbs 0 pulse(0 {vdd} 0.1n 30p 30p 4.9n 10n)
-vtrk trks 0 pulse({vdd} 0 1.4n 30p 30p 3.6n 10n)
-vsae saes 0 pulse(0 {vdd} 1.6n 30p 30p 3.4n 10n)
+vpcb pcbs 0 pulse(0 {vdd} 0.1n 30p 30p 4.1n {tc})
+vtrk trks 0 pulse({vdd} 0 1.9n 30p 30p 2.3n {tc})
+vsae saes 0 pulse(0 {vdd} 2.1n 30p 30p 2.1n {tc})
 rpcb pcbs pcb 100
 rtrk trks trk 100
 rsae saes sae 100
@@ -54,43 +69,50 @@ rsae saes sae 100
 ctrk trk 0 5f
 csae sae 0 5f
 rpd 0 pd 100
-* bitline envelope: 0 in precharge, 1 after the 1 ns fall
-venv env 0 pulse(0 1 0.2n 1n 30p 3.8n 10n)
+* bitline envelope: 0 in precharge, 1 after the 0.2 ns fall
+venv env 0 pulse(0 1 0.1n 0.2n 30p 3.9n {tc})
 
-* ---- CAL: 1 in cycles 0-8, 15-22, 29-36 (changes 5.5 ns into the cycle before) ----
-vcal cals 0 pwl(0 {vdd} 85.5n {vdd} 85.53n 0 145.5n 0 145.53n {vdd}
-+ 225.5n {vdd} 225.53n 0 285.5n 0 285.53n {vdd} 365.5n {vdd} 365.53n 0)
+* ---- step pilot (see Solver above): isolated, loads nothing ----
+vgw gw 0 pulse(0 1 2.1n 50p 50p 0.5n {tc})
+bpil pil 0 v = v(gw)*0.5*sin(6.2832*time/200p)
+cpil pil 0 1p
+
+* ---- cycle index n; CAL and level change 4.85 ns into cycle n - 1 ----
+bncy ncy 0 v = floor(time/5n)
+bnx nx 0 v = floor((time + 0.15n)/5n)
+* CAL = 1 in cycles 0-8, 14-21, 27-34
+bcal cals 0 v = ((v(nx) < 8.5) || (v(nx) > 13.5 && v(nx) < 21.5) || (v(nx) > 26.5 && v(nx) < 34.5)) ? {vdd} : 0
 rcal cals cal 100
 ccal cal 0 100f
+* threshold 2 in 0-13, 8 in 14-26, 14 from 27
+blev lev 0 v = {vdd} - 0.026*(v(nx) < 13.5 ? 2 : (v(nx) < 26.5 ? 8 : 14))
 
-* ---- levels: threshold 2 in 0-14, 8 in 15-28, 14 from 29 (changes in precharge) ----
-vlev lev 0 pwl(0 {vdd - 2*0.026} 145.5n {vdd - 2*0.026} 145.53n {vdd - 8*0.026}
-+ 285.5n {vdd - 8*0.026} 285.53n {vdd - 14*0.026})
+* ---- read window, in the precharge ----
+vwin win 0 pulse(0 1 4.25n 30p 30p 0.41n {tc})
 
 * ---- code search: node cc holds c/100 V ----
-* Decisions at cycles s..s+7 (s = 1, 15, 29); in the 5.5-6.0 ns window the
-* trial moves by +-2^(6-k)/100 (k = n - s = 0..6) and, at k = 7, by 0 (Y = 1)
-* or -1/100 (Y = 0). cc is set to 1.28 (c = 128) before each search.
-vwc wc 0 pulse(0 1 5.5n 30p 30p 0.47n 10n)
+* Decisions at cycles s..s+7 (s = 1, 14, 27); in the window of decision k =
+* n - s the trial moves by +-2^(6-k)/100 (k = 0..6) and, at k = 7, by 0
+* (Y = 1) or -1/100 (Y = 0). cc is set to 1.28 in the windows of cycles 13
+* and 26 (before the next search).
 ccc cc 0 1p
 rcc cc 0 1e12
 .ic v(cc)=1.28
-* ncy: the cycle n; kof: the decision k of a search (-1 outside the searches)
-bncy ncy 0 v = floor(time/10n)
-bkof kof 0 v = (v(ncy) > 0.5 && v(ncy) < 8.5) ? v(ncy) - 1 : ((v(ncy) > 14.5 && v(ncy) < 22.5) ? v(ncy) - 15
-+ : ((v(ncy) > 28.5 && v(ncy) < 36.5) ? v(ncy) - 29 : -1))
-bcc 0 cc i = v(wc)*2e-3*(v(kof) < -0.5 ? 0 :
+bkof kof 0 v = (v(ncy) > 0.5 && v(ncy) < 8.5) ? v(ncy) - 1 : ((v(ncy) > 13.5 && v(ncy) < 21.5) ? v(ncy) - 14
++ : ((v(ncy) > 26.5 && v(ncy) < 34.5) ? v(ncy) - 27 : -1))
+* 1 pF integrates i over the 0.44 ns window: 2.27 mA gives 1 V
+bcc 0 cc i = v(win)*2.273e-3*(v(kof) < -0.5 ? 0 :
 + (v(kof) < 6.5 ? (v(y) > {vdd/2} ? 1 : -1)*0.01*pow(2, 6 - v(kof))
 + : (v(y) > {vdd/2} ? 0 : -0.01)))
-+ + 1e-1*(1.28 - v(cc))*((v(ncy) > 13.5 && v(ncy) < 14.5) || (v(ncy) > 27.5 && v(ncy) < 28.5) ? v(wc) : 0)
++ + 2e-2*(1.28 - v(cc))*((v(ncy) > 12.5 && v(ncy) < 13.5) || (v(ncy) > 25.5 && v(ncy) < 26.5) ? v(win) : 0)
 
-* the code applied in cycle n (n from the time 4 ns later, so a change falls
-* 6 ns into the cycle before): the search code, then 127, 128, 0 or 255
+* the code applied in cycle n (changes in the window of cycle n - 1): the
+* search code, then 128, then 0 or 255
+bna na 0 v = floor((time + 0.75n)/5n)
 csgn sgn 0 1p
 rsgn sgn 0 1e12
-bsgn 0 sgn i = ((time > 564.6n) && (time < 565.5n) ? 1e-2 : 0)*((v(acc) > 0 ? 0 : 1) - v(sgn))
-bcode code 0 v = floor((time + 4n)/10n) < 43 ? floor(100*v(cc) + 0.5) : (floor((time + 4n)/10n) < 50 ? 127
-+ : (floor((time + 4n)/10n) < 57 ? 128 : (v(sgn) > 0.5 ? 255 : 0)))
+bsgn 0 sgn i = ((v(ncy) > 44.5) && (v(ncy) < 45.5) ? 2e-2*v(win) : 0)*((v(acc) > 0 ? 0 : 1) - v(sgn))
+bcode code 0 v = v(na) < 39.5 ? floor(100*v(cc) + 0.5) : (v(na) < 45.5 ? 128 : (v(sgn) > 0.5 ? 255 : 0))
 * side and magnitude: t7 = c >= 128; m = t7 ? c - 128 : 127 - c; bit k of m
 * (the 0.25 keeps floor() off the solver's last digit)
 bmag mag 0 v = v(code) > 127.5 ? v(code) - 128 : 127 - v(code)
@@ -120,20 +142,17 @@ ct1 t1 0 100f
 ct0 t0 0 100f
 
 * ---- bisection of d: node acc holds d ----
-* u by cycle n = floor(time/10n), see above; acc is cleared during CAL and
-* 6-9 ns into cycles 42, 49 and 56.
-vwa wa 0 pulse(0 1 3.5n 30p 30p 0.47n 10n)
+* step u by cycle n (see above); acc is cleared while CAL = 1 and from 4.8 ns
+* into cycle 45 to 1 ns into the next (time constant 0.1 ns)
+bu u 0 v = (v(ncy) > 8.5 && v(ncy) < 13.5) ? 0.008*pow(2, 9 - v(ncy)) :
++ ((v(ncy) > 21.5 && v(ncy) < 26.5) ? 0.008*pow(2, 22 - v(ncy)) :
++ ((v(ncy) > 34.5 && v(ncy) < 39.5) ? 0.008*pow(2, 35 - v(ncy)) :
++ ((v(ncy) > 39.5 && v(ncy) < 45.5) ? 0.032*pow(2, 40 - v(ncy)) :
++ ((v(ncy) > 45.5 && v(ncy) < 52.5) ? 0.064*pow(2, 46 - v(ncy)) : 0))))
 cacc acc 0 1p
 racc acc 0 1e12
-bacc 0 acc i = v(wa)*(v(y) > {vdd/2} ? -2e-3 : 2e-3) * (
-+ (floor(time/10n) >= 9 && floor(time/10n) <= 14) ? 0.008*pow(2, 9 - floor(time/10n)) :
-+ (floor(time/10n) >= 23 && floor(time/10n) <= 28) ? 0.008*pow(2, 23 - floor(time/10n)) :
-+ (floor(time/10n) >= 37 && floor(time/10n) <= 42) ? 0.008*pow(2, 37 - floor(time/10n)) :
-+ (floor(time/10n) >= 43 && floor(time/10n) <= 49) ? 0.032*pow(2, 43 - floor(time/10n)) :
-+ (floor(time/10n) >= 50 && floor(time/10n) <= 56) ? 0.032*pow(2, 50 - floor(time/10n)) :
-+ (floor(time/10n) >= 57 && floor(time/10n) <= 64) ? 0.064*pow(2, 57 - floor(time/10n)) : 0)
-+ - v(acc)*1e-2*((v(cal) > {vdd/2}) || (time > 426n && time < 429n) || (time > 496n && time < 499n)
-+ || (time > 566n && time < 569n) ? 1 : 0)
+bacc 0 acc i = v(win)*(v(y) > {vdd/2} ? -2.273e-3 : 2.273e-3)*v(u)
++ - v(acc)*1e-2*((v(cal) > {vdd/2}) || (time > 229.8n && time < 231n) ? 1 : 0)
 * the differential applies outside CAL only
 bd dd 0 v = v(cal) > {vdd/2} ? 0 : v(acc)
 
@@ -154,34 +173,41 @@ set num_threads=1
 * wall time of the sample (ngspice has no clock of its own; python3 writes and
 * reads a time stamp in the run folder)
 shell python3 -c "import time;open('sample_start.txt','w').write(str(time.time()))"
-save acc y cc code vdda cal
-tran 200p 650n 0 0.5n
+save acc y code
+tran 100p 265n 0 0.25n
 * a transient that stopped early fails the sample
 let tend = time[length(time) - 1]
 set bads = 0
-if tend < 649e-9
+if tend < 264.9e-9
   set bads = 1
   echo "offset: the transient stopped at $&tend s"
 end
-meas tran c2 find v(code) at=144n
-meas tran c8 find v(code) at=284n
-meas tran c14 find v(code) at=424n
-meas tran cfull find v(code) at=644n
+* codes of the three searches (applied in the residual runs) and the full code
+meas tran c2 find v(code) at=46n
+meas tran c8 find v(code) at=111n
+meas tran c14 find v(code) at=176n
+meas tran cfull find v(code) at=261n
 echo "code_thr2 = $&c2"
 echo "code_thr8 = $&c8"
 echo "code_thr14 = $&c14"
 echo "code_full = $&cfull"
-meas tran r2v find v(acc) at=144.5n
-meas tran r8v find v(acc) at=284.5n
-meas tran r14v find v(acc) at=424.5n
-meas tran tm0 find v(acc) at=494.5n
-meas tran tp0 find v(acc) at=564.5n
-meas tran tfv find v(acc) at=644.5n
+* acc after the last window of each run (4.78 ns into its last cycle)
+meas tran r2v find v(acc) at=69.78n
+meas tran r8v find v(acc) at=134.78n
+meas tran r14v find v(acc) at=199.78n
+meas tran tp0 find v(acc) at=229.78n
+meas tran tfv find v(acc) at=264.78n
 let r2 = r2v*1000
 let r8 = r8v*1000
 let r14 = r14v*1000
-let u14 = (tm0 + tp0)*500
+let tplus = tp0*1000
 let tfull = tfv*1000
+* LSB from the two trips (full code s = +128 for 255, -128 for 0)
+let lsb = (tplus - tfull)/129
+if cfull > 127.5
+  let lsb = (tfull - tplus)/127
+end
+let u14 = tplus - lsb
 let worst = abs(r2)
 if abs(r8) > worst
   let worst = abs(r8)
@@ -190,7 +216,7 @@ if abs(r14) > worst
   let worst = abs(r14)
 end
 * a residual at the end of its search window fails
-if worst > 15.5
+if worst > 15
   let worst = 99
 end
 if $bads > 0
@@ -202,6 +228,7 @@ echo "residual_mv_thr2 = $&r2"
 echo "residual_mv_thr8 = $&r8"
 echo "residual_mv_thr14 = $&r14"
 echo "residual_mv = $&worst"
+echo "lsb14_mv = $&lsb"
 echo "untrimmed_mv = $&u14"
 echo "range14_mv = $&rng"
 echo "untrimmed_over_range = $&ratio"

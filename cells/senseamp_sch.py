@@ -1,15 +1,17 @@
 #!/usr/bin/env python3
 """Type out cells/senseamp.sch, the sense amplifier with its 8-bit signed trim.
 
-The schematic is regular (about 140 devices, one label on each pin), so this
+The schematic is regular (about 100 devices, one label on each pin), so this
 script writes it: run `python3 cells/senseamp_sch.py` from the project's root
 after any change of a size below and commit both files. The sizes and their
 reasons are here and in the schematic's texts; the schematic says that it is
-typed out by this script.
+typed out by this script. SA_PAIR_W (um) overrides the input pair's width for
+the Monte Carlo runs of doc/offset_area.md.
 """
 import os
 
 OUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "senseamp.sch")
+PAIR_W = float(os.environ.get("SA_PAIR_W", "8"))
 
 lines = ["v {xschem version=3.4.6 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
 _lab = [0]
@@ -44,18 +46,27 @@ def text(x, y, s, size=0.15):
     lines.append(f"T {{{s}}} {x} {y} 0 0 {size} {size} {{}}")
 
 
+def inv(name, x, y, out, inp, wp, wn, ngp=1, ngn=1):
+    mos("p", f"MP{name}", x, y, out, inp, "VDDV", "VDDV", wp, "0.13u", ngp)
+    mos("n", f"MN{name}", x + 400, y, out, inp, "VSS", "VSS", wn, "0.13u", ngn)
+
+
+def nand(name, x, y, out, a, b):
+    mos("p", f"MP{name}A", x, y, out, a, "VDDV", "VDDV", "0.3u", "0.13u")
+    mos("p", f"MP{name}B", x + 400, y, out, b, "VDDV", "VDDV", "0.3u", "0.13u")
+    mos("n", f"MN{name}A", x + 800, y, out, a, f"{name}M", "VSS", "0.3u", "0.13u")
+    mos("n", f"MN{name}B", x + 1200, y, f"{name}M", b, "VSS", "VSS", "0.3u", "0.13u")
+
+
 # ---------------------------------------------------------------- header
-text(-400, -700, """senseamp: current-controlled latch (StrongARM family) with the SAE switch above the input pair, SR latch,
-output buffer, and an 8-bit signed trim by charge injection onto the held inputs. Y = 1 when V(INN) > V(INP).
-Ports in the order of doc/design.md. Typed out by cells/senseamp_sch.py (sizes and reasons there and below).
-The input sources sit on VSS and their drains are held low by the pair itself while SAE = 0, so the pair's channels
-are already formed when SAE rises: the held INP/INN nodes see no kick from a falling tail.
-Trim: T7 = 1 acts on INP, T7 = 0 on INN; T6..T0 the magnitude. At the SAE rise the selected binary capacitors
-(gate overlap of NMOS whose source/drain is SAE) lift a node XP (XN) that reaches INP (INN) through a 1.5 um MIM, so
-the held input rises by the same step at every level; the pair switch sees SAE one buffer later (SAEI), after the
-injection. benches/trim.sp at tt, schematic: mean LSB 0.32-0.33 mV at the read level and thresholds 2, 8, 14 (about
-0.5 mV at small codes, the X swing compresses the top), range +-40.5 to +-41.4 mV, largest step 0.56 mV, no step of
-the wrong sign. Scratch bisection, schematic: LSB at +1 0.50 mV (ff 100 C, read level), 0.52 mV (ss 0 C, threshold 14).""", 0.25)
+text(-400, -900, """senseamp: current-controlled latched sense amplifier (StrongARM family): held inputs INP/INN on the NMOS
+pair's gates, the tail switched by SAE below the pair, PMOS reset of the pair's drains and the latch outputs; SR latch
+on equal inverter loads, output buffer; 8-bit signed trim by charge injection onto the held inputs from the selected
+bits only. Y = 1 when V(INN) > V(INP). Ports in the order of doc/design.md. Typed out by cells/senseamp_sch.py.
+While SAE = 0 the tail is off and DP, DN, OP, ON sit at VDDV, so when the tail turns on the pair starts in
+saturation with its drains high, and the latch's own mismatch reaches the input divided by the pair's gain.
+The tail's fall kicks INP/INN down through the pair's Cgs (common mode); CH holds the kick small enough that the
+pair keeps its overdrive at the lowest level (threshold 14 at ss).""", 0.25)
 
 # ------------------------------------------------------------- ports
 y0 = -200
@@ -66,18 +77,17 @@ lines.append("C {iopin.sym} -400 160 0 1 {name=p13 lab=VDDV}")
 lines.append("C {iopin.sym} -400 190 0 1 {name=p14 lab=VSS}")
 
 # ------------------------------------------------------- input pair
-mos("n", "MN1", 0, 0, "D1", "INP", "VSS", "VSS", "4u", "0.26u", 2)
-text(60, -40, """input pair, 1.04 um2 each: Avt 3.9 mV um gives
-5.4 mV sigma on the pair's dVt, inside 8 mV with the
-latch's share. L 0.26u for matching, W for speed at
-0.72 V inputs (ss). Gate cap is the load on the bitline.""")
-mos("n", "MN2", 400, 0, "D2", "INN", "VSS", "VSS", "4u", "0.26u", 2)
-mos("n", "MN3", 800, 0, "DP", "SAEI", "D1", "VSS", "6u", "0.13u", 2)
-text(860, -40, """SAE switch over the pair: blocks the
-reset current; 6u (4u gave 0.72/0.78 ns,
-6u 0.61/0.72 ns, scratch sense at ss 0 C).
-Gate on SAEI, the buffered SAE (see trim).""")
-mos("n", "MN4", 1200, 0, "DN", "SAEI", "D2", "VSS", "6u", "0.13u", 2)
+wp = f"{PAIR_W:g}u"
+ngp = max(1, int(round(PAIR_W / 2)))
+mos("n", "MN1", 0, 0, "DP", "INP", "TAIL", "VSS", wp, "0.26u", ngp)
+text(60, -60, f"""input pair {PAIR_W:g}u/0.26u ({PAIR_W * 0.26:.2f} um2 each): area from the
+Monte Carlo table in doc/offset_area.md (offset bench, tt, 40 samples).
+L 0.26u halves the 2 nm sigma of L against minimum length.""")
+mos("n", "MN2", 400, 0, "DN", "INN", "TAIL", "VSS", wp, "0.26u", ngp)
+mos("n", "MT", 800, 0, "TAIL", "SAEI", "VSS", "VSS", "4u", "0.13u", 2)
+text(860, -60, """tail switch, shared by both halves: its own mismatch is
+common mode. 4u: the tail sets the pair's current; wider
+only loads SAEI (energy) for little speed.""")
 
 # ------------------------------------------------------------ latch
 mos("n", "MN5", 0, 300, "OP", "ON", "DP", "VSS", "2u", "0.13u")
@@ -90,18 +100,23 @@ the PMOS finish the swing to VDDV.""")
 mos("p", "MP2", 1200, 300, "ON", "OP", "VDDV", "VDDV", "2u", "0.13u")
 
 text(0, 680, """Reset while SAEI = 0: OP, ON, DP, DN to VDDV. 0.5u each restores them
-within the 5 ns low phase with a wide margin; small, as they load the latch.""")
+within the 5 ns low phase with a wide margin; small, as they load the latch.
+They let go with the tail (SAEI), so the pair starts with its drains high.""")
 mos("p", "MP3", 0, 600, "OP", "SAEI", "VDDV", "VDDV", "0.5u", "0.13u")
 mos("p", "MP4", 400, 600, "ON", "SAEI", "VDDV", "VDDV", "0.5u", "0.13u")
 mos("p", "MP5", 800, 600, "DP", "SAEI", "VDDV", "VDDV", "0.5u", "0.13u")
 mos("p", "MP6", 1200, 600, "DN", "SAEI", "VDDV", "VDDV", "0.5u", "0.13u")
 
+# ------------------------------------------------------- hold capacitors
+text(0, -400, """CH: hold capacitors on the held inputs against the tail's kick (MIM).""")
+mim("CHP", 0, -300, "INP", "VSS", "CHW", "CHW")
+mim("CHN", 300, -300, "INN", "VSS", "CHW", "CHW")
+
 # ------------------------------------------------ latch buffers + SR
 text(0, 980, """OP and ON each drive one equal inverter (OPB, ONB), and the NOR SR latch hangs on those: OP and ON see
-the same load whatever Y was. The former NAND latch on OP/ON loaded them by the stored state and gave the amplifier a
-memory of the last decision: after a decision the trip point moved 40-80 mV its way (ff 100 C, read level, scratch
-run, schematic); with the inverters no memory was left within 0.5 mV. Q = NOR(OPB, QB), QB = NOR(ONB, Q): ON falls
--> ONB = 1 -> Q = 1 -> Y = 1. 0.3u inverters: light load on OP/ON; NOR PMOS 0.6u (two in series).""")
+the same load whatever Y was (a NAND latch on OP/ON gave the amplifier a memory of its last decision).
+Q = NOR(OPB, QB), QB = NOR(ONB, Q): ON falls -> ONB = 1 -> Q = 1 -> Y = 1. 0.3u inverters: light load on
+OP/ON; NOR PMOS 0.6u (two in series). During reset OPB = ONB = 0 and the SR latch holds Y.""")
 mos("p", "MPI1", 0, 900, "OPB", "OP", "VDDV", "VDDV", "0.3u", "0.13u")
 mos("n", "MNI1", 400, 900, "OPB", "OP", "VSS", "VSS", "0.3u", "0.13u")
 mos("p", "MPI2", 800, 900, "ONB", "ON", "VDDV", "VDDV", "0.3u", "0.13u")
@@ -126,72 +141,66 @@ mos("p", "MP13", 0, 2100, "Y", "YB", "VDDV", "VDDV", "1.6u", "0.13u")
 mos("n", "MN13", 400, 2100, "Y", "YB", "VSS", "VSS", "0.8u", "0.13u")
 
 # ------------------------------------------------------- SAE buffer
-text(1700, -420, """SAE buffer: SAEB = NOT SAE (0.6u/0.3u) releases the XP/XN resets and drives SAEI = NOT SAEB,
-4u/2u ng=2 for the two 6u SAE switches and the four reset PMOS. The injection comes straight from SAE
-while the pair switches wait one buffer: an injection 30 ps after the switches turned the trim's sign
-(scratch run, ff and ss, schematic), one ahead of them acts in full at every level.""")
-mos("p", "MPB1", 1700, -300, "SAEB", "SAE", "VDDV", "VDDV", "0.6u", "0.13u")
-mos("n", "MNB1", 2100, -300, "SAEB", "SAE", "VSS", "VSS", "0.3u", "0.13u")
-mos("p", "MPB2", 2500, -300, "SAEI", "SAEB", "VDDV", "VDDV", "4u", "0.13u", 2)
-mos("n", "MNB2", 2900, -300, "SAEI", "SAEB", "VSS", "VSS", "2u", "0.13u", 2)
+text(1700, -620, """SAE buffer, four inverters: SAEB (stage 1) releases the trim's X clamps; SAEP (stage 2) is the trim's
+edge, passed to the selected bits' capacitors only; SAEI (stage 4) turns on the tail and releases the reset, so
+the injection has reached INP/INN before the pair conducts (an injection after the pair has started turns
+the trim's sign at ff). SAEI 2u/1u ng=2 drives the 4u tail and the four reset PMOS.""")
+inv("B1", 1700, -500, "SAEB", "SAE", "1u", "0.5u")
+inv("B2", 2500, -500, "SAEP", "SAEB", "2u", "1u")
+inv("B3", 3300, -500, "SAEQ", "SAEP", "1u", "0.5u")
+inv("B4", 4100, -500, "SAEI", "SAEQ", "3u", "1.5u", 2, 2)
 
 # -------------------------------------------------- trim: X nodes
-text(1700, 40, """Trim divider, one a side: CS (MIM 1.5u x 1.5u, 3.6 fF) from the input to X; CF (MIM 5.6u x 5.6u,
-48 fF) holds X's swing under 0.3 V at the full code (the capacitors' gates sit on X, so they stay in overlap,
-below threshold); MR (0.15u) clamps X to VSS while SAE = 0 and lets go one inverter after SAE rises
-(its 300 ps time constant on X loses a few % in that time). CS sets the LSB: 1.73u gave 0.62 mV, 2.83u 0.7-1.2 mV
-(scratch, schematic); 1.5u gives 0.50 mV.""")
-mim("CSP", 1700, 200, "INP", "XP", "1.5e-6", "1.5e-6")
-mim("CSN", 2000, 200, "INN", "XN", "1.5e-6", "1.5e-6")
-mim("CFP", 2300, 200, "XP", "VSS", "5.6e-6", "5.6e-6")
-mim("CFN", 2600, 200, "XN", "VSS", "5.6e-6", "5.6e-6")
-mos("n", "MRP", 2900, 200, "XP", "SAEB", "VSS", "VSS", "0.15u", "0.13u")
-mos("n", "MRN", 3300, 200, "XN", "SAEB", "VSS", "VSS", "0.15u", "0.13u")
+text(1700, -200, """Trim divider, one a side: CS (MIM) from the input to X, CF (MIM) from X to VSS; MR (0.15u) clamps X to
+VSS while SAE = 0 and lets go one inverter before the edge. A selected bit's capacitor (gate on X, source and
+drain on its drive node D) lifts X by Cbit x VDDV / C(X); X reaches the held input through CS. X stays under
+about 0.3 V at the full code, so the capacitors stay below threshold (overlap and depletion only).""")
+mim("CSP", 1700, 0, "INP", "XP", "CSW", "CSW")
+mim("CSN", 2000, 0, "INN", "XN", "CSW", "CSW")
+mim("CFP", 2300, 0, "XP", "VSS", "CFW", "CFW")
+mim("CFN", 2600, 0, "XN", "VSS", "CFW", "CFW")
+mos("n", "MRP", 2900, 0, "XP", "SAEB", "VSS", "VSS", "0.15u", "0.13u")
+mos("n", "MRN", 3300, 0, "XN", "SAEB", "VSS", "VSS", "0.15u", "0.13u")
 
-# ----------------------------------------------------- trim: logic
-text(1700, 420, """Side: T7B = NOT T7. Per bit k: TkB = NOT Tk; EPk = NOR(TkB, T7B) = Tk AND T7 selects XP,
-ENk = NOR(TkB, T7) = Tk AND NOT T7 selects XN. Static gates, minimum size: they settle during
-precharge, a half period before SAE.""")
-mos("p", "MPT7", 1700, 560, "T7B", "T7", "VDDV", "VDDV", "0.3u", "0.13u")
-mos("n", "MNT7", 2100, 560, "T7B", "T7", "VSS", "VSS", "0.15u", "0.13u")
+# ----------------------------------------------------- trim: bank
+text(1700, 300, """One binary bank serves both sides: its top XT joins XP when T7 = 1 (MSPT) or XN when T7 = 0 (MSNT), and a
+dummy XD of the bank's total capacitance (MCD, its drive on VSS) joins the other side, so XP and XN always carry
+equal capacitance. Bit k: 2^k unit fingers 0.15u/0.13u (NMOS, gate on XT, source and drain on the drive node Dk),
+so every bit is the same unit repeated. A transmission gate (Tk / TkB, static) passes SAEP to Dk only when the bit
+is selected; otherwise MD holds Dk at VSS and the capacitor sees no edge. Gate widths follow the capacitor (same RC
+at every bit, minimum 0.15u). Side unit MCU: one unit driven by SAEP at every code, so code +m applies m + 1 units
+on XP and -m applies m + 1 on XN: no code leaves the latch exactly balanced (the -0 -> +0 step is two units).
+Side switches 1u: their 1 kohm against the bank's ~25 fF (in series with C(X)) keeps the injection within ~25 ps.""")
+mos("p", "MPT7", 1700, 460, "T7B", "T7", "VDDV", "VDDV", "0.3u", "0.13u")
+mos("n", "MNT7", 2100, 460, "T7B", "T7", "VSS", "VSS", "0.15u", "0.13u")
+mos("n", "MSPT", 2500, 460, "XT", "T7", "XP", "VSS", "1u", "0.13u")
+mos("n", "MSNT", 2900, 460, "XT", "T7B", "XN", "VSS", "1u", "0.13u")
+mos("n", "MSPD", 3300, 460, "XD", "T7B", "XP", "VSS", "1u", "0.13u")
+mos("n", "MSND", 3700, 460, "XD", "T7", "XN", "VSS", "1u", "0.13u")
+mos("n", "MCD", 4100, 460, "VSS", "XD", "VSS", "VSS", "19.2u", "0.13u", 128)
+mos("n", "MCU", 4500, 460, "SAEP", "XT", "SAEP", "VSS", "0.15u", "0.13u")
 
-# ------------------------------------------------------ trim: bits
-text(1700, 700, """Bit k: MCk is the capacitor, gate on TOPk, source/drain on SAE (overlap about 1.2 fF/um, measured):
-W = 0.15u * 2^k, bit 6 9.0u, not 9.6u: the X swing compresses the sum of the low bits more than one large
-bit, and 9.6u gave a 2.1-2.7 mV step at the 63 -> 64 carry (scratch, schematic). MDk ties TOPk to VSS while Tk = 0
-(the edge then goes to ground); MSPk / MSNk join TOPk to XP / XN. Switch W = half the capacitor's (min 0.15u), so
-each bit has the same few-ps RC: a slow bit-6 switch (0.15u) had turned the large bits' sign at ff.""")
+
+def tgate(name, x, y, a, b, gn, gp, w):
+    mos("n", f"MN{name}", x, y, b, gn, a, "VSS", f"{w:.3g}u", "0.13u")
+    mos("p", f"MP{name}", x + 400, y, b, gp, a, "VDDV", f"{2 * w:.3g}u", "0.13u")
+
+
 xb = 1700
 for k in range(7):
-    wc = "9.0u" if k == 6 else f"{0.15 * 2 ** k:.3g}u"
-    ws = max(0.15, 0.15 * 2 ** k / 2)
-    ngs = 2 if ws > 2.4 else 1
-    wsw = f"{ws:.3g}u"
-    yk = 900 + 300 * k
+    yk = 700 + 300 * k
+    ws = max(0.15, 0.15 * 2 ** k / 16)
     mos("p", f"MPT{k}", xb, yk, f"T{k}B", f"T{k}", "VDDV", "VDDV", "0.3u", "0.13u")
     mos("n", f"MNT{k}", xb + 400, yk, f"T{k}B", f"T{k}", "VSS", "VSS", "0.15u", "0.13u")
-    mos("p", f"MPEP{k}A", xb + 800, yk, f"EP{k}M", f"T{k}B", "VDDV", "VDDV", "0.3u", "0.13u")
-    mos("p", f"MPEP{k}B", xb + 1200, yk, f"EP{k}", "T7B", f"EP{k}M", "VDDV", "0.3u", "0.13u")
-    mos("n", f"MNEP{k}A", xb + 1600, yk, f"EP{k}", f"T{k}B", "VSS", "VSS", "0.15u", "0.13u")
-    mos("n", f"MNEP{k}B", xb + 2000, yk, f"EP{k}", "T7B", "VSS", "VSS", "0.15u", "0.13u")
-    mos("p", f"MPEN{k}A", xb + 2400, yk, f"EN{k}M", f"T{k}B", "VDDV", "VDDV", "0.3u", "0.13u")
-    mos("p", f"MPEN{k}B", xb + 2800, yk, f"EN{k}", "T7", f"EN{k}M", "VDDV", "0.3u", "0.13u")
-    mos("n", f"MNEN{k}A", xb + 3200, yk, f"EN{k}", f"T{k}B", "VSS", "VSS", "0.15u", "0.13u")
-    mos("n", f"MNEN{k}B", xb + 3600, yk, f"EN{k}", "T7", "VSS", "VSS", "0.15u", "0.13u")
-    mos("n", f"MC{k}", xb + 4000, yk, "SAE", f"TOP{k}", "SAE", "VSS", wc, "0.13u")
-    mos("n", f"MD{k}", xb + 4400, yk, f"TOP{k}", f"T{k}B", "VSS", "VSS", wsw, "0.13u", ngs)
-    mos("n", f"MSP{k}", xb + 4800, yk, f"TOP{k}", f"EP{k}", "XP", "VSS", wsw, "0.13u", ngs)
-    mos("n", f"MSN{k}", xb + 5200, yk, f"TOP{k}", f"EN{k}", "XN", "VSS", wsw, "0.13u", ngs)
+    tgate(f"G{k}", xb + 800, yk, "SAEP", f"D{k}", f"T{k}", f"T{k}B", ws)
+    mos("n", f"MD{k}", xb + 1600, yk, f"D{k}", f"T{k}B", "VSS", "VSS", "0.15u", "0.13u")
+    mos("n", f"MC{k}", xb + 2000, yk, f"D{k}", "XT", f"D{k}", "VSS", f"{0.15 * 2 ** k:.3g}u", "0.13u", 2 ** k)
 
-# ---------------------------------------------------- trim: side unit
-text(1700, 3100, """Side unit U: one bit-0 capacitor always joined to the side that T7 selects (MSPU on T7, MSNU on T7B; no
-MDU), so code +m applies m + 1 units on XP and -m applies m + 1 on XN. Without it the codes -0 and +0 applied
-nothing: in the calibration (both inputs on one node) the nominal latch then sat exactly balanced and did not
-resolve (column bench at ss and fs stopped with a too small time step, schematic). The -0 -> +0 step is two
-units, inside the trim step limit.""")
-mos("n", "MCU", xb + 4000, 3200, "SAE", "TOPU", "SAE", "VSS", "0.15u", "0.13u")
-mos("n", "MSPU", xb + 4800, 3200, "TOPU", "T7", "XP", "VSS", "0.15u", "0.13u")
-mos("n", "MSNU", xb + 5200, 3200, "TOPU", "T7B", "XN", "VSS", "0.15u", "0.13u")
-
+CHW = os.environ.get("SA_CHW", "3.5e-6")
+CSW = os.environ.get("SA_CSW", "2e-6")
+CFW = os.environ.get("SA_CFW", "5.5e-6")
+out = "\n".join(lines) + "\n"
+out = out.replace("w=CHW l=CHW", f"w={CHW} l={CHW}").replace("w=CSW l=CSW", f"w={CSW} l={CSW}")
+out = out.replace("w=CFW l=CFW", f"w={CFW} l={CFW}")
 with open(OUT, "w") as f:
-    f.write("\n".join(lines) + "\n")
+    f.write(out)
