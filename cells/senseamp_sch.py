@@ -84,16 +84,23 @@ text(60, -60, f"""input pair {PAIR_W:g}u/0.26u ({PAIR_W * 0.26:.2f} um2 each): a
 Monte Carlo table in doc/offset_area.md (offset bench, tt, 40 samples).
 L 0.26u halves the 2 nm sigma of L against minimum length.""")
 mos("n", "MN2", 400, 0, "DN", "INN", "TAIL", "VSS", wp, "0.26u", ngp)
-mos("n", "MT", 800, 0, "TAIL", "SAEI", "VSS", "VSS", "4u", "0.13u", 2)
+TAIL_W = os.environ.get("SA_TAIL_W", "4u")
+TAIL_L = os.environ.get("SA_TAIL_L", "0.13u")
+mos("n", "MT", 800, 0, "TAIL", "SAEI", "VSS", "VSS", TAIL_W, TAIL_L, 2)
 text(860, -60, """tail switch, shared by both halves: its own mismatch is
 common mode. 4u: the tail sets the pair's current; wider
 only loads SAEI (energy) for little speed.""")
 
 # ------------------------------------------------------------ latch
-mos("n", "MN5", 0, 300, "OP", "ON", "DP", "VSS", "2u", "0.13u")
-text(60, 260, """latch NMOS pair: 2u (1u left OP/ON
-near 0.53 V for 0.6 ns at ss 0 C).""")
-mos("n", "MN6", 400, 300, "ON", "OP", "DN", "VSS", "2u", "0.13u")
+LN_W = os.environ.get("SA_LN_W", "3u")
+LN_L = os.environ.get("SA_LN_L", "0.5u")
+mos("n", "MN5", 0, 300, "OP", "ON", "DP", "VSS", LN_W, LN_L)
+text(60, 260, """latch NMOS pair 3u/0.5u: their mismatch reaches the input
+x0.6 at threshold 14 and x1.7 at threshold 2 (the pair's drains
+fall fast at high common mode), the largest share of the offset
+at 2u/0.13u (scratch, tt, 10 mV on one gate: 6.2 and 17 mV);
+3u/0.5u holds it to about 8 mV sigma at threshold 2 for 0.06 ns.""")
+mos("n", "MN6", 400, 300, "ON", "OP", "DN", "VSS", LN_W, LN_L)
 mos("p", "MP1", 800, 300, "OP", "ON", "VDDV", "VDDV", "2u", "0.13u")
 text(860, 260, """latch PMOS pair, equal to the NMOS:
 the PMOS finish the swing to VDDV.""")
@@ -115,44 +122,44 @@ mim("CHN", 300, -300, "INN", "VSS", "CHW", "CHW")
 # ------------------------------------------------ latch buffers + SR
 text(0, 980, """OP and ON each drive one equal inverter (OPB, ONB), and the NOR SR latch hangs on those: OP and ON see
 the same load whatever Y was (a NAND latch on OP/ON gave the amplifier a memory of its last decision).
-Q = NOR(OPB, QB), QB = NOR(ONB, Q): ON falls -> ONB = 1 -> Q = 1 -> Y = 1. 0.3u inverters: light load on
-OP/ON; NOR PMOS 0.6u (two in series). During reset OPB = ONB = 0 and the SR latch holds Y.""")
-mos("p", "MPI1", 0, 900, "OPB", "OP", "VDDV", "VDDV", "0.3u", "0.13u")
+Q = NOR(OPB, QB), QB = NOR(ONB, Q): ON falls -> ONB = 1 -> QB = 0 -> Y = 1. OPB/ONB 0.6u/0.3u: their trip
+point sits near half supply, so they answer early in the regeneration (0.3u/0.3u waited 245 ps for ON to fall
+below it at ss 0 C, scratch sense); NOR PMOS 1.2u (two in series). During reset OPB = ONB = 0 and the SR
+latch holds Y.""")
+mos("p", "MPI1", 0, 900, "OPB", "OP", "VDDV", "VDDV", "0.6u", "0.13u")
 mos("n", "MNI1", 400, 900, "OPB", "OP", "VSS", "VSS", "0.3u", "0.13u")
-mos("p", "MPI2", 800, 900, "ONB", "ON", "VDDV", "VDDV", "0.3u", "0.13u")
+mos("p", "MPI2", 800, 900, "ONB", "ON", "VDDV", "VDDV", "0.6u", "0.13u")
 mos("n", "MNI2", 1200, 900, "ONB", "ON", "VSS", "VSS", "0.3u", "0.13u")
-mos("p", "MP7", 0, 1200, "NA1", "OPB", "VDDV", "VDDV", "0.6u", "0.13u")
-mos("p", "MP8", 400, 1200, "Q", "QB", "NA1", "VDDV", "0.6u", "0.13u")
-mos("n", "MN7", 800, 1200, "Q", "OPB", "VSS", "VSS", "0.3u", "0.13u")
-mos("n", "MN8", 1200, 1200, "Q", "QB", "VSS", "VSS", "0.3u", "0.13u")
-mos("p", "MP9", 0, 1500, "NB1", "ONB", "VDDV", "VDDV", "0.6u", "0.13u")
-mos("p", "MP10", 400, 1500, "QB", "Q", "NB1", "VDDV", "0.6u", "0.13u")
-mos("n", "MN9", 800, 1500, "QB", "ONB", "VSS", "VSS", "0.3u", "0.13u")
-mos("n", "MN10", 1200, 1500, "QB", "Q", "VSS", "VSS", "0.3u", "0.13u")
+mos("p", "MP7", 0, 1200, "NA1", "OPB", "VDDV", "VDDV", "1.2u", "0.13u")
+mos("p", "MP8", 400, 1200, "Q", "QB", "NA1", "VDDV", "1.2u", "0.13u")
+mos("n", "MN7", 800, 1200, "Q", "OPB", "VSS", "VSS", "0.4u", "0.13u")
+mos("n", "MN8", 1200, 1200, "Q", "QB", "VSS", "VSS", "0.4u", "0.13u")
+mos("p", "MP9", 0, 1500, "NB1", "ONB", "VDDV", "VDDV", "1.2u", "0.13u")
+mos("p", "MP10", 400, 1500, "QB", "Q", "NB1", "VDDV", "1.2u", "0.13u")
+mos("n", "MN9", 800, 1500, "QB", "ONB", "VSS", "VSS", "0.4u", "0.13u")
+mos("n", "MN10", 1200, 1500, "QB", "Q", "VSS", "VSS", "0.4u", "0.13u")
 
 # ----------------------------------------------------------- output
-text(0, 1880, """Output: Y = Q through two inverters; QB drives an equal dummy inverter so Q and QB are
-loaded alike. Last stage 1.6u/0.8u drives the logic's input and a wire.""")
-mos("p", "MP11", 0, 1800, "YB", "Q", "VDDV", "VDDV", "0.6u", "0.13u")
-mos("n", "MN11", 400, 1800, "YB", "Q", "VSS", "VSS", "0.3u", "0.13u")
-mos("p", "MP12", 800, 1800, "YD", "QB", "VDDV", "VDDV", "0.6u", "0.13u")
-mos("n", "MN12", 1200, 1800, "YD", "QB", "VSS", "VSS", "0.3u", "0.13u")
-mos("p", "MP13", 0, 2100, "Y", "YB", "VDDV", "VDDV", "1.6u", "0.13u")
-mos("n", "MN13", 400, 2100, "Y", "YB", "VSS", "VSS", "0.8u", "0.13u")
+text(0, 1880, """Output: Y = NOT QB, one inverter (1.2u/0.6u drives the logic's input and a wire); Q drives an equal
+dummy inverter so Q and QB are loaded alike. Two stages from Q (the former output) took 190 ps at ss 0 C.""")
+mos("p", "MP11", 0, 1800, "Y", "QB", "VDDV", "VDDV", "1.2u", "0.13u")
+mos("n", "MN11", 400, 1800, "Y", "QB", "VSS", "VSS", "0.6u", "0.13u")
+mos("p", "MP12", 800, 1800, "YD", "Q", "VDDV", "VDDV", "1.2u", "0.13u")
+mos("n", "MN12", 1200, 1800, "YD", "Q", "VSS", "VSS", "0.6u", "0.13u")
 
 # ------------------------------------------------------- SAE buffer
-text(1700, -620, """SAE buffer, four inverters: SAEB (stage 1) releases the trim's X clamps; SAEP (stage 2) is the trim's
-edge, passed to the selected bits' capacitors only; SAEI (stage 4) turns on the tail and releases the reset, so
-the injection has reached INP/INN before the pair conducts (an injection after the pair has started turns
-the trim's sign at ff). SAEI 2u/1u ng=2 drives the 4u tail and the four reset PMOS.""")
+text(1700, -620, """SAE buffer, two inverters: SAEB (stage 1) releases the trim's X clamps; SAEI (stage 2) turns on the tail and
+releases the reset. The trim's edge is SAE itself (driven by saedelay's 3u/1.5u stage), passed to the selected
+bits' capacitors only, so the injection reaches INP/INN before the pair conducts (an injection after the pair has
+started turns the trim's sign). SAEI 2u/1u ng=2 drives the 4u tail and the four reset PMOS. Four stages here
+(trim edge at stage 2) gave 255 ps from SAE to SAEI at ss 0 C (scratch sense, schematic); two give about 120 ps.""")
 inv("B1", 1700, -500, "SAEB", "SAE", "1u", "0.5u")
-inv("B2", 2500, -500, "SAEP", "SAEB", "2u", "1u")
-inv("B3", 3300, -500, "SAEQ", "SAEP", "1u", "0.5u")
-inv("B4", 4100, -500, "SAEI", "SAEQ", "3u", "1.5u", 2, 2)
+inv("B2", 2500, -500, "SAEI", "SAEB", "3u", "1.5u", 2, 2)
 
 # -------------------------------------------------- trim: X nodes
 text(1700, -200, """Trim divider, one a side: CS (MIM) from the input to X, CF (MIM) from X to VSS; MR (0.15u) clamps X to
-VSS while SAE = 0 and lets go one inverter before the edge. A selected bit's capacitor (gate on X, source and
+VSS while SAE = 0 and lets go one inverter after the edge (its time constant
+on X, about 0.6 ns at tt, takes a few % of the injection, alike for every bit). A selected bit's capacitor (gate on X, source and
 drain on its drive node D) lifts X by Cbit x VDDV / C(X); X reaches the held input through CS. X stays under
 about 0.3 V at the full code, so the capacitors stay below threshold (overlap and depletion only).""")
 mim("CSP", 1700, 0, "INP", "XP", "CSW", "CSW")
@@ -166,9 +173,9 @@ mos("n", "MRN", 3300, 0, "XN", "SAEB", "VSS", "VSS", "0.15u", "0.13u")
 text(1700, 300, """One binary bank serves both sides: its top XT joins XP when T7 = 1 (MSPT) or XN when T7 = 0 (MSNT), and a
 dummy XD of the bank's total capacitance (MCD, its drive on VSS) joins the other side, so XP and XN always carry
 equal capacitance. Bit k: 2^k unit fingers 0.15u/0.13u (NMOS, gate on XT, source and drain on the drive node Dk),
-so every bit is the same unit repeated. A transmission gate (Tk / TkB, static) passes SAEP to Dk only when the bit
+so every bit is the same unit repeated. A transmission gate (Tk / TkB, static) passes SAE to Dk only when the bit
 is selected; otherwise MD holds Dk at VSS and the capacitor sees no edge. Gate widths follow the capacitor (same RC
-at every bit, minimum 0.15u). Side unit MCU: one unit driven by SAEP at every code, so code +m applies m + 1 units
+at every bit, minimum 0.15u). Side unit MCU: one unit driven by SAE at every code, so code +m applies m + 1 units
 on XP and -m applies m + 1 on XN: no code leaves the latch exactly balanced (the -0 -> +0 step is two units).
 Side switches 1u: their 1 kohm against the bank's ~25 fF (in series with C(X)) keeps the injection within ~25 ps.""")
 mos("p", "MPT7", 1700, 460, "T7B", "T7", "VDDV", "VDDV", "0.3u", "0.13u")
@@ -178,7 +185,7 @@ mos("n", "MSNT", 2900, 460, "XT", "T7B", "XN", "VSS", "1u", "0.13u")
 mos("n", "MSPD", 3300, 460, "XD", "T7B", "XP", "VSS", "1u", "0.13u")
 mos("n", "MSND", 3700, 460, "XD", "T7", "XN", "VSS", "1u", "0.13u")
 mos("n", "MCD", 4100, 460, "VSS", "XD", "VSS", "VSS", "19.2u", "0.13u", 128)
-mos("n", "MCU", 4500, 460, "SAEP", "XT", "SAEP", "VSS", "0.15u", "0.13u")
+mos("n", "MCU", 4500, 460, "SAE", "XT", "SAE", "VSS", "0.15u", "0.13u")
 
 
 def tgate(name, x, y, a, b, gn, gp, w):
@@ -192,12 +199,12 @@ for k in range(7):
     ws = max(0.15, 0.15 * 2 ** k / 16)
     mos("p", f"MPT{k}", xb, yk, f"T{k}B", f"T{k}", "VDDV", "VDDV", "0.3u", "0.13u")
     mos("n", f"MNT{k}", xb + 400, yk, f"T{k}B", f"T{k}", "VSS", "VSS", "0.15u", "0.13u")
-    tgate(f"G{k}", xb + 800, yk, "SAEP", f"D{k}", f"T{k}", f"T{k}B", ws)
+    tgate(f"G{k}", xb + 800, yk, "SAE", f"D{k}", f"T{k}", f"T{k}B", ws)
     mos("n", f"MD{k}", xb + 1600, yk, f"D{k}", f"T{k}B", "VSS", "VSS", "0.15u", "0.13u")
     mos("n", f"MC{k}", xb + 2000, yk, f"D{k}", "XT", f"D{k}", "VSS", f"{0.15 * 2 ** k:.3g}u", "0.13u", 2 ** k)
 
 CHW = os.environ.get("SA_CHW", "3.5e-6")
-CSW = os.environ.get("SA_CSW", "2e-6")
+CSW = os.environ.get("SA_CSW", "2.3e-6")
 CFW = os.environ.get("SA_CFW", "5.5e-6")
 out = "\n".join(lines) + "\n"
 out = out.replace("w=CHW l=CHW", f"w={CHW} l={CHW}").replace("w=CSW l=CSW", f"w={CSW} l={CSW}")
