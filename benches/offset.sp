@@ -167,6 +167,10 @@ cblr rblr 0 45f
 
 xpre rbl rblr pcb cal trk pd inp inn vdda vddv 0 precharge
 xsa inp inn sae t0 t1 t2 t3 t4 t5 t6 t7 y vddv 0 senseamp
+* the SR latch starts from Y = 0: from its balanced operating point it fell
+* over in the first cycle, with no step pilot there, and stopped a run with a
+* too small time step (offset, tt, one sample in 40)
+.ic v(xsa.q)=0 v(xsa.qb)={vdd}
 
 .control
 set num_threads=1

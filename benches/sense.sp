@@ -58,6 +58,10 @@ xby yb y vdda 0 sg13g2_buf_1
 
 xpre rbl rblr pcb cal trk pd inp inn vdda vddv 0 precharge
 xsa inp inn sae tlo tlo tlo tlo tlo tlo tlo t7 y vddv 0 senseamp
+* the SR latch starts from Y = 0: from its balanced operating point it fell
+* over in the first cycle, with no step pilot there, and stopped a run with a
+* too small time step (offset, tt, one sample in 40)
+.ic v(xsa.q)=0 v(xsa.qb)={vdd}
 
 .control
 save v(sae) v(y) v(vdda) v(inp) v(inn)

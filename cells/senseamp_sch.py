@@ -11,7 +11,7 @@ the Monte Carlo runs of doc/offset_area.md.
 import os
 
 OUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "senseamp.sch")
-PAIR_W = float(os.environ.get("SA_PAIR_W", "8"))
+PAIR_W = float(os.environ.get("SA_PAIR_W", "16"))
 
 lines = ["v {xschem version=3.4.6 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
 _lab = [0]
@@ -23,9 +23,9 @@ def lab(x, y, net, left=False):
     lines.append(f"C {{lab_pin.sym}} {x} {y} {flip} {{name=l{_lab[0]} sig_type=std_logic lab={net}}}")
 
 
-def mos(kind, name, x, y, d, g, s, b, w, l, ng=1):
+def mos(kind, name, x, y, d, g, s, b, w, l, ng=1, m=1):
     sym = "sg13_lv_nmos" if kind == "n" else "sg13_lv_pmos"
-    lines.append(f"C {{sg13g2_pr/{sym}.sym}} {x} {y} 0 0 {{name={name} l={l} w={w} ng={ng} m=1 "
+    lines.append(f"C {{sg13g2_pr/{sym}.sym}} {x} {y} 0 0 {{name={name} l={l} w={w} ng={ng} m={m} "
                  f"model={sym} spiceprefix=X}}")
     # pin offsets: NMOS D(20,-30) S(20,30); PMOS S(20,-30) D(20,30); G(-20,0); B(20,0)
     top, bot = (d, s) if kind == "n" else (s, d)
@@ -148,13 +148,16 @@ mos("p", "MP12", 800, 1800, "YD", "Q", "VDDV", "VDDV", "1.2u", "0.13u")
 mos("n", "MN12", 1200, 1800, "YD", "Q", "VSS", "VSS", "0.6u", "0.13u")
 
 # ------------------------------------------------------- SAE buffer
-text(1700, -620, """SAE buffer, two inverters: SAEB (stage 1) releases the trim's X clamps; SAEI (stage 2) turns on the tail and
-releases the reset. The trim's edge is SAE itself (driven by saedelay's 3u/1.5u stage), passed to the selected
-bits' capacitors only, so the injection reaches INP/INN before the pair conducts (an injection after the pair has
-started turns the trim's sign). SAEI 2u/1u ng=2 drives the 4u tail and the four reset PMOS. Four stages here
-(trim edge at stage 2) gave 255 ps from SAE to SAEI at ss 0 C (scratch sense, schematic); two give about 120 ps.""")
+text(1700, -620, """SAE buffer: SAEB (stage 1) releases the trim's X clamps; SAEI (stage 4) turns on the tail and releases
+the reset. The trim's edge is SAE itself (driven by saedelay's 3u/1.5u stage), passed to the selected bits'
+capacitors only, so most of the injection has reached INP/INN before the pair conducts. With SAEI at stage 2 the
+drive nodes were still rising when the tail turned on, and the 63 -> 64 carry stepped back by 1.4 mV (scratch
+trim, tt); two more stages (about 60 ps) made every carry step forward. SAEI 3u/1.5u ng=2 drives the 4u tail and
+the four reset PMOS.""")
 inv("B1", 1700, -500, "SAEB", "SAE", "1u", "0.5u")
-inv("B2", 2500, -500, "SAEI", "SAEB", "3u", "1.5u", 2, 2)
+inv("B2", 2500, -500, "SAEX", "SAEB", "1u", "0.5u")
+inv("B3", 3300, -500, "SAEY", "SAEX", "1u", "0.5u")
+inv("B4", 4100, -500, "SAEI", "SAEY", "3u", "1.5u", 2, 2)
 
 # -------------------------------------------------- trim: X nodes
 text(1700, -200, """Trim divider, one a side: CS (MIM) from the input to X, CF (MIM) from X to VSS; MR (0.15u) clamps X to
@@ -172,10 +175,13 @@ mos("n", "MRN", 3300, 0, "XN", "SAEB", "VSS", "VSS", "0.15u", "0.13u")
 # ----------------------------------------------------- trim: bank
 text(1700, 300, """One binary bank serves both sides: its top XT joins XP when T7 = 1 (MSPT) or XN when T7 = 0 (MSNT), and a
 dummy XD of the bank's total capacitance (MCD, its drive on VSS) joins the other side, so XP and XN always carry
-equal capacitance. Bit k: 2^k unit fingers 0.15u/0.13u (NMOS, gate on XT, source and drain on the drive node Dk),
-so every bit is the same unit repeated. A transmission gate (Tk / TkB, static) passes SAE to Dk only when the bit
-is selected; otherwise MD holds Dk at VSS and the capacitor sees no edge. Gate widths follow the capacitor (same RC
-at every bit, minimum 0.15u). Side unit MCU: one unit driven by SAE at every code, so code +m applies m + 1 units
+equal capacitance. Bit k: 2^k unit devices 0.15u/0.13u, one finger each (m = 2^k; NMOS, gate on XT, source and drain on
+the drive node Dk), so every bit is the same unit repeated: as fingers of one device (ng = 2^k) a unit's gate
+charge fell from 1 at ng = 1 to 0.72 at ng = 8 and 0.68 at ng = 64 (scratch, tt), and the 63 -> 64 carry stepped
+back by 1 mV. A transmission gate (Tk / TkB, static) passes SAE to Dk only when the bit
+is selected; otherwise MD holds Dk at VSS and the capacitor sees no edge. Gate width a quarter of the capacitor's
+(minimum 0.15u): every bit's drive settles within a few ps, well before the tail turns on two inverters after SAE;
+at a sixteenth, bits 4-6 took about 20 ps and the 63 -> 64 carry stepped back by 1 mV (scratch trim, tt). Side unit MCU: one unit driven by SAE at every code, so code +m applies m + 1 units
 on XP and -m applies m + 1 on XN: no code leaves the latch exactly balanced (the -0 -> +0 step is two units).
 Side switches 1u: their 1 kohm against the bank's ~25 fF (in series with C(X)) keeps the injection within ~25 ps.""")
 mos("p", "MPT7", 1700, 460, "T7B", "T7", "VDDV", "VDDV", "0.3u", "0.13u")
@@ -184,7 +190,7 @@ mos("n", "MSPT", 2500, 460, "XT", "T7", "XP", "VSS", "1u", "0.13u")
 mos("n", "MSNT", 2900, 460, "XT", "T7B", "XN", "VSS", "1u", "0.13u")
 mos("n", "MSPD", 3300, 460, "XD", "T7B", "XP", "VSS", "1u", "0.13u")
 mos("n", "MSND", 3700, 460, "XD", "T7", "XN", "VSS", "1u", "0.13u")
-mos("n", "MCD", 4100, 460, "VSS", "XD", "VSS", "VSS", "19.2u", "0.13u", 128)
+mos("n", "MCD", 4100, 460, "VSS", "XD", "VSS", "VSS", "0.15u", "0.13u", 1, 128)
 mos("n", "MCU", 4500, 460, "SAE", "XT", "SAE", "VSS", "0.15u", "0.13u")
 
 
@@ -196,12 +202,16 @@ def tgate(name, x, y, a, b, gn, gp, w):
 xb = 1700
 for k in range(7):
     yk = 700 + 300 * k
-    ws = max(0.15, 0.15 * 2 ** k / 16)
+    ws = max(0.15, 0.15 * 2 ** k / 4)
     mos("p", f"MPT{k}", xb, yk, f"T{k}B", f"T{k}", "VDDV", "VDDV", "0.3u", "0.13u")
     mos("n", f"MNT{k}", xb + 400, yk, f"T{k}B", f"T{k}", "VSS", "VSS", "0.15u", "0.13u")
     tgate(f"G{k}", xb + 800, yk, "SAE", f"D{k}", f"T{k}", f"T{k}B", ws)
-    mos("n", f"MD{k}", xb + 1600, yk, f"D{k}", f"T{k}B", "VSS", "VSS", "0.15u", "0.13u")
-    mos("n", f"MC{k}", xb + 2000, yk, f"D{k}", "XT", f"D{k}", "VSS", f"{0.15 * 2 ** k:.3g}u", "0.13u", 2 ** k)
+    mos("n", f"MD{k}", xb + 1600, yk, f"D{k}", f"T{k}B", "VSS", "VSS", f"{ws:.3g}u", "0.13u")
+    mos("n", f"MC{k}", xb + 2000, yk, f"D{k}", "XT", f"D{k}", "VSS", "0.15u", "0.13u", 1, 2 ** k)
+    if k < 2:
+        # load units (gate on VSS): bits 0 and 1 reach the RC of bits 2-6, whose gate is a
+        # quarter of the capacitor; their edge then has the same shape at every bit
+        mos("n", f"ME{k}", xb + 2400, yk, f"D{k}", "VSS", f"D{k}", "VSS", "0.15u", "0.13u", 1, 4 - 2 ** k)
 
 CHW = os.environ.get("SA_CHW", "3.5e-6")
 CSW = os.environ.get("SA_CSW", "2.3e-6")
