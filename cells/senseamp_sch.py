@@ -12,6 +12,7 @@ import os
 
 OUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "senseamp.sch")
 PAIR_W = float(os.environ.get("SA_PAIR_W", "16"))
+PAIR_L = float(os.environ.get("SA_PAIR_L", "0.26"))
 
 lines = ["v {xschem version=3.4.6 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
 _lab = [0]
@@ -79,11 +80,11 @@ lines.append("C {iopin.sym} -400 190 0 1 {name=p14 lab=VSS}")
 # ------------------------------------------------------- input pair
 wp = f"{PAIR_W:g}u"
 ngp = max(1, int(round(PAIR_W / 2)))
-mos("n", "MN1", 0, 0, "DP", "INP", "TAIL", "VSS", wp, "0.26u", ngp)
+mos("n", "MN1", 0, 0, "DP", "INP", "TAIL", "VSS", wp, f"{PAIR_L:g}u", ngp)
 text(60, -60, f"""input pair {PAIR_W:g}u/0.26u ({PAIR_W * 0.26:.2f} um2 each): area from the
 Monte Carlo table in doc/offset_area.md (offset bench, tt, 40 samples).
 L 0.26u halves the 2 nm sigma of L against minimum length.""")
-mos("n", "MN2", 400, 0, "DN", "INN", "TAIL", "VSS", wp, "0.26u", ngp)
+mos("n", "MN2", 400, 0, "DN", "INN", "TAIL", "VSS", wp, f"{PAIR_L:g}u", ngp)
 TAIL_W = os.environ.get("SA_TAIL_W", "4u")
 TAIL_L = os.environ.get("SA_TAIL_L", "0.13u")
 mos("n", "MT", 800, 0, "TAIL", "SAEI", "VSS", "VSS", TAIL_W, TAIL_L, 2)
