@@ -16,9 +16,11 @@
 * One cycle is 5 ns, the bench's own (the column runs at 10 ns):
 *   0.1 ns PCB rises, bitlines fall 0.1-0.3 ns, TRK falls 1.9 ns, SAE rises
 *   2.1 ns, all return at 4.2 ns; Y is held by the SR latch in the precharge,
-*   where the bench reads it (window 4.25-4.72 ns) and changes d, the trim
-*   lines (100 ohm, 100 fF bench load, 10 ps edges) and, at 4.85 ns, CAL and
-*   the level.
+*   where the bench reads it (window 4.25-4.79 ns, 100 ps edges) and changes
+*   d, the trim lines (500 ohm into a 100 fF bench load: 50 ps edges, about
+*   those of the logic's sg13g2_buf_2) and, at 4.85 ns, CAL and the level.
+*   With 10 ps edges on the trim lines and the window a sample took 17.5 s of
+*   CPU at tt; with these, 12.9 s and the same figures (scratch, one sample).
 *
 * Levels: threshold k is at vdd - k * 0.026 V (the count step of the
 * specification); outside CAL, INP = RBL = lev - d/2 and INN = RBLR = lev + d/2.
@@ -82,13 +84,13 @@ bncy ncy 0 v = floor(time/5n)
 bnx nx 0 v = floor((time + 0.15n)/5n)
 * CAL = 1 in cycles 0-8, 14-21, 27-34
 bcal cals 0 v = ((v(nx) < 8.5) || (v(nx) > 13.5 && v(nx) < 21.5) || (v(nx) > 26.5 && v(nx) < 34.5)) ? {vdd} : 0
-rcal cals cal 100
+rcal cals cal 500
 ccal cal 0 100f
 * threshold 2 in 0-13, 8 in 14-26, 14 from 27
 blev lev 0 v = {vdd} - 0.026*(v(nx) < 13.5 ? 2 : (v(nx) < 26.5 ? 8 : 14))
 
 * ---- read window, in the precharge ----
-vwin win 0 pulse(0 1 4.25n 30p 30p 0.41n {tc})
+vwin win 0 pulse(0 1 4.25n 100p 100p 0.34n {tc})
 
 * ---- code search: node cc holds c/100 V ----
 * Decisions at cycles s..s+7 (s = 1, 14, 27); in the window of decision k =
@@ -100,7 +102,7 @@ rcc cc 0 1e12
 .ic v(cc)=1.28
 bkof kof 0 v = (v(ncy) > 0.5 && v(ncy) < 8.5) ? v(ncy) - 1 : ((v(ncy) > 13.5 && v(ncy) < 21.5) ? v(ncy) - 14
 + : ((v(ncy) > 26.5 && v(ncy) < 34.5) ? v(ncy) - 27 : -1))
-* 1 pF integrates i over the 0.44 ns window: 2.27 mA gives 1 V
+* 1 pF integrates i over the window (0.44 ns at full height): 2.27 mA gives 1 V
 bcc 0 cc i = v(win)*2.273e-3*(v(kof) < -0.5 ? 0 :
 + (v(kof) < 6.5 ? (v(y) > {vdd/2} ? 1 : -1)*0.01*pow(2, 6 - v(kof))
 + : (v(y) > {vdd/2} ? 0 : -0.01)))
@@ -124,14 +126,14 @@ bt3 t3s 0 v = {vdd}*(floor((v(mag) + 0.25)/8) - 2*floor((v(mag) + 0.25)/16))
 bt2 t2s 0 v = {vdd}*(floor((v(mag) + 0.25)/4) - 2*floor((v(mag) + 0.25)/8))
 bt1 t1s 0 v = {vdd}*(floor((v(mag) + 0.25)/2) - 2*floor((v(mag) + 0.25)/4))
 bt0 t0s 0 v = {vdd}*(floor((v(mag) + 0.25)/1) - 2*floor((v(mag) + 0.25)/2))
-rt7 t7s t7 100
-rt6 t6s t6 100
-rt5 t5s t5 100
-rt4 t4s t4 100
-rt3 t3s t3 100
-rt2 t2s t2 100
-rt1 t1s t1 100
-rt0 t0s t0 100
+rt7 t7s t7 500
+rt6 t6s t6 500
+rt5 t5s t5 500
+rt4 t4s t4 500
+rt3 t3s t3 500
+rt2 t2s t2 500
+rt1 t1s t1 500
+rt0 t0s t0 500
 ct7 t7 0 100f
 ct6 t6 0 100f
 ct5 t5 0 100f
@@ -142,7 +144,7 @@ ct1 t1 0 100f
 ct0 t0 0 100f
 
 * ---- bisection of d: node acc holds d ----
-* step u by cycle n (see above); acc is cleared while CAL = 1 and from 4.8 ns
+* step u by cycle n (see above); acc is cleared while CAL = 1 and from 4.82 ns
 * into cycle 45 to 1 ns into the next (time constant 0.1 ns)
 bu u 0 v = (v(ncy) > 8.5 && v(ncy) < 13.5) ? 0.008*pow(2, 9 - v(ncy)) :
 + ((v(ncy) > 21.5 && v(ncy) < 26.5) ? 0.008*pow(2, 22 - v(ncy)) :
@@ -152,7 +154,7 @@ bu u 0 v = (v(ncy) > 8.5 && v(ncy) < 13.5) ? 0.008*pow(2, 9 - v(ncy)) :
 cacc acc 0 1p
 racc acc 0 1e12
 bacc 0 acc i = v(win)*(v(y) > {vdd/2} ? -2.273e-3 : 2.273e-3)*v(u)
-+ - v(acc)*1e-2*((v(cal) > {vdd/2}) || (time > 229.8n && time < 231n) ? 1 : 0)
++ - v(acc)*1e-2*((v(cal) > {vdd/2}) || (time > 229.82n && time < 231n) ? 1 : 0)
 * the differential applies outside CAL only
 bd dd 0 v = v(cal) > {vdd/2} ? 0 : v(acc)
 
@@ -195,12 +197,12 @@ echo "code_thr2 = $&c2"
 echo "code_thr8 = $&c8"
 echo "code_thr14 = $&c14"
 echo "code_full = $&cfull"
-* acc after the last window of each run (4.78 ns into its last cycle)
-meas tran r2v find v(acc) at=69.78n
-meas tran r8v find v(acc) at=134.78n
-meas tran r14v find v(acc) at=199.78n
-meas tran tp0 find v(acc) at=229.78n
-meas tran tfv find v(acc) at=264.78n
+* acc after the last window of each run (4.81 ns into its last cycle)
+meas tran r2v find v(acc) at=69.81n
+meas tran r8v find v(acc) at=134.81n
+meas tran r14v find v(acc) at=199.81n
+meas tran tp0 find v(acc) at=229.81n
+meas tran tfv find v(acc) at=264.81n
 let r2 = r2v*1000
 let r8 = r8v*1000
 let r14 = r14v*1000

@@ -6,7 +6,8 @@
 * One cycle is 5 ns, the bench's own: PCB rises at 0.1 ns, the bitlines fall
 * to their levels in 0.2 ns, TRK falls at 1.9 ns, SAE rises at 2.1 ns, all
 * return at 4.2 ns; Y is held by the SR latch in the precharge, where the
-* bench reads it (window 4.25-4.72 ns) and changes d and the trim lines.
+* bench reads it (window 4.25-4.79 ns, 100 ps edges) and changes d and the
+* trim lines (500 ohm into 100 fF: 50 ps edges).
 * Inputs: INP = lev - d/2, INN = lev + d/2; the trip point of a code is the d
 * at which Y turns to 1. The trim is 8-bit signed (doc/design.md, Polarity):
 * code c = 128 + m is +m (T7 = 1), c = 127 - m is -m; the trip rises with c.
@@ -74,10 +75,10 @@ bpil pil 0 v = v(gw)*0.5*sin(6.2832*time/200p)
 cpil pil 0 1p
 
 * ---- windows in the precharge: step, sample, preload, shift ----
-vwin win 0 pulse(0 1 4.25n 30p 30p 0.41n {tc})
-vws ws 0 pulse(0 1 4.74n 10p 10p 50p {tc})
-vwp wp 0 pulse(0 1 4.82n 10p 10p 70p {tc})
-vwh wh 0 pulse(0 1 4.92n 10p 10p 50p {tc})
+vwin win 0 pulse(0 1 4.25n 100p 100p 0.34n {tc})
+vws ws 0 pulse(0 1 4.81n 10p 10p 40p {tc})
+vwp wp 0 pulse(0 1 4.88n 10p 10p 50p {tc})
+vwh wh 0 pulse(0 1 4.955n 10p 10p 20p {tc})
 
 * ---- slot bookkeeping ----
 * n: cycle; j: slot of cycle n (cycle 0 belongs to slot 0); k: cycle within
@@ -106,14 +107,14 @@ bt3 t3s 0 v = {vdd}*(floor((v(mag) + 0.25)/8) - 2*floor((v(mag) + 0.25)/16))
 bt2 t2s 0 v = {vdd}*(floor((v(mag) + 0.25)/4) - 2*floor((v(mag) + 0.25)/8))
 bt1 t1s 0 v = {vdd}*(floor((v(mag) + 0.25)/2) - 2*floor((v(mag) + 0.25)/4))
 bt0 t0s 0 v = {vdd}*(floor((v(mag) + 0.25)/1) - 2*floor((v(mag) + 0.25)/2))
-rt7 t7s t7 100
-rt6 t6s t6 100
-rt5 t5s t5 100
-rt4 t4s t4 100
-rt3 t3s t3 100
-rt2 t2s t2 100
-rt1 t1s t1 100
-rt0 t0s t0 100
+rt7 t7s t7 500
+rt6 t6s t6 500
+rt5 t5s t5 500
+rt4 t4s t4 500
+rt3 t3s t3 500
+rt2 t2s t2 500
+rt1 t1s t1 500
+rt0 t0s t0 500
 ct7 t7 0 100f
 ct6 t6 0 100f
 ct5 t5 0 100f
@@ -214,7 +215,7 @@ foreach kk 0 2 8 14
   let strt = vector(ns)
   let j = 0
   while j < ns
-    let idx = floor((ncy*(j + 1)*5e-9 + 4.73e-9)/100e-12 + 0.5)
+    let idx = floor((ncy*(j + 1)*5e-9 + 4.8e-9)/100e-12 + 0.5)
     let trip[j] = acc[idx]*1000
     let idx = floor(((1 + ncy*j)*5e-9 + 1e-9)/100e-12 + 0.5)
     let strt[j] = acc[idx]*1000
