@@ -238,15 +238,17 @@ C {lab_pin.sym} 4520 -530 0 1 {name=l141 sig_type=std_logic lab=SAEI}
 C {lab_pin.sym} 4480 -500 0 0 {name=l142 sig_type=std_logic lab=SAEY}
 C {lab_pin.sym} 4520 -470 0 1 {name=l143 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4520 -500 0 1 {name=l144 sig_type=std_logic lab=VSS}
-T {Trim divider, one a side: CS (MIM) from the input to X, CF (MIM) from X to VSS; MR (0.15u) clamps X to
+T {Trim divider, one a side: CS (MIM 3.2u x 3.2u) from the input to X, CF (MIM 5.5u x 5.5u) from X to VSS;
+CS sets the LSB: 2.3u gave +-56 mV at tt and +-59 mV at ff (threshold 14), short of the offset at threshold 2
+at ff (two samples in 40 beyond it, offset bench); 3.2u gives about 0.7 mV and +-89 mV (scratch, ff). MR (0.15u) clamps X to
 VSS while SAE = 0 and lets go one inverter after the edge (its time constant
 on X, about 0.6 ns at tt, takes a few % of the injection, alike for every bit). A selected bit's capacitor (gate on X, source and
 drain on its drive node D) lifts X by Cbit x VDDV / C(X); X reaches the held input through CS. X stays under
 about 0.3 V at the full code, so the capacitors stay below threshold (overlap and depletion only).} 1700 -200 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1700 0 0 0 {name=CSP model=cap_cmim w=2.3e-6 l=2.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1700 0 0 0 {name=CSP model=cap_cmim w=3.2e-6 l=3.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1700 -30 0 1 {name=l145 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 1700 30 0 1 {name=l146 sig_type=std_logic lab=XP}
-C {sg13g2_pr/cap_cmim.sym} 2000 0 0 0 {name=CSN model=cap_cmim w=2.3e-6 l=2.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 0 0 0 {name=CSN model=cap_cmim w=3.2e-6 l=3.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 -30 0 1 {name=l147 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 2000 30 0 1 {name=l148 sig_type=std_logic lab=XN}
 C {sg13g2_pr/cap_cmim.sym} 2300 0 0 0 {name=CFP model=cap_cmim w=5.5e-6 l=5.5e-6 m=1 spiceprefix=X}

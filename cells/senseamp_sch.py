@@ -161,7 +161,9 @@ inv("B3", 3300, -500, "SAEY", "SAEX", "1u", "0.5u")
 inv("B4", 4100, -500, "SAEI", "SAEY", "3u", "1.5u", 2, 2)
 
 # -------------------------------------------------- trim: X nodes
-text(1700, -200, """Trim divider, one a side: CS (MIM) from the input to X, CF (MIM) from X to VSS; MR (0.15u) clamps X to
+text(1700, -200, """Trim divider, one a side: CS (MIM 3.2u x 3.2u) from the input to X, CF (MIM 5.5u x 5.5u) from X to VSS;
+CS sets the LSB: 2.3u gave +-56 mV at tt and +-59 mV at ff (threshold 14), short of the offset at threshold 2
+at ff (two samples in 40 beyond it, offset bench); 3.2u gives about 0.7 mV and +-89 mV (scratch, ff). MR (0.15u) clamps X to
 VSS while SAE = 0 and lets go one inverter after the edge (its time constant
 on X, about 0.6 ns at tt, takes a few % of the injection, alike for every bit). A selected bit's capacitor (gate on X, source and
 drain on its drive node D) lifts X by Cbit x VDDV / C(X); X reaches the held input through CS. X stays under
@@ -215,7 +217,7 @@ for k in range(7):
         mos("n", f"ME{k}", xb + 2400, yk, f"D{k}", "VSS", f"D{k}", "VSS", "0.15u", "0.13u", 1, 4 - 2 ** k)
 
 CHW = os.environ.get("SA_CHW", "3.5e-6")
-CSW = os.environ.get("SA_CSW", "2.3e-6")
+CSW = os.environ.get("SA_CSW", "3.2e-6")
 CFW = os.environ.get("SA_CFW", "5.5e-6")
 out = "\n".join(lines) + "\n"
 out = out.replace("w=CHW l=CHW", f"w={CHW} l={CHW}").replace("w=CSW l=CSW", f"w={CSW} l={CSW}")
