@@ -11,7 +11,10 @@ bits only. Y = 1 when V(INN) > V(INP). Ports in the order of doc/design.md. Type
 While SAE = 0 the tail is off and DP, DN, OP, ON sit at VDDV, so when the tail turns on the pair starts in
 saturation with its drains high, and the latch's own mismatch reaches the input divided by the pair's gain.
 The tail's fall kicks INP/INN down through the pair's Cgs (common mode); CH holds the kick small enough that the
-pair keeps its overdrive at the lowest level (threshold 14 at ss).} -400 -900 0 0 0.25 0.25 {}
+pair keeps its overdrive at the lowest level (threshold 14 at ss).
+Schematic figures: offset bench, 40 samples, untrimmed sigma at threshold 14 6.45 mV at tt (doc/offset_area.md
+for the corners); trim bench, CI transitions, LSB 0.7 mV, largest step about 1 mV; sense bench, ss, 20 mV:
+1.06 ns at 0 C, 1.03 ns at 100 C. Energy (scratch, tt, code +0, Y toggling): 206 fJ an evaluation from VDDV.} -400 -1100 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -200 0 0 {name=p1 lab=INP}
 C {ipin.sym} -400 -170 0 0 {name=p2 lab=INN}
 C {ipin.sym} -400 -140 0 0 {name=p3 lab=SAE}
@@ -97,7 +100,12 @@ C {lab_pin.sym} 1220 570 0 1 {name=l41 sig_type=std_logic lab=VDDV}
 C {lab_pin.sym} 1180 600 0 0 {name=l42 sig_type=std_logic lab=SAEI}
 C {lab_pin.sym} 1220 630 0 1 {name=l43 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 1220 600 0 1 {name=l44 sig_type=std_logic lab=VDDV}
-T {CH: hold capacitors on the held inputs against the tail's kick (MIM).} 0 -400 0 0 0.15 0.15 {}
+T {CH: hold capacitors on the held inputs against the tail's kick, MIM 3.5u x 3.5u (18.9 fF). While SAE = 0
+the tail floats up to about 0.58 V (ss 0 C, threshold 14); its fall pulls INP/INN down 184 mV through the pair's
+Cgs, and the pair keeps 0.14 V of overdrive (0.13 V at the inputs' lowest in the evaluation) with inputs held at
+0.75 V (scratch, schematic, Vt 0.376 V). Smaller CH loads the bitline less but loses that overdrive: 0.5u gave
+0.07 V (8u pair). The differential part of the kick follows the held difference (the pair's channel charge), 0.32 mV
+at 0.7 mV held, and is no offset; the common part loads the input switches' settling, not the decision.} 0 -460 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=CHP model=cap_cmim w=3.5e-6 l=3.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -330 0 1 {name=l45 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 0 -270 0 1 {name=l46 sig_type=std_logic lab=VSS}

@@ -60,14 +60,17 @@ def nand(name, x, y, out, a, b):
 
 
 # ---------------------------------------------------------------- header
-text(-400, -900, """senseamp: current-controlled latched sense amplifier (StrongARM family): held inputs INP/INN on the NMOS
+text(-400, -1100, """senseamp: current-controlled latched sense amplifier (StrongARM family): held inputs INP/INN on the NMOS
 pair's gates, the tail switched by SAE below the pair, PMOS reset of the pair's drains and the latch outputs; SR latch
 on equal inverter loads, output buffer; 8-bit signed trim by charge injection onto the held inputs from the selected
 bits only. Y = 1 when V(INN) > V(INP). Ports in the order of doc/design.md. Typed out by cells/senseamp_sch.py.
 While SAE = 0 the tail is off and DP, DN, OP, ON sit at VDDV, so when the tail turns on the pair starts in
 saturation with its drains high, and the latch's own mismatch reaches the input divided by the pair's gain.
 The tail's fall kicks INP/INN down through the pair's Cgs (common mode); CH holds the kick small enough that the
-pair keeps its overdrive at the lowest level (threshold 14 at ss).""", 0.25)
+pair keeps its overdrive at the lowest level (threshold 14 at ss).
+Schematic figures: offset bench, 40 samples, untrimmed sigma at threshold 14 6.45 mV at tt (doc/offset_area.md
+for the corners); trim bench, CI transitions, LSB 0.7 mV, largest step about 1 mV; sense bench, ss, 20 mV:
+1.06 ns at 0 C, 1.03 ns at 100 C. Energy (scratch, tt, code +0, Y toggling): 206 fJ an evaluation from VDDV.""", 0.25)
 
 # ------------------------------------------------------------- ports
 y0 = -200
@@ -116,7 +119,12 @@ mos("p", "MP5", 800, 600, "DP", "SAEI", "VDDV", "VDDV", "0.5u", "0.13u")
 mos("p", "MP6", 1200, 600, "DN", "SAEI", "VDDV", "VDDV", "0.5u", "0.13u")
 
 # ------------------------------------------------------- hold capacitors
-text(0, -400, """CH: hold capacitors on the held inputs against the tail's kick (MIM).""")
+text(0, -460, """CH: hold capacitors on the held inputs against the tail's kick, MIM 3.5u x 3.5u (18.9 fF). While SAE = 0
+the tail floats up to about 0.58 V (ss 0 C, threshold 14); its fall pulls INP/INN down 184 mV through the pair's
+Cgs, and the pair keeps 0.14 V of overdrive (0.13 V at the inputs' lowest in the evaluation) with inputs held at
+0.75 V (scratch, schematic, Vt 0.376 V). Smaller CH loads the bitline less but loses that overdrive: 0.5u gave
+0.07 V (8u pair). The differential part of the kick follows the held difference (the pair's channel charge), 0.32 mV
+at 0.7 mV held, and is no offset; the common part loads the input switches' settling, not the decision.""")
 mim("CHP", 0, -300, "INP", "VSS", "CHW", "CHW")
 mim("CHN", 300, -300, "INN", "VSS", "CHW", "CHW")
 

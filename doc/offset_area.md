@@ -1,0 +1,67 @@
+# Sense amplifier: input pair area from Monte Carlo
+
+The untrimmed offset of the sense amplifier (cells/senseamp.sch) against the
+area of its input pair, and the area chosen. All figures are from the
+schematic (leaf cells netlisted from xschem), mismatch from the kit's
+mismatch models with signoff's fixed seeds (samples 1 to 40), printed by
+benches/offset.sp: `untrimmed_mv` is the trip point at threshold 14 before
+trim, sigma is the sample standard deviation of 40 samples (as signoff's
+`offset_untrimmed` row prints it), `residual_mv` the worst residual after the
+bench's calibration at thresholds 2, 8 and 14, `range14_mv` the trip of the
+full code of the correcting side less the untrimmed trip.
+
+## Pair area at tt
+
+Commit 3def8e4 (latch NMOS 3u/0.5u, trim coupling capacitor CS 2.3u, SAE to
+the tail in two inverters), the pair's width set by `SA_PAIR_W` (um) when the
+schematic is typed out, length 0.26u in every row. Each row's command, from
+the worktree's root:
+
+    SA_PAIR_W=W python3 cells/senseamp_sch.py && make build
+    signoff sim signoff/onecim.toml offset --corner tt --samples 40
+
+| pair W/L | area each | sigma untrimmed | mean | worst residual | 3 sigma / range | mean range14 |
+|---|---|---|---|---|---|---|
+| 4u/0.26u | 1.04 um2 | 9.22 mV | 1.28 mV | 4.5 mV | 0.54 | 54.1 mV |
+| 8u/0.26u | 2.08 um2 | 8.10 mV (39 samples) | 1.01 mV | 1.5 mV | - | 49.4 mV |
+| 16u/0.26u | 4.16 um2 | 5.86 mV | 0.83 mV | 3.5 mV | 0.45 | 40.9 mV |
+
+In the 8u run sample 14 stopped at 1.53 ns with a too small time step on node
+pcb: the SR latch fell over from its balanced operating point in the first
+cycle, where the bench has no step pilot. The benches now start the SR latch
+at Y = 0 (`.ic`), and no run has stopped since; the sigma of that row is over
+the other 39 samples (computed from their `untrimmed_mv`).
+
+The pair's own threshold mismatch (3.9 mV um per device) gives 5.4, 3.8 and
+2.7 mV of sigma at the three areas; the rest is mostly the latch NMOS, whose
+mismatch reaches the input x0.6 at threshold 14 and x1.7 at threshold 2
+(scratch sensitivity runs, tt: 10 mV on one latch gate against 10 mV on one
+pair gate). So the sigma falls more slowly than the pair's share.
+
+## Area chosen
+
+16u/0.26u (4.16 um2 a device): the only area of the three under 8 mV at tt
+with margin for the other corners. 8u/0.26u sits at the target at tt.
+
+## The chosen area at the corners
+
+Commit b404dd5's benches on the schematic of commit 0b3e0c8 or later
+(pair 16u/0.26u, SAE to the tail in four inverters, trim bank of single-finger
+units, CS 3.2u):
+
+    signoff sim signoff/onecim.toml offset --corner C --samples 40
+
+| corner | sigma untrimmed | mean | worst residual | 3 sigma / range | range14 | LSB at threshold 14 |
+|---|---|---|---|---|---|---|
+| tt | | | | | | |
+| ss | | | | | | |
+| ff | | | | | | |
+
+sf and fs were not run.
+
+With CS 2.3u (commit ea3cbda, same benches but 10 ps edges on the trim lines)
+the same runs gave sigma 6.08 mV at tt (worst residual 1.5 mV, range +-56 mV),
+6.71 mV at ss (worst residual 9.5 mV, at threshold 14, 3 samples over 8 mV)
+and 13.9 mV at ff (two samples beyond the range at threshold 2, where the
+offset is about 2.3 times that at threshold 14); the larger CS answers the
+last.
