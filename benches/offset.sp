@@ -50,7 +50,9 @@
 * latch regenerating from under 1 mV (the bisections end there) stopped gear-2
 * runs with a too small time step. Through the regeneration the step is held
 * near 10 ps by a pilot: a 200 ps sine on an isolated 1 pF, on only from SAE
-* to 0.6 ns after it, whose truncation error sets the step there; without it
+* to 1.1 ns after it, whose truncation error sets the step there (0.6 ns was
+* too short at ss: a latch still regenerating 0.8 ns after SAE stopped 5 of
+* 40 samples with a too small time step; 1.1 ns ran them through); without it
 * trapezoidal steps of 50-100 ps crossed the regeneration and a 64-unit trim
 * resolved the wrong way (scratch, tt, schematic); with it the decisions
 * match a run with a 5 ps largest step, in a third of the time.
@@ -75,7 +77,7 @@ rpd 0 pd 100
 venv env 0 pulse(0 1 0.1n 0.2n 30p 3.9n {tc})
 
 * ---- step pilot (see Solver above): isolated, loads nothing ----
-vgw gw 0 pulse(0 1 2.1n 50p 50p 0.5n {tc})
+vgw gw 0 pulse(0 1 2.1n 50p 50p 1.0n {tc})
 bpil pil 0 v = v(gw)*0.5*sin(6.2832*time/200p)
 cpil pil 0 1p
 

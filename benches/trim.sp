@@ -70,7 +70,7 @@ rcal 0 cal 100
 venv env 0 pulse(0 1 0.1n 0.2n 30p 3.9n {tc})
 
 * ---- step pilot (benches/offset.sp): isolated, loads nothing ----
-vgw gw 0 pulse(0 1 2.1n 50p 50p 0.5n {tc})
+vgw gw 0 pulse(0 1 2.1n 50p 50p 1.0n {tc})
 bpil pil 0 v = v(gw)*0.5*sin(6.2832*time/200p)
 cpil pil 0 1p
 
