@@ -26,7 +26,7 @@
 * specification); outside CAL, INP = RBL = lev - d/2 and INN = RBLR = lev + d/2.
 * A trip point is the d at which Y turns to 1; the offset is that d.
 *
-* Cycle n at n x 5 ns (53 cycles, 265 ns):
+* Cycle n at n x 5 ns (52 cycles, 260 ns):
 *   0         threshold 2, CAL = 1, c = 128; the first decision is not used
 *   1-8       code search at threshold 2 (8 decisions)
 *   9-13      residual at the found code, CAL = 0: d moves by -u (Y = 1) or
@@ -35,8 +35,9 @@
 *   14-21     code search at threshold 8; 22-26 its residual
 *   27-34     code search at threshold 14; 35-39 its residual
 *   40-45     trip at code 128 (+0), threshold 14: u = 32 mV .. 1 mV
-*   46-52     range: the full code of the side that corrects the sample (code 0
-*             if the trip at +0 is positive, else 255), u = 64 mV .. 1 mV
+*   46-51     range: the full code of the side that corrects the sample (code 0
+*             if the trip at +0 is positive, else 255), u = 64 mV .. 2 mV (its
+*             2 mV resolution moves the LSB below by 0.02 mV)
 * The trim is linear in its units (trip = U + s x LSB, s the signed units: +0
 * applies the side unit, +1; code 255 +128, code 0 -128), so the two trips give
 * the LSB and the untrimmed offset U = trip(+0) - LSB, the mean of the trips at
@@ -152,7 +153,7 @@ bu u 0 v = (v(ncy) > 8.5 && v(ncy) < 13.5) ? 0.008*pow(2, 9 - v(ncy)) :
 + ((v(ncy) > 21.5 && v(ncy) < 26.5) ? 0.008*pow(2, 22 - v(ncy)) :
 + ((v(ncy) > 34.5 && v(ncy) < 39.5) ? 0.008*pow(2, 35 - v(ncy)) :
 + ((v(ncy) > 39.5 && v(ncy) < 45.5) ? 0.032*pow(2, 40 - v(ncy)) :
-+ ((v(ncy) > 45.5 && v(ncy) < 52.5) ? 0.064*pow(2, 46 - v(ncy)) : 0))))
++ ((v(ncy) > 45.5 && v(ncy) < 51.5) ? 0.064*pow(2, 46 - v(ncy)) : 0))))
 cacc acc 0 1p
 racc acc 0 1e12
 bacc 0 acc i = v(win)*(v(y) > {vdd/2} ? -2.273e-3 : 2.273e-3)*v(u)
@@ -182,11 +183,11 @@ set num_threads=1
 * reads a time stamp in the run folder)
 shell python3 -c "import time;open('sample_start.txt','w').write(str(time.time()))"
 save acc y code
-tran 100p 265n 0 0.25n
+tran 100p 260n 0 0.25n
 * a transient that stopped early fails the sample
 let tend = time[length(time) - 1]
 set bads = 0
-if tend < 264.9e-9
+if tend < 259.9e-9
   set bads = 1
   echo "offset: the transient stopped at $&tend s"
 end
@@ -194,7 +195,7 @@ end
 meas tran c2 find v(code) at=46n
 meas tran c8 find v(code) at=111n
 meas tran c14 find v(code) at=176n
-meas tran cfull find v(code) at=261n
+meas tran cfull find v(code) at=256n
 echo "code_thr2 = $&c2"
 echo "code_thr8 = $&c8"
 echo "code_thr14 = $&c14"
@@ -204,7 +205,7 @@ meas tran r2v find v(acc) at=69.81n
 meas tran r8v find v(acc) at=134.81n
 meas tran r14v find v(acc) at=199.81n
 meas tran tp0 find v(acc) at=229.81n
-meas tran tfv find v(acc) at=264.81n
+meas tran tfv find v(acc) at=259.81n
 let r2 = r2v*1000
 let r8 = r8v*1000
 let r14 = r14v*1000
