@@ -45,23 +45,37 @@ with margin for the other corners. 8u/0.26u sits at the target at tt.
 
 ## The chosen area at the corners
 
-Commit b404dd5's benches on the schematic of commit 0b3e0c8 or later
-(pair 16u/0.26u, SAE to the tail in four inverters, trim bank of single-finger
-units, CS 3.2u):
+Pair 16u/0.26u with the rest of the amplifier as in commit adc258d (SAE to
+the tail in four inverters, trim bank of single-finger units, CS 3.2u); the
+benches of the commit named in each row:
 
     signoff sim signoff/onecim.toml offset --corner C --samples 40
 
-| corner | sigma untrimmed | mean | worst residual | 3 sigma / range | range14 | LSB at threshold 14 |
-|---|---|---|---|---|---|---|
-| tt | | | | | | |
-| ss | | | | | | |
-| ff | | | | | | |
+| corner | benches | sigma untrimmed | mean | worst residual | 3 sigma / range | range14 | LSB at threshold 14 |
+|---|---|---|---|---|---|---|---|
+| tt | 3cbf2ea | 6.45 mV | 0.68 mV | 1.5 mV | 0.23 | 86.7-92.1 mV | 0.68-0.72 mV |
+| ss | 3cbf2ea | 8.38 mV | 1.69 mV | 12.5 mV (5 samples over 8 mV, all at threshold 14) | 0.22 | 115-127 mV | 0.90-0.99 mV |
+| ff | b404dd5 | 14.9 mV | 1.12 mV | 4.5 mV | 0.50 | 88.7-96.6 mV | 0.69-0.76 mV |
 
-sf and fs were not run.
+sf and fs were not run. The target of 8 mV sigma is met at tt, missed
+slightly at ss and by almost two at ff.
 
-With CS 2.3u (commit ea3cbda, same benches but 10 ps edges on the trim lines)
+At ff (threshold 14 is 0.956 V) and at threshold 2 everywhere the pair works
+at a large overdrive, its drains fall within about 100 ps, and the latch
+NMOS's mismatch reaches the input with a gain above one: the offset at
+threshold 2 is about 2.3 times that at threshold 14. The trim covers it (CS
+3.2u); sigma at ff does not meet 8 mV.
+
+At ss the residual misses at threshold 14 only. There the precharge block's
+input switches (0.3u/0.6u transmission gates, the PMOS alone conducting, about
+0.15 V of overdrive) settle the amplifier's inputs slowly: 1.6 ns after the
+bitlines settle, INP still sits 29 mV above RBL, and in sample 10 the held
+difference at d = 0 is -8.4 mV in a read (RBL -> INP) against -0.6 mV in
+calibration (RBLR -> INP), which the calibration cannot see. With 0.7 ns more
+settling the same sample's held difference fell to -5.6 mV and its residual
+from 12.5 to 7.5 mV (scratch, offset deck with TRK and SAE 0.7 ns later).
+
+With CS 2.3u (commit ea3cbda, benches with 10 ps edges on the trim lines)
 the same runs gave sigma 6.08 mV at tt (worst residual 1.5 mV, range +-56 mV),
-6.71 mV at ss (worst residual 9.5 mV, at threshold 14, 3 samples over 8 mV)
-and 13.9 mV at ff (two samples beyond the range at threshold 2, where the
-offset is about 2.3 times that at threshold 14); the larger CS answers the
-last.
+6.71 mV at ss (worst residual 9.5 mV at threshold 14) and 13.9 mV at ff (two
+samples beyond the range at threshold 2); CS 3.2u answers the last.
