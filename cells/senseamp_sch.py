@@ -69,7 +69,7 @@ saturation with its drains high, and the latch's own mismatch reaches the input 
 The tail's fall kicks INP/INN down through the pair's Cgs (common mode); CH holds the kick small enough that the
 pair keeps its overdrive at the lowest level (threshold 14 at ss).
 Schematic figures: offset bench, 40 samples, untrimmed sigma at threshold 14 6.45 mV at tt (doc/offset_area.md
-for the corners); trim bench, CI transitions, LSB 0.7 mV, largest step about 1 mV; sense bench, ss, 20 mV:
+for the corners); trim bench, CI transitions, tt: LSB 0.63-0.70 mV, largest step 0.92 mV; sense bench, ss, 20 mV:
 1.06 ns at 0 C, 1.03 ns at 100 C. Energy (scratch, tt, code +0, Y toggling): 206 fJ an evaluation from VDDV.""", 0.25)
 
 # ------------------------------------------------------------- ports
