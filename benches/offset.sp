@@ -45,7 +45,8 @@
 * Prints code_thrK and residual_mv_thrK for K = 2, 8, 14, residual_mv (worst
 * magnitude of the three), untrimmed_mv (threshold 14), range14_mv (trip of the
 * full code less the untrimmed trip), untrimmed_over_range (untrimmed_mv /
-* |range14_mv|, signed) and sample_s (wall time).
+* |range14_mv|, signed), lsb14_mv and sample_s (wall time). CPU: 14.5 s a
+* sample at tt (signoff, 40 samples, schematic; 9 min 39 s of CPU in all).
 *
 * Solver: trapezoidal, second order, reltol 1e-3, largest step 0.25 ns. The
 * latch regenerating from under 1 mV (the bisections end there) stopped gear-2

@@ -34,7 +34,9 @@
 * and in full mode range_mv_L (trip of +127 less the mid-point of +-0) and
 * carries_largest_L (1 when the largest step of the level is a carry into
 * bit 1..6 or -0 -> +0); then max_step_mv, nonmonotonic and unresolved.
-* Run time: 4 x 131 cycles in CI mode; 4 x 1537 in full mode.
+* Run time: 4 x 131 cycles in CI mode, 2.5-2.9 minutes of CPU a corner
+* (signoff runs at tt, ss, ff, schematic); 4 x 1537 in full mode, about 7
+* minutes a level at tt (scratch, threshold 14), so about 30 for the four.
 * Solver: as in benches/offset.sp (trapezoidal, reltol 1e-3, largest step
 * 0.25 ns, a step pilot through the regeneration).
 .options method=trap maxord=2 reltol=1e-3

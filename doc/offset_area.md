@@ -53,7 +53,7 @@ benches of the commit named in each row:
 
 | corner | benches | sigma untrimmed | mean | worst residual | 3 sigma / range | range14 | LSB at threshold 14 |
 |---|---|---|---|---|---|---|---|
-| tt | 3cbf2ea | 6.45 mV | 0.68 mV | 1.5 mV | 0.23 | 86.7-92.1 mV | 0.68-0.72 mV |
+| tt | e822d5a | 6.45 mV | 0.68 mV | 1.5 mV | 0.23 | 86.7-92.1 mV | 0.68-0.72 mV |
 | ss | 3cbf2ea | 8.38 mV | 1.69 mV | 12.5 mV (5 samples over 8 mV, all at threshold 14) | 0.22 | 115-127 mV | 0.90-0.99 mV |
 | ff | b404dd5 | 14.9 mV | 1.12 mV | 4.5 mV | 0.50 | 88.7-96.6 mV | 0.69-0.76 mV |
 
