@@ -35,8 +35,9 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
 T {input pair 16u/0.26u (4.16 um2 each): area from the
-Monte Carlo table in doc/offset_area.md (offset bench, tt, 40 samples).
-L 0.26u halves the 2 nm sigma of L against minimum length.} 60 -60 0 0 0.15 0.15 {}
+Monte Carlo table in doc/offset_area.md (offset bench, tt, 40 samples:
+untrimmed sigma 9.2, 8.1, 5.9 mV at 4u, 8u, 16u). L 0.26u halves the
+2 nm sigma of L against minimum length.} 60 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MN2 l=0.26u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l5 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=INN}
@@ -282,8 +283,8 @@ the drive node Dk), so every bit is the same unit repeated: as fingers of one de
 charge fell from 1 at ng = 1 to 0.72 at ng = 8 and 0.68 at ng = 64 (scratch, tt), and the 63 -> 64 carry stepped
 back by 1 mV. A transmission gate (Tk / TkB, static) passes SAE to Dk only when the bit
 is selected; otherwise MD holds Dk at VSS and the capacitor sees no edge. Gate width a quarter of the capacitor's
-(minimum 0.15u): every bit's drive settles within a few ps, well before the tail turns on two inverters after SAE;
-at a sixteenth, bits 4-6 took about 20 ps and the 63 -> 64 carry stepped back by 1 mV (scratch trim, tt). Side unit MCU: one unit driven by SAE at every code, so code +m applies m + 1 units
+(minimum 0.15u, with load units on bits 0 and 1, see below), so every drive node rises with one time constant and
+the bits keep their ratio at any instant. Side unit MCU: one unit driven by SAE at every code, so code +m applies m + 1 units
 on XP and -m applies m + 1 on XN: no code leaves the latch exactly balanced (the -0 -> +0 step is two units).
 Side switches 1u: their 1 kohm against the bank's ~25 fF (in series with C(X)) keeps the injection within ~25 ps.} 1700 300 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 460 0 0 {name=MPT7 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

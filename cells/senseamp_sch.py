@@ -6,7 +6,8 @@ script writes it: run `python3 cells/senseamp_sch.py` from the project's root
 after any change of a size below and commit both files. The sizes and their
 reasons are here and in the schematic's texts; the schematic says that it is
 typed out by this script. SA_PAIR_W (um) overrides the input pair's width for
-the Monte Carlo runs of doc/offset_area.md.
+the Monte Carlo runs of doc/offset_area.md; SA_PAIR_L, SA_TAIL_W/L, SA_LN_W/L,
+SA_CHW, SA_CSW and SA_CFW other sizes, for scratch variants.
 """
 import os
 
@@ -84,9 +85,10 @@ lines.append("C {iopin.sym} -400 190 0 1 {name=p14 lab=VSS}")
 wp = f"{PAIR_W:g}u"
 ngp = max(1, int(round(PAIR_W / 2)))
 mos("n", "MN1", 0, 0, "DP", "INP", "TAIL", "VSS", wp, f"{PAIR_L:g}u", ngp)
-text(60, -60, f"""input pair {PAIR_W:g}u/0.26u ({PAIR_W * 0.26:.2f} um2 each): area from the
-Monte Carlo table in doc/offset_area.md (offset bench, tt, 40 samples).
-L 0.26u halves the 2 nm sigma of L against minimum length.""")
+text(60, -60, f"""input pair {PAIR_W:g}u/{PAIR_L:g}u ({PAIR_W * PAIR_L:.2f} um2 each): area from the
+Monte Carlo table in doc/offset_area.md (offset bench, tt, 40 samples:
+untrimmed sigma 9.2, 8.1, 5.9 mV at 4u, 8u, 16u). L 0.26u halves the
+2 nm sigma of L against minimum length.""")
 mos("n", "MN2", 400, 0, "DN", "INN", "TAIL", "VSS", wp, f"{PAIR_L:g}u", ngp)
 TAIL_W = os.environ.get("SA_TAIL_W", "4u")
 TAIL_L = os.environ.get("SA_TAIL_L", "0.13u")
@@ -191,8 +193,8 @@ the drive node Dk), so every bit is the same unit repeated: as fingers of one de
 charge fell from 1 at ng = 1 to 0.72 at ng = 8 and 0.68 at ng = 64 (scratch, tt), and the 63 -> 64 carry stepped
 back by 1 mV. A transmission gate (Tk / TkB, static) passes SAE to Dk only when the bit
 is selected; otherwise MD holds Dk at VSS and the capacitor sees no edge. Gate width a quarter of the capacitor's
-(minimum 0.15u): every bit's drive settles within a few ps, well before the tail turns on two inverters after SAE;
-at a sixteenth, bits 4-6 took about 20 ps and the 63 -> 64 carry stepped back by 1 mV (scratch trim, tt). Side unit MCU: one unit driven by SAE at every code, so code +m applies m + 1 units
+(minimum 0.15u, with load units on bits 0 and 1, see below), so every drive node rises with one time constant and
+the bits keep their ratio at any instant. Side unit MCU: one unit driven by SAE at every code, so code +m applies m + 1 units
 on XP and -m applies m + 1 on XN: no code leaves the latch exactly balanced (the -0 -> +0 step is two units).
 Side switches 1u: their 1 kohm against the bank's ~25 fF (in series with C(X)) keeps the injection within ~25 ps.""")
 mos("p", "MPT7", 1700, 460, "T7B", "T7", "VDDV", "VDDV", "0.3u", "0.13u")
