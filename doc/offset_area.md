@@ -56,9 +56,12 @@ benches of the commit named in each row:
 | tt | e822d5a | 6.45 mV | 0.68 mV | 1.5 mV | 0.23 | 86.7-92.1 mV | 0.68-0.72 mV |
 | ss | 3cbf2ea | 8.38 mV | 1.69 mV | 12.5 mV (5 samples over 8 mV, all at threshold 14) | 0.22 | 115-127 mV | 0.90-0.99 mV |
 | ff | b404dd5 | 14.9 mV | 1.12 mV | 4.5 mV | 0.50 | 88.7-96.6 mV | 0.69-0.76 mV |
+| sf | e822d5a | 4.88 mV | 0.67 mV | 3.5 mV | 0.18 | 84.8-91.1 mV | 0.66-0.71 mV |
+| fs | e822d5a | 7.81 mV | 1.05 mV | 6.5 mV | 0.27 | 88.6-96.2 mV | 0.69-0.75 mV |
 
-sf and fs were not run. The target of 8 mV sigma is met at tt, missed
-slightly at ss and by almost two at ff.
+The target of 8 mV sigma is met at tt, sf and fs, missed slightly at ss and by
+almost two at ff; the residual after trim is within 8 mV at every corner but
+ss (threshold 14, see below), and trim_range within +-1 at every corner.
 
 At ff (threshold 14 is 0.956 V) and at threshold 2 everywhere the pair works
 at a large overdrive, its drains fall within about 100 ps, and the latch
