@@ -283,8 +283,12 @@ the drive node Dk), so every bit is the same unit repeated: as fingers of one de
 charge fell from 1 at ng = 1 to 0.72 at ng = 8 and 0.68 at ng = 64 (scratch, tt), and the 63 -> 64 carry stepped
 back by 1 mV. A transmission gate (Tk / TkB, static) passes SAE to Dk only when the bit
 is selected; otherwise MD holds Dk at VSS and the capacitor sees no edge. Gate width a quarter of the capacitor's
-(minimum 0.15u, with load units on bits 0 and 1, see below), so every drive node rises with one time constant and
-the bits keep their ratio at any instant. Side unit MCU: one unit driven by SAE at every code, so code +m applies m + 1 units
+(minimum 0.15u), and bits 0 and 1 carry 3 and 2 load units (ME, gate on VSS), so every drive node rises with one
+time constant (about 25 ps at tt) and the bits keep their ratio at any instant: the tail turns on while the drive
+nodes still rise, and bits of unequal time constant had moved the 63 -> 64 carry by 1.4 mV (scratch trim, tt).
+MD as wide as the gate's NMOS returns an unselected Dk, which the SAE edge reaches through the gate's overlap, to
+VSS within that time constant (a 0.15u MD would hold bit 6's coupled glitch, about 0.1 V by estimate, for about
+150 ps, into the decision). Side unit MCU: one unit driven by SAE at every code, so code +m applies m + 1 units
 on XP and -m applies m + 1 on XN: no code leaves the latch exactly balanced (the -0 -> +0 step is two units).
 Side switches 1u: their 1 kohm against the bank's ~25 fF (in series with C(X)) keeps the injection within ~25 ps.} 1700 300 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 460 0 0 {name=MPT7 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
