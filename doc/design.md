@@ -19,7 +19,7 @@ schematic (cells/*.sch) and hand-written level (spice/*.sp).
 | cim8t | WWL WBL WBLB RWL RBL VDD VDDV VSS | 6T storage on VDD (Q on the WBL side); read stack RBL - select NMOS gated by Q - RWL switch - long NMOS gated by VDDV (sets the cell current) - VSS. Q = 1 conducts. The long device's channel sits at the bottom of the stack, behind two switches, so its charge cannot reach RBL when RWL closes, and its gate on VDDV collapses in power-down (its gate tunnelling would otherwise dominate the power-down current). |
 | rwldrv | A WLEN CALB PD RWL VDDV VSS | RWL = A AND WLEN AND CALB on VDDV; an NMOS on RWL, gated by PD (always-on level), clamps it low in power-down. |
 | precharge | RBL RBLR PCB CAL TRK PD INP INN VDD VDDV VSS | PMOS precharge of RBL and RBLR to VDDV and PMOS equalizer, all on PCB = 0; matched transmission gates RBL->INP (TRK AND NOT CAL), RBLR->INP (TRK AND CAL), RBLR->INN (TRK); PMOS headers VDD->VDDV on PD = 0; MOS decap on VDDV. |
-| senseamp | INP INN SAE T0 T1 T2 T3 T4 T5 T6 T7 Y VDDV VSS | current-controlled latch, inputs on NMOS gates, PMOS reset while SAE = 0; signed trim (T7 side, T6..T0 binary magnitude of long-L fingers beside the input devices); SR latch holds Y from one SAE to the next. |
+| senseamp | INP INN SAE T0 T1 T2 T3 T4 T5 T6 T7 Y VDDV VSS | current-controlled latch (StrongARM family): held INP and INN (18.9 fF MIM each) on the gates of the NMOS input pair (16u/0.26u), one tail switch below the pair turned on four inverters after SAE, PMOS reset of the pair's drains and the latch outputs while SAE = 0. Signed trim by charge injection onto the held inputs: one binary bank of single-finger unit capacitors (bit k = 2^k units) joined to the side that T7 selects, a dummy of equal capacitance on the other side; static gates pass the SAE edge only to the selected bits, and one side unit is always driven, so no code is balanced. SR latch on equal inverter loads holds Y from one SAE to the next. |
 | saedelay | CLKD WLEN TRK SAE VDDV VSS | replica chain: WLEN rises with CLKD; CLKD through three long-L inverters and a drive stage (REL) releases a stage node S, which four replica read stacks (the cell's stack, opened by WLEN) discharge; when S crosses an inverter's trip TRK falls, then SAE rises and WLEN falls; all return with CLKD low. |
 
 ## Hand-written levels (spice/NAME.sp)
