@@ -641,11 +641,11 @@ def powerdown():
         "let idd_na = (ia + ib) / 2 * 1e9",
         "let drift_pct = 100 * (ia - ib) / ib",
         "meas tran vddv_pd find v(xdut.vddv) at=$&tb",
-        "* the lowest level of the nodes that VDDV's discharge pulls on, over",
-        "* the first 100 ns of power-down",
-        at("te0", h.marks["pd_entry"]), "let te1 = te0 + 100e-9",
+        "* the lowest level of the nodes that VDDV's discharge pulls on, and of",
+        "* the write bitlines, over the first 400 ns of power-down",
+        at("te0", h.marks["pd_entry"]), "let te1 = te0 + 400e-9",
         "let low = 0",
-        "foreach nd xdut.rbl xdut.rblr xdut.inp xdut.inn xdut.trk",
+        "foreach nd xdut.rbl xdut.rblr xdut.inp xdut.inn xdut.trk xdut.wbl xdut.wblb xdut.wblr xdut.wblbr",
         "  meas tran vlow min v($nd) from=$&te0 to=$&te1",
         "  if vlow < low",
         "    let low = vlow",
@@ -669,7 +669,7 @@ def powerdown():
         "after. After wake-up: read back every row (lost_bits) and two decisions,",
         "counts 7 and 5 against threshold 6.",
     ], h, control, save="v(y) v(ready) i(vdd) v(xdut.vddv) v(xdut.rbl) v(xdut.rblr) v(xdut.inp) "
-             "v(xdut.inn) v(xdut.trk)")
+             "v(xdut.inn) v(xdut.trk) v(xdut.wbl) v(xdut.wblb) v(xdut.wblr) v(xdut.wblbr)")
 
 
 def wake():
