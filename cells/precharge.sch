@@ -17,7 +17,7 @@ C {opin.sym} -300 10 0 0 {name=p8 lab=INN}
 C {iopin.sym} -400 40 0 1 {name=p9 lab=VDD}
 C {iopin.sym} -400 70 0 1 {name=p10 lab=VDDV}
 C {iopin.sym} -400 100 0 1 {name=p11 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPH1 l=0.25u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MPH1 l=0.45u w=80u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=VDDV}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=VDD}
@@ -26,7 +26,7 @@ T {header VDD->VDDV, off on PD=1: L 0.25u keeps
 its leakage to 4.9 nA at ff 1.32 V 100 C (L 0.13u
 8u: 56 nA); 4u carries the ~30 uA average
 and restores VDDV between cycles.} 60 -40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MND1 l=5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MND1 l=5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l5 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=VDDV}
 C {lab_pin.sym} 420 30 0 1 {name=l7 sig_type=std_logic lab=VSS}
@@ -35,7 +35,7 @@ T {VDDV decap, 100 um2 gate, 1.3 pF: both bitlines'
 0.4 V restore (2 x 45 fF x 0.4 V = 36 fC) dips
 VDDV ~30 mV. Its gate leakage (0.25 uA at ff
 100 C) also lets VDDV collapse in power-down.} 460 -40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MPP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MPP1 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l9 sig_type=std_logic lab=RBL}
 C {lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=PCB}
 C {lab_pin.sym} 820 30 0 1 {name=l11 sig_type=std_logic lab=VDDV}
@@ -43,7 +43,7 @@ C {lab_pin.sym} 820 0 0 1 {name=l12 sig_type=std_logic lab=VDDV}
 T {RBL precharge: restores a 0.4 V
 droop on 60 fF well inside the
 5 ns clock-low phase at ss.} 860 -40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPP2 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l13 sig_type=std_logic lab=RBLR}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=PCB}
 C {lab_pin.sym} 1220 30 0 1 {name=l15 sig_type=std_logic lab=VDDV}
@@ -172,7 +172,7 @@ C {lab_pin.sym} 820 1170 0 1 {name=l101 sig_type=std_logic lab=RBL}
 C {lab_pin.sym} 780 1200 0 0 {name=l102 sig_type=std_logic lab=G1}
 C {lab_pin.sym} 820 1230 0 1 {name=l103 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 820 1200 0 1 {name=l104 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=MPT1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=MPT1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1170 0 1 {name=l105 sig_type=std_logic lab=RBL}
 C {lab_pin.sym} 1180 1200 0 0 {name=l106 sig_type=std_logic lab=G1B}
 C {lab_pin.sym} 1220 1230 0 1 {name=l107 sig_type=std_logic lab=INP}
@@ -182,7 +182,7 @@ C {lab_pin.sym} 1620 1170 0 1 {name=l109 sig_type=std_logic lab=RBLR}
 C {lab_pin.sym} 1580 1200 0 0 {name=l110 sig_type=std_logic lab=G2}
 C {lab_pin.sym} 1620 1230 0 1 {name=l111 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 1620 1200 0 1 {name=l112 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1200 0 0 {name=MPT2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1200 0 0 {name=MPT2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 1170 0 1 {name=l113 sig_type=std_logic lab=RBLR}
 C {lab_pin.sym} 1980 1200 0 0 {name=l114 sig_type=std_logic lab=G2B}
 C {lab_pin.sym} 2020 1230 0 1 {name=l115 sig_type=std_logic lab=INP}
@@ -192,7 +192,7 @@ C {lab_pin.sym} 820 1470 0 1 {name=l117 sig_type=std_logic lab=RBLR}
 C {lab_pin.sym} 780 1500 0 0 {name=l118 sig_type=std_logic lab=G3}
 C {lab_pin.sym} 820 1530 0 1 {name=l119 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 820 1500 0 1 {name=l120 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1500 0 0 {name=MPT3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1500 0 0 {name=MPT3 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1470 0 1 {name=l121 sig_type=std_logic lab=RBLR}
 C {lab_pin.sym} 1180 1500 0 0 {name=l122 sig_type=std_logic lab=G3B}
 C {lab_pin.sym} 1220 1530 0 1 {name=l123 sig_type=std_logic lab=INN}
@@ -202,7 +202,7 @@ C {lab_pin.sym} 1620 1470 0 1 {name=l125 sig_type=std_logic lab=RBL}
 C {lab_pin.sym} 1580 1500 0 0 {name=l126 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 1530 0 1 {name=l127 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 1620 1500 0 1 {name=l128 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1500 0 0 {name=MPT4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1500 0 0 {name=MPT4 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 1470 0 1 {name=l129 sig_type=std_logic lab=RBL}
 C {lab_pin.sym} 1980 1500 0 0 {name=l130 sig_type=std_logic lab=VDDV}
 C {lab_pin.sym} 2020 1530 0 1 {name=l131 sig_type=std_logic lab=INN}

@@ -14,32 +14,32 @@ wordline edges never enter the sample. CLKD low: WLEN 0, TRK 1, SAE 0, S prechar
 Step per count = I_cell*T/C_BL with T = C_S*(VDDV - V_trip)/(4*I_cell): = C_S*(VDDV - V_trip)/(4*C_BL), a capacitance ratio times the
 supply. C_S is 4 replica drains, M9's drain, the detector's gate and 20 um of Metal2 (CS); C_BL is Metal2, cell drains, precharge
 junctions and the amplifier's gate: the same kinds on both sides.} -200 -1100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=M1 l=0.8u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=M1 l=0.7u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -570 0 0 {name=p1 sig_type=std_logic lab=D1}
 C {lab_pin.sym} -20 -600 0 0 {name=p2 sig_type=std_logic lab=CLKD}
 C {lab_pin.sym} 20 -630 0 0 {name=p3 sig_type=std_logic lab=VDDV}
 C {lab_pin.sym} 20 -600 2 0 {name=p4 sig_type=std_logic lab=VDDV}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -450 0 0 {name=M2 l=0.8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -450 0 0 {name=M2 l=0.7u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -480 0 0 {name=p5 sig_type=std_logic lab=D1}
 C {lab_pin.sym} -20 -450 0 0 {name=p6 sig_type=std_logic lab=CLKD}
 C {lab_pin.sym} 20 -420 0 0 {name=p7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 -450 2 0 {name=p8 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -600 0 0 {name=M3 l=0.8u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -600 0 0 {name=M3 l=0.7u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -570 0 0 {name=p9 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 180 -600 0 0 {name=p10 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 220 -630 0 0 {name=p11 sig_type=std_logic lab=VDDV}
 C {lab_pin.sym} 220 -600 2 0 {name=p12 sig_type=std_logic lab=VDDV}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -450 0 0 {name=M4 l=0.8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -450 0 0 {name=M4 l=0.7u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -480 0 0 {name=p13 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 180 -450 0 0 {name=p14 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 220 -420 0 0 {name=p15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 -450 2 0 {name=p16 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -600 0 0 {name=M5 l=0.8u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -600 0 0 {name=M5 l=0.7u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -570 0 0 {name=p17 sig_type=std_logic lab=D3}
 C {lab_pin.sym} 380 -600 0 0 {name=p18 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 420 -630 0 0 {name=p19 sig_type=std_logic lab=VDDV}
 C {lab_pin.sym} 420 -600 2 0 {name=p20 sig_type=std_logic lab=VDDV}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -450 0 0 {name=M6 l=0.8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -450 0 0 {name=M6 l=0.7u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -480 0 0 {name=p21 sig_type=std_logic lab=D3}
 C {lab_pin.sym} 380 -450 0 0 {name=p22 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 420 -420 0 0 {name=p23 sig_type=std_logic lab=VSS}
@@ -61,7 +61,7 @@ about 0.3 ns of RWL rising (scratch bench, tt); CLKD to the
 release is about 0.8 ns at tt with this chain} 0 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -600 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -570 0 0 {name=p33 sig_type=std_logic lab=S}
-C {lab_pin.sym} 880 -600 0 0 {name=p34 sig_type=std_logic lab=REL}
+C {lab_pin.sym} 880 -600 0 0 {name=p34 sig_type=std_logic lab=PCB}
 C {lab_pin.sym} 920 -630 0 0 {name=p35 sig_type=std_logic lab=VDDV}
 C {lab_pin.sym} 920 -600 2 0 {name=p36 sig_type=std_logic lab=VDDV}
 T {M9: stage precharge, W 1: holds S within a few mV
@@ -154,19 +154,19 @@ T {M10-M21: four replica read stacks, each the cell's MRS (W 0.3, gate on VDDV
 as a stored 1 is on VDD), MRW (minimum, gate WLEN as a cell's RWL) and MRI
 (W 0.15 L 10, gate VDDV), with the cell's junction areas. Four in parallel
 average their mismatch (sigma(I)/I about 0.5 %)} 900 -80 0 0 0.2 0.2 {}
-C {capa.sym} 1700 -420 0 0 {name=C1 m=1 value=3.7f}
+C {capa.sym} 1700 -420 0 0 {name=C1 m=1 value=0.3f}
 C {lab_pin.sym} 1700 -450 0 0 {name=p85 sig_type=std_logic lab=S}
 C {lab_pin.sym} 1700 -390 0 0 {name=p86 sig_type=std_logic lab=VSS}
 T {C1: wire load of the stage, estimated: 20 um of minimum Metal2
 between neighbours at 0.2 fF/um, the same estimate as the bitline's;
 sets the window: 3.7 fF gives 0.75 ns at tt and 1.08 ns at ss, 1.08 V, 0 C
 (scratch column bench, schematic); the step scales with C1 + about 3.3 fF} 1740 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -600 0 0 {name=M22 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -600 0 0 {name=M22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -570 0 0 {name=p87 sig_type=std_logic lab=DONE}
 C {lab_pin.sym} 1980 -600 0 0 {name=p88 sig_type=std_logic lab=S}
 C {lab_pin.sym} 2020 -630 0 0 {name=p89 sig_type=std_logic lab=VDDV}
 C {lab_pin.sym} 2020 -600 2 0 {name=p90 sig_type=std_logic lab=VDDV}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -450 0 0 {name=M23 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -450 0 0 {name=M23 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -480 0 0 {name=p91 sig_type=std_logic lab=DONE}
 C {lab_pin.sym} 1980 -450 0 0 {name=p92 sig_type=std_logic lab=S}
 C {lab_pin.sym} 2020 -420 0 0 {name=p93 sig_type=std_logic lab=VSS}
@@ -180,14 +180,14 @@ C {lab_pin.sym} 2220 -630 0 0 {name=p97 sig_type=std_logic lab=VDDV}
 C {lab_pin.sym} 2220 -600 2 0 {name=p98 sig_type=std_logic lab=VDDV}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -600 0 0 {name=M25 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -570 0 0 {name=p99 sig_type=std_logic lab=TRK}
-C {lab_pin.sym} 2380 -600 0 0 {name=p100 sig_type=std_logic lab=DONE}
+C {lab_pin.sym} 2380 -600 0 0 {name=p100 sig_type=std_logic lab=DONED}
 C {lab_pin.sym} 2420 -630 0 0 {name=p101 sig_type=std_logic lab=VDDV}
 C {lab_pin.sym} 2420 -600 2 0 {name=p102 sig_type=std_logic lab=VDDV}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -450 0 0 {name=M26 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 ad=0.102p pd=1.28u as=0.03p ps=0.2u}
 C {lab_pin.sym} 2320 -480 0 0 {name=p103 sig_type=std_logic lab=TRK}
-C {lab_pin.sym} 2280 -450 0 0 {name=p104 sig_type=std_logic lab=DONE}
+C {lab_pin.sym} 2280 -450 0 0 {name=p104 sig_type=std_logic lab=DONED}
 C {lab_pin.sym} 2320 -420 0 0 {name=p105 sig_type=std_logic lab=T1}
 C {lab_pin.sym} 2320 -450 2 0 {name=p106 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -300 0 0 {name=M27 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
@@ -214,48 +214,48 @@ C {lab_pin.sym} 2620 -450 2 0 {name=p118 sig_type=std_logic lab=VSS}
 T {M28, M29: SAE1 = NOT TRK, so SAE rises only after TRK has
 fallen and falls with TRK's rise; W 0.6/0.3, a light load
 on TRK; M38-M41 buffer it to SAE} 2580 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -600 0 0 {name=M30 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -600 0 0 {name=M30 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 -570 0 0 {name=p119 sig_type=std_logic lab=SLB}
 C {lab_pin.sym} 2780 -600 0 0 {name=p120 sig_type=std_logic lab=DONE}
 C {lab_pin.sym} 2820 -630 0 0 {name=p121 sig_type=std_logic lab=VDDV}
 C {lab_pin.sym} 2820 -600 2 0 {name=p122 sig_type=std_logic lab=VDDV}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -450 0 0 {name=M31 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -450 0 0 {name=M31 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 -480 0 0 {name=p123 sig_type=std_logic lab=SLB}
 C {lab_pin.sym} 2780 -450 0 0 {name=p124 sig_type=std_logic lab=DONE}
 C {lab_pin.sym} 2820 -420 0 0 {name=p125 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2820 -450 2 0 {name=p126 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -600 0 0 {name=M32 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -600 0 0 {name=M32 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 -570 0 0 {name=p127 sig_type=std_logic lab=WB}
 C {lab_pin.sym} 2980 -600 0 0 {name=p128 sig_type=std_logic lab=CLKD}
 C {lab_pin.sym} 3020 -630 0 0 {name=p129 sig_type=std_logic lab=VDDV}
 C {lab_pin.sym} 3020 -600 2 0 {name=p130 sig_type=std_logic lab=VDDV}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -600 0 0 {name=M33 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -600 0 0 {name=M33 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3220 -570 0 0 {name=p131 sig_type=std_logic lab=WB}
 C {lab_pin.sym} 3180 -600 0 0 {name=p132 sig_type=std_logic lab=SLB}
 C {lab_pin.sym} 3220 -630 0 0 {name=p133 sig_type=std_logic lab=VDDV}
 C {lab_pin.sym} 3220 -600 2 0 {name=p134 sig_type=std_logic lab=VDDV}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -450 0 0 {name=M34 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -450 0 0 {name=M34 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-ad=0.204p pd=1.88u as=0.06p ps=0.2u}
+ad=0.408p pd=3.08u as=0.12p ps=0.2u}
 C {lab_pin.sym} 3120 -480 0 0 {name=p135 sig_type=std_logic lab=WB}
 C {lab_pin.sym} 3080 -450 0 0 {name=p136 sig_type=std_logic lab=SLB}
 C {lab_pin.sym} 3120 -420 0 0 {name=p137 sig_type=std_logic lab=W1}
 C {lab_pin.sym} 3120 -450 2 0 {name=p138 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -300 0 0 {name=M35 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -300 0 0 {name=M35 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-ad=0.06p pd=0.2u as=0.204p ps=1.88u}
+ad=0.12p pd=0.2u as=0.408p ps=3.08u}
 C {lab_pin.sym} 3120 -330 0 0 {name=p139 sig_type=std_logic lab=W1}
 C {lab_pin.sym} 3080 -300 0 0 {name=p140 sig_type=std_logic lab=CLKD}
 C {lab_pin.sym} 3120 -270 0 0 {name=p141 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3120 -300 2 0 {name=p142 sig_type=std_logic lab=VSS}
 T {M30-M35: WB = NAND(CLKD, NOT DONE): WLEN rises with CLKD and
 falls two gates after TRK. W 0.6 to drive the 4.5 um output stage} 2780 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -600 0 0 {name=M36 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -600 0 0 {name=M36 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3420 -570 0 0 {name=p143 sig_type=std_logic lab=WLEN}
 C {lab_pin.sym} 3380 -600 0 0 {name=p144 sig_type=std_logic lab=WB}
 C {lab_pin.sym} 3420 -630 0 0 {name=p145 sig_type=std_logic lab=VDDV}
 C {lab_pin.sym} 3420 -600 2 0 {name=p146 sig_type=std_logic lab=VDDV}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3400 -450 0 0 {name=M37 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 -450 0 0 {name=M37 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3420 -480 0 0 {name=p147 sig_type=std_logic lab=WLEN}
 C {lab_pin.sym} 3380 -450 0 0 {name=p148 sig_type=std_logic lab=WB}
 C {lab_pin.sym} 3420 -420 0 0 {name=p149 sig_type=std_logic lab=VSS}
@@ -267,8 +267,9 @@ C {ipin.sym} -300 -600 0 0 {name=p151 lab=CLKD}
 C {opin.sym} -300 -570 0 0 {name=p152 lab=WLEN}
 C {opin.sym} -300 -540 0 0 {name=p153 lab=TRK}
 C {opin.sym} -300 -510 0 0 {name=p154 lab=SAE}
-C {iopin.sym} -300 -480 0 0 {name=p155 lab=VDDV}
-C {iopin.sym} -300 -450 0 0 {name=p156 lab=VSS}
+C {opin.sym} -300 -420 0 0 {name=p157 lab=PCB}
+C {iopin.sym} -300 -390 0 0 {name=p155 lab=VDDV}
+C {iopin.sym} -300 -360 0 0 {name=p156 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -600 0 0 {name=M38 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3620 -570 0 0 {name=p300 sig_type=std_logic lab=SAE2}
 C {lab_pin.sym} 3580 -600 0 0 {name=p301 sig_type=std_logic lab=SAE1}
@@ -294,3 +295,221 @@ T {M38-M41: SAE2 = NOT SAE1, SAE = NOT SAE2, a taper of about
 load SAE with about 15 fF; 3/1.5 um gives an edge of about 40 ps
 (tt) where the single 0.6/0.3 inverter gave a slow edge with a
 shelf at mid-supply (column bench, mac1 at tt)} 3560 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -900 0 0 {name=M42 l=0.72u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 -870 0 0 {name=q1001 sig_type=std_logic lab=DN1}
+C {lab_pin.sym} 1980 -900 0 0 {name=q1002 sig_type=std_logic lab=SLB}
+C {lab_pin.sym} 2020 -930 0 0 {name=q1003 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 2020 -900 2 0 {name=q1004 sig_type=std_logic lab=VDDV}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -750 0 0 {name=M43 l=0.72u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 -780 0 0 {name=q1005 sig_type=std_logic lab=DN1}
+C {lab_pin.sym} 1980 -750 0 0 {name=q1006 sig_type=std_logic lab=SLB}
+C {lab_pin.sym} 2020 -720 0 0 {name=q1007 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2020 -750 2 0 {name=q1008 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -900 0 0 {name=M44 l=0.72u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 -870 0 0 {name=q1009 sig_type=std_logic lab=DN2}
+C {lab_pin.sym} 2180 -900 0 0 {name=q1010 sig_type=std_logic lab=DN1}
+C {lab_pin.sym} 2220 -930 0 0 {name=q1011 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 2220 -900 2 0 {name=q1012 sig_type=std_logic lab=VDDV}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -750 0 0 {name=M45 l=0.72u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 -780 0 0 {name=q1013 sig_type=std_logic lab=DN2}
+C {lab_pin.sym} 2180 -750 0 0 {name=q1014 sig_type=std_logic lab=DN1}
+C {lab_pin.sym} 2220 -720 0 0 {name=q1015 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2220 -750 2 0 {name=q1016 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 0 0 0 {name=M46 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.102p pd=1.28u as=0.03p ps=0.2u}
+C {lab_pin.sym} 1120 -30 0 0 {name=q1001 sig_type=std_logic lab=S}
+C {lab_pin.sym} 1080 0 0 0 {name=q1002 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 1120 30 0 0 {name=q1003 sig_type=std_logic lab=X5}
+C {lab_pin.sym} 1120 0 2 0 {name=q1004 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 150 0 0 {name=M47 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.015p pd=0.2u as=0.015p ps=0.2u}
+C {lab_pin.sym} 1120 120 0 0 {name=q1005 sig_type=std_logic lab=X5}
+C {lab_pin.sym} 1080 150 0 0 {name=q1006 sig_type=std_logic lab=WLEN}
+C {lab_pin.sym} 1120 180 0 0 {name=q1007 sig_type=std_logic lab=Y5}
+C {lab_pin.sym} 1120 150 2 0 {name=q1008 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 300 0 0 {name=M48 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.015p pd=0.2u as=0.051p ps=0.98u}
+C {lab_pin.sym} 1120 270 0 0 {name=q1009 sig_type=std_logic lab=Y5}
+C {lab_pin.sym} 1080 300 0 0 {name=q1010 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 1120 330 0 0 {name=q1011 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1120 300 2 0 {name=q1012 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=M49 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.102p pd=1.28u as=0.03p ps=0.2u}
+C {lab_pin.sym} 1320 -30 0 0 {name=q1013 sig_type=std_logic lab=S}
+C {lab_pin.sym} 1280 0 0 0 {name=q1014 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 1320 30 0 0 {name=q1015 sig_type=std_logic lab=X6}
+C {lab_pin.sym} 1320 0 2 0 {name=q1016 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 150 0 0 {name=M50 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.015p pd=0.2u as=0.015p ps=0.2u}
+C {lab_pin.sym} 1320 120 0 0 {name=q1017 sig_type=std_logic lab=X6}
+C {lab_pin.sym} 1280 150 0 0 {name=q1018 sig_type=std_logic lab=WLEN}
+C {lab_pin.sym} 1320 180 0 0 {name=q1019 sig_type=std_logic lab=Y6}
+C {lab_pin.sym} 1320 150 2 0 {name=q1020 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 300 0 0 {name=M51 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.015p pd=0.2u as=0.051p ps=0.98u}
+C {lab_pin.sym} 1320 270 0 0 {name=q1021 sig_type=std_logic lab=Y6}
+C {lab_pin.sym} 1280 300 0 0 {name=q1022 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 1320 330 0 0 {name=q1023 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1320 300 2 0 {name=q1024 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=M52 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.102p pd=1.28u as=0.03p ps=0.2u}
+C {lab_pin.sym} 1520 -30 0 0 {name=q1025 sig_type=std_logic lab=S}
+C {lab_pin.sym} 1480 0 0 0 {name=q1026 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 1520 30 0 0 {name=q1027 sig_type=std_logic lab=X7}
+C {lab_pin.sym} 1520 0 2 0 {name=q1028 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 150 0 0 {name=M53 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.015p pd=0.2u as=0.015p ps=0.2u}
+C {lab_pin.sym} 1520 120 0 0 {name=q1029 sig_type=std_logic lab=X7}
+C {lab_pin.sym} 1480 150 0 0 {name=q1030 sig_type=std_logic lab=WLEN}
+C {lab_pin.sym} 1520 180 0 0 {name=q1031 sig_type=std_logic lab=Y7}
+C {lab_pin.sym} 1520 150 2 0 {name=q1032 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 300 0 0 {name=M54 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.015p pd=0.2u as=0.051p ps=0.98u}
+C {lab_pin.sym} 1520 270 0 0 {name=q1033 sig_type=std_logic lab=Y7}
+C {lab_pin.sym} 1480 300 0 0 {name=q1034 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 1520 330 0 0 {name=q1035 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 300 2 0 {name=q1036 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 0 0 0 {name=M55 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.102p pd=1.28u as=0.03p ps=0.2u}
+C {lab_pin.sym} 1720 -30 0 0 {name=q1037 sig_type=std_logic lab=S}
+C {lab_pin.sym} 1680 0 0 0 {name=q1038 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 1720 30 0 0 {name=q1039 sig_type=std_logic lab=X8}
+C {lab_pin.sym} 1720 0 2 0 {name=q1040 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 150 0 0 {name=M56 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.015p pd=0.2u as=0.015p ps=0.2u}
+C {lab_pin.sym} 1720 120 0 0 {name=q1041 sig_type=std_logic lab=X8}
+C {lab_pin.sym} 1680 150 0 0 {name=q1042 sig_type=std_logic lab=WLEN}
+C {lab_pin.sym} 1720 180 0 0 {name=q1043 sig_type=std_logic lab=Y8}
+C {lab_pin.sym} 1720 150 2 0 {name=q1044 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 300 0 0 {name=M57 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.015p pd=0.2u as=0.051p ps=0.98u}
+C {lab_pin.sym} 1720 270 0 0 {name=q1045 sig_type=std_logic lab=Y8}
+C {lab_pin.sym} 1680 300 0 0 {name=q1046 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 1720 330 0 0 {name=q1047 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1720 300 2 0 {name=q1048 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -900 0 0 {name=M58 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -870 0 0 {name=q1001 sig_type=std_logic lab=PCBB}
+C {lab_pin.sym} 580 -900 0 0 {name=q1002 sig_type=std_logic lab=REL}
+C {lab_pin.sym} 620 -930 0 0 {name=q1003 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 620 -900 2 0 {name=q1004 sig_type=std_logic lab=VDDV}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -750 0 0 {name=M59 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -780 0 0 {name=q1005 sig_type=std_logic lab=PCBB}
+C {lab_pin.sym} 580 -750 0 0 {name=q1006 sig_type=std_logic lab=REL}
+C {lab_pin.sym} 620 -720 0 0 {name=q1007 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 -750 2 0 {name=q1008 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -900 0 0 {name=M60 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -870 0 0 {name=q1009 sig_type=std_logic lab=PCB}
+C {lab_pin.sym} 780 -900 0 0 {name=q1010 sig_type=std_logic lab=PCBB}
+C {lab_pin.sym} 820 -930 0 0 {name=q1011 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 820 -900 2 0 {name=q1012 sig_type=std_logic lab=VDDV}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -750 0 0 {name=M61 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -780 0 0 {name=q1013 sig_type=std_logic lab=PCB}
+C {lab_pin.sym} 780 -750 0 0 {name=q1014 sig_type=std_logic lab=PCBB}
+C {lab_pin.sym} 820 -720 0 0 {name=q1015 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 -750 2 0 {name=q1016 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -900 0 0 {name=M62 l=0.72u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -870 0 0 {name=q1001 sig_type=std_logic lab=DONED}
+C {lab_pin.sym} 2380 -900 0 0 {name=q1002 sig_type=std_logic lab=DN2}
+C {lab_pin.sym} 2420 -930 0 0 {name=q1003 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 2420 -900 2 0 {name=q1004 sig_type=std_logic lab=VDDV}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -750 0 0 {name=M63 l=0.72u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 -780 0 0 {name=q1005 sig_type=std_logic lab=DONED}
+C {lab_pin.sym} 2380 -750 0 0 {name=q1006 sig_type=std_logic lab=DN2}
+C {lab_pin.sym} 2420 -720 0 0 {name=q1007 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2420 -750 2 0 {name=q1008 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 500 0 0 {name=M64 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.102p pd=1.28u as=0.03p ps=0.2u}
+C {lab_pin.sym} 1120 470 0 0 {name=q1001 sig_type=std_logic lab=S}
+C {lab_pin.sym} 1080 500 0 0 {name=q1002 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 1120 530 0 0 {name=q1003 sig_type=std_logic lab=X9}
+C {lab_pin.sym} 1120 500 2 0 {name=q1004 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 650 0 0 {name=M65 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.015p pd=0.2u as=0.015p ps=0.2u}
+C {lab_pin.sym} 1120 620 0 0 {name=q1005 sig_type=std_logic lab=X9}
+C {lab_pin.sym} 1080 650 0 0 {name=q1006 sig_type=std_logic lab=WLEN}
+C {lab_pin.sym} 1120 680 0 0 {name=q1007 sig_type=std_logic lab=Y9}
+C {lab_pin.sym} 1120 650 2 0 {name=q1008 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 800 0 0 {name=M66 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.015p pd=0.2u as=0.051p ps=0.98u}
+C {lab_pin.sym} 1120 770 0 0 {name=q1009 sig_type=std_logic lab=Y9}
+C {lab_pin.sym} 1080 800 0 0 {name=q1010 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 1120 830 0 0 {name=q1011 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1120 800 2 0 {name=q1012 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 500 0 0 {name=M67 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.102p pd=1.28u as=0.03p ps=0.2u}
+C {lab_pin.sym} 1320 470 0 0 {name=q1013 sig_type=std_logic lab=S}
+C {lab_pin.sym} 1280 500 0 0 {name=q1014 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 1320 530 0 0 {name=q1015 sig_type=std_logic lab=X10}
+C {lab_pin.sym} 1320 500 2 0 {name=q1016 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 650 0 0 {name=M68 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.015p pd=0.2u as=0.015p ps=0.2u}
+C {lab_pin.sym} 1320 620 0 0 {name=q1017 sig_type=std_logic lab=X10}
+C {lab_pin.sym} 1280 650 0 0 {name=q1018 sig_type=std_logic lab=WLEN}
+C {lab_pin.sym} 1320 680 0 0 {name=q1019 sig_type=std_logic lab=Y10}
+C {lab_pin.sym} 1320 650 2 0 {name=q1020 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 800 0 0 {name=M69 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.015p pd=0.2u as=0.051p ps=0.98u}
+C {lab_pin.sym} 1320 770 0 0 {name=q1021 sig_type=std_logic lab=Y10}
+C {lab_pin.sym} 1280 800 0 0 {name=q1022 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 1320 830 0 0 {name=q1023 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1320 800 2 0 {name=q1024 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 500 0 0 {name=M70 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.102p pd=1.28u as=0.03p ps=0.2u}
+C {lab_pin.sym} 1520 470 0 0 {name=q1025 sig_type=std_logic lab=S}
+C {lab_pin.sym} 1480 500 0 0 {name=q1026 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 1520 530 0 0 {name=q1027 sig_type=std_logic lab=X11}
+C {lab_pin.sym} 1520 500 2 0 {name=q1028 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 650 0 0 {name=M71 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.015p pd=0.2u as=0.015p ps=0.2u}
+C {lab_pin.sym} 1520 620 0 0 {name=q1029 sig_type=std_logic lab=X11}
+C {lab_pin.sym} 1480 650 0 0 {name=q1030 sig_type=std_logic lab=WLEN}
+C {lab_pin.sym} 1520 680 0 0 {name=q1031 sig_type=std_logic lab=Y11}
+C {lab_pin.sym} 1520 650 2 0 {name=q1032 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 800 0 0 {name=M72 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.015p pd=0.2u as=0.051p ps=0.98u}
+C {lab_pin.sym} 1520 770 0 0 {name=q1033 sig_type=std_logic lab=Y11}
+C {lab_pin.sym} 1480 800 0 0 {name=q1034 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 1520 830 0 0 {name=q1035 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 800 2 0 {name=q1036 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 500 0 0 {name=M73 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.102p pd=1.28u as=0.03p ps=0.2u}
+C {lab_pin.sym} 1720 470 0 0 {name=q1037 sig_type=std_logic lab=S}
+C {lab_pin.sym} 1680 500 0 0 {name=q1038 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 1720 530 0 0 {name=q1039 sig_type=std_logic lab=X12}
+C {lab_pin.sym} 1720 500 2 0 {name=q1040 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 650 0 0 {name=M74 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.015p pd=0.2u as=0.015p ps=0.2u}
+C {lab_pin.sym} 1720 620 0 0 {name=q1041 sig_type=std_logic lab=X12}
+C {lab_pin.sym} 1680 650 0 0 {name=q1042 sig_type=std_logic lab=WLEN}
+C {lab_pin.sym} 1720 680 0 0 {name=q1043 sig_type=std_logic lab=Y12}
+C {lab_pin.sym} 1720 650 2 0 {name=q1044 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 800 0 0 {name=M75 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.015p pd=0.2u as=0.051p ps=0.98u}
+C {lab_pin.sym} 1720 770 0 0 {name=q1045 sig_type=std_logic lab=Y12}
+C {lab_pin.sym} 1680 800 0 0 {name=q1046 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 1720 830 0 0 {name=q1047 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1720 800 2 0 {name=q1048 sig_type=std_logic lab=VSS}

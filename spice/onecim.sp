@@ -16,10 +16,10 @@
 .subckt onecim VDD VSS CLK PD CAL RD A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 A10 A11 A12 A13 A14 A15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 WD WR T0 T1 T2 T3 T4 T5 T6 T7 Y
 
 XPER PD WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 WD WR CAL RD CLK WLEN WWLG0 WWLG1 WWLG2 WWLG3 WWLG4 WWLG5 WWLG6 WWLG7 WWLG8 WWLG9 WWLG10 WWLG11 WWLG12 WWLG13 WWLG14 WWLG15
-+ WBL WBLB WBLR WBLBR PCB CLKD CALB RWLR VDD VDDV VSS periphery
++ WBL WBLB WBLR WBLBR CLKD CALB RDB VDD VDDV VSS periphery
 
 XARR WWLG0 WWLG1 WWLG2 WWLG3 WWLG4 WWLG5 WWLG6 WWLG7 WWLG8 WWLG9 WWLG10 WWLG11 WWLG12 WWLG13 WWLG14 WWLG15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WBL WBLB RBL VDD VDDV VSS array16
-XREF WWLG0 WWLG1 WWLG2 WWLG3 WWLG4 WWLG5 WWLG6 WWLG7 WWLG8 WWLG9 WWLG10 WWLG11 WWLG12 WWLG13 WWLG14 WWLG15 RWLR WBLR WBLBR RBLR VDD VDDV VSS refcol16
+XREF WWLG0 WWLG1 WWLG2 WWLG3 WWLG4 WWLG5 WWLG6 WWLG7 WWLG8 WWLG9 WWLG10 WWLG11 WWLG12 WWLG13 WWLG14 WWLG15 RWLR0 RWLR1 RWLR2 RWLR3 RWLR4 RWLR5 RWLR6 RWLR7 RWLR8 RWLR9 RWLR10 RWLR11 RWLR12 RWLR13 RWLR14 RWLR15 WBLR WBLBR RBLR VDD VDDV VSS refcol16
 
 XD0 A0 WLEN CALB PD RWL0 VDDV VSS rwldrv
 XD1 A1 WLEN CALB PD RWL1 VDDV VSS rwldrv
@@ -38,7 +38,24 @@ XD13 A13 WLEN CALB PD RWL13 VDDV VSS rwldrv
 XD14 A14 WLEN CALB PD RWL14 VDDV VSS rwldrv
 XD15 A15 WLEN CALB PD RWL15 VDDV VSS rwldrv
 
-XDLY CLKD WLEN TRK SAE VDDV VSS saedelay
+XR0 VDDV WLEN RDB PD RWLR0 VDDV VSS rwldrv
+XR1 VDDV WLEN RDB PD RWLR1 VDDV VSS rwldrv
+XR2 VDDV WLEN RDB PD RWLR2 VDDV VSS rwldrv
+XR3 VDDV WLEN RDB PD RWLR3 VDDV VSS rwldrv
+XR4 VDDV WLEN RDB PD RWLR4 VDDV VSS rwldrv
+XR5 VDDV WLEN RDB PD RWLR5 VDDV VSS rwldrv
+XR6 VDDV WLEN RDB PD RWLR6 VDDV VSS rwldrv
+XR7 VDDV WLEN RDB PD RWLR7 VDDV VSS rwldrv
+XR8 VDDV WLEN RDB PD RWLR8 VDDV VSS rwldrv
+XR9 VDDV WLEN RDB PD RWLR9 VDDV VSS rwldrv
+XR10 VDDV WLEN RDB PD RWLR10 VDDV VSS rwldrv
+XR11 VDDV WLEN RDB PD RWLR11 VDDV VSS rwldrv
+XR12 VDDV WLEN RDB PD RWLR12 VDDV VSS rwldrv
+XR13 VDDV WLEN RDB PD RWLR13 VDDV VSS rwldrv
+XR14 VDDV WLEN RDB PD RWLR14 VDDV VSS rwldrv
+XR15 VDDV WLEN RDB PD RWLR15 VDDV VSS rwldrv
+
+XDLY CLKD WLEN TRK SAE PCB VDDV VSS saedelay
 XPRE RBL RBLR PCB CAL TRK PD INP INN VDD VDDV VSS precharge
 XSA INP INN SAE T0 T1 T2 T3 T4 T5 T6 T7 Y VDDV VSS senseamp
 

@@ -16,7 +16,7 @@
 * releases later (PCB), so the read stacks are already conducting when the
 * window starts; see the phases below.
 .subckt periphery PD WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 WD WR CAL RD CLK WLEN WWLG0 WWLG1 WWLG2 WWLG3 WWLG4 WWLG5 WWLG6 WWLG7 WWLG8 WWLG9 WWLG10 WWLG11 WWLG12 WWLG13 WWLG14 WWLG15
-+ WBL WBLB WBLR WBLBR PCB CLKD CALB RWLR VDD VDDV VSS
++ WBL WBLB WBLR WBLBR CLKD CALB RDB VDD VDDV VSS
 
 * ---- always on ----
 XPDI PDB PD VDD VSS sg13g2_inv_1
@@ -52,30 +52,15 @@ XWR  WBLR  WR VDDV VSS sg13g2_buf_2
 XWRB WBLBR WR VDDV VSS sg13g2_inv_2
 * CAL inverter for the 16 wordline drivers (CALB net about 10 fF)
 XCAL CALB CAL VDDV VSS sg13g2_inv_2
-* phases. CLKD = CLK through two buf_1 starts the replica chain, whose
-* first edge opens the wordlines (WLEN) while the precharge still holds both
-* bitlines. PCB, which releases the precharge and so starts the window, is
-* CLKD through a copy of the chain's release path (three long-L inverters
-* and a drive stage, as REL in saedelay): it rises when the replica node is
-* released, about 0.8 ns after CLKD at tt, and tracks it over corners. PCB
-* falls (precharge on) the same delay after CLK falls, well inside the
-* 5 ns low half.
+* phase. CLKD = CLK through two buf_1 starts the replica chain (saedelay),
+* which opens the wordlines (WLEN) and, one release delay later, lets the
+* precharge go (PCB) with the same edge that releases its replica node
 XCK1 CLK1 CLK VDDV VSS sg13g2_buf_1
 XCK2 CLKD CLK1 VDDV VSS sg13g2_buf_1
-* long-L inverters: 0.15/0.8 um, the delay element of the release path
-XMP1 P1 CLKD VDDV VDDV sg13_lv_pmos w=0.15u l=0.8u ng=1
-XMN1 P1 CLKD VSS VSS sg13_lv_nmos w=0.15u l=0.8u ng=1
-XMP2 P2 P1 VDDV VDDV sg13_lv_pmos w=0.15u l=0.8u ng=1
-XMN2 P2 P1 VSS VSS sg13_lv_nmos w=0.15u l=0.8u ng=1
-XMP3 P3 P2 VDDV VDDV sg13_lv_pmos w=0.15u l=0.8u ng=1
-XMN3 P3 P2 VSS VSS sg13_lv_nmos w=0.15u l=0.8u ng=1
-* inv_2 drives the two precharge PMOS, the equalizer and the PCB wire
-* (about 10 fF in all)
-XPCB PCB P3 VDDV VSS sg13g2_inv_2
-* reference wordline: one net to 16 RWL switch gates and the column wire
-* (about 15 fF); and2_2 gives it an edge close to a main wordline's
+* RDB = NOT RD enables the 16 reference-row drivers (rwldrv in onecim, one a
+* row as the main rows'); static during a read, inv_1 on 16 gates and the
+* driver column's wire (about 10 fF)
 XRDI RDB RD VDDV VSS sg13g2_inv_1
-XRWLR RWLR WLEN RDB VDDV VSS sg13g2_and2_2
 * power-down clamp of RWLR (always-on gate PD); minimum device, leakage only
 XMCL RWLR PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * VDDV discharge in power-down: empties the decap and the drivers' nets in a

@@ -9,27 +9,43 @@
 * 0.2 fF/um = 39 fF, plus 16 minimum switch gates (about 0.3 fF each).
 
 .subckt refcol16 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11
-+ WWL12 WWL13 WWL14 WWL15 RWLR WBLR WBLBR RBLR VDD VDDV VSS
-X0 WWL0 WBLR WBLBR RWLR RBLR VDD VDDV VSS cim8t
-X1 WWL1 WBLR WBLBR RWLR RBLR VDD VDDV VSS cim8t
-X2 WWL2 WBLR WBLBR RWLR RBLR VDD VDDV VSS cim8t
-X3 WWL3 WBLR WBLBR RWLR RBLR VDD VDDV VSS cim8t
-X4 WWL4 WBLR WBLBR RWLR RBLR VDD VDDV VSS cim8t
-X5 WWL5 WBLR WBLBR RWLR RBLR VDD VDDV VSS cim8t
-X6 WWL6 WBLR WBLBR RWLR RBLR VDD VDDV VSS cim8t
-X7 WWL7 WBLR WBLBR RWLR RBLR VDD VDDV VSS cim8t
-X8 WWL8 WBLR WBLBR RWLR RBLR VDD VDDV VSS cim8t
-X9 WWL9 WBLR WBLBR RWLR RBLR VDD VDDV VSS cim8t
-X10 WWL10 WBLR WBLBR RWLR RBLR VDD VDDV VSS cim8t
-X11 WWL11 WBLR WBLBR RWLR RBLR VDD VDDV VSS cim8t
-X12 WWL12 WBLR WBLBR RWLR RBLR VDD VDDV VSS cim8t
-X13 WWL13 WBLR WBLBR RWLR RBLR VDD VDDV VSS cim8t
-X14 WWL14 WBLR WBLBR RWLR RBLR VDD VDDV VSS cim8t
-X15 WWL15 WBLR WBLBR RWLR RBLR VDD VDDV VSS cim8t
++ WWL12 WWL13 WWL14 WWL15 RWLR0 RWLR1 RWLR2 RWLR3 RWLR4 RWLR5 RWLR6 RWLR7
++ RWLR8 RWLR9 RWLR10 RWLR11 RWLR12 RWLR13 RWLR14 RWLR15 WBLR WBLBR RBLR VDD VDDV VSS
+X0 WWL0 WBLR WBLBR RWLR0 RBLR VDD VDDV VSS cim8t
+X1 WWL1 WBLR WBLBR RWLR1 RBLR VDD VDDV VSS cim8t
+X2 WWL2 WBLR WBLBR RWLR2 RBLR VDD VDDV VSS cim8t
+X3 WWL3 WBLR WBLBR RWLR3 RBLR VDD VDDV VSS cim8t
+X4 WWL4 WBLR WBLBR RWLR4 RBLR VDD VDDV VSS cim8t
+X5 WWL5 WBLR WBLBR RWLR5 RBLR VDD VDDV VSS cim8t
+X6 WWL6 WBLR WBLBR RWLR6 RBLR VDD VDDV VSS cim8t
+X7 WWL7 WBLR WBLBR RWLR7 RBLR VDD VDDV VSS cim8t
+X8 WWL8 WBLR WBLBR RWLR8 RBLR VDD VDDV VSS cim8t
+X9 WWL9 WBLR WBLBR RWLR9 RBLR VDD VDDV VSS cim8t
+X10 WWL10 WBLR WBLBR RWLR10 RBLR VDD VDDV VSS cim8t
+X11 WWL11 WBLR WBLBR RWLR11 RBLR VDD VDDV VSS cim8t
+X12 WWL12 WBLR WBLBR RWLR12 RBLR VDD VDDV VSS cim8t
+X13 WWL13 WBLR WBLBR RWLR13 RBLR VDD VDDV VSS cim8t
+X14 WWL14 WBLR WBLBR RWLR14 RBLR VDD VDDV VSS cim8t
+X15 WWL15 WBLR WBLBR RWLR15 RBLR VDD VDDV VSS cim8t
 * bitline wire loads, 198 um of Metal2 each, equal to array16's
 CRBLR RBLR VSS 40f
 CWBLR WBLR VSS 40f
 CWBLBR WBLBR VSS 40f
-* RWLR wire load, 194 um of Metal3
-CRWLR RWLR VSS 39f
+* reference wordline wire loads, 12.5 um of Metal3 each, as array16's RWLi
+CRWLR0 RWLR0 VSS 2.5f
+CRWLR1 RWLR1 VSS 2.5f
+CRWLR2 RWLR2 VSS 2.5f
+CRWLR3 RWLR3 VSS 2.5f
+CRWLR4 RWLR4 VSS 2.5f
+CRWLR5 RWLR5 VSS 2.5f
+CRWLR6 RWLR6 VSS 2.5f
+CRWLR7 RWLR7 VSS 2.5f
+CRWLR8 RWLR8 VSS 2.5f
+CRWLR9 RWLR9 VSS 2.5f
+CRWLR10 RWLR10 VSS 2.5f
+CRWLR11 RWLR11 VSS 2.5f
+CRWLR12 RWLR12 VSS 2.5f
+CRWLR13 RWLR13 VSS 2.5f
+CRWLR14 RWLR14 VSS 2.5f
+CRWLR15 RWLR15 VSS 2.5f
 .ends refcol16
