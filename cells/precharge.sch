@@ -22,27 +22,29 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=VDDV}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {header VDD->VDDV, off on PD=1: L 0.25u keeps
-its leakage to 4.9 nA at ff 1.32 V 100 C (L 0.13u
-8u: 56 nA); 4u carries the ~30 uA average
-and restores VDDV between cycles.} 60 -40 0 0 0.15 0.15 {}
+T {header VDD->VDDV, off on PD=1, thick oxide:
+80/0.45 um hv PMOS, about 330 ohm at 50 mV (ss, 0 C),
+leaks 0.032 nA/um at ff 1.32 V 100 C: 2.6 nA (the
+lv L 0.25 leaks 1.2 nA/um: 4 um sagged VDDV 45-65 mV
+at ss; scratch column deck and op runs, schematic)} 60 -40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MND1 l=5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l5 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=VDDV}
 C {lab_pin.sym} 420 30 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {VDDV decap, 100 um2 gate, 1.3 pF: both bitlines'
-0.4 V restore (2 x 45 fF x 0.4 V = 36 fC) dips
-VDDV ~30 mV. Its gate leakage (0.25 uA at ff
-100 C) also lets VDDV collapse in power-down.} 460 -40 0 0 0.15 0.15 {}
+T {VDDV decap, 200 um2 gate, about 2.6 pF: the burst
+when the wordlines open (about 75 fC) dips VDDV 25 mV
+at ss; its gate leakage (0.5 uA at ff 100 C) also
+lets VDDV collapse in power-down.} 460 -40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MPP1 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l9 sig_type=std_logic lab=RBL}
 C {lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=PCB}
 C {lab_pin.sym} 820 30 0 1 {name=l11 sig_type=std_logic lab=VDDV}
 C {lab_pin.sym} 820 0 0 1 {name=l12 sig_type=std_logic lab=VDDV}
-T {RBL precharge: restores a 0.4 V
-droop on 60 fF well inside the
-5 ns clock-low phase at ss.} 860 -40 0 0 0.15 0.15 {}
+T {RBL precharge, 3 um: during the
+0.5 ns overlap it restores the read
+stacks' kick (about 0.15 V) and holds
+the stacks' current (scratch, ss)} 860 -40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPP2 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l13 sig_type=std_logic lab=RBLR}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=PCB}
@@ -162,7 +164,7 @@ C {lab_pin.sym} 420 1170 0 1 {name=l97 sig_type=std_logic lab=G3}
 C {lab_pin.sym} 380 1200 0 0 {name=l98 sig_type=std_logic lab=G3B}
 C {lab_pin.sym} 420 1230 0 1 {name=l99 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 1200 0 1 {name=l100 sig_type=std_logic lab=VSS}
-T {Input switches: four equal transmission gates (n 0.3u, p 0.6u: the PMOS
+T {Input switches: four equal transmission gates (n 0.3u, p 1.2u: the PMOS
 carries the high levels, the NMOS the low ones). INP and INN each see two of them,
 the fourth (RBL->INN) held off as a dummy, so both inputs carry the same
 junctions and, when TRK falls, one closing gate each: the charge they inject is

@@ -64,9 +64,9 @@ C {lab_pin.sym} 800 -120 0 0 {name=p31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 800 -150 2 0 {name=p32 sig_type=std_logic lab=VSS}
 T {M7, M8: output inverter. A main RWL carries one cell's 0.15 um
 switch gate and about 2.5 fF of wire: W 0.3 PMOS gives a rise of
-about 30 ps (tt). RWLR (16 switch gates and 30 fF of wire) needs
-about ten times the drive: repeat this cell on RWLR or size its own.
-The window's ends are set by PCB and TRK, not by these edges} 840 -330 0 0 0.2 0.2 {}
+about 30 ps (tt). The same cell drives each reference row (A on
+VDDV, CALB on RDB), so RWLR edges are RWL edges at every corner.
+The window ends when RWL falls: this edge is part of the step} 840 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=M9 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=p33 sig_type=std_logic lab=RWL}
 C {lab_pin.sym} 760 0 0 0 {name=p34 sig_type=std_logic lab=PD}

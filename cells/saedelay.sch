@@ -4,16 +4,16 @@ K {}
 V {}
 S {}
 E {}
-T {saedelay: the replica window. Ports: CLKD WLEN TRK SAE VDDV VSS.
-CLKD rises: WLEN rises at once and opens the wordlines (and the four replica stacks) while the precharge still holds the bitlines
-(and PMOS M9 still holds the stage node S), so the turn-on kick of the read stacks is absorbed. REL, CLKD through four inverters
-(about 0.8 ns, tt), releases S; the periphery releases the bitlines (PCB) by the same delay after CLKD. The four replica stacks, the
-same devices as a cell's read stack with the select gate on VDDV, discharge S; when S crosses the detector's threshold, TRK falls
-(the amplifier's input switches open and hold the sampled levels), SAE rises one inverter later, and WLEN falls after TRK, so the
-wordline edges never enter the sample. CLKD low: WLEN 0, TRK 1, SAE 0, S precharged.
-Step per count = I_cell*T/C_BL with T = C_S*(VDDV - V_trip)/(4*I_cell): = C_S*(VDDV - V_trip)/(4*C_BL), a capacitance ratio times the
-supply. C_S is 4 replica drains, M9's drain, the detector's gate and 20 um of Metal2 (CS); C_BL is Metal2, cell drains, precharge
-junctions and the amplifier's gate: the same kinds on both sides.} -200 -1100 0 0 0.3 0.3 {}
+T {saedelay: the replica window. Ports: CLKD WLEN TRK SAE PCB VDDV VSS.
+CLKD rises: WLEN rises at once and opens the wordlines (and the twelve replica stacks) while the precharge still holds the bitlines
+and M9 still holds the stage node S, so the turn-on kick of the read stacks is absorbed. REL, CLKD through four inverters, and PCB,
+REL through a two-stage driver, release the bitlines and S with one edge (M9's gate is PCB). The replica stacks discharge S; when S
+crosses the detector's threshold DONE rises and WLEN falls two gates later: the wordlines close and the bitlines stand still. The held
+nodes settle on them for a delay of three long-L inverters (SLB to DONED), then TRK falls (the input switches open) and SAE rises one
+inverter later. CLKD low: WLEN 0, PCB 0, TRK 1, SAE 0, S precharged.
+Step per count = I_cell*T/C_BL with T = C_S*(VDDV - V_trip)/(12*I_cell) plus the close path: a capacitance ratio times the supply.
+C_S is 12 replica drains, M9's drain, the detector's gate and the stage wire (C1); C_BL is Metal2, cell drains, precharge
+junctions, switches and the amplifier's gate: the same kinds on both sides.} -200 -1100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=M1 l=0.7u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -570 0 0 {name=p1 sig_type=std_logic lab=D1}
 C {lab_pin.sym} -20 -600 0 0 {name=p2 sig_type=std_logic lab=CLKD}
@@ -55,17 +55,19 @@ C {lab_pin.sym} 580 -450 0 0 {name=p30 sig_type=std_logic lab=D3}
 C {lab_pin.sym} 620 -420 0 0 {name=p31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 -450 2 0 {name=p32 sig_type=std_logic lab=VSS}
 T {M1-M8: release delay CLKD -> REL, three inverters of
-L 0.8 (slow, about 0.18 ns each at tt) and a minimum one to
-square the edge: the kick of the read stacks settles within
-about 0.3 ns of RWL rising (scratch bench, tt); CLKD to the
-release is about 0.8 ns at tt with this chain} 0 -380 0 0 0.2 0.2 {}
+L 0.7 and a minimum one to square the edge: RWL to PCB is
+about 0.5 ns at ss, 1.08 V, 0 C, as long as the read stacks'
+kick takes to be restored on the bitlines through the 3 um
+precharge (scratch column deck, schematic); L 0.5 released
+them 0.2 ns into the kick} 0 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -600 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -570 0 0 {name=p33 sig_type=std_logic lab=S}
 C {lab_pin.sym} 880 -600 0 0 {name=p34 sig_type=std_logic lab=PCB}
 C {lab_pin.sym} 920 -630 0 0 {name=p35 sig_type=std_logic lab=VDDV}
 C {lab_pin.sym} 920 -600 2 0 {name=p36 sig_type=std_logic lab=VDDV}
-T {M9: stage precharge, W 1: holds S within a few mV
-while the four stacks kick (0.3 um let S sag 0.1 V)} 940 -680 0 0 0.2 0.2 {}
+T {M9: stage precharge, W 1, gate on PCB: S is released by
+the edge that releases the bitlines; holds S while the stacks
+kick (0.3 um let S sag 0.1 V)} 940 -680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -450 0 0 {name=M10 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 ad=0.102p pd=1.28u as=0.03p ps=0.2u}
@@ -152,15 +154,18 @@ C {lab_pin.sym} 1520 -120 0 0 {name=p83 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 -150 2 0 {name=p84 sig_type=std_logic lab=VSS}
 T {M10-M21: four replica read stacks, each the cell's MRS (W 0.3, gate on VDDV
 as a stored 1 is on VDD), MRW (minimum, gate WLEN as a cell's RWL) and MRI
-(W 0.15 L 10, gate VDDV), with the cell's junction areas. Four in parallel
-average their mismatch (sigma(I)/I about 0.5 %)} 900 -80 0 0 0.2 0.2 {}
+(W 0.15 L 10, gate VDDV), with the cell's junction areas. M46-M75: eight
+more of the same. Twelve in parallel average their mismatch and make the
+S ramp short against the bitline window: with four the window was
+1.55 ns and the step 36 mV at ss (scratch column deck, schematic)} 900 -80 0 0 0.2 0.2 {}
 C {capa.sym} 1700 -420 0 0 {name=C1 m=1 value=0.3f}
 C {lab_pin.sym} 1700 -450 0 0 {name=p85 sig_type=std_logic lab=S}
 C {lab_pin.sym} 1700 -390 0 0 {name=p86 sig_type=std_logic lab=VSS}
-T {C1: wire load of the stage, estimated: 20 um of minimum Metal2
-between neighbours at 0.2 fF/um, the same estimate as the bitline's;
-sets the window: 3.7 fF gives 0.75 ns at tt and 1.08 ns at ss, 1.08 V, 0 C
-(scratch column bench, schematic); the step scales with C1 + about 3.3 fF} 1740 -440 0 0 0.2 0.2 {}
+T {C1: wire load of the stage, estimated: 1.5 um of Metal2 between
+the stacks and the detector at 0.2 fF/um; the twelve stacks' drains,
+M9 and the detector (about 4 fF) set the rest of C_S. Window, PCB to
+RWL closed: 1.13 ns at ss, 1.08 V, 0 C; step 22.4 mV at count 15 at
+the amplifier input (scratch column deck, schematic)} 1740 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -600 0 0 {name=M22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -570 0 0 {name=p87 sig_type=std_logic lab=DONE}
 C {lab_pin.sym} 1980 -600 0 0 {name=p88 sig_type=std_logic lab=S}
@@ -171,8 +176,10 @@ C {lab_pin.sym} 2020 -480 0 0 {name=p91 sig_type=std_logic lab=DONE}
 C {lab_pin.sym} 1980 -450 0 0 {name=p92 sig_type=std_logic lab=S}
 C {lab_pin.sym} 2020 -420 0 0 {name=p93 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 -450 2 0 {name=p94 sig_type=std_logic lab=VSS}
-T {M22, M23: detector, minimum inverter: the smallest gate on S;
-its threshold (about VDDV/2) is the V_trip of the window} 1960 -380 0 0 0.2 0.2 {}
+T {M22, M23: detector, PMOS 1/0.13 over NMOS 0.15/1: the trip
+sits near VDDV - |Vtp| (about 0.45 V at ss, 0 C), the highest an
+inverter reaches here, where the stacks still conduct fully;
+the minimum inverter tripped lower, on S's slow tail} 1960 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -600 0 0 {name=M24 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 -570 0 0 {name=p95 sig_type=std_logic lab=TRK}
 C {lab_pin.sym} 2180 -600 0 0 {name=p96 sig_type=std_logic lab=CLKD}
@@ -197,7 +204,7 @@ C {lab_pin.sym} 2320 -330 0 0 {name=p107 sig_type=std_logic lab=T1}
 C {lab_pin.sym} 2280 -300 0 0 {name=p108 sig_type=std_logic lab=CLKD}
 C {lab_pin.sym} 2320 -270 0 0 {name=p109 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2320 -300 2 0 {name=p110 sig_type=std_logic lab=VSS}
-T {M24-M27: TRK = NAND(CLKD, DONE), W 0.3: drives three
+T {M24-M27: TRK = NAND(CLKD, DONED), W 0.3: drives three
 transmission gates (about 5 fF) and the SAE inverter in
 about 40 ps (tt); DONE on the top NMOS for the fast fall; T1 and W1
 are shared uncontacted diffusion (0.2 um)} 2180 -250 0 0 0.2 0.2 {}
@@ -248,8 +255,9 @@ C {lab_pin.sym} 3120 -330 0 0 {name=p139 sig_type=std_logic lab=W1}
 C {lab_pin.sym} 3080 -300 0 0 {name=p140 sig_type=std_logic lab=CLKD}
 C {lab_pin.sym} 3120 -270 0 0 {name=p141 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3120 -300 2 0 {name=p142 sig_type=std_logic lab=VSS}
-T {M30-M35: WB = NAND(CLKD, NOT DONE): WLEN rises with CLKD and
-falls two gates after TRK. W 0.6 to drive the 4.5 um output stage} 2780 -250 0 0 0.2 0.2 {}
+T {M30-M35: SLB = NOT DONE (0.6/0.3: drives WB and the settle
+chain); WB = NAND(CLKD, SLB), W 1.2 for the 8 um output stage:
+WLEN rises with CLKD and falls two gates after DONE} 2780 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -600 0 0 {name=M36 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3420 -570 0 0 {name=p143 sig_type=std_logic lab=WLEN}
 C {lab_pin.sym} 3380 -600 0 0 {name=p144 sig_type=std_logic lab=WB}
@@ -260,9 +268,10 @@ C {lab_pin.sym} 3420 -480 0 0 {name=p147 sig_type=std_logic lab=WLEN}
 C {lab_pin.sym} 3380 -450 0 0 {name=p148 sig_type=std_logic lab=WB}
 C {lab_pin.sym} 3420 -420 0 0 {name=p149 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3420 -450 2 0 {name=p150 sig_type=std_logic lab=VSS}
-T {M36, M37: WLEN driver, W 3/1.5: the WLEN net is about 50 fF
-(17 drivers' NAND3 inputs, four replica switches and about
-185 um of wire); at W 1.2 its rise took about 400 ps (tt)} 3380 -380 0 0 0.2 0.2 {}
+T {M36, M37: WLEN driver, W 5/3: the WLEN net is about 70 fF
+(33 drivers' NAND3 inputs, twelve replica switches and about
+185 um of wire); its fall closes the window, so the close
+path is part of the step (DONE to RWL low 0.55 ns at ss)} 3380 -380 0 0 0.2 0.2 {}
 C {ipin.sym} -300 -600 0 0 {name=p151 lab=CLKD}
 C {opin.sym} -300 -570 0 0 {name=p152 lab=WLEN}
 C {opin.sym} -300 -540 0 0 {name=p153 lab=TRK}
@@ -513,3 +522,10 @@ C {lab_pin.sym} 1720 770 0 0 {name=q1045 sig_type=std_logic lab=Y12}
 C {lab_pin.sym} 1680 800 0 0 {name=q1046 sig_type=std_logic lab=VDDV}
 C {lab_pin.sym} 1720 830 0 0 {name=q1047 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1720 800 2 0 {name=q1048 sig_type=std_logic lab=VSS}
+T {M42-M45, M62, M63: settle delay SLB -> DONED, three inverters of L 0.72:
+DONE to TRK about 1.1 ns at ss, 1.08 V, 0 C; the held nodes follow the
+bitlines within 1 mV about 0.6 ns after the wordlines close (scratch
+column deck, schematic), through the input switches' on-resistance,
+which tracks these long-L devices over corners} 2000 -1000 0 0 0.2 0.2 {}
+T {M58-M61: PCB driver, 0.6/0.3 then 2/1: PCB carries the two 3 um
+precharge PMOS, the equalizer, M9 and about 10 um of wire (about 20 fF)} 600 -1000 0 0 0.2 0.2 {}

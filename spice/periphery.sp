@@ -6,15 +6,11 @@
 * pull the trip above VDD/2), so a write during wake-up cannot reach a cell
 * while the write drivers are still dead, and a WWL toggling in power-down
 * never opens a row.
-* Switched (VDDV): the write drivers, the CAL inverter, the precharge phase
-* PCB and the delayed clock CLKD that starts the replica window, and the one
-* reference wordline RWLR = WLEN AND NOT RD. In power-down an NMOS on PD
-* discharges VDDV, and another clamps RWLR low (the main wordlines have
-* theirs in rwldrv).
-*
-* Timing: the wordlines open first, under the precharge, and the precharge
-* releases later (PCB), so the read stacks are already conducting when the
-* window starts; see the phases below.
+* Switched (VDDV): the write drivers, the CAL inverter, the delayed clock
+* CLKD that starts the replica window (saedelay makes WLEN, PCB, TRK and
+* SAE from it), and RDB = NOT RD, the enable of the reference rows' drivers.
+* In power-down an NMOS on PD discharges VDDV; the wordlines' clamps are in
+* rwldrv.
 .subckt periphery PD WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 WD WR CAL RD CLK WLEN WWLG0 WWLG1 WWLG2 WWLG3 WWLG4 WWLG5 WWLG6 WWLG7 WWLG8 WWLG9 WWLG10 WWLG11 WWLG12 WWLG13 WWLG14 WWLG15
 + WBL WBLB WBLR WBLBR CLKD CALB RDB VDD VDDV VSS
 

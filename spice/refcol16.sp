@@ -1,12 +1,14 @@
 * refcol16: the reference column of ONECIM, 16 cim8t cells, the same cell and
 * the same bitline load as array16, so that the count-to-voltage curve, its
 * droop and its corner shifts appear on both amplifier inputs. Cells 0..THRESH-1
-* hold 1 (thermometer code); one net RWLR opens all 16 read switches.
+* hold 1 (thermometer code); each row has its own read wordline RWLRi and
+* driver, as array16's rows, so the window closes at the same instant in
+* both columns (one and2_2 on a 39 fF RWLR gave a tie-point offset of about
+* 1.9 mV a count at ss).
 *
 * Wire estimates (schematic), as in array16: RBLR, WBLR and WBLBR 198 um of
-* Metal2 at 0.2 fF/um = 40 fF each. RWLR runs along the column beside the
-* bitlines (184 um) and about 10 um from its driver: 194 um of Metal3 at
-* 0.2 fF/um = 39 fF, plus 16 minimum switch gates (about 0.3 fF each).
+* Metal2 at 0.2 fF/um = 40 fF each; each RWLRi crosses one cell and about
+* 10 um from its driver: 12.5 um of Metal3 = 2.5 fF.
 
 .subckt refcol16 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11
 + WWL12 WWL13 WWL14 WWL15 RWLR0 RWLR1 RWLR2 RWLR3 RWLR4 RWLR5 RWLR6 RWLR7
