@@ -17,18 +17,18 @@ schematic (cells/*.sch) and hand-written level (spice/*.sp).
 | cell | ports, in order | function |
 |---|---|---|
 | cim8t | WWL WBL WBLB RWL RBL VDD VDDV VSS | 6T storage on VDD (Q on the WBL side); read stack RBL - select NMOS gated by Q - RWL switch - long NMOS gated by VDDV (sets the cell current) - VSS. Q = 1 conducts. The long device's channel sits at the bottom of the stack, behind two switches, so its charge cannot reach RBL when RWL closes, and its gate on VDDV collapses in power-down (its gate tunnelling would otherwise dominate the power-down current). |
-| rwldrv | A WLEN CALB PD RWL VDDV VSS | RWL = A AND WLEN AND CALB on VDDV; an NMOS on RWL, gated by PD (always-on level), clamps it low in power-down. |
-| precharge | RBL RBLR PCB CAL TRK PD INP INN VDD VDDV VSS | PMOS precharge of RBL and RBLR to VDDV and PMOS equalizer, all on PCB = 0; matched transmission gates RBL->INP (TRK AND NOT CAL), RBLR->INP (TRK AND CAL), RBLR->INN (TRK); PMOS headers VDD->VDDV on PD = 0; MOS decap on VDDV. |
+| rwldrv | A WLEN CALB PD RWL VDDV VSS | RWL = A AND WLEN AND CALB on VDDV; an NMOS on RWL, gated by PD (always-on level), clamps it low in power-down. The same cell drives each reference row: RWLRi = WLEN AND RDB (A on VDDV, CALB on RDB). |
+| precharge | RBL RBLR PCB CAL TRK PD INP INN VDD VDDV VSS | PMOS precharge of RBL and RBLR to VDDV and PMOS equalizer, all on PCB = 0; matched transmission gates RBL->INP (TRK AND NOT CAL), RBLR->INP (TRK AND CAL), RBLR->INN (TRK); thick-oxide PMOS header VDD->VDDV on PD = 0; MOS decap on VDDV. |
 | senseamp | INP INN SAE T0 T1 T2 T3 T4 T5 T6 T7 Y VDDV VSS | current-controlled latch, inputs on NMOS gates, PMOS reset while SAE = 0; signed trim (T7 side, T6..T0 binary magnitude of long-L fingers beside the input devices); SR latch holds Y from one SAE to the next. |
-| saedelay | CLKD WLEN TRK SAE VDDV VSS | replica chain: WLEN rises with CLKD; CLKD through three long-L inverters and a drive stage (REL) releases a stage node S, which four replica read stacks (the cell's stack, opened by WLEN) discharge; when S crosses an inverter's trip TRK falls, then SAE rises and WLEN falls; all return with CLKD low. |
+| saedelay | CLKD WLEN TRK SAE PCB VDDV VSS | replica chain: WLEN rises with CLKD; CLKD through three long-L inverters and a drive stage makes PCB, which releases the bitlines and the stage node S with one edge; twelve replica read stacks (the cell's stack, opened by WLEN) discharge S; when S crosses the detector's trip WLEN falls (the wordlines close), TRK falls a settling delay later (three long-L inverters), then SAE rises; all return with CLKD low. |
 
 ## Hand-written levels (spice/NAME.sp)
 
 | level | ports, in order |
 |---|---|
 | array16 | WWL0..WWL15 RWL0..RWL15 WBL WBLB RBL VDD VDDV VSS |
-| refcol16 | WWL0..WWL15 RWLR WBLR WBLBR RBLR VDD VDDV VSS |
-| periphery | PD WWL0..WWL15 WD WR CAL RD CLK WLEN WWLG0..WWLG15 WBL WBLB WBLR WBLBR PCB CLKD CALB RWLR VDD VDDV VSS |
+| refcol16 | WWL0..WWL15 RWLR0..RWLR15 WBLR WBLBR RBLR VDD VDDV VSS |
+| periphery | PD WWL0..WWL15 WD WR CAL RD CLK WLEN WWLG0..WWLG15 WBL WBLB WBLR WBLBR CLKD CALB RDB VDD VDDV VSS |
 | onecim | VDD VSS CLK PD CAL RD A0..A15 WWL0..WWL15 WD WR T0..T7 Y |
 
 ## Polarity
@@ -46,25 +46,29 @@ schematic (cells/*.sch) and hand-written level (spice/*.sp).
   offset-binary code c, 0..255, mapped T7 = c7, T6..T0 = c7 ? c6..c0 : NOT
   c6..c0, so the applied trim runs -127, ..., -0, +0, ..., +127 as c rises.
 - CAL = 1: A is gated off; both amplifier inputs sit on RBLR.
-- RD = 1: RWLR is gated off; RBLR stays at the precharge level.
+- RD = 1: the reference rows' wordlines RWLR0..15 are gated off (RDB = 0);
+  RBLR stays at the precharge level.
 
 ## Timing, one clock cycle (100 MHz: 5 ns high, 5 ns low)
 
 1. CLK low: PCB = 0, RBL and RBLR precharged and equalized to VDDV; TRK = 1,
    so INP and INN follow them; SAE = 0 resets the amplifier; Y is held.
 2. CLK rises; CLKD (CLK through two buffers) raises WLEN at once: RWL[i] =
-   A[i] and RWLR open the read stacks while the precharge still holds both
-   bitlines, so the stacks are conducting before the window starts.
-3. PCB rises (CLKD through a copy of the replica chain's release path, about
-   0.8 ns): the precharge lets go and the window starts; at the same moment
-   REL releases the replica node S.
-4. The replica stacks discharge S; TRK falls: the input switches open and INP,
-   INN hold the bitline levels at the end of the window. The window (PCB
-   rising to TRK falling) is set by replica cells on a replica load, so a step
-   per count tracks I_cell / C_BL over process, supply and temperature.
-5. SAE rises (about 0.1 ns after TRK), then WLEN falls and the wordlines
-   close; whatever the bitlines do after TRK fell does not reach the
-   amplifier. The latch resolves; the SR latch takes Y.
+   A[i] and every RWLRi open the read stacks while the precharge still holds
+   both bitlines, so the stacks' turn-on kick is restored before the window
+   starts.
+3. PCB rises (CLKD through the replica chain's release path in saedelay,
+   about 0.5 ns after the wordlines at ss): the precharge lets go and the
+   window starts; the same edge releases the replica node S.
+4. The replica stacks discharge S; when S trips the detector, WLEN falls and
+   every wordline closes (main and reference rows through equal drivers): the
+   window ends and the bitlines stand still. The window (PCB rising to RWL
+   falling) is set by replica cells on a replica load, so a step per count
+   tracks I_cell / C_BL over process, supply and temperature.
+5. A settling delay later (three long-L inverters, about 1.1 ns after the
+   trip at ss) TRK falls: the input switches open with INP and INN equal to
+   the still bitlines. SAE rises one inverter later; the latch resolves; the
+   SR latch takes Y.
 6. CLK falls: the logic samples Y and only then changes T, CAL and RD, so
    they settle during precharge, a half period before the next SAE.
 
