@@ -226,10 +226,12 @@ C {lab_pin.sym} 2820 -570 0 0 {name=p119 sig_type=std_logic lab=SLB}
 C {lab_pin.sym} 2780 -600 0 0 {name=p120 sig_type=std_logic lab=DONE}
 C {lab_pin.sym} 2820 -630 0 0 {name=p121 sig_type=std_logic lab=VDDV}
 C {lab_pin.sym} 2820 -600 2 0 {name=p122 sig_type=std_logic lab=VDDV}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -450 0 0 {name=M31 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -450 0 0 {name=M31 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.204p pd=1.88u as=0.06p ps=0.2u}
 C {lab_pin.sym} 2820 -480 0 0 {name=p123 sig_type=std_logic lab=SLB}
 C {lab_pin.sym} 2780 -450 0 0 {name=p124 sig_type=std_logic lab=DONE}
-C {lab_pin.sym} 2820 -420 0 0 {name=p125 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2820 -420 0 0 {name=p125 sig_type=std_logic lab=SL1}
 C {lab_pin.sym} 2820 -450 2 0 {name=p126 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -600 0 0 {name=M32 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 -570 0 0 {name=p127 sig_type=std_logic lab=WB}
@@ -529,3 +531,19 @@ column deck, schematic), through the input switches' on-resistance,
 which tracks these long-L devices over corners} 2000 -1000 0 0 0.2 0.2 {}
 T {M58-M61: PCB driver, 0.6/0.3 then 2/1: PCB carries the two 3 um
 precharge PMOS, the equalizer, M9 and about 10 um of wire (about 20 fF)} 600 -1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -1200 0 0 {name=M76 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 -1170 0 0 {name=q1001 sig_type=std_logic lab=SLB}
+C {lab_pin.sym} 2780 -1200 0 0 {name=q1002 sig_type=std_logic lab=PCB}
+C {lab_pin.sym} 2820 -1230 0 0 {name=q1003 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 2820 -1200 2 0 {name=q1004 sig_type=std_logic lab=VDDV}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -1050 0 0 {name=M77 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.06p pd=0.2u as=0.204p ps=1.88u}
+C {lab_pin.sym} 2820 -1080 0 0 {name=q1005 sig_type=std_logic lab=SL1}
+C {lab_pin.sym} 2780 -1050 0 0 {name=q1006 sig_type=std_logic lab=PCB}
+C {lab_pin.sym} 2820 -1020 0 0 {name=q1007 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2820 -1050 2 0 {name=q1008 sig_type=std_logic lab=VSS}
+T {M30, M31, M76, M77: SLB = NAND(DONE, PCB): the window can close only
+after PCB has released it. The stacks' turn-on kick pulls S below the trip
+for about 0.2 ns at ff, 1.32 V, 100 C before M9 restores it; with DONE alone
+that closed and reopened every wordline (scratch column deck, schematic)} 2780 -1300 0 0 0.2 0.2 {}
