@@ -86,9 +86,11 @@ C {lab_pin.sym} 900 -30 0 0 {name=p33 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 860 0 0 0 {name=p34 sig_type=std_logic lab=VDDV}
 C {lab_pin.sym} 900 30 0 0 {name=p35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 900 0 2 0 {name=p36 sig_type=std_logic lab=VSS}
-T {MRI: W 0.15 L 10: sets I_cell, about 1.9 uA at tt. Its own W*L = 1.5 um2
-(sigma(Vth) 3.2 mV) is not what sets the match: sigma(I)/I of the stack is
-1.5 % at tt and 2.4 % at ss (mismatch runs, schematic), set by MRS and MRW. Gate on VDDV, not
+T {MRI: W 0.15 L 10: sets I_cell, about 1.9 uA at tt. Its area (1.5 um2,
+sigma(Vth) 3.2 mV) does not set the match: sigma(I)/I of the stack is 3.4 %
+at tt, 3.7 % ss, 2.6 % ff, 3.6 % sf, 2.7 % fs, of which MRI alone gives
+2.2-2.6 % (its narrow width), MRW 0.8-2.2 %, MRS 0.7-1.2 % (200 samples,
+RBL at VDD - 0.2 V; scratch mismatch deck, schematic). Gate on VDDV, not
 VDD: its gate tunnels about 9 nA/um2 at ff, 1.32 V, 100 C, and
 VDDV collapses in power-down. The same device sits in the
 replica stacks of saedelay, gate on VDDV too} 930 -10 0 0 0.2 0.2 {}
