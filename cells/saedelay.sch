@@ -164,8 +164,9 @@ C {lab_pin.sym} 1700 -390 0 0 {name=p86 sig_type=std_logic lab=VSS}
 T {C1: wire load of the stage, estimated: 1.5 um of Metal2 between
 the stacks and the detector at 0.2 fF/um; the twelve stacks' drains,
 M9 and the detector (about 4 fF) set the rest of C_S. Window, PCB to
-RWL closed: 1.13 ns at ss, 1.08 V, 0 C; step 22.4 mV at count 15 at
-the amplifier input (scratch column deck, schematic)} 1740 -440 0 0 0.2 0.2 {}
+RWL closed, about 1.2 ns at ss, 1.08 V, 0 C; step 23.3 mV at count 15
+and 728 mV at count 16 at the amplifier input (step bench, ss, schematic).
+More stacks or a smaller C_S trade step for level at count 16} 1740 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -600 0 0 {name=M22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -570 0 0 {name=p87 sig_type=std_logic lab=DONE}
 C {lab_pin.sym} 1980 -600 0 0 {name=p88 sig_type=std_logic lab=S}
@@ -270,10 +271,10 @@ C {lab_pin.sym} 3420 -480 0 0 {name=p147 sig_type=std_logic lab=WLEN}
 C {lab_pin.sym} 3380 -450 0 0 {name=p148 sig_type=std_logic lab=WB}
 C {lab_pin.sym} 3420 -420 0 0 {name=p149 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3420 -450 2 0 {name=p150 sig_type=std_logic lab=VSS}
-T {M36, M37: WLEN driver, W 5/3: the WLEN net is about 70 fF
-(33 drivers' NAND3 inputs, twelve replica switches and about
-185 um of wire); its fall closes the window, so the close
-path is part of the step (DONE to RWL low 0.55 ns at ss)} 3380 -380 0 0 0.2 0.2 {}
+T {M36, M37: WLEN driver, W 5/3: the WLEN net is about 65 fF
+(33 drivers' NAND3 inputs, twelve replica switches and 39 fF
+of wire, onecim); its fall closes the window, so the close
+path is part of the step (DONE to RWL low about 0.55 ns at ss)} 3380 -380 0 0 0.2 0.2 {}
 C {ipin.sym} -300 -600 0 0 {name=p151 lab=CLKD}
 C {opin.sym} -300 -570 0 0 {name=p152 lab=WLEN}
 C {opin.sym} -300 -540 0 0 {name=p153 lab=TRK}
