@@ -32,10 +32,11 @@ C {lab_pin.sym} 420 -30 0 1 {name=l5 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=VDDV}
 C {lab_pin.sym} 420 30 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {VDDV decap, 200 um2 gate, about 2.6 pF: the burst
-when the wordlines open (about 75 fC) dips VDDV 25 mV
-at ss; its gate leakage (0.5 uA at ff 100 C) also
-lets VDDV collapse in power-down.} 460 -40 0 0 0.15 0.15 {}
+T {VDDV decap, 200 um2 gate, about 2.6 pF: the burst when the
+wordlines open (WLEN, 32 wordlines, the stacks' kick) dips VDDV
+43 mV at ss, 47 tt, 51 ff; it is back to 1.043 V at the window's
+start at ss (scratch column deck, schematic). Its gate leakage
+(0.5 uA at ff 100 C) also lets VDDV collapse in power-down.} 460 -40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MPP1 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l9 sig_type=std_logic lab=RBL}
 C {lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=PCB}
