@@ -46,7 +46,9 @@ XWD  WBL   WD VDDV VSS sg13g2_buf_2
 XWDB WBLB  WD VDDV VSS sg13g2_inv_2
 XWR  WBLR  WR VDDV VSS sg13g2_buf_2
 XWRB WBLBR WR VDDV VSS sg13g2_inv_2
-* CAL inverter for the 16 wordline drivers (CALB net about 10 fF)
+* CAL inverter for the 16 main wordline drivers: CALB is static in a read and
+* settles in the precharge half-period on about 50 fF (16 gates and the driver
+* column's 39 fF of wire, onecim)
 XCAL CALB CAL VDDV VSS sg13g2_inv_2
 * phase. CLKD = CLK through two buf_1 starts the replica chain (saedelay),
 * which opens the wordlines (WLEN) and, one release delay later, lets the
@@ -55,7 +57,7 @@ XCK1 CLK1 CLK VDDV VSS sg13g2_buf_1
 XCK2 CLKD CLK1 VDDV VSS sg13g2_buf_1
 * RDB = NOT RD enables the 16 reference-row drivers (rwldrv in onecim, one a
 * row as the main rows'); static during a read, inv_1 on 16 gates and the
-* driver column's wire (about 10 fF)
+* driver column's 39 fF of wire (onecim), settled within the precharge half
 XRDI RDB RD VDDV VSS sg13g2_inv_1
 * power-down clamp of RWLR (always-on gate PD); minimum device, leakage only
 XMCL RWLR PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
