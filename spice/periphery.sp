@@ -57,7 +57,7 @@ XCK1 CLK1 CLK VDDV VSS sg13g2_buf_1
 XCK2 CLKD CLK1 VDDV VSS sg13g2_buf_1
 * RDB = NOT RD enables the 16 reference-row drivers (rwldrv in onecim, one a
 * row as the main rows'); static during a read, inv_1 on 16 gates and the
-* driver column's 39 fF of wire (onecim), settled within the precharge half
+* driver column's 39 fF of wire (onecim); settles within the precharge half-period
 XRDI RDB RD VDDV VSS sg13g2_inv_1
 * power-down clamp of RWLR (always-on gate PD); minimum device, leakage only
 XMCL RWLR PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
