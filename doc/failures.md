@@ -141,6 +141,35 @@ all are schematic-level (no layout is drawn yet).
     258 ns; their ngspice error went to standard error). signoff voids such
     runs; the loop is not fixed yet and stands in signoff/pending.
 
+23. **The check loop counted a stopped run short (entry 22): fixed.** Every
+    check loop of the generated benches now sets the sample to -1 before
+    its measure and counts a sample that stays -1 as wrong; mac1, column
+    and wake do the same for READY. A transient that stops early now prints
+    every unread cycle as a wrong decision (and signoff voids the run).
+24. **The host in place of the logic, and the solver.** The mac, step and
+    energy benches now drive T, CAL and RD from the host (no d_cosim).
+    Without XSPICE devices ngspice keeps trtol at 7 (d_cosim cuts it to 1),
+    and the mac deck's former settings stopped with a too small time step at
+    tt: reltol 1e-3 with gear 2 at 68 ns, trapezoidal integration at 618 ns,
+    both on node xdut.xper.pdb (scratch runs of the deck, commit a165b62).
+    With the configuration's gear 2 and reltol 1e-4 it ran through in 340 s
+    of CPU at tt with no wrong decision (mac bench, commit 920b865); the
+    former deck with the logic took about 17 minutes a corner.
+25. **d_cosim and the time step.** ngspice prints "Reducing trtol to 1 for
+    xspice 'A' devices": every bench with the logic in d_cosim runs with
+    trtol = 1. `set xtrtol=7` in .spiceinit overrides it: the wake deck at
+    tt took 182 s of CPU with it (reltol 1e-3) against 290 s without, and
+    354 s with reltol 1e-4 (scratch runs of the wake deck of commit
+    920b865, 22 cycles each). But the column deck at ss then stopped with a
+    too small time step in a calibration decision (189 ns with the former
+    amplifier, 309.5 ns with the new one). Read on the waveforms of the new
+    one: the latch left the metastable point slowly (OP - ON from 3 to
+    135 mV in 0.3 ns, e-folding about 60 ps) while the accepted steps grew
+    from 25 to 85 ps; the next step failed Newton at every size down to
+    2.5e-22 s. With trtol = 1 (reltol 1e-3), or trtol = 7 with reltol 1e-4,
+    the same deck ran past that point (scratch runs to 330 ns). The benches
+    keep ngspice's trtol = 1 with the logic; no xtrtol is set.
+
 ## Limits still missed
 
 23. **Sense offset (offset_residual, trim_range), attempt 1.** The offset
