@@ -170,42 +170,42 @@ carries the high levels, the NMOS the low ones). INP and INN each see two of the
 the fourth (RBL->INN) held off as a dummy, so both inputs carry the same
 junctions and, when TRK falls, one closing gate each: the charge they inject is
 common mode.} 800 1280 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1200 0 0 {name=MNT1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1200 0 0 {name=MNT1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1170 0 1 {name=l101 sig_type=std_logic lab=RBL}
 C {lab_pin.sym} 780 1200 0 0 {name=l102 sig_type=std_logic lab=G1}
 C {lab_pin.sym} 820 1230 0 1 {name=l103 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 820 1200 0 1 {name=l104 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=MPT1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=MPT1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1170 0 1 {name=l105 sig_type=std_logic lab=RBL}
 C {lab_pin.sym} 1180 1200 0 0 {name=l106 sig_type=std_logic lab=G1B}
 C {lab_pin.sym} 1220 1230 0 1 {name=l107 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 1220 1200 0 1 {name=l108 sig_type=std_logic lab=VDDV}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1200 0 0 {name=MNT2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1200 0 0 {name=MNT2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 1170 0 1 {name=l109 sig_type=std_logic lab=RBLR}
 C {lab_pin.sym} 1580 1200 0 0 {name=l110 sig_type=std_logic lab=G2}
 C {lab_pin.sym} 1620 1230 0 1 {name=l111 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 1620 1200 0 1 {name=l112 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1200 0 0 {name=MPT2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1200 0 0 {name=MPT2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 1170 0 1 {name=l113 sig_type=std_logic lab=RBLR}
 C {lab_pin.sym} 1980 1200 0 0 {name=l114 sig_type=std_logic lab=G2B}
 C {lab_pin.sym} 2020 1230 0 1 {name=l115 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 2020 1200 0 1 {name=l116 sig_type=std_logic lab=VDDV}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1500 0 0 {name=MNT3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1500 0 0 {name=MNT3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1470 0 1 {name=l117 sig_type=std_logic lab=RBLR}
 C {lab_pin.sym} 780 1500 0 0 {name=l118 sig_type=std_logic lab=G3}
 C {lab_pin.sym} 820 1530 0 1 {name=l119 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 820 1500 0 1 {name=l120 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1500 0 0 {name=MPT3 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1500 0 0 {name=MPT3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1470 0 1 {name=l121 sig_type=std_logic lab=RBLR}
 C {lab_pin.sym} 1180 1500 0 0 {name=l122 sig_type=std_logic lab=G3B}
 C {lab_pin.sym} 1220 1530 0 1 {name=l123 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 1220 1500 0 1 {name=l124 sig_type=std_logic lab=VDDV}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1500 0 0 {name=MNT4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1500 0 0 {name=MNT4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 1470 0 1 {name=l125 sig_type=std_logic lab=RBL}
 C {lab_pin.sym} 1580 1500 0 0 {name=l126 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 1530 0 1 {name=l127 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 1620 1500 0 1 {name=l128 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1500 0 0 {name=MPT4 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1500 0 0 {name=MPT4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 1470 0 1 {name=l129 sig_type=std_logic lab=RBL}
 C {lab_pin.sym} 1980 1500 0 0 {name=l130 sig_type=std_logic lab=VDDV}
 C {lab_pin.sym} 2020 1530 0 1 {name=l131 sig_type=std_logic lab=INN}

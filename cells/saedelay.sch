@@ -152,21 +152,21 @@ C {lab_pin.sym} 1520 -180 0 0 {name=p81 sig_type=std_logic lab=Y4}
 C {lab_pin.sym} 1480 -150 0 0 {name=p82 sig_type=std_logic lab=VDDV}
 C {lab_pin.sym} 1520 -120 0 0 {name=p83 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 -150 2 0 {name=p84 sig_type=std_logic lab=VSS}
-T {M10-M21: four replica read stacks, each the cell's MRS (W 0.3, gate on VDDV
-as a stored 1 is on VDD), MRW (minimum, gate WLEN as a cell's RWL) and MRI
-(W 0.15 L 10, gate VDDV), with the cell's junction areas. M46-M75: eight
-more of the same. Twelve in parallel average their mismatch and make the
-S ramp short against the bitline window: with four the window was
-1.55 ns and the step 36 mV at ss (scratch column deck, schematic)} 900 -80 0 0 0.2 0.2 {}
-C {capa.sym} 1700 -420 0 0 {name=C1 m=1 value=0.3f}
+T {M10-M21, M46-M57: eight replica read stacks, each the cell's MRS (W 0.3,
+gate on VDDV as a stored 1 is on VDD), MRW (minimum, gate WLEN as a cell's
+RWL) and MRI (W 0.15 L 10, gate VDDV), with the cell's junction areas.
+Eight in parallel average their mismatch and keep the S ramp short against
+the bitline window (four gave 1.55 ns and 36 mV a step at ss with the
+earlier 3.7 fF; scratch column deck, schematic)} 900 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1700 -420 0 0 {name=C1 model=cap_cmim w=1.7e-6 l=1.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1700 -450 0 0 {name=p85 sig_type=std_logic lab=S}
 C {lab_pin.sym} 1700 -390 0 0 {name=p86 sig_type=std_logic lab=VSS}
-T {C1: wire load of the stage, estimated: 1.5 um of Metal2 between
-the stacks and the detector at 0.2 fF/um; the twelve stacks' drains,
-M9 and the detector (about 4 fF) set the rest of C_S. Window, PCB to
-RWL closed, about 1.2 ns at ss, 1.08 V, 0 C; step 23.3 mV at count 15
-and 728 mV at count 16 at the amplifier input (step bench, ss, schematic).
-More stacks or a smaller C_S trade step for level at count 16} 1740 -440 0 0 0.2 0.2 {}
+T {C1: MIM stage capacitor 1.7 x 1.7 um (about 4.5 fF) with the
+the eight stacks' drains, M9 and the detector (about 4 fF) and
+1.5 um of wire; MIM as the amplifier's hold capacitors, which now
+load the bitlines during the window (R7). Sets the window: step
+20.8 mV at count 15, 754 mV at count 16 at the amplifier input
+(step bench, ss, with a plain 4.5 fF; schematic)} 1740 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -600 0 0 {name=M22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -570 0 0 {name=p87 sig_type=std_logic lab=DONE}
 C {lab_pin.sym} 1980 -600 0 0 {name=p88 sig_type=std_logic lab=S}
@@ -441,90 +441,6 @@ C {lab_pin.sym} 2420 -780 0 0 {name=q1005 sig_type=std_logic lab=DONED}
 C {lab_pin.sym} 2380 -750 0 0 {name=q1006 sig_type=std_logic lab=DN2}
 C {lab_pin.sym} 2420 -720 0 0 {name=q1007 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2420 -750 2 0 {name=q1008 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 500 0 0 {name=M64 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-ad=0.102p pd=1.28u as=0.03p ps=0.2u}
-C {lab_pin.sym} 1120 470 0 0 {name=q1001 sig_type=std_logic lab=S}
-C {lab_pin.sym} 1080 500 0 0 {name=q1002 sig_type=std_logic lab=VDDV}
-C {lab_pin.sym} 1120 530 0 0 {name=q1003 sig_type=std_logic lab=X9}
-C {lab_pin.sym} 1120 500 2 0 {name=q1004 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 650 0 0 {name=M65 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-ad=0.015p pd=0.2u as=0.015p ps=0.2u}
-C {lab_pin.sym} 1120 620 0 0 {name=q1005 sig_type=std_logic lab=X9}
-C {lab_pin.sym} 1080 650 0 0 {name=q1006 sig_type=std_logic lab=WLEN}
-C {lab_pin.sym} 1120 680 0 0 {name=q1007 sig_type=std_logic lab=Y9}
-C {lab_pin.sym} 1120 650 2 0 {name=q1008 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 800 0 0 {name=M66 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-ad=0.015p pd=0.2u as=0.051p ps=0.98u}
-C {lab_pin.sym} 1120 770 0 0 {name=q1009 sig_type=std_logic lab=Y9}
-C {lab_pin.sym} 1080 800 0 0 {name=q1010 sig_type=std_logic lab=VDDV}
-C {lab_pin.sym} 1120 830 0 0 {name=q1011 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1120 800 2 0 {name=q1012 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 500 0 0 {name=M67 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-ad=0.102p pd=1.28u as=0.03p ps=0.2u}
-C {lab_pin.sym} 1320 470 0 0 {name=q1013 sig_type=std_logic lab=S}
-C {lab_pin.sym} 1280 500 0 0 {name=q1014 sig_type=std_logic lab=VDDV}
-C {lab_pin.sym} 1320 530 0 0 {name=q1015 sig_type=std_logic lab=X10}
-C {lab_pin.sym} 1320 500 2 0 {name=q1016 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 650 0 0 {name=M68 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-ad=0.015p pd=0.2u as=0.015p ps=0.2u}
-C {lab_pin.sym} 1320 620 0 0 {name=q1017 sig_type=std_logic lab=X10}
-C {lab_pin.sym} 1280 650 0 0 {name=q1018 sig_type=std_logic lab=WLEN}
-C {lab_pin.sym} 1320 680 0 0 {name=q1019 sig_type=std_logic lab=Y10}
-C {lab_pin.sym} 1320 650 2 0 {name=q1020 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 800 0 0 {name=M69 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-ad=0.015p pd=0.2u as=0.051p ps=0.98u}
-C {lab_pin.sym} 1320 770 0 0 {name=q1021 sig_type=std_logic lab=Y10}
-C {lab_pin.sym} 1280 800 0 0 {name=q1022 sig_type=std_logic lab=VDDV}
-C {lab_pin.sym} 1320 830 0 0 {name=q1023 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1320 800 2 0 {name=q1024 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 500 0 0 {name=M70 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-ad=0.102p pd=1.28u as=0.03p ps=0.2u}
-C {lab_pin.sym} 1520 470 0 0 {name=q1025 sig_type=std_logic lab=S}
-C {lab_pin.sym} 1480 500 0 0 {name=q1026 sig_type=std_logic lab=VDDV}
-C {lab_pin.sym} 1520 530 0 0 {name=q1027 sig_type=std_logic lab=X11}
-C {lab_pin.sym} 1520 500 2 0 {name=q1028 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 650 0 0 {name=M71 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-ad=0.015p pd=0.2u as=0.015p ps=0.2u}
-C {lab_pin.sym} 1520 620 0 0 {name=q1029 sig_type=std_logic lab=X11}
-C {lab_pin.sym} 1480 650 0 0 {name=q1030 sig_type=std_logic lab=WLEN}
-C {lab_pin.sym} 1520 680 0 0 {name=q1031 sig_type=std_logic lab=Y11}
-C {lab_pin.sym} 1520 650 2 0 {name=q1032 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 800 0 0 {name=M72 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-ad=0.015p pd=0.2u as=0.051p ps=0.98u}
-C {lab_pin.sym} 1520 770 0 0 {name=q1033 sig_type=std_logic lab=Y11}
-C {lab_pin.sym} 1480 800 0 0 {name=q1034 sig_type=std_logic lab=VDDV}
-C {lab_pin.sym} 1520 830 0 0 {name=q1035 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1520 800 2 0 {name=q1036 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 500 0 0 {name=M73 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-ad=0.102p pd=1.28u as=0.03p ps=0.2u}
-C {lab_pin.sym} 1720 470 0 0 {name=q1037 sig_type=std_logic lab=S}
-C {lab_pin.sym} 1680 500 0 0 {name=q1038 sig_type=std_logic lab=VDDV}
-C {lab_pin.sym} 1720 530 0 0 {name=q1039 sig_type=std_logic lab=X12}
-C {lab_pin.sym} 1720 500 2 0 {name=q1040 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 650 0 0 {name=M74 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-ad=0.015p pd=0.2u as=0.015p ps=0.2u}
-C {lab_pin.sym} 1720 620 0 0 {name=q1041 sig_type=std_logic lab=X12}
-C {lab_pin.sym} 1680 650 0 0 {name=q1042 sig_type=std_logic lab=WLEN}
-C {lab_pin.sym} 1720 680 0 0 {name=q1043 sig_type=std_logic lab=Y12}
-C {lab_pin.sym} 1720 650 2 0 {name=q1044 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 800 0 0 {name=M75 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-ad=0.015p pd=0.2u as=0.051p ps=0.98u}
-C {lab_pin.sym} 1720 770 0 0 {name=q1045 sig_type=std_logic lab=Y12}
-C {lab_pin.sym} 1680 800 0 0 {name=q1046 sig_type=std_logic lab=VDDV}
-C {lab_pin.sym} 1720 830 0 0 {name=q1047 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1720 800 2 0 {name=q1048 sig_type=std_logic lab=VSS}
 T {M42-M45, M62, M63: settle delay SLB -> DONED, three inverters of L 0.72:
 DONE to TRK about 1.1 ns at ss, 1.08 V, 0 C; the held nodes follow the
 bitlines within 1 mV about 0.6 ns after the wordlines close (scratch
