@@ -165,7 +165,8 @@ C {lab_pin.sym} 420 1170 0 1 {name=l97 sig_type=std_logic lab=G3}
 C {lab_pin.sym} 380 1200 0 0 {name=l98 sig_type=std_logic lab=G3B}
 C {lab_pin.sym} 420 1230 0 1 {name=l99 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 1200 0 1 {name=l100 sig_type=std_logic lab=VSS}
-T {Input switches: four equal transmission gates (n 0.3u, p 1.2u: the PMOS
+T {Input switches: four equal transmission gates (n 0.5u, p 2u: the amplifier's 18.9 fF
+hold capacitors settle on the still bitlines within about 1 mV in the settle delay at ss; the PMOS
 carries the high levels, the NMOS the low ones). INP and INN each see two of them,
 the fourth (RBL->INN) held off as a dummy, so both inputs carry the same
 junctions and, when TRK falls, one closing gate each: the charge they inject is

@@ -20,7 +20,7 @@ schematic (cells/*.sch) and hand-written level (spice/*.sp).
 | rwldrv | A WLEN CALB PD RWL VDDV VSS | RWL = A AND WLEN AND CALB on VDDV; an NMOS on RWL, gated by PD (always-on level), clamps it low in power-down. The same cell drives each reference row: RWLRi = WLEN AND RDB (A on VDDV, CALB on RDB). |
 | precharge | RBL RBLR PCB CAL TRK PD INP INN VDD VDDV VSS | PMOS precharge of RBL and RBLR to VDDV and PMOS equalizer, all on PCB = 0; matched transmission gates RBL->INP (TRK AND NOT CAL), RBLR->INP (TRK AND CAL), RBLR->INN (TRK); thick-oxide PMOS header VDD->VDDV on PD = 0; MOS decap on VDDV. |
 | senseamp | INP INN SAE T0 T1 T2 T3 T4 T5 T6 T7 Y VDDV VSS | current-controlled latch (StrongARM family): held INP and INN (18.9 fF MIM each) on the gates of the NMOS input pair (16u/0.26u), one tail switch below the pair turned on four inverters after SAE, PMOS reset of the pair's drains and the latch outputs while SAE = 0. Signed trim by charge injection onto the held inputs: one binary bank of single-finger unit capacitors (bit k = 2^k units) joined to the side that T7 selects, a dummy of equal capacitance on the other side; static gates pass the SAE edge only to the selected bits, and one side unit is always driven, so no code is balanced. SR latch on equal inverter loads holds Y from one SAE to the next. |
-| saedelay | CLKD WLEN TRK SAE PCB VDDV VSS | replica chain: WLEN rises with CLKD; CLKD through three long-L inverters and a drive stage makes PCB, which releases the bitlines and the stage node S with one edge; twelve replica read stacks (the cell's stack, opened by WLEN) discharge S; when S crosses the detector's trip WLEN falls (the wordlines close), TRK falls a settling delay later (three long-L inverters), then SAE rises; all return with CLKD low. |
+| saedelay | CLKD WLEN TRK SAE PCB VDDV VSS | replica chain: WLEN rises with CLKD; CLKD through three long-L inverters and a drive stage makes PCB, which releases the bitlines and the stage node S with one edge; eight replica read stacks (the cell's stack, opened by WLEN) discharge S onto a MIM stage capacitor; when S crosses the detector's trip WLEN falls (the wordlines close), TRK falls a settling delay later (three long-L inverters), then SAE rises; all return with CLKD low. |
 
 ## Hand-written levels (spice/NAME.sp)
 
