@@ -679,7 +679,7 @@ def wake():
     h.release()
     # power-down straight after the writes: the wake-up below calibrates
     h.set(h.now(dx=0.1), "pd", 1)
-    h.hold(200)
+    h.hold(300)
     h.mark("release")
     h.set(h.now(dx=0.1), "pd", 0)
     h.hold(0.5)
@@ -731,7 +731,7 @@ def wake():
     deck("wake", [
         "cycles from power-down release to the first correct read.",
         "Weights of one, threshold 8, written with the logic in reset; after",
-        "200 ns of power-down (VDDV discharged, printed at the release), PD falls",
+        "300 ns of power-down (VDDV discharged, printed at the release), PD falls",
         "and each of 26 cycles evaluates count 9 and",
         "count 7 in turn. cycles counts from the first cycle after the release to",
         "the first right decision made with READY high; a wrong decision after it",

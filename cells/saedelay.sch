@@ -4,42 +4,42 @@ K {}
 V {}
 S {}
 E {}
-T {saedelay: the replica window. Ports: CLKD WLEN TRK SAE VDDV VSS.
-CLKD rises: WLEN rises at once and opens the wordlines (and the four replica stacks) while the precharge still holds the bitlines
-(and PMOS M9 still holds the stage node S), so the turn-on kick of the read stacks is absorbed. REL, CLKD through four inverters
-(about 0.8 ns, tt), releases S; the periphery releases the bitlines (PCB) by the same delay after CLKD. The four replica stacks, the
-same devices as a cell's read stack with the select gate on VDDV, discharge S; when S crosses the detector's threshold, TRK falls
-(the amplifier's input switches open and hold the sampled levels), SAE rises one inverter later, and WLEN falls after TRK, so the
-wordline edges never enter the sample. CLKD low: WLEN 0, TRK 1, SAE 0, S precharged.
-Step per count = I_cell*T/C_BL with T = C_S*(VDDV - V_trip)/(4*I_cell): = C_S*(VDDV - V_trip)/(4*C_BL), a capacitance ratio times the
-supply. C_S is 4 replica drains, M9's drain, the detector's gate and 20 um of Metal2 (CS); C_BL is Metal2, cell drains, precharge
-junctions and the amplifier's gate: the same kinds on both sides.} -200 -1100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=M1 l=0.8u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {saedelay: the replica window. Ports: CLKD WLEN TRK SAE PCB VDDV VSS.
+CLKD rises: WLEN rises at once and opens the wordlines (and the twelve replica stacks) while the precharge still holds the bitlines
+and M9 still holds the stage node S, so the turn-on kick of the read stacks is absorbed. REL, CLKD through four inverters, and PCB,
+REL through a two-stage driver, release the bitlines and S with one edge (M9's gate is PCB). The replica stacks discharge S; when S
+crosses the detector's threshold DONE rises and WLEN falls two gates later: the wordlines close and the bitlines stand still. The held
+nodes settle on them for a delay of three long-L inverters (SLB to DONED), then TRK falls (the input switches open) and SAE rises one
+inverter later. CLKD low: WLEN 0, PCB 0, TRK 1, SAE 0, S precharged.
+Step per count = I_cell*T/C_BL with T = C_S*(VDDV - V_trip)/(12*I_cell) plus the close path: a capacitance ratio times the supply.
+C_S is 12 replica drains, M9's drain, the detector's gate and the stage wire (C1); C_BL is Metal2, cell drains, precharge
+junctions, switches and the amplifier's gate: the same kinds on both sides.} -200 -1100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=M1 l=0.7u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -570 0 0 {name=p1 sig_type=std_logic lab=D1}
 C {lab_pin.sym} -20 -600 0 0 {name=p2 sig_type=std_logic lab=CLKD}
 C {lab_pin.sym} 20 -630 0 0 {name=p3 sig_type=std_logic lab=VDDV}
 C {lab_pin.sym} 20 -600 2 0 {name=p4 sig_type=std_logic lab=VDDV}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -450 0 0 {name=M2 l=0.8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -450 0 0 {name=M2 l=0.7u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -480 0 0 {name=p5 sig_type=std_logic lab=D1}
 C {lab_pin.sym} -20 -450 0 0 {name=p6 sig_type=std_logic lab=CLKD}
 C {lab_pin.sym} 20 -420 0 0 {name=p7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 -450 2 0 {name=p8 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -600 0 0 {name=M3 l=0.8u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -600 0 0 {name=M3 l=0.7u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -570 0 0 {name=p9 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 180 -600 0 0 {name=p10 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 220 -630 0 0 {name=p11 sig_type=std_logic lab=VDDV}
 C {lab_pin.sym} 220 -600 2 0 {name=p12 sig_type=std_logic lab=VDDV}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -450 0 0 {name=M4 l=0.8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -450 0 0 {name=M4 l=0.7u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -480 0 0 {name=p13 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 180 -450 0 0 {name=p14 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 220 -420 0 0 {name=p15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 -450 2 0 {name=p16 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -600 0 0 {name=M5 l=0.8u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -600 0 0 {name=M5 l=0.7u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -570 0 0 {name=p17 sig_type=std_logic lab=D3}
 C {lab_pin.sym} 380 -600 0 0 {name=p18 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 420 -630 0 0 {name=p19 sig_type=std_logic lab=VDDV}
 C {lab_pin.sym} 420 -600 2 0 {name=p20 sig_type=std_logic lab=VDDV}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -450 0 0 {name=M6 l=0.8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -450 0 0 {name=M6 l=0.7u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -480 0 0 {name=p21 sig_type=std_logic lab=D3}
 C {lab_pin.sym} 380 -450 0 0 {name=p22 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 420 -420 0 0 {name=p23 sig_type=std_logic lab=VSS}
@@ -55,17 +55,19 @@ C {lab_pin.sym} 580 -450 0 0 {name=p30 sig_type=std_logic lab=D3}
 C {lab_pin.sym} 620 -420 0 0 {name=p31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 -450 2 0 {name=p32 sig_type=std_logic lab=VSS}
 T {M1-M8: release delay CLKD -> REL, three inverters of
-L 0.8 (slow, about 0.18 ns each at tt) and a minimum one to
-square the edge: the kick of the read stacks settles within
-about 0.3 ns of RWL rising (scratch bench, tt); CLKD to the
-release is about 0.8 ns at tt with this chain} 0 -380 0 0 0.2 0.2 {}
+L 0.7 and a minimum one to square the edge: RWL to PCB is
+about 0.5 ns at ss, 1.08 V, 0 C, as long as the read stacks'
+kick takes to be restored on the bitlines through the 3 um
+precharge (scratch column deck, schematic); L 0.5 released
+them 0.2 ns into the kick} 0 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -600 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -570 0 0 {name=p33 sig_type=std_logic lab=S}
-C {lab_pin.sym} 880 -600 0 0 {name=p34 sig_type=std_logic lab=REL}
+C {lab_pin.sym} 880 -600 0 0 {name=p34 sig_type=std_logic lab=PCB}
 C {lab_pin.sym} 920 -630 0 0 {name=p35 sig_type=std_logic lab=VDDV}
 C {lab_pin.sym} 920 -600 2 0 {name=p36 sig_type=std_logic lab=VDDV}
-T {M9: stage precharge, W 1: holds S within a few mV
-while the four stacks kick (0.3 um let S sag 0.1 V)} 940 -680 0 0 0.2 0.2 {}
+T {M9: stage precharge, W 1, gate on PCB: S is released by
+the edge that releases the bitlines; holds S while the stacks
+kick (0.3 um let S sag 0.1 V)} 940 -680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -450 0 0 {name=M10 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 ad=0.102p pd=1.28u as=0.03p ps=0.2u}
@@ -150,29 +152,35 @@ C {lab_pin.sym} 1520 -180 0 0 {name=p81 sig_type=std_logic lab=Y4}
 C {lab_pin.sym} 1480 -150 0 0 {name=p82 sig_type=std_logic lab=VDDV}
 C {lab_pin.sym} 1520 -120 0 0 {name=p83 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 -150 2 0 {name=p84 sig_type=std_logic lab=VSS}
-T {M10-M21: four replica read stacks, each the cell's MRS (W 0.3, gate on VDDV
-as a stored 1 is on VDD), MRW (minimum, gate WLEN as a cell's RWL) and MRI
-(W 0.15 L 10, gate VDDV), with the cell's junction areas. Four in parallel
-average their mismatch (sigma(I)/I about 0.5 %)} 900 -80 0 0 0.2 0.2 {}
-C {capa.sym} 1700 -420 0 0 {name=C1 m=1 value=3.7f}
+T {M10-M21, M46-M57: eight replica read stacks, each the cell's MRS (W 0.3,
+gate on VDDV as a stored 1 is on VDD), MRW (minimum, gate WLEN as a cell's
+RWL) and MRI (W 0.15 L 10, gate VDDV), with the cell's junction areas.
+Eight in parallel average their mismatch and keep the S ramp short against
+the bitline window (four gave 1.55 ns and 36 mV a step at ss with the
+earlier 3.7 fF; scratch column deck, schematic)} 900 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1700 -420 0 0 {name=C1 model=cap_cmim w=1.7e-6 l=1.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1700 -450 0 0 {name=p85 sig_type=std_logic lab=S}
 C {lab_pin.sym} 1700 -390 0 0 {name=p86 sig_type=std_logic lab=VSS}
-T {C1: wire load of the stage, estimated: 20 um of minimum Metal2
-between neighbours at 0.2 fF/um, the same estimate as the bitline's;
-sets the window: 3.7 fF gives 0.75 ns at tt and 1.08 ns at ss, 1.08 V, 0 C
-(scratch column bench, schematic); the step scales with C1 + about 3.3 fF} 1740 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -600 0 0 {name=M22 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {C1: MIM stage capacitor 1.7 x 1.7 um (about 4.5 fF) with the
+the eight stacks' drains, M9 and the detector (about 4 fF) and
+1.5 um of wire; MIM as the amplifier's hold capacitors, which now
+load the bitlines during the window (R7). Sets the window: step
+20.8 mV at count 15, 754 mV at count 16 at the amplifier input
+(step bench, ss, with a plain 4.5 fF; schematic)} 1740 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -600 0 0 {name=M22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -570 0 0 {name=p87 sig_type=std_logic lab=DONE}
 C {lab_pin.sym} 1980 -600 0 0 {name=p88 sig_type=std_logic lab=S}
 C {lab_pin.sym} 2020 -630 0 0 {name=p89 sig_type=std_logic lab=VDDV}
 C {lab_pin.sym} 2020 -600 2 0 {name=p90 sig_type=std_logic lab=VDDV}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -450 0 0 {name=M23 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -450 0 0 {name=M23 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -480 0 0 {name=p91 sig_type=std_logic lab=DONE}
 C {lab_pin.sym} 1980 -450 0 0 {name=p92 sig_type=std_logic lab=S}
 C {lab_pin.sym} 2020 -420 0 0 {name=p93 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 -450 2 0 {name=p94 sig_type=std_logic lab=VSS}
-T {M22, M23: detector, minimum inverter: the smallest gate on S;
-its threshold (about VDDV/2) is the V_trip of the window} 1960 -380 0 0 0.2 0.2 {}
+T {M22, M23: detector, PMOS 1/0.13 over NMOS 0.15/1: the trip
+sits near VDDV - |Vtp| (about 0.45 V at ss, 0 C), the highest an
+inverter reaches here, where the stacks still conduct fully;
+the minimum inverter tripped lower, on S's slow tail} 1960 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -600 0 0 {name=M24 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 -570 0 0 {name=p95 sig_type=std_logic lab=TRK}
 C {lab_pin.sym} 2180 -600 0 0 {name=p96 sig_type=std_logic lab=CLKD}
@@ -180,14 +188,14 @@ C {lab_pin.sym} 2220 -630 0 0 {name=p97 sig_type=std_logic lab=VDDV}
 C {lab_pin.sym} 2220 -600 2 0 {name=p98 sig_type=std_logic lab=VDDV}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -600 0 0 {name=M25 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -570 0 0 {name=p99 sig_type=std_logic lab=TRK}
-C {lab_pin.sym} 2380 -600 0 0 {name=p100 sig_type=std_logic lab=DONE}
+C {lab_pin.sym} 2380 -600 0 0 {name=p100 sig_type=std_logic lab=DONED}
 C {lab_pin.sym} 2420 -630 0 0 {name=p101 sig_type=std_logic lab=VDDV}
 C {lab_pin.sym} 2420 -600 2 0 {name=p102 sig_type=std_logic lab=VDDV}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -450 0 0 {name=M26 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 ad=0.102p pd=1.28u as=0.03p ps=0.2u}
 C {lab_pin.sym} 2320 -480 0 0 {name=p103 sig_type=std_logic lab=TRK}
-C {lab_pin.sym} 2280 -450 0 0 {name=p104 sig_type=std_logic lab=DONE}
+C {lab_pin.sym} 2280 -450 0 0 {name=p104 sig_type=std_logic lab=DONED}
 C {lab_pin.sym} 2320 -420 0 0 {name=p105 sig_type=std_logic lab=T1}
 C {lab_pin.sym} 2320 -450 2 0 {name=p106 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -300 0 0 {name=M27 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
@@ -197,7 +205,7 @@ C {lab_pin.sym} 2320 -330 0 0 {name=p107 sig_type=std_logic lab=T1}
 C {lab_pin.sym} 2280 -300 0 0 {name=p108 sig_type=std_logic lab=CLKD}
 C {lab_pin.sym} 2320 -270 0 0 {name=p109 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2320 -300 2 0 {name=p110 sig_type=std_logic lab=VSS}
-T {M24-M27: TRK = NAND(CLKD, DONE), W 0.3: drives three
+T {M24-M27: TRK = NAND(CLKD, DONED), W 0.3: drives three
 transmission gates (about 5 fF) and the SAE inverter in
 about 40 ps (tt); DONE on the top NMOS for the fast fall; T1 and W1
 are shared uncontacted diffusion (0.2 um)} 2180 -250 0 0 0.2 0.2 {}
@@ -214,61 +222,66 @@ C {lab_pin.sym} 2620 -450 2 0 {name=p118 sig_type=std_logic lab=VSS}
 T {M28, M29: SAE1 = NOT TRK, so SAE rises only after TRK has
 fallen and falls with TRK's rise; W 0.6/0.3, a light load
 on TRK; M38-M41 buffer it to SAE} 2580 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -600 0 0 {name=M30 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -600 0 0 {name=M30 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 -570 0 0 {name=p119 sig_type=std_logic lab=SLB}
 C {lab_pin.sym} 2780 -600 0 0 {name=p120 sig_type=std_logic lab=DONE}
 C {lab_pin.sym} 2820 -630 0 0 {name=p121 sig_type=std_logic lab=VDDV}
 C {lab_pin.sym} 2820 -600 2 0 {name=p122 sig_type=std_logic lab=VDDV}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -450 0 0 {name=M31 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -450 0 0 {name=M31 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.204p pd=1.88u as=0.06p ps=0.2u}
 C {lab_pin.sym} 2820 -480 0 0 {name=p123 sig_type=std_logic lab=SLB}
 C {lab_pin.sym} 2780 -450 0 0 {name=p124 sig_type=std_logic lab=DONE}
-C {lab_pin.sym} 2820 -420 0 0 {name=p125 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2820 -420 0 0 {name=p125 sig_type=std_logic lab=SL1}
 C {lab_pin.sym} 2820 -450 2 0 {name=p126 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -600 0 0 {name=M32 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -600 0 0 {name=M32 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 -570 0 0 {name=p127 sig_type=std_logic lab=WB}
 C {lab_pin.sym} 2980 -600 0 0 {name=p128 sig_type=std_logic lab=CLKD}
 C {lab_pin.sym} 3020 -630 0 0 {name=p129 sig_type=std_logic lab=VDDV}
 C {lab_pin.sym} 3020 -600 2 0 {name=p130 sig_type=std_logic lab=VDDV}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -600 0 0 {name=M33 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -600 0 0 {name=M33 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3220 -570 0 0 {name=p131 sig_type=std_logic lab=WB}
 C {lab_pin.sym} 3180 -600 0 0 {name=p132 sig_type=std_logic lab=SLB}
 C {lab_pin.sym} 3220 -630 0 0 {name=p133 sig_type=std_logic lab=VDDV}
 C {lab_pin.sym} 3220 -600 2 0 {name=p134 sig_type=std_logic lab=VDDV}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -450 0 0 {name=M34 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -450 0 0 {name=M34 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-ad=0.204p pd=1.88u as=0.06p ps=0.2u}
+ad=0.408p pd=3.08u as=0.12p ps=0.2u}
 C {lab_pin.sym} 3120 -480 0 0 {name=p135 sig_type=std_logic lab=WB}
 C {lab_pin.sym} 3080 -450 0 0 {name=p136 sig_type=std_logic lab=SLB}
 C {lab_pin.sym} 3120 -420 0 0 {name=p137 sig_type=std_logic lab=W1}
 C {lab_pin.sym} 3120 -450 2 0 {name=p138 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -300 0 0 {name=M35 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -300 0 0 {name=M35 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-ad=0.06p pd=0.2u as=0.204p ps=1.88u}
+ad=0.12p pd=0.2u as=0.408p ps=3.08u}
 C {lab_pin.sym} 3120 -330 0 0 {name=p139 sig_type=std_logic lab=W1}
 C {lab_pin.sym} 3080 -300 0 0 {name=p140 sig_type=std_logic lab=CLKD}
 C {lab_pin.sym} 3120 -270 0 0 {name=p141 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3120 -300 2 0 {name=p142 sig_type=std_logic lab=VSS}
-T {M30-M35: WB = NAND(CLKD, NOT DONE): WLEN rises with CLKD and
-falls two gates after TRK. W 0.6 to drive the 4.5 um output stage} 2780 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -600 0 0 {name=M36 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {M30-M35: SLB = NOT DONE (0.6/0.3: drives WB and the settle
+chain); WB = NAND(CLKD, SLB), W 1.2 for the 8 um output stage:
+WLEN rises with CLKD and falls two gates after DONE} 2780 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -600 0 0 {name=M36 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3420 -570 0 0 {name=p143 sig_type=std_logic lab=WLEN}
 C {lab_pin.sym} 3380 -600 0 0 {name=p144 sig_type=std_logic lab=WB}
 C {lab_pin.sym} 3420 -630 0 0 {name=p145 sig_type=std_logic lab=VDDV}
 C {lab_pin.sym} 3420 -600 2 0 {name=p146 sig_type=std_logic lab=VDDV}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3400 -450 0 0 {name=M37 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 -450 0 0 {name=M37 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3420 -480 0 0 {name=p147 sig_type=std_logic lab=WLEN}
 C {lab_pin.sym} 3380 -450 0 0 {name=p148 sig_type=std_logic lab=WB}
 C {lab_pin.sym} 3420 -420 0 0 {name=p149 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3420 -450 2 0 {name=p150 sig_type=std_logic lab=VSS}
-T {M36, M37: WLEN driver, W 3/1.5: the WLEN net is about 50 fF
-(17 drivers' NAND3 inputs, four replica switches and about
-185 um of wire); at W 1.2 its rise took about 400 ps (tt)} 3380 -380 0 0 0.2 0.2 {}
+T {M36, M37: WLEN driver, W 5/3: the WLEN net is about 65 fF
+(33 drivers' NAND3 inputs, twelve replica switches and 39 fF
+of wire, onecim); its fall closes the window, so the close
+path is part of the step (DONE to RWL low about 0.55 ns at ss)} 3380 -380 0 0 0.2 0.2 {}
 C {ipin.sym} -300 -600 0 0 {name=p151 lab=CLKD}
 C {opin.sym} -300 -570 0 0 {name=p152 lab=WLEN}
 C {opin.sym} -300 -540 0 0 {name=p153 lab=TRK}
 C {opin.sym} -300 -510 0 0 {name=p154 lab=SAE}
-C {iopin.sym} -300 -480 0 0 {name=p155 lab=VDDV}
-C {iopin.sym} -300 -450 0 0 {name=p156 lab=VSS}
+C {opin.sym} -300 -420 0 0 {name=p157 lab=PCB}
+C {iopin.sym} -300 -390 0 0 {name=p155 lab=VDDV}
+C {iopin.sym} -300 -360 0 0 {name=p156 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -600 0 0 {name=M38 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3620 -570 0 0 {name=p300 sig_type=std_logic lab=SAE2}
 C {lab_pin.sym} 3580 -600 0 0 {name=p301 sig_type=std_logic lab=SAE1}
@@ -294,3 +307,160 @@ T {M38-M41: SAE2 = NOT SAE1, SAE = NOT SAE2, a taper of about
 load SAE with about 15 fF; 3/1.5 um gives an edge of about 40 ps
 (tt) where the single 0.6/0.3 inverter gave a slow edge with a
 shelf at mid-supply (column bench, mac1 at tt)} 3560 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -900 0 0 {name=M42 l=0.72u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 -870 0 0 {name=q1001 sig_type=std_logic lab=DN1}
+C {lab_pin.sym} 1980 -900 0 0 {name=q1002 sig_type=std_logic lab=SLB}
+C {lab_pin.sym} 2020 -930 0 0 {name=q1003 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 2020 -900 2 0 {name=q1004 sig_type=std_logic lab=VDDV}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -750 0 0 {name=M43 l=0.72u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 -780 0 0 {name=q1005 sig_type=std_logic lab=DN1}
+C {lab_pin.sym} 1980 -750 0 0 {name=q1006 sig_type=std_logic lab=SLB}
+C {lab_pin.sym} 2020 -720 0 0 {name=q1007 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2020 -750 2 0 {name=q1008 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -900 0 0 {name=M44 l=0.72u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 -870 0 0 {name=q1009 sig_type=std_logic lab=DN2}
+C {lab_pin.sym} 2180 -900 0 0 {name=q1010 sig_type=std_logic lab=DN1}
+C {lab_pin.sym} 2220 -930 0 0 {name=q1011 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 2220 -900 2 0 {name=q1012 sig_type=std_logic lab=VDDV}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -750 0 0 {name=M45 l=0.72u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 -780 0 0 {name=q1013 sig_type=std_logic lab=DN2}
+C {lab_pin.sym} 2180 -750 0 0 {name=q1014 sig_type=std_logic lab=DN1}
+C {lab_pin.sym} 2220 -720 0 0 {name=q1015 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2220 -750 2 0 {name=q1016 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 0 0 0 {name=M46 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.102p pd=1.28u as=0.03p ps=0.2u}
+C {lab_pin.sym} 1120 -30 0 0 {name=q1001 sig_type=std_logic lab=S}
+C {lab_pin.sym} 1080 0 0 0 {name=q1002 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 1120 30 0 0 {name=q1003 sig_type=std_logic lab=X5}
+C {lab_pin.sym} 1120 0 2 0 {name=q1004 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 150 0 0 {name=M47 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.015p pd=0.2u as=0.015p ps=0.2u}
+C {lab_pin.sym} 1120 120 0 0 {name=q1005 sig_type=std_logic lab=X5}
+C {lab_pin.sym} 1080 150 0 0 {name=q1006 sig_type=std_logic lab=WLEN}
+C {lab_pin.sym} 1120 180 0 0 {name=q1007 sig_type=std_logic lab=Y5}
+C {lab_pin.sym} 1120 150 2 0 {name=q1008 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 300 0 0 {name=M48 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.015p pd=0.2u as=0.051p ps=0.98u}
+C {lab_pin.sym} 1120 270 0 0 {name=q1009 sig_type=std_logic lab=Y5}
+C {lab_pin.sym} 1080 300 0 0 {name=q1010 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 1120 330 0 0 {name=q1011 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1120 300 2 0 {name=q1012 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=M49 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.102p pd=1.28u as=0.03p ps=0.2u}
+C {lab_pin.sym} 1320 -30 0 0 {name=q1013 sig_type=std_logic lab=S}
+C {lab_pin.sym} 1280 0 0 0 {name=q1014 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 1320 30 0 0 {name=q1015 sig_type=std_logic lab=X6}
+C {lab_pin.sym} 1320 0 2 0 {name=q1016 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 150 0 0 {name=M50 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.015p pd=0.2u as=0.015p ps=0.2u}
+C {lab_pin.sym} 1320 120 0 0 {name=q1017 sig_type=std_logic lab=X6}
+C {lab_pin.sym} 1280 150 0 0 {name=q1018 sig_type=std_logic lab=WLEN}
+C {lab_pin.sym} 1320 180 0 0 {name=q1019 sig_type=std_logic lab=Y6}
+C {lab_pin.sym} 1320 150 2 0 {name=q1020 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 300 0 0 {name=M51 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.015p pd=0.2u as=0.051p ps=0.98u}
+C {lab_pin.sym} 1320 270 0 0 {name=q1021 sig_type=std_logic lab=Y6}
+C {lab_pin.sym} 1280 300 0 0 {name=q1022 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 1320 330 0 0 {name=q1023 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1320 300 2 0 {name=q1024 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=M52 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.102p pd=1.28u as=0.03p ps=0.2u}
+C {lab_pin.sym} 1520 -30 0 0 {name=q1025 sig_type=std_logic lab=S}
+C {lab_pin.sym} 1480 0 0 0 {name=q1026 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 1520 30 0 0 {name=q1027 sig_type=std_logic lab=X7}
+C {lab_pin.sym} 1520 0 2 0 {name=q1028 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 150 0 0 {name=M53 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.015p pd=0.2u as=0.015p ps=0.2u}
+C {lab_pin.sym} 1520 120 0 0 {name=q1029 sig_type=std_logic lab=X7}
+C {lab_pin.sym} 1480 150 0 0 {name=q1030 sig_type=std_logic lab=WLEN}
+C {lab_pin.sym} 1520 180 0 0 {name=q1031 sig_type=std_logic lab=Y7}
+C {lab_pin.sym} 1520 150 2 0 {name=q1032 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 300 0 0 {name=M54 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.015p pd=0.2u as=0.051p ps=0.98u}
+C {lab_pin.sym} 1520 270 0 0 {name=q1033 sig_type=std_logic lab=Y7}
+C {lab_pin.sym} 1480 300 0 0 {name=q1034 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 1520 330 0 0 {name=q1035 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 300 2 0 {name=q1036 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 0 0 0 {name=M55 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.102p pd=1.28u as=0.03p ps=0.2u}
+C {lab_pin.sym} 1720 -30 0 0 {name=q1037 sig_type=std_logic lab=S}
+C {lab_pin.sym} 1680 0 0 0 {name=q1038 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 1720 30 0 0 {name=q1039 sig_type=std_logic lab=X8}
+C {lab_pin.sym} 1720 0 2 0 {name=q1040 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 150 0 0 {name=M56 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.015p pd=0.2u as=0.015p ps=0.2u}
+C {lab_pin.sym} 1720 120 0 0 {name=q1041 sig_type=std_logic lab=X8}
+C {lab_pin.sym} 1680 150 0 0 {name=q1042 sig_type=std_logic lab=WLEN}
+C {lab_pin.sym} 1720 180 0 0 {name=q1043 sig_type=std_logic lab=Y8}
+C {lab_pin.sym} 1720 150 2 0 {name=q1044 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 300 0 0 {name=M57 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.015p pd=0.2u as=0.051p ps=0.98u}
+C {lab_pin.sym} 1720 270 0 0 {name=q1045 sig_type=std_logic lab=Y8}
+C {lab_pin.sym} 1680 300 0 0 {name=q1046 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 1720 330 0 0 {name=q1047 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1720 300 2 0 {name=q1048 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -900 0 0 {name=M58 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -870 0 0 {name=q1001 sig_type=std_logic lab=PCBB}
+C {lab_pin.sym} 580 -900 0 0 {name=q1002 sig_type=std_logic lab=REL}
+C {lab_pin.sym} 620 -930 0 0 {name=q1003 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 620 -900 2 0 {name=q1004 sig_type=std_logic lab=VDDV}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -750 0 0 {name=M59 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -780 0 0 {name=q1005 sig_type=std_logic lab=PCBB}
+C {lab_pin.sym} 580 -750 0 0 {name=q1006 sig_type=std_logic lab=REL}
+C {lab_pin.sym} 620 -720 0 0 {name=q1007 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 -750 2 0 {name=q1008 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -900 0 0 {name=M60 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -870 0 0 {name=q1009 sig_type=std_logic lab=PCB}
+C {lab_pin.sym} 780 -900 0 0 {name=q1010 sig_type=std_logic lab=PCBB}
+C {lab_pin.sym} 820 -930 0 0 {name=q1011 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 820 -900 2 0 {name=q1012 sig_type=std_logic lab=VDDV}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -750 0 0 {name=M61 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -780 0 0 {name=q1013 sig_type=std_logic lab=PCB}
+C {lab_pin.sym} 780 -750 0 0 {name=q1014 sig_type=std_logic lab=PCBB}
+C {lab_pin.sym} 820 -720 0 0 {name=q1015 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 -750 2 0 {name=q1016 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -900 0 0 {name=M62 l=0.72u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -870 0 0 {name=q1001 sig_type=std_logic lab=DONED}
+C {lab_pin.sym} 2380 -900 0 0 {name=q1002 sig_type=std_logic lab=DN2}
+C {lab_pin.sym} 2420 -930 0 0 {name=q1003 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 2420 -900 2 0 {name=q1004 sig_type=std_logic lab=VDDV}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -750 0 0 {name=M63 l=0.72u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 -780 0 0 {name=q1005 sig_type=std_logic lab=DONED}
+C {lab_pin.sym} 2380 -750 0 0 {name=q1006 sig_type=std_logic lab=DN2}
+C {lab_pin.sym} 2420 -720 0 0 {name=q1007 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2420 -750 2 0 {name=q1008 sig_type=std_logic lab=VSS}
+T {M42-M45, M62, M63: settle delay SLB -> DONED, three inverters of L 0.72:
+DONE to TRK about 1.1 ns at ss, 1.08 V, 0 C; the held nodes follow the
+bitlines within 1 mV about 0.6 ns after the wordlines close (scratch
+column deck, schematic), through the input switches' on-resistance,
+which tracks these long-L devices over corners} 2000 -1000 0 0 0.2 0.2 {}
+T {M58-M61: PCB driver, 0.6/0.3 then 2/1: PCB carries the two 3 um
+precharge PMOS, the equalizer, M9 and about 10 um of wire (about 20 fF)} 600 -1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -1200 0 0 {name=M76 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 -1170 0 0 {name=q1001 sig_type=std_logic lab=SLB}
+C {lab_pin.sym} 2780 -1200 0 0 {name=q1002 sig_type=std_logic lab=PCB}
+C {lab_pin.sym} 2820 -1230 0 0 {name=q1003 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 2820 -1200 2 0 {name=q1004 sig_type=std_logic lab=VDDV}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -1050 0 0 {name=M77 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.06p pd=0.2u as=0.204p ps=1.88u}
+C {lab_pin.sym} 2820 -1080 0 0 {name=q1005 sig_type=std_logic lab=SL1}
+C {lab_pin.sym} 2780 -1050 0 0 {name=q1006 sig_type=std_logic lab=PCB}
+C {lab_pin.sym} 2820 -1020 0 0 {name=q1007 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2820 -1050 2 0 {name=q1008 sig_type=std_logic lab=VSS}
+T {M30, M31, M76, M77: SLB = NAND(DONE, PCB): the window can close only
+after PCB has released it. The stacks' turn-on kick pulls S below the trip
+for about 0.2 ns at ff, 1.32 V, 100 C before M9 restores it; with DONE alone
+that closed and reopened every wordline (scratch column deck, schematic)} 2780 -1300 0 0 0.2 0.2 {}
