@@ -40,7 +40,7 @@ BENCH_CODE = {"cal": 0, "rd": 0, "t7": 1, **{f"t{k}": 0 for k in range(7)}}
 
 
 # nodes of the step record, in the order step_post reads them
-STEP_NODES = ["inp", "inn", "rbl", "rblr", "sae", "pcb", "vddv"]
+STEP_NODES = ["inp", "inn", "rbl", "rblr", "sae", "pcb", "vddv", "trk"]
 # the step bench's threshold probe (an instrument outside the macro): a
 # diode-connected lv NMOS of the input devices' length carrying 0.1 uA x W/L,
 # the constant-current threshold, so level16_v can be held to Vth + 0.15 V

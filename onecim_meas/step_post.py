@@ -2,7 +2,7 @@
 
 Reads step.dat, which benches/step.sp writes with `wrdata step.dat` of the
 nodes in NODES (amplifier inputs INP and INN, bitlines RBL and RBLR, SAE, PCB
-and VDDV of the column top, and the bench's threshold probe vtn) in the run
+VDDV and TRK of the column top, and the bench's threshold probe vtn) in the run
 folder ($SIGNOFF_DIR), and the
 corner's supply from $SIGNOFF_VDD. Exits non-zero when either is missing or
 garbled, or the bitline does not fall with count.
@@ -13,9 +13,10 @@ Figures, counts 0..16 against threshold 8, one cycle each:
 - level16_v: INP at count 16 when SAE rises (the lowest held level);
   vth_v, the threshold probe's level (vtn, a constant-current lv NMOS
   threshold beside the macro) at that time, and level16_over_vth_v;
-- held_diff_mv_K and bl_diff_mv_K (K = 1, 8, 15): INN - INP and RBLR - RBL as
-  SAE starts to rise (10 % of the supply), and diff_error_mv, the largest
-  |held - bitline| over all counts;
+- held_diff_mv_K and bl_diff_mv_K (K = 1, 8, 15): INN - INP as SAE starts to
+  rise (10 % of the supply), what the amplifier holds, and RBLR - RBL as TRK
+  falls through 50 %, when the input switches open and the bitlines' levels
+  are sampled; diff_error_mv, the largest |held - bitline| over all counts;
 - vddv_start_v, rbl_start_v, rblr_start_v: the lowest VDDV, RBL and RBLR at a
   window's start (PCB rising through 50 %), and vddv_sae_v, the lowest VDDV as
   SAE rises.
@@ -30,7 +31,7 @@ from .step import figures, levels_at_sae
 from .wave import WaveformError, crossings, read_wrdata, value_at
 
 COUNTS = 17  # counts 0..16, one cycle each
-NODES = ["inp", "inn", "rbl", "rblr", "sae", "pcb", "vddv", "vtn"]
+NODES = ["inp", "inn", "rbl", "rblr", "sae", "pcb", "vddv", "trk", "vtn"]
 
 
 def edges(w, name, vdd, frac, counts=COUNTS):
@@ -38,6 +39,15 @@ def edges(w, name, vdd, frac, counts=COUNTS):
     e = crossings(t, v, frac * vdd, "rise")
     if len(e) != counts:
         raise WaveformError(f"{len(e)} rising edges of {name} at {frac:g} of the supply, "
+                            f"expected {counts}")
+    return e
+
+
+def falls(w, name, vdd, frac, counts=COUNTS):
+    t, v = w[name]
+    e = crossings(t, v, frac * vdd, "fall")
+    if len(e) != counts:
+        raise WaveformError(f"{len(e)} falling edges of {name} at {frac:g} of the supply, "
                             f"expected {counts}")
     return e
 
@@ -59,7 +69,8 @@ def main():
         fig = figures(levels)
         t_sae = edges(w, "sae", vdd, 0.1)
         held = at(w, "inn", t_sae) - at(w, "inp", t_sae)
-        bl = at(w, "rblr", t_sae) - at(w, "rbl", t_sae)
+        t_trk = falls(w, "trk", vdd, 0.5)
+        bl = at(w, "rblr", t_trk) - at(w, "rbl", t_trk)
         t_pcb = edges(w, "pcb", vdd, 0.5)
         t_sae50 = edges(w, "sae", vdd, 0.5)
     except (WaveformError, ValueError) as e:

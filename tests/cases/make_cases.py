@@ -9,7 +9,8 @@ inn, rbl, rblr, sae, pcb, vddv): 17 cycles of 10 ns. In cycle k:
   4.8 mV;
 - RBLR and INN fall the same way to the count-8 level less 12.5 mV, alike;
 - SAE rises at 3.0 ns and falls at 5.2 ns; PCB rises at 0.8 ns and falls at
-  5.5 ns (30 ps edges);
+  5.5 ns; TRK falls at 2.8 ns and rises at 5.5 ns (30 ps edges); after TRK
+  has fallen RBL moves on by 5 mV, which diff_error_mv must not see;
 - VDDV sits at VDD - 1 mV k, so the lowest VDDV at a window's start is
   1.184 V (count 16); the threshold probe vtn sits at 0.45 V.
 The files here were written by this script: python3 tests/cases/make_cases.py
@@ -42,11 +43,14 @@ def pulse(t0, rise, fall_, low=0.0, high=VDD):
 
 def write(name, levels):
     ref = known_levels()[8] - 12.5e-3
-    pts = {n: [] for n in ["inp", "inn", "rbl", "rblr", "sae", "pcb", "vddv", "vtn"]}
+    pts = {n: [] for n in ["inp", "inn", "rbl", "rblr", "sae", "pcb", "vddv", "trk", "vtn"]}
     for k, lev in enumerate(levels):
         t0 = k * PERIOD
         pts["inp"] += fall(lev, t0)
-        pts["rbl"] += fall(lev - HELD_LOSS * k, t0)
+        b = lev - HELD_LOSS * k
+        pts["rbl"] += [(t0, VDD), (t0 + 1.0e-9, VDD), (t0 + 2.5e-9, b), (t0 + 2.9e-9, b),
+                       (t0 + 3.0e-9, b - 5e-3), (t0 + 5.0e-9, b - 5e-3), (t0 + 5.5e-9, VDD)]
+        pts["trk"] += pulse(t0, 2.8e-9, 5.5e-9, low=VDD, high=0.0)
         pts["rblr"] += fall(ref, t0)
         pts["inn"] += fall(ref, t0)
         pts["sae"] += pulse(t0, 3.0e-9, 5.2e-9)
