@@ -15,9 +15,11 @@ What sets it apart:
 
 - the threshold is a replica column, so the bitline's droop and its corner
   shifts appear on both inputs;
-- the wordline window is timed by a replica inverter chain whose pull-downs
-  are the cell's read stack, and the amplifier fires only after the window
-  has closed and its input switches have opened;
+- the wordline window is timed by a replica chain whose pull-downs are the
+  cell's read stack; the wordlines close first, the input switches open a
+  settling delay later on still bitlines, and only then does the amplifier
+  fire; the reference rows have drivers of their own, equal to the main
+  rows', so the reference column is a replica in time as well as in cells;
 - calibration puts both amplifier inputs on the reference bitline while its
   own cells pull it to the threshold's level, so the trim is found at the
   common mode where it is used.
@@ -26,11 +28,11 @@ What sets it apart:
 
 ```
  A[15:0] --> [rwldrv x16: A.WLEN.!CAL] --RWL[15:0]--> [array16: 16 x cim8t] --RBL--+
- WWL[15:0] -> [periphery: WWL.!PD.VOK, always on] --WWLG[15:0]--> both columns     |
+ WWL[15:0] -> [periphery: WWL.VOK on VDDV, clamped on PD] --WWLG[15:0]--> both columns
  WD, WR ---> [periphery: write drivers] --WBL/WBLB, WBLR/WBLBR                [precharge: precharge,
- WLEN.!RD -> [periphery: RWLR driver] --RWLR--> [refcol16: 16 x cim8t] --RBLR--+ equalizer, input
- CLK -> [periphery: PCB, CLKD] -> [saedelay: replica chain] -> WLEN, TRK, SAE    switches, headers]
- PD --> headers VDD -> VDDV; VDDV discharge; clamps                                  | INP, INN
+ !RD ------> [rwldrv x16: WLEN.!RD] --RWLR[15:0]--> [refcol16: 16 x cim8t] --RBLR--+ equalizer, input
+ CLK -> [periphery: CLKD] -> [saedelay: replica chain] -> WLEN, PCB, TRK, SAE    switches, header]
+ PD --> header VDD -> VDDV; VDDV discharge; clamps; VDDV detector (VOK)             | INP, INN
                                                           T[7:0] --> [senseamp + trim + SR latch] --> Y
  onecim_ctrl (SystemVerilog): wait for VDDV, SAR of read code and threshold code -> T, CAL, RD, READY
 ```

@@ -8,8 +8,8 @@ schematic (cells/*.sch) and hand-written level (spice/*.sp).
 
 | net | what | where |
 |---|---|---|
-| VDD | always-on supply, 1.08-1.32 V | bit cells (storage and read stack), PMOS headers, WWL gate, RWL clamps |
-| VDDV | switched periphery supply, VDD through the headers when PD = 0 | precharge, input switches, sense amplifier, drivers, replica chain, phases |
+| VDD | always-on supply, 1.08-1.32 V | bit cells (storage and read stack), the thick-oxide PMOS header, the thick-oxide VDDV level detector |
+| VDDV | switched periphery supply, VDD through the header when PD = 0 | precharge, input switches, sense amplifier, wordline drivers, write-wordline gates, write drivers, replica chain, phases |
 | VSS | ground | everything |
 
 ## Leaf cells (xschem, cells/NAME.sch, netlisted to build/NAME.spice)
@@ -74,9 +74,11 @@ schematic (cells/*.sch) and hand-written level (spice/*.sp).
 
 ## Power-down
 
-PD = 1: headers off, VDDV collapses, RWL and RWLR clamped low, WWLG held low by
-an always-on gate on VDD; the 32 storage cells stay on VDD. The WWL gate stays
-closed after PD falls until VDDV is up (a level detector on VDDV in the
-periphery), so a write during wake-up cannot reach a cell whose bitlines are
-still dead. The logic waits four cycles, then runs both searches; READY rises
+PD = 1: the header is off and a long NMOS empties VDDV in about 200 ns;
+every RWL and RWLR is clamped low by its driver's NMOS on PD, and every WWLG
+by an NMOS on PD at its gate, whose supply (VDDV) is gone; the 32 storage
+cells stay on VDD. The write-wordline gates take VOK, which a thick-oxide
+level detector on VDD holds low in power-down and raises only once VDDV is
+up after PD falls, so a write during wake-up cannot reach a cell whose
+bitlines are still dead. The logic waits four cycles, then runs both searches; READY rises
 after them.
