@@ -307,22 +307,22 @@ T {M38-M41: SAE2 = NOT SAE1, SAE = NOT SAE2, a taper of about
 load SAE with about 15 fF; 3/1.5 um gives an edge of about 40 ps
 (tt) where the single 0.6/0.3 inverter gave a slow edge with a
 shelf at mid-supply (column bench, mac1 at tt)} 3560 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -900 0 0 {name=M42 l=0.72u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -900 0 0 {name=M42 l=0.45u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -870 0 0 {name=q1001 sig_type=std_logic lab=DN1}
 C {lab_pin.sym} 1980 -900 0 0 {name=q1002 sig_type=std_logic lab=SLB}
 C {lab_pin.sym} 2020 -930 0 0 {name=q1003 sig_type=std_logic lab=VDDV}
 C {lab_pin.sym} 2020 -900 2 0 {name=q1004 sig_type=std_logic lab=VDDV}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -750 0 0 {name=M43 l=0.72u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -750 0 0 {name=M43 l=0.45u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -780 0 0 {name=q1005 sig_type=std_logic lab=DN1}
 C {lab_pin.sym} 1980 -750 0 0 {name=q1006 sig_type=std_logic lab=SLB}
 C {lab_pin.sym} 2020 -720 0 0 {name=q1007 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 -750 2 0 {name=q1008 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -900 0 0 {name=M44 l=0.72u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -900 0 0 {name=M44 l=0.45u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 -870 0 0 {name=q1009 sig_type=std_logic lab=DN2}
 C {lab_pin.sym} 2180 -900 0 0 {name=q1010 sig_type=std_logic lab=DN1}
 C {lab_pin.sym} 2220 -930 0 0 {name=q1011 sig_type=std_logic lab=VDDV}
 C {lab_pin.sym} 2220 -900 2 0 {name=q1012 sig_type=std_logic lab=VDDV}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -750 0 0 {name=M45 l=0.72u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -750 0 0 {name=M45 l=0.45u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 -780 0 0 {name=q1013 sig_type=std_logic lab=DN2}
 C {lab_pin.sym} 2180 -750 0 0 {name=q1014 sig_type=std_logic lab=DN1}
 C {lab_pin.sym} 2220 -720 0 0 {name=q1015 sig_type=std_logic lab=VSS}
@@ -431,21 +431,23 @@ C {lab_pin.sym} 820 -780 0 0 {name=q1013 sig_type=std_logic lab=PCB}
 C {lab_pin.sym} 780 -750 0 0 {name=q1014 sig_type=std_logic lab=PCBB}
 C {lab_pin.sym} 820 -720 0 0 {name=q1015 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 -750 2 0 {name=q1016 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -900 0 0 {name=M62 l=0.72u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -900 0 0 {name=M62 l=0.45u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -870 0 0 {name=q1001 sig_type=std_logic lab=DONED}
 C {lab_pin.sym} 2380 -900 0 0 {name=q1002 sig_type=std_logic lab=DN2}
 C {lab_pin.sym} 2420 -930 0 0 {name=q1003 sig_type=std_logic lab=VDDV}
 C {lab_pin.sym} 2420 -900 2 0 {name=q1004 sig_type=std_logic lab=VDDV}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -750 0 0 {name=M63 l=0.72u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -750 0 0 {name=M63 l=0.45u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -780 0 0 {name=q1005 sig_type=std_logic lab=DONED}
 C {lab_pin.sym} 2380 -750 0 0 {name=q1006 sig_type=std_logic lab=DN2}
 C {lab_pin.sym} 2420 -720 0 0 {name=q1007 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2420 -750 2 0 {name=q1008 sig_type=std_logic lab=VSS}
-T {M42-M45, M62, M63: settle delay SLB -> DONED, three inverters of L 0.72:
-DONE to TRK about 1.1 ns at ss, 1.08 V, 0 C; the held nodes follow the
-bitlines within 1 mV about 0.6 ns after the wordlines close (scratch
-column deck, schematic), through the input switches' on-resistance,
-which tracks these long-L devices over corners} 2000 -1000 0 0 0.2 0.2 {}
+T {M42-M45, M62, M63: settle delay SLB -> DONED, three inverters of L 0.45:
+with L 0.72 (DONE to TRK about 1.1 ns at ss) SAE came 3.6 ns after CLK
+rose and Y was not valid 0.5 ns before CLK fell at ss (wake bench: no
+right decision; mac bench: 15 wrong). L 0.45 gains about 0.35 ns: wake
+at ss 23 cycles, step15 20.2 mV, but the held differential then lags the
+bitlines' by up to 6.2 mV at count 16 (about 3 % of the differential;
+0.13 mV at the tie) (step and wake benches, ss, schematic)} 2000 -1000 0 0 0.2 0.2 {}
 T {M58-M61: PCB driver, 0.6/0.3 then 2/1: PCB carries the two 3 um
 precharge PMOS, the equalizer, M9 and about 10 um of wire (about 20 fF)} 600 -1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -1200 0 0 {name=M76 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
