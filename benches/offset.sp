@@ -243,5 +243,7 @@ echo "untrimmed_mv = $&u14"
 echo "range14_mv = $&rng"
 echo "untrimmed_over_range = $&ratio"
 shell python3 -c "import time;print('sample_s%c=%c%.1f'%(32,32,time.time()-float(open('sample_start.txt').read())))"
+* CPU time of this run (cpu_s), for the CI budget's table
+shell python3 $ROOT/tools/deck_cpu.py
 .endc
 .end

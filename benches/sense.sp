@@ -90,5 +90,7 @@ end
 echo "delay_rise_ns = $&d_rise"
 echo "delay_fall_ns = $&d_fall"
 echo "delay_ns = $&d_max"
+* CPU time of this run (cpu_s), for the CI budget's table
+shell python3 $ROOT/tools/deck_cpu.py
 .endc
 .end

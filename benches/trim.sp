@@ -346,5 +346,7 @@ end
 echo "max_step_mv = $worst"
 echo "nonmonotonic = $nonmono"
 echo "unresolved = $unres"
+* CPU time of this run (cpu_s), for the CI budget's table
+shell python3 $ROOT/tools/deck_cpu.py
 .endc
 .end

@@ -170,9 +170,91 @@ all are schematic-level (no layout is drawn yet).
     the same deck ran past that point (scratch runs to 330 ns). The benches
     keep ngspice's trtol = 1 with the logic; no xtrtol is set.
 
+## Sense amplifier, second design (tail switch below the pair)
+
+26. **Decisions decided by the solver.** Trapezoidal steps of 50-100 ps
+    crossed the latch's regeneration, and a 64-unit trim resolved the wrong
+    way (offset bench, tt). Fix: the offset and trim benches carry a step
+    pilot (a gated sine on an isolated 1 pF) that holds the step near 10 ps
+    from SAE to 1.1 ns after it; decisions then match a 5 ps-step run in a
+    third of the time.
+27. **Pilot too short at ss.** A latch still regenerating 0.8 ns after SAE
+    stopped 5 of 40 ss samples with a too small time step. Fix: the pilot
+    runs to 1.1 ns after SAE.
+28. **SR latch metastable at t = 0.** It fell over in the first cycle, where
+    there is no pilot, and stopped 1 of 40 tt samples. Fix: `.ic` Q = 0 in
+    the offset, trim and sense benches.
+29. **The latch NMOS dominate the offset** of the tail-switched latch: their
+    mismatch reaches the input with a gain of 0.6 at threshold 14 and 1.7 at
+    threshold 2 (tt, scratch sensitivity runs). Fix: latch NMOS 2u/0.13u ->
+    3u/0.5u; still not enough at ff (sigma 14.9 mV).
+30. **Multi-finger MOS capacitors are not binary.** A unit's gate charge is 1
+    at ng = 1, 0.72 at ng = 8, 0.68 at ng = 64. Fix: single-finger units,
+    bit k = 2^k of them.
+31. **Trim injection still rising when the tail turned on.** The 63 -> 64
+    carry stepped back 1.4 mV. Fix: SAE reaches the tail four inverters
+    later (about 60 ps), and every bit's drive has the same time constant.
+32. **Bench time on sharp edges.** 10 ps edges on the trim lines and read
+    window took most of the offset bench's time steps. Fix: 50 ps and 100 ps
+    edges: 17.5 -> 13 s of CPU a sample at tt, same figures.
+
+## Window, input path and precharge
+
+33. **Window too long.** A minimum detector inverter tripped near 0.42 V on
+    the replica node's slow tail: a 1.7 ns window and 36 mV steps at ss.
+    Fix: a detector dominated by its PMOS (trip near VDDV - |Vtp|), eight
+    replica stacks.
+34. **Replica released early.** Two copies of the release chain on different
+    loads freed the replica node 0.2-0.3 ns before the bitlines at ss. Fix:
+    one chain in saedelay makes PCB, which also gates the stage precharge.
+35. **Wordlines closed and reopened at ff.** The replica stacks' turn-on kick
+    pulled the stage node below the trip before the release. Fix: the
+    window closes on DONE AND PCB.
+36. **VDDV sagged 45-65 mV at ss** through the 4 um lv header (about
+    1.5 kOhm). Fix: an 80/0.45 um thick-oxide header, 2.6 nA off at ff,
+    1.32 V, 100 C (scratch operating point).
+37. **Wire loads underestimated.** WLEN, CALB, RDB and PD were given 8 fF for
+    a 2.5 um pitch; the cell's pitch along the column is 11.5 um: 39 fF each.
+38. **The reference column's window differed from the main column's** (tie
+    point offset about 1.1 mV a count at tt, 1.9 at ss, 0 C). Cause: one
+    RWLR driver on 39 fF and 16 gates against one small driver for each RWL.
+    Fix: sixteen rwldrv cells drive the reference rows, as the main rows'
+    (RWLRi = WLEN AND NOT RD); tie offset 0.2-0.44 mV at ss (mac bench).
+    At the hot corners it reached -2.8 mV at ff, threshold 2 (scratch
+    column deck): reference rows storing 0 get a wordline pulse and main rows
+    with A = 0 do not; the closing edge pushes their inner node below VSS,
+    and the select device refills it from the bitline during the settling
+    delay. Not fixed.
+39. **Y too late at ss.** With the new amplifier's 18.9 fF hold capacitors on
+    the bitlines during the window, the window was stretched to keep the
+    step; with a settling delay of 1.1 ns SAE came 3.6 ns after CLK rose, and
+    Y was not valid 0.5 ns before CLK fell: the wake bench saw no right
+    decision at ss and the mac bench 15 wrong ones. Fix (in part): settling
+    delay of L 0.45 (0.35 ns shorter): wake 23 cycles at ss; the held
+    differential then lags by up to 6.2 mV at count 16. Stronger input
+    switches (PMOS 4u, NMOS 1u) with the short settling held it to 0.72 mV,
+    but the step at count 15 fell to 19.7 mV (scratch step runs at ss); not
+    taken.
+
+## Power-down
+
+40. **Kit gates on the always-on supply.** 16 AND3, the detector and the PD
+    inverter drew 141.7 nA at ff through their off output PMOS. Fix: the
+    row gates sit on VDDV with an NMOS clamp on PD at each row, a
+    thick-oxide stacked detector makes VOK, no PD inverter: the periphery
+    draws under 0.1 nA from VDD.
+41. **A fast VDDV discharge pulled nodes below ground.** The 1 um discharge
+    emptied VDDV in about 5 ns; the long read devices (gates on VDDV) coupled
+    their source nodes to -0.35 V, which turned the RWL switches on and
+    pulled RBL and RBLR to -0.27 V and INP, INN to about -0.2 V at ff. Fix:
+    a 0.15/0.5 um discharge (L = 1 um left 75 mV on VDDV at fs after 200 ns,
+    L = 2 um 48 mV after 300 ns at ff).
+42. **Slow VOK.** Minimum thick-oxide PMOS in the detector's NOR raised VOK
+    11 ns after VDDV at ss; 1 um brought it to 5 ns.
+
 ## Limits still missed
 
-23. **Sense offset (offset_residual, trim_range), attempt 1.** The offset
+43. **Sense offset (offset_residual, trim_range), attempt 1.** The offset
     bench at tt over six mismatch samples (schematic, the bench of this
     commit) gave untrimmed offsets of 0.0, 3.0, 4.0, 47.5, -51 and beyond
     -63.5 mV: three samples beyond the trim's +-41 mV range, so their

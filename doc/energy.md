@@ -1,0 +1,53 @@
+# Energy per evaluation by block
+
+The specification's row: at most 0.4 pJ an evaluation at tt, 100 MHz (every
+row active, count 15 against threshold 14). The architecture's budget:
+wordlines and drivers 0.12; bitlines (overlap and recharge) 0.07; sense
+amplifier with trim 0.08; replica chain, WLEN, SAE 0.07; clock and phases
+0.03: 0.37 pJ. All figures are from the schematic (no layout is drawn yet).
+
+## Split
+
+Scratch run (schematic), tt, 1.2 V, 27 C: a copy of spice/onecim.sp with a
+0 V source in each block's VDDV pin and saedelay split by stage, the host
+writing 15 weights of one and threshold 14, T at +0, every evaluation A =
+all ones; energy = VDD x charge a cycle over four cycles. Netlist of the
+column with the present amplifier, before the settling delay of saedelay was
+shortened (`ngspice -b` of that deck beside signoff's .spiceinit). Total
+981 fJ; the energy bench printed 0.980 pJ on the same netlist
+(`signoff sim signoff/onecim.toml energy --corner tt`).
+
+| block | fJ | budget, fJ |
+|---|---|---|
+| main row drivers (16 rwldrv) | 113 | 120 with the reference rows' |
+| reference row drivers (16 rwldrv) | 113 | |
+| saedelay: WLEN path 143, stage precharge against the stacks 51, SAE buffer 52, PCB driver 33, release chain 14, detector 11, settle 11, TRK 9 | 325 | 70 |
+| precharge block, bitlines and the always-on side (the remainder) | about 218 | 70 |
+| periphery, switched part (clock buffers, CAL, RD, write drivers idle) | 38 | 30 |
+| sense amplifier with trim | 174 | 80 |
+
+The amplifier alone (scratch deck, tt, 100 MHz, code +0, Y toggling every
+evaluation) took 206 fJ from VDDV: core 125, SAE buffer 50, SR latch and
+output 31, trim logic under 0.01 fJ; the SAE pin's load (the trim bank's
+drive gates) adds 48 fJ at +0 and 134 fJ at the full code, charged by
+saedelay's SAE driver.
+
+## Before
+
+The first circuit (commit 05c5706, count 15 against 14, all rows on):
+0.785 pJ: precharge against the stacks during the overlap 115 fJ; recharge
+94; RWL drivers 113; RWLR 76; sense amplifier 155 (SAE buffers 62, trim 49,
+latch 40); replica chain and WLEN 144; clock buffers and PCB 76.
+
+## Where the energy goes now, and what would cut it
+
+The energy rose from 0.785 to about 0.98 pJ: sixteen reference-row drivers
+in place of one RWLR driver (a replica in time, tie offset from about
+1 mV a count to under 0.5 mV at ss), the WLEN wire estimate from 8 to 39 fF
+(the cell's real pitch of 11.5 um), a stronger WLEN driver, and an amplifier
+with a 16u/0.26u pair and 18.9 fF hold capacitors (offset sigma from
+31-44 mV to 5-15 mV). The larger cuts left: a shorter cell (the 10 um read
+device folded, so the column's pitch and with it the bitline, WLEN and
+driver-column wires shrink together), a lighter WLEN driver, and an
+amplifier sized for energy as well as offset. The row stands in
+signoff/pending.
