@@ -306,6 +306,21 @@ MAC_OPTIONS = DECISION_OPTIONS + """
 .options trtol=1"""
 
 
+# a step pilot: an isolated 1 pF driven by a 200 ps sine, on only while SAE
+# is high and the latch has not yet split (|OP - ON| under half the supply),
+# with gates that ramp instead of stepping. Its truncation error holds the
+# time step near 10 ps through a regeneration from a near-balanced input,
+# where the accepted steps otherwise grew from 7 to 66 ps at a metastable
+# point and the next one failed Newton at every size (wake bench, ff,
+# doc/failures.md 44). It loads no node of the macro.
+PILOT = """\
+* ---- step pilot (isolated, loads nothing) ----
+BPIL pil 0 v = 0.5*sin(6.2832*time/200p)
++ * max(0, min(1, (v(xdut.sae) - 0.3*{vdd})/(0.2*{vdd})))
++ * max(0, min(1, (0.6*{vdd} - abs(v(xdut.xsa.op) - v(xdut.xsa.on)))/(0.2*{vdd})))
+CPIL pil 0 1p"""
+
+
 def deck(name, about, host, control, save="v(y) v(ready)", tstart=None, params="",
          options=DECISION_OPTIONS):
     t_end = host.end()
@@ -736,7 +751,7 @@ def wake():
         "count 7 in turn. cycles counts from the first cycle after the release to",
         "the first right decision made with READY high; a wrong decision after it",
         "is counted in late_errors. 999 means no right decision was seen.",
-    ], h, control, save="v(y) v(ready) v(xdut.vddv)")
+    ], h, control, save="v(y) v(ready) v(xdut.vddv)", params=PILOT)
 
 
 if __name__ == "__main__":

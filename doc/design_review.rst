@@ -97,3 +97,92 @@ Kept by: the powerdown bench holds row 5's write wordline high (with that
 row's own data) from two cycles before the release of PD to three cycles
 after, and reads every row back after wake-up (own row write_across_release
 in signoff/onecim.toml).
+
+Review of the revision: findings R11 to R15
+===========================================
+
+Five findings of the review of the revised plan. Each entry says what the
+design does about it, the bench or row that keeps it, and the result; the
+figures are from the schematic and name their run ("full run": `signoff run
+signoff/onecim.toml` of commit 738d6cd; "scratch": the named deck run alone).
+
+R11. A small held node cannot both absorb the tail's kick and follow the bitline
+-------------------------------------------------------------------------------
+
+Design: the wordlines (every RWL and RWLR) close when the replica trips; the
+input switches open a settling delay later (three long-L inverters in
+saedelay), on still bitlines; SAE rises after them. The amplifier's tail
+switch sits below the input pair, and each held input carries an 18.9 fF
+MIM hold capacitor against the tail's kick.
+
+Kept by: the step bench prints the held differential (INN - INP as SAE
+rises) and the bitline differential (RBLR - RBL as the switches open) at
+counts 1, 8 and 15, and the largest difference over counts 0 to 16 (own row
+held_differential, at most 1 mV); the decisions of counts 0 to 16 with the
+inputs held until Y is read (own row hold_after_window).
+
+Result: at ss the held differential lags the bitline's by up to 6.2 mV at
+count 16, about 3 % of a 140 mV differential, and by 0.13 mV at the tie;
+hold_after_window 0 wrong at ss (step bench, full run; scratch runs of the
+step bench at ss). With the longer settling delay of the first cut the lag
+was 1.7 mV but Y came too late at ss (doc/failures.md 39); stronger input
+switches held it to 0.72 mV at the cost of the step (19.7 mV). The kick at
+ss, 0 C, threshold 14 (scratch run of the amplifier with held inputs at
+0.753 V): -184 mV common mode, 0.141 V of overdrive left after it, and a
+differential part of 0.32 mV with 2 mV on the bitlines, inside the 1 mV
+kickback line. held_differential stands in signoff/pending.
+
+R12. A droop cap at every corner contradicted the step at ss
+------------------------------------------------------------
+
+Design: no droop cap; a floor on the held level at count 16, with VDDV's sag
+and the window's start included: the 80 um thick-oxide header keeps VDDV at
+1.044 V at the window's start at ss, 1.08 V.
+
+Kept by: the step bench prints the held level at count 16 and the corner's
+lv NMOS threshold from a constant-current probe beside the macro (own rows
+level16_floor_ss, at least 0.72 V at ss, and level16_over_vth, at least
+0.15 V at every corner), and VDDV and both bitlines at the window's start.
+
+Result: see doc/review.md (R12) for the figures of the full run.
+
+R13. The sense amplifier's energy line lay below its floor
+----------------------------------------------------------
+
+Design: the trim's unit capacitors are driven by the SAE edge only where
+their bit is selected (static transmission gates); unselected bits are held
+at VSS and see no edge.
+
+Kept by: the energy bench (count 15 against 14, every row active), and the
+split by block in doc/energy.md.
+
+Result: the amplifier took 206 fJ an evaluation at tt (scratch), against
+80 fJ; the whole column 0.98 pJ against 0.4 (energy bench). The energy row
+stands in signoff/pending.
+
+R14. VDDV's sag and the header's leakage pulled against each other
+------------------------------------------------------------------
+
+Design: an 80/0.45 um thick-oxide header (2.6 nA off at ff, 1.32 V, 100 C,
+scratch operating point); the detector on thick-oxide stacked devices, no
+always-on kit gate.
+
+Kept by: the powerdown bench at ff (powerdown_current, and the split in
+doc/powerdown.md), the step bench's VDDV at the window's start at every
+corner.
+
+Result: power-down 52.5 nA at ff (powerdown bench); VDDV 1.044 V at the
+window's start at ss (step bench).
+
+R15. 200 core-minutes did not fit the benches as measured
+---------------------------------------------------------
+
+Design: the benches that judge no logic (mac, step, energy, trim, sense,
+offset) drive T, CAL and RD from the bench; the offset bench runs 52 cycles
+of 5 ns a sample; the trim bench checks the carries only in CI.
+
+Kept by: .ci/run prints the CPU time of `make test` and a table by bench
+(doc/ci-budget.md).
+
+Result: see doc/ci-budget.md; above 200 core-minutes the figure stands in
+signoff/pending (ci_cpu).

@@ -252,6 +252,20 @@ all are schematic-level (no layout is drawn yet).
 42. **Slow VOK.** Minimum thick-oxide PMOS in the detector's NOR raised VOK
     11 ns after VDDV at ss; 1 um brought it to 5 ns.
 
+## Solver, whole column
+
+44. **A balanced calibration decision stopped the wake bench at ff.** In the
+    read-code search both inputs sit on one node; the latch held OP = ON =
+    0.61 V while the accepted steps grew from 7 to 66 ps, and the next step
+    failed Newton at every size down to 2.5e-22 s (wake bench at ff, 398 ns,
+    full run of commit 738d6cd; reltol 1e-4 or 100 Newton iterations a point
+    did not help, scratch runs). Fix: a step pilot in the wake deck, an
+    isolated 1 pF on a 200 ps sine that is on only while SAE is high and the
+    latch has not split; it holds the step near 10 ps through such a
+    regeneration (wake at ff: 22 cycles). The column deck at ff (1.06 us) and
+    the step deck at sf (1.4 ns, node xdut.xper.vlb) stopped in the same
+    run; they have no pilot yet.
+
 ## Limits still missed
 
 43. **Sense offset (offset_residual, trim_range), attempt 1.** The offset
