@@ -48,32 +48,37 @@ refcol16, periphery, onecim) and spice/ctrl.sp places the logic
 All figures are from the schematic (leaf cells netlisted from xschem, with
 junction areas and estimated wire loads); no layout is drawn yet, so no figure
 is extracted, and no model exists yet. "Full run" is `signoff run
-signoff/onecim.toml` of commit 240ea72 (2026-12-25); "scratch" is the named
-deck run by ngspice outside signoff at one corner; "CI run" is .ci/run on a
-clean clone of commit 113f297, which ended SIGNOFF OPEN with function_tt met.
-Rows not met stand in signoff/pending with their reasons.
+signoff/onecim.toml` of commit 738d6cd (2026-12-25); "wake runs" are `signoff
+sim signoff/onecim.toml wake` at each corner on the wake deck with its step
+pilot (commit after 738d6cd, doc/failures.md 44); "scratch" is a named deck
+run outside signoff. Rows not met stand in signoff/pending with their
+reasons; doc/ci-budget.md has the CPU time of CI.
 
 | row | limit | figure | corner | source, run | status |
 |---|---|---|---|---|---|
-| function_tt: whole column with logic | 0 failures | 0 | tt | schematic, full run and CI run (column) | met |
-| function: whole column, every corner | 0 failures | 0 at tt, ff, fs; ss and sf stopped with a too small time step | all | schematic, full run (column) | pending |
-| decision: count = threshold -1, +1 | 0 wrong | tt 0, ss 5; ff, sf, fs stopped with a too small time step | all | schematic, CI run of 113f297 (mac) | pending |
-| decision_200mhz (stretch, gates nothing) | 0 wrong | 11-12 wrong at every corner | all | schematic, CI run of 113f297 (mac at 200 MHz) | missed |
-| step15: bitline step at count 15 | >= 20 mV | 14.18 mV (tt 22.5, ff 25.9, sf 18.9, fs 21.4) | ss | schematic, full run (step) | pending |
-| offset_residual: after trim | <= 8 mV, 40 samples | <= 8 mV in 11-13 of 38-39 samples a corner | all | schematic, full run (offset) | pending |
-| trim_range: untrimmed over range, 3 sigma | within +-1 | untrimmed sigma 31-44 mV against a range of about +-41 mV | all | schematic, full run (offset) | pending |
-| trim_step: largest trim step | <= 2.5 mV | 1.09 mV over the four levels (LSB 0.318-0.325 mV, range 40.9-41.8 mV); in the full run the bench timed out at 30 min | tt | schematic, scratch (trim deck alone, 81 min) | pending |
-| sense_delay: SAE to Y, 20 mV | <= 1.5 ns | 1.071 ns at 0 C, 0.941 ns at 100 C | ss | schematic, full run (sense) | met |
-| energy: per evaluation, 100 MHz | <= 0.4 pJ | 0.785 pJ | tt | schematic, full run (energy) | pending |
-| powerdown_current | <= 100 nA | 204.6 nA | ff | schematic, full run (powerdown) | pending |
-| wake_cycles: PD release to first correct read | <= 64 | 22 at every corner | all | schematic with logic, full run (wake) | met |
+| decision: count = threshold -1, +1 | 0 wrong | 0 at tt, ff, sf, fs; 6 at ss (Y settles too late) | all | schematic, full run (mac) | pending |
+| decision_200mhz (stretch, gates nothing) | 0 wrong | 6-17 wrong a corner | all | schematic, full run (mac at 200 MHz) | missed |
+| step15: bitline step at count 15 | >= 20 mV | 20.21 mV (tt 20.44, ff 18.26, fs 18.97) | ss | schematic, full run (step) | met |
+| offset_residual: after trim, 40 samples | <= 8 mV | worst 1.5 (tt), 2.5 (ss), 3.5 (sf), 1.5 (fs) mV; 13.5 mV at ff, 2 of 40 samples above 8 | all | schematic, full run (offset) | pending (ff) |
+| trim_range: untrimmed over range, mean +- 3 sigma | within +-1 | ff 0.02 +- 0.54, tt 0.01 +- 0.25, ss 0.005 +- 0.16 | all | schematic, full run (offset) | met |
+| offset_untrimmed (stretch): sigma | printed | 6.50 tt, 3.85 ss, 15.7 ff, 4.33 sf, 6.23 fs mV | all | schematic, full run (offset) | printed |
+| trim_step: largest trim step | <= 2.5 mV | 0.92-1.03 mV (the -0 -> +0 step) | all | schematic, full run (trim, CI mode) | met |
+| sense_delay: SAE to Y, 20 mV | <= 1.5 ns | 0.991 ns at 0 C, 0.983 ns at 100 C | ss | schematic, full run (sense) | met |
+| energy: per evaluation, 100 MHz | <= 0.4 pJ | 0.974 pJ (split: doc/energy.md) | tt | schematic, full run (energy) | pending |
+| powerdown_current | <= 100 nA | 52.5 nA (split: doc/powerdown.md) | ff | schematic, full run (powerdown) | met |
+| wake_cycles: PD release to first correct read | <= 64 | 22 (ss 23) | all | schematic with logic, wake runs | met |
+| function_tt: whole column with logic | 0 failures | 0 | tt | schematic, full run (column) | met |
+| function: whole column, every corner | 0 failures | 0 at tt, sf, fs; ff stopped at 1.06 us (22 counted); ss see pending | all | schematic, full run (column) | pending |
 | model_bitline | <= 5 mV | no model yet | tt | - | pending |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | - | RTL in Icarus, full run (logic) | met |
 | flow_violations, setup, hold slack | 0, >= 0, >= 0 | 0, 0.1929 ns, 0.1352 ns | slow, fast | stock flow on the logic, full run (flow) | met |
-| wake_from_collapsed (own) | <= 50 mV | 0.015-0.033 mV | all | schematic, full run and CI run (wake) | met |
-| pd_current_flat (own) | +-10 % | -0.16 % | ff | schematic, full run (powerdown) | met |
-| pd_vddv_collapsed, write_across_release, pd_decisions (own) | 50 mV, 0, 0 | 0.0014-0.0095 mV, 0 bits lost, 0 wrong (ss 1 wrong); tt stopped at 98 ns | all | schematic, full run (powerdown) | pending |
-| hold_after_window (own) | 0 | 0, ss 1 | all | schematic, full run (step) | pending |
+| tie_offset (own): tie point at the amplifier | <= 2 mV | 0.36-1.09 mV | all | schematic, full run (mac) | met |
+| y_settled (own): Y right 1 ns before CLK falls | 0 late | 0 at tt, ff, sf, fs; 16 at ss | all | schematic, full run (mac) | pending |
+| held_differential (own): held against bitline | <= 1 mV | 0.23-0.90 mV at tt, ff, fs; 6.16 mV at ss (count 16); sf stopped at 1.4 ns | all | schematic, full run (step) | pending |
+| level16_floor_ss, level16_over_vth (own) | >= 0.72 V; >= Vth + 0.15 V | 0.752 V at ss; 0.37-0.86 V over Vth (sf stopped) | ss; all | schematic, full run (step) | met; pending (sf) |
+| hold_after_window (own) | 0 | 0 at tt, ss, ff, fs; sf stopped at 1.4 ns | all | schematic, full run (step) | pending |
+| pd_entry_undershoot (own): lowest node in power-down entry | >= -0.2 V | -0.040 to -0.047 V | all | schematic, full run (powerdown) | met |
+| wake_from_collapsed, pd_current_flat, pd_vddv_collapsed (own) | 50 mV, +-10 %, 50 mV | 0.9-2.3 mV; 0.001 % at ff; 0.04-0.13 mV | all | schematic, full run | met |
 
 ## Use
 

@@ -291,3 +291,37 @@ all are schematic-level (no layout is drawn yet).
     Full run of commit 240ea72, 40 samples a corner: residual at most 8 mV
     in 11 to 13 samples a corner, untrimmed sigma 31 to 44 mV; the spread
     stays as in the six samples above. Attempts 2 and 3 are still to come.
+45. **Sense offset (offset_residual, trim_range), attempt 2: the amplifier
+    redesigned.** The tail switch below the input pair, the pair in
+    saturation with its drains high when the latch regenerates, 18.9 fF hold
+    capacitors, a 16u/0.26u pair chosen from Monte Carlo (doc/offset_area.md:
+    sigma 9.22, 8.10 and 5.86 mV at 1.04, 2.08 and 4.16 um2 a device, tt, 40
+    samples), latch NMOS 3u/0.5u, a trim of about +-90 mV. Full run of commit
+    738d6cd, 40 samples a corner: untrimmed sigma 6.50 (tt), 3.85 (ss), 15.7
+    (ff), 4.33 (sf), 6.23 mV (fs); trim_range met at every corner (ff: mean
+    0.02, 3 sigma 0.54 of the range); residual at most 8 mV in every sample
+    at tt, ss, sf and fs (worst 3.5 mV) and in 38 of 40 at ff (worst 13.5 mV).
+    At ff the latch NMOS' mismatch reaches the input with a gain above one
+    (the pair's drains fall in about 100 ps at that overdrive), and a larger
+    latch raises the gain as fast as it cuts the mismatch (doc/offset_area.md).
+    offset_residual stands pending at ff; attempt 3 is still to come.
+46. **Decision at ss (decision, y_settled), attempt 1: Y in time.** At ss,
+    1.08 V, 0 C the window and its settling delay put SAE about 3.3 ns after
+    CLK rises, and the amplifier takes about 1.1 ns from a one-count input
+    (sense bench: 0.99 ns with 20 mV), so Y is valid only about 4.4-4.6 ns
+    after CLK rises, where the logic samples it 0.5 ns before CLK falls
+    (5 ns). The settling delay was shortened from about 1.1 to 0.75 ns
+    (doc/failures.md 39): the wake bench then reads right at ss (23 cycles),
+    and the mac bench 6 wrong of 21 (15 before), all of them Y = 1 cases
+    read while Y was still rising (full run). Ways left: stronger input
+    switches with a shorter settling (scratch: held within 0.72 mV, but the
+    step fell to 19.7 mV), a shorter release of the precharge (CLK to PCB is
+    1.18 ns at ss; a shorter release chain broke the window in a scratch run),
+    a faster amplifier (its tail waits four inverters after SAE for the trim's
+    injection).
+47. **Energy (energy), attempt 1.** Not reduced: 0.974 pJ at tt (full run)
+    against 0.785 pJ before, from the sixteen reference-row drivers, the
+    39 fF WLEN wire estimate at the cell's real pitch, a stronger WLEN driver
+    and the larger amplifier (doc/energy.md). The large cut left is a shorter
+    cell (the 10 um read device folded), which shrinks the bitline, WLEN and
+    driver-column wires together.
