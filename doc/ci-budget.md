@@ -25,3 +25,27 @@ time from the `cpu_s = X` line that every deck prints at its end
 
 ## Measured
 
+From the full run of commit 738d6cd (`signoff run signoff/onecim.toml`, 8
+cores, schematic), by bench, from each run's `cpu_s` line where the deck
+printed one (tools/cpu_table.py); the offset, trim and sense decks of that
+commit did not print it yet, so their lines are estimates from the offset
+bench's own wall time a sample (eight at once on eight cores) and from
+single runs at one corner:
+
+| bench | runs | core-minutes | budget |
+|---|---|---|---|
+| mac | 10 | 72.1 | 40 |
+| column | 5 | about 80 (ss ran about 45 minutes) | 30 |
+| powerdown | 5 | about 55 (ss ran past 20 minutes) | 20 |
+| offset | 200 | about 51 (median 14.6-15.6 s a sample) | 50 |
+| wake | 5 | 29.5 (with the step pilot, wake runs) | 10 |
+| trim | 5 | about 14 (about 170 s a corner) | 15 |
+| step | 5 | 12.4 | 10 |
+| energy | 1 | 1.6 | 2 |
+| sense | 2 | under 1 | 2 |
+| logic, flow | 1 each | a few | 13 |
+| all | | about 320 | 200 |
+
+The figure stands in signoff/pending (ci_cpu). The largest lines are the
+whole-column benches with the logic in d_cosim (trtol = 1, doc/failures.md
+25) and the mac bench's 200 MHz runs (the stretch row decision_200mhz).
