@@ -68,7 +68,7 @@ reasons; doc/ci-budget.md has the CPU time of CI.
 | powerdown_current | <= 100 nA | 52.5 nA (split: doc/powerdown.md) | ff | schematic, full run (powerdown) | met |
 | wake_cycles: PD release to first correct read | <= 64 | 22 (ss 23) | all | schematic with logic, wake runs | met |
 | function_tt: whole column with logic | 0 failures | 0 | tt | schematic, full run (column) | met |
-| function: whole column, every corner | 0 failures | 0 at tt, sf, fs; ff stopped at 1.06 us (22 counted); ss see pending | all | schematic, full run (column) | pending |
+| function: whole column, every corner | 0 failures | 0 at tt, sf, fs; 11 at ss (Y late); ff stopped at 1.06 us | all | schematic, full run (column) | pending |
 | model_bitline | <= 5 mV | no model yet | tt | - | pending |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | - | RTL in Icarus, full run (logic) | met |
 | flow_violations, setup, hold slack | 0, >= 0, >= 0 | 0, 0.1929 ns, 0.1352 ns | slow, fast | stock flow on the logic, full run (flow) | met |

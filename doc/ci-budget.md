@@ -35,7 +35,7 @@ single runs at one corner:
 | bench | runs | core-minutes | budget |
 |---|---|---|---|
 | mac | 10 | 72.1 | 40 |
-| column | 5 | about 80 (ss ran about 45 minutes) | 30 |
+| column | 5 | about 80 (ss 39.7) | 30 |
 | powerdown | 5 | about 55 (ss ran past 20 minutes) | 20 |
 | offset | 200 | about 51 (median 14.6-15.6 s a sample) | 50 |
 | wake | 5 | 29.5 (with the step pilot, wake runs) | 10 |
@@ -44,7 +44,7 @@ single runs at one corner:
 | energy | 1 | 1.6 | 2 |
 | sense | 2 | under 1 | 2 |
 | logic, flow | 1 each | a few | 13 |
-| all | | about 320 | 200 |
+| all of signoff run | | 346 (user time of the run) | 200 |
 
 The figure stands in signoff/pending (ci_cpu). The largest lines are the
 whole-column benches with the logic in d_cosim (trtol = 1, doc/failures.md

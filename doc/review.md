@@ -11,7 +11,7 @@ doc/design_review.rst has the R11-R15 entries in full.
 | finding | what the design does | guard | result now |
 |---|---|---|---|
 | R1 calibration trimmed an IR drop at the wrong common mode | equalizer only in precharge; in CAL a matched switch puts both amplifier inputs on RBLR, which its own cells pull to the threshold's level | offset bench (calibration and bisection at the levels of thresholds 2, 8, 14); mac1, column and wake benches calibrate through the logic | residual at most 1.5-3.5 mV at tt, ss, sf, fs; 2 of 40 samples above 8 mV at ff (offset, full run): pending at ff |
-| R2 trim stale after a threshold or mode change | two codes (read level, threshold level), RECAL, READY low while searching, saturating READ_BIAS (rtl/onecim_ctrl.sv) | column bench (threshold written, RECAL, all rows read back before and after power-down); logic bench | column failures 0 at tt, sf, fs; ff stopped at 1.06 us (pending); logic bench failures 0 (full run) |
+| R2 trim stale after a threshold or mode change | two codes (read level, threshold level), RECAL, READY low while searching, saturating READ_BIAS (rtl/onecim_ctrl.sv) | column bench (threshold written, RECAL, all rows read back before and after power-down); logic bench | column failures 0 at tt, sf, fs, 11 at ss (Y late); ff stopped at 1.06 us (pending); logic bench failures 0 (full run) |
 | R3 wordlines open through the whole evaluation | replica window: the wordlines close when the replica trips, the input switches open a settling delay later, SAE follows | sense bench; energy bench; step bench (held input at SAE, decisions with held inputs) | sense delay 0.991 ns (ss, 0 C); energy 0.974 pJ (pending); held-input decisions 0 wrong at tt, ss, ff, fs, sf stopped (pending) (full run) |
 | R4 reference column not a replica of the main column's load | same cells and wire on both bitlines; stack RBL - Q select - RWL switch - long device | mac bench: A = W rows only, A all ones, sparse A with dense W and the reverse, at thresholds 2, 8, 14 | 0 wrong at tt, ff, sf, fs; 6 at ss, from Y's timing (pending) (full run) |
 | R5 search code and trim code disagreed | monotone map t7 = c7, t6..0 = c7 ? c6..0 : ~c6..0 in the logic | logic bench; trim bench (trip point monotone in c) | logic bench failures 0; trim largest step 0.92-1.03 mV at every corner (full run) |
@@ -24,4 +24,4 @@ doc/design_review.rst has the R11-R15 entries in full.
 | R12 a droop cap contradicted the step at ss | floor on the held level at count 16, VDDV sag and window start included | step bench (own rows level16_floor_ss, level16_over_vth) | 0.752 V at ss; 0.37-0.86 V over Vth at tt, ss, ff, fs; sf stopped (pending) (full run) |
 | R13 the amplifier's energy line below its floor | only the selected trim bits see the SAE edge | energy bench; doc/energy.md | amplifier 206 fJ at tt (scratch) against 80: pending with energy |
 | R14 VDDV sag against header leakage | 80/0.45 um thick-oxide header; thick-oxide stacked detector; gates off VDD | powerdown bench at ff; step bench (VDDV at the window's start) | 52.5 nA at ff; VDDV 1.044 V at the window's start at ss (full run) |
-| R15 200 core-minutes did not fit | benches without logic drive T, CAL and RD; offset 52 short cycles; trim carries only in CI | .ci/run prints CPU time and a table by bench (doc/ci-budget.md) | about 320 core-minutes (full run): pending (ci_cpu) |
+| R15 200 core-minutes did not fit | benches without logic drive T, CAL and RD; offset 52 short cycles; trim carries only in CI | .ci/run prints CPU time and a table by bench (doc/ci-budget.md) | 346 core-minutes for signoff run (full run): pending (ci_cpu) |
