@@ -34,20 +34,12 @@ COUNTS = 17  # counts 0..16, one cycle each
 NODES = ["inp", "inn", "rbl", "rblr", "sae", "pcb", "vddv", "trk", "vtn"]
 
 
-def edges(w, name, vdd, frac, counts=COUNTS):
+def edges(w, name, vdd, frac, edge="rise", counts=COUNTS):
+    """The counts crossings of name through frac of the supply, rising or falling."""
     t, v = w[name]
-    e = crossings(t, v, frac * vdd, "rise")
+    e = crossings(t, v, frac * vdd, edge)
     if len(e) != counts:
-        raise WaveformError(f"{len(e)} rising edges of {name} at {frac:g} of the supply, "
-                            f"expected {counts}")
-    return e
-
-
-def falls(w, name, vdd, frac, counts=COUNTS):
-    t, v = w[name]
-    e = crossings(t, v, frac * vdd, "fall")
-    if len(e) != counts:
-        raise WaveformError(f"{len(e)} falling edges of {name} at {frac:g} of the supply, "
+        raise WaveformError(f"{len(e)} {edge} edges of {name} at {frac:g} of the supply, "
                             f"expected {counts}")
     return e
 
@@ -69,7 +61,7 @@ def main():
         fig = figures(levels)
         t_sae = edges(w, "sae", vdd, 0.1)
         held = at(w, "inn", t_sae) - at(w, "inp", t_sae)
-        t_trk = falls(w, "trk", vdd, 0.5)
+        t_trk = edges(w, "trk", vdd, 0.5, "fall")
         bl = at(w, "rblr", t_trk) - at(w, "rbl", t_trk)
         t_pcb = edges(w, "pcb", vdd, 0.5)
         t_sae50 = edges(w, "sae", vdd, 0.5)

@@ -65,9 +65,10 @@ schematic (cells/*.sch) and hand-written level (spice/*.sp).
    window ends and the bitlines stand still. The window (PCB rising to RWL
    falling) is set by replica cells on a replica load, so a step per count
    tracks I_cell / C_BL over process, supply and temperature.
-5. A settling delay later (three long-L inverters, about 1.1 ns after the
-   trip at ss) TRK falls: the input switches open with INP and INN equal to
-   the still bitlines. SAE rises one inverter later; the latch resolves; the
+5. A settling delay later (three long-L inverters, about 0.75 ns after the
+   trip at ss) TRK falls: the input switches open on the still bitlines
+   (the held differential within 1 mV of the bitlines' near the tie, about
+   3 % short of it at count 16 at ss). SAE rises about 0.3 ns later; the latch resolves; the
    SR latch takes Y.
 6. CLK falls: the logic samples Y and only then changes T, CAL and RD, so
    they settle during precharge, a half period before the next SAE.
