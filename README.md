@@ -79,6 +79,7 @@ reasons; doc/ci-budget.md has the CPU time of CI.
 | hold_after_window (own) | 0 | 0 at tt, ss, ff, fs; sf stopped at 1.4 ns | all | schematic, full run (step) | pending |
 | pd_entry_undershoot (own): lowest node in power-down entry | >= -0.2 V | -0.040 to -0.047 V | all | schematic, full run (powerdown) | met |
 | wake_from_collapsed, pd_current_flat, pd_vddv_collapsed (own) | 50 mV, +-10 %, 50 mV | 0.9-2.3 mV; 0.001 % at ff; 0.04-0.13 mV | all | schematic, full run | met |
+| write_across_release, pd_decisions (own) | 0, 0 | 0, 0 at tt, ff, sf, fs; 7 read-back and 1 decision wrong at ss (Y late) | all | schematic, full run and powerdown at ss alone | pending |
 
 ## Use
 
