@@ -52,7 +52,10 @@ signoff/onecim.toml` of commit 738d6cd (2026-12-25); "wake runs" are `signoff
 sim signoff/onecim.toml wake` at each corner on the wake deck with its step
 pilot (commit after 738d6cd, doc/failures.md 44); "scratch" is a named deck
 run outside signoff. Rows not met stand in signoff/pending with their
-reasons; doc/ci-budget.md has the CPU time of CI.
+reasons; doc/ci-budget.md has the CPU time of CI (310.8 core-minutes in the
+CI run of commit 5b62065, .ci/run on a clean clone: make test exit non-zero,
+SIGNOFF FAIL only for write_across_release and pd_decisions at ss, which
+were then added to signoff/pending; every other failure was on that list).
 
 | row | limit | figure | corner | source, run | status |
 |---|---|---|---|---|---|

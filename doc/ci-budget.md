@@ -25,27 +25,26 @@ time from the `cpu_s = X` line that every deck prints at its end
 
 ## Measured
 
-From the full run of commit 738d6cd (`signoff run signoff/onecim.toml`, 8
-cores, schematic), by bench, from each run's `cpu_s` line where the deck
-printed one (tools/cpu_table.py); the offset, trim and sense decks of that
-commit did not print it yet, so their lines are estimates from the offset
-bench's own wall time a sample (eight at once on eight cores) and from
-single runs at one corner:
+The CI run of commit 5b62065 (`.ci/run` on a clean clone with an empty HOME,
+8 cores, 53 minutes): make test used 310.8 core-minutes; by bench, from each
+run's `cpu_s` line (printed by .ci/run, tools/cpu_table.py):
 
 | bench | runs | core-minutes | budget |
 |---|---|---|---|
-| mac | 10 | 72.1 | 40 |
-| column | 5 | about 80 (ss 39.7) | 30 |
-| powerdown | 5 | about 55 (ss ran past 20 minutes) | 20 |
-| offset | 200 | about 51 (median 14.6-15.6 s a sample) | 50 |
-| wake | 5 | 29.5 (with the step pilot, wake runs) | 10 |
-| trim | 5 | about 14 (about 170 s a corner) | 15 |
-| step | 5 | 12.4 | 10 |
-| energy | 1 | 1.6 | 2 |
-| sense | 2 | under 1 | 2 |
-| logic, flow | 1 each | a few | 13 |
-| all of signoff run | | 346 (user time of the run) | 200 |
+| column | 5 | 91.7 (ss alone about 40) | 30 |
+| mac | 10 | 64.1 (5 at 100 MHz, 5 at 200 MHz for the stretch row) | 40 |
+| powerdown | 5 | 53.8 | 20 |
+| offset | 200 | 48.3 | 50 |
+| wake | 5 | 23.9 (with the step pilot) | 10 |
+| trim | 5 | 14.0 | 15 |
+| step | 5 | 10.2 | 10 |
+| energy | 1 | 1.3 | 2 |
+| sense | 2 | 0.3 | 2 |
+| all decks | 238 | 307.6 | |
+| make test | | 310.8 | 200 |
 
-The figure stands in signoff/pending (ci_cpu). The largest lines are the
-whole-column benches with the logic in d_cosim (trtol = 1, doc/failures.md
-25) and the mac bench's 200 MHz runs (the stretch row decision_200mhz).
+On a 2-core machine that is about 155 minutes, over the 120-minute limit of
+a CI run: the figure stands in signoff/pending (ci_cpu). The largest lines
+are the whole-column benches with the logic in d_cosim, which runs with
+trtol = 1 (doc/failures.md 25), the column at ss alone about 40 minutes, and
+the mac bench's 200 MHz runs.

@@ -19,9 +19,9 @@ doc/design_review.rst has the R11-R15 entries in full.
 | R7 replica window capacitance not following the bitline's corner | replica stage node loaded by replica stacks, a MIM as the hold capacitors that load the bitlines, and wire | crossings run (step15 at ss with cap bcs and wcs), outside CI | not run yet: pending |
 | R8 power-down did not protect the write port | write-wordline gates on VDDV take VOK from a thick-oxide VDDV detector; an NMOS on PD clamps each WWLG | powerdown bench (checkerboard, WWL toggling in power-down, WWL held across the release, every row read back) | 0 bits lost at every corner that ran through (full run) |
 | R9 energy left out the wordline drivers and clock fan-out | minimum wordline driver leaf, sixteen of them for the reference rows too | energy bench (count 15 against 14, every row active); split in doc/energy.md | 0.974 pJ at tt against 0.4 pJ: pending (full run) |
-| R10 CI time of 200 offset samples | bisection of the input differential, 52 cycles of 5 ns a sample | offset bench prints its time a sample; .ci/run prints its CPU time | 14.6-15.6 s a sample (median by corner, full run): pending against 15 s |
+| R10 CI time of 200 offset samples | bisection of the input differential, 52 cycles of 5 ns a sample | offset bench prints its time a sample; .ci/run prints its CPU time | 14.5 s of CPU a sample on average (CI run of commit 5b62065) |
 | R11 a small held node cannot both absorb the kick and follow the bitline | wordlines close first, switches open a settling delay later; tail switch below the pair; 18.9 fF hold capacitors | step bench (held against bitline differential, own row held_differential); kick at ss (scratch) | 0.23-0.90 mV at tt, ff, fs, 6.16 mV at ss (pending); kick leaves 0.141 V of overdrive, differential part 0.32 mV (scratch) |
 | R12 a droop cap contradicted the step at ss | floor on the held level at count 16, VDDV sag and window start included | step bench (own rows level16_floor_ss, level16_over_vth) | 0.752 V at ss; 0.37-0.86 V over Vth at tt, ss, ff, fs; sf stopped (pending) (full run) |
 | R13 the amplifier's energy line below its floor | only the selected trim bits see the SAE edge | energy bench; doc/energy.md | amplifier 206 fJ at tt (scratch) against 80: pending with energy |
 | R14 VDDV sag against header leakage | 80/0.45 um thick-oxide header; thick-oxide stacked detector; gates off VDD | powerdown bench at ff; step bench (VDDV at the window's start) | 52.5 nA at ff; VDDV 1.044 V at the window's start at ss (full run) |
-| R15 200 core-minutes did not fit | benches without logic drive T, CAL and RD; offset 52 short cycles; trim carries only in CI | .ci/run prints CPU time and a table by bench (doc/ci-budget.md) | 346 core-minutes for signoff run (full run): pending (ci_cpu) |
+| R15 200 core-minutes did not fit | benches without logic drive T, CAL and RD; offset 52 short cycles; trim carries only in CI | .ci/run prints CPU time and a table by bench (doc/ci-budget.md) | 310.8 core-minutes for make test (CI run of commit 5b62065): pending (ci_cpu) |
