@@ -179,8 +179,11 @@ def wide_space(metal, rule, dbu, name):
     wide = metal.sized(-half).sized(half)
     if wide.is_empty():
         return []
-    # unshielded: the wide part lies on its own metal, which would shield it;
-    # a gap seen through a line also has a nearer gap that fails
+    # unshielded: the wide part lies on its own metal, which would hide every
+    # gap from it. A gap measured across a third line is below the space only
+    # where that line breaks the minimum width or space, except Metal1 at
+    # 0.6 um (0.18 + 0.16 + 0.18 um): a line beyond a short one beside a
+    # 10 um line may be counted there, which errs on the strict side.
     pairs = metal.separation_check(wide, um(space, dbu), False, db.Metrics.Projection,
                                    None, um(run, dbu) + 1, None, False)
     gaps = pairs.polygons().merged()
