@@ -10,6 +10,9 @@ export PDK_ROOT PDK
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CONFIG   := signoff/onecim.toml
 PYTHON   ?= python3
+# the Python with the klayout module (layout script, layout rule script)
+PYTHON_EXE ?= $(PYTHON)
+export PYTHON_EXE
 
 CELLS    := cim8t rwldrv precharge senseamp saedelay
 NETLISTS := $(CELLS:%=build/%.spice)
@@ -74,6 +77,8 @@ trim: build
 pydeps:
 	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || \
 	  $(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest
+	@$(PYTHON_EXE) -c "import klayout.db" 2>/dev/null || \
+	  $(PYTHON_EXE) -m pip install -q --disable-pip-version-check klayout
 
 # the crossings of the specification's ranges, outside CI (about 140
 # simulations, at most 8 at once); results recorded in doc/crossings.md
