@@ -37,16 +37,16 @@ wordlines open (WLEN, 32 wordlines, the stacks' kick) dips VDDV
 43 mV at ss, 47 tt, 51 ff; it is back to 1.043 V at the window's
 start at ss (scratch column deck, schematic). Its gate leakage
 (0.5 uA at ff 100 C) also lets VDDV collapse in power-down.} 460 -40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MPP1 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MPP1 l=0.13u w=9u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l9 sig_type=std_logic lab=RBL}
 C {lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=PCB}
 C {lab_pin.sym} 820 30 0 1 {name=l11 sig_type=std_logic lab=VDDV}
 C {lab_pin.sym} 820 0 0 1 {name=l12 sig_type=std_logic lab=VDDV}
-T {RBL precharge, 3 um: during the
-0.5 ns overlap it restores the read
-stacks' kick (about 0.15 V) and holds
-the stacks' current (scratch, ss)} 860 -40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPP2 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {RBL precharge, 9 um: in the 0.25 ns
+overlap it restores the read stacks'
+kick (about 0.13 V) and holds their
+current; 3 um took 0.5 ns (step, ss)} 860 -40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPP2 l=0.13u w=9u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l13 sig_type=std_logic lab=RBLR}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=PCB}
 C {lab_pin.sym} 1220 30 0 1 {name=l15 sig_type=std_logic lab=VDDV}
@@ -165,48 +165,48 @@ C {lab_pin.sym} 420 1170 0 1 {name=l97 sig_type=std_logic lab=G3}
 C {lab_pin.sym} 380 1200 0 0 {name=l98 sig_type=std_logic lab=G3B}
 C {lab_pin.sym} 420 1230 0 1 {name=l99 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 1200 0 1 {name=l100 sig_type=std_logic lab=VSS}
-T {Input switches: four equal transmission gates (n 0.5u, p 2u: the amplifier's 18.9 fF
-hold capacitors settle on the still bitlines within about 1 mV in the settle delay at ss; the PMOS
+T {Input switches: four equal transmission gates (n 1u, p 4u: the amplifier's 18.9 fF
+hold capacitors settle on the still bitlines within about 0.6 mV in the settle delay at ss; the PMOS
 carries the high levels, the NMOS the low ones). INP and INN each see two of them,
 the fourth (RBL->INN) held off as a dummy, so both inputs carry the same
 junctions and, when TRK falls, one closing gate each: the charge they inject is
 common mode.} 800 1280 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1200 0 0 {name=MNT1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1200 0 0 {name=MNT1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1170 0 1 {name=l101 sig_type=std_logic lab=RBL}
 C {lab_pin.sym} 780 1200 0 0 {name=l102 sig_type=std_logic lab=G1}
 C {lab_pin.sym} 820 1230 0 1 {name=l103 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 820 1200 0 1 {name=l104 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=MPT1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=MPT1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1170 0 1 {name=l105 sig_type=std_logic lab=RBL}
 C {lab_pin.sym} 1180 1200 0 0 {name=l106 sig_type=std_logic lab=G1B}
 C {lab_pin.sym} 1220 1230 0 1 {name=l107 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 1220 1200 0 1 {name=l108 sig_type=std_logic lab=VDDV}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1200 0 0 {name=MNT2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1200 0 0 {name=MNT2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 1170 0 1 {name=l109 sig_type=std_logic lab=RBLR}
 C {lab_pin.sym} 1580 1200 0 0 {name=l110 sig_type=std_logic lab=G2}
 C {lab_pin.sym} 1620 1230 0 1 {name=l111 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 1620 1200 0 1 {name=l112 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1200 0 0 {name=MPT2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1200 0 0 {name=MPT2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 1170 0 1 {name=l113 sig_type=std_logic lab=RBLR}
 C {lab_pin.sym} 1980 1200 0 0 {name=l114 sig_type=std_logic lab=G2B}
 C {lab_pin.sym} 2020 1230 0 1 {name=l115 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 2020 1200 0 1 {name=l116 sig_type=std_logic lab=VDDV}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1500 0 0 {name=MNT3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1500 0 0 {name=MNT3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1470 0 1 {name=l117 sig_type=std_logic lab=RBLR}
 C {lab_pin.sym} 780 1500 0 0 {name=l118 sig_type=std_logic lab=G3}
 C {lab_pin.sym} 820 1530 0 1 {name=l119 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 820 1500 0 1 {name=l120 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1500 0 0 {name=MPT3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1500 0 0 {name=MPT3 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1470 0 1 {name=l121 sig_type=std_logic lab=RBLR}
 C {lab_pin.sym} 1180 1500 0 0 {name=l122 sig_type=std_logic lab=G3B}
 C {lab_pin.sym} 1220 1530 0 1 {name=l123 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 1220 1500 0 1 {name=l124 sig_type=std_logic lab=VDDV}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1500 0 0 {name=MNT4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1500 0 0 {name=MNT4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 1470 0 1 {name=l125 sig_type=std_logic lab=RBL}
 C {lab_pin.sym} 1580 1500 0 0 {name=l126 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 1530 0 1 {name=l127 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 1620 1500 0 1 {name=l128 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1500 0 0 {name=MPT4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1500 0 0 {name=MPT4 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 1470 0 1 {name=l129 sig_type=std_logic lab=RBL}
 C {lab_pin.sym} 1980 1500 0 0 {name=l130 sig_type=std_logic lab=VDDV}
 C {lab_pin.sym} 2020 1530 0 1 {name=l131 sig_type=std_logic lab=INN}

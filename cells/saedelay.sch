@@ -14,32 +14,32 @@ inverter later. CLKD low: WLEN 0, PCB 0, TRK 1, SAE 0, S precharged.
 Step per count = I_cell*T/C_BL with T = C_S*(VDDV - V_trip)/(12*I_cell) plus the close path: a capacitance ratio times the supply.
 C_S is 12 replica drains, M9's drain, the detector's gate and the stage wire (C1); C_BL is Metal2, cell drains, precharge
 junctions, switches and the amplifier's gate: the same kinds on both sides.} -200 -1100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=M1 l=0.7u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=M1 l=0.45u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -570 0 0 {name=p1 sig_type=std_logic lab=D1}
 C {lab_pin.sym} -20 -600 0 0 {name=p2 sig_type=std_logic lab=CLKD}
 C {lab_pin.sym} 20 -630 0 0 {name=p3 sig_type=std_logic lab=VDDV}
 C {lab_pin.sym} 20 -600 2 0 {name=p4 sig_type=std_logic lab=VDDV}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -450 0 0 {name=M2 l=0.7u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -450 0 0 {name=M2 l=0.45u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -480 0 0 {name=p5 sig_type=std_logic lab=D1}
 C {lab_pin.sym} -20 -450 0 0 {name=p6 sig_type=std_logic lab=CLKD}
 C {lab_pin.sym} 20 -420 0 0 {name=p7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 -450 2 0 {name=p8 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -600 0 0 {name=M3 l=0.7u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -600 0 0 {name=M3 l=0.45u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -570 0 0 {name=p9 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 180 -600 0 0 {name=p10 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 220 -630 0 0 {name=p11 sig_type=std_logic lab=VDDV}
 C {lab_pin.sym} 220 -600 2 0 {name=p12 sig_type=std_logic lab=VDDV}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -450 0 0 {name=M4 l=0.7u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -450 0 0 {name=M4 l=0.45u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -480 0 0 {name=p13 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 180 -450 0 0 {name=p14 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 220 -420 0 0 {name=p15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 -450 2 0 {name=p16 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -600 0 0 {name=M5 l=0.7u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -600 0 0 {name=M5 l=0.45u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -570 0 0 {name=p17 sig_type=std_logic lab=D3}
 C {lab_pin.sym} 380 -600 0 0 {name=p18 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 420 -630 0 0 {name=p19 sig_type=std_logic lab=VDDV}
 C {lab_pin.sym} 420 -600 2 0 {name=p20 sig_type=std_logic lab=VDDV}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -450 0 0 {name=M6 l=0.7u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -450 0 0 {name=M6 l=0.45u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -480 0 0 {name=p21 sig_type=std_logic lab=D3}
 C {lab_pin.sym} 380 -450 0 0 {name=p22 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 420 -420 0 0 {name=p23 sig_type=std_logic lab=VSS}
@@ -55,11 +55,11 @@ C {lab_pin.sym} 580 -450 0 0 {name=p30 sig_type=std_logic lab=D3}
 C {lab_pin.sym} 620 -420 0 0 {name=p31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 -450 2 0 {name=p32 sig_type=std_logic lab=VSS}
 T {M1-M8: release delay CLKD -> REL, three inverters of
-L 0.7 and a minimum one to square the edge: RWL to PCB is
-about 0.5 ns at ss, 1.08 V, 0 C, as long as the read stacks'
-kick takes to be restored on the bitlines through the 3 um
-precharge (scratch column deck, schematic); L 0.5 released
-them 0.2 ns into the kick} 0 -380 0 0 0.2 0.2 {}
+L 0.45 and a minimum one to square the edge: RWL to PCB is
+about 0.25 ns at ss, 1.08 V, 0 C, as long as the read stacks'
+kick takes to be restored on the bitlines through the 9 um
+precharge (step bench, ss, scratch; schematic). L 0.7 with a
+3 um precharge put SAE 3.1 ns after CLK, too late for Y} 0 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -600 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -570 0 0 {name=p33 sig_type=std_logic lab=S}
 C {lab_pin.sym} 880 -600 0 0 {name=p34 sig_type=std_logic lab=PCB}
@@ -158,15 +158,15 @@ RWL) and MRI (W 0.15 L 10, gate VDDV), with the cell's junction areas.
 Eight in parallel average their mismatch and keep the S ramp short against
 the bitline window (four gave 1.55 ns and 36 mV a step at ss with the
 earlier 3.7 fF; scratch column deck, schematic)} 900 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1700 -420 0 0 {name=C1 model=cap_cmim w=1.7e-6 l=1.7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1700 -420 0 0 {name=C1 model=cap_cmim w=1.8e-6 l=1.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1700 -450 0 0 {name=p85 sig_type=std_logic lab=S}
 C {lab_pin.sym} 1700 -390 0 0 {name=p86 sig_type=std_logic lab=VSS}
-T {C1: MIM stage capacitor 1.7 x 1.7 um (about 4.5 fF) with the
+T {C1: MIM stage capacitor 1.8 x 1.8 um (about 5 fF) with the
 the eight stacks' drains, M9 and the detector (about 4 fF) and
-1.5 um of wire; MIM as the amplifier's hold capacitors, which now
+1.5 um of wire; MIM as the amplifier's hold capacitors, which
 load the bitlines during the window (R7). Sets the window: step
-20.8 mV at count 15, 754 mV at count 16 at the amplifier input
-(step bench, ss, with a plain 4.5 fF; schematic)} 1740 -440 0 0 0.2 0.2 {}
+22.1 mV at count 15, 761 mV at count 16 at the amplifier input
+(step bench, ss, scratch; schematic)} 1740 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -600 0 0 {name=M22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -570 0 0 {name=p87 sig_type=std_logic lab=DONE}
 C {lab_pin.sym} 1980 -600 0 0 {name=p88 sig_type=std_logic lab=S}
