@@ -58,18 +58,19 @@ schematic (cells/*.sch) and hand-written level (spice/*.sp).
    both bitlines, so the stacks' turn-on kick is restored before the window
    starts.
 3. PCB rises (CLKD through the replica chain's release path in saedelay,
-   about 0.5 ns after the wordlines at ss): the precharge lets go and the
-   window starts; the same edge releases the replica node S.
+   about 0.25 ns after the wordlines at ss, the time the 9 um precharge
+   takes to restore the stacks' kick): the precharge lets go and the window
+   starts; the same edge releases the replica node S.
 4. The replica stacks discharge S; when S trips the detector, WLEN falls and
    every wordline closes (main and reference rows through equal drivers): the
    window ends and the bitlines stand still. The window (PCB rising to RWL
    falling) is set by replica cells on a replica load, so a step per count
    tracks I_cell / C_BL over process, supply and temperature.
-5. A settling delay later (three long-L inverters, about 0.75 ns after the
+5. A settling delay later (three long-L inverters, about 0.8 ns after the
    trip at ss) TRK falls: the input switches open on the still bitlines
-   (the held differential within 1 mV of the bitlines' near the tie, about
-   3 % short of it at count 16 at ss). SAE rises about 0.3 ns later; the latch resolves; the
-   SR latch takes Y.
+   (the held differential within 0.7 mV of the bitlines' at every count and
+   corner). SAE rises about 0.3 ns later, 2.7 ns after CLK at ss; the latch
+   resolves; the SR latch takes Y about 3.6-3.7 ns after CLK rises at ss.
 6. CLK falls: the logic samples Y and only then changes T, CAL and RD, so
    they settle during precharge, a half period before the next SAE.
 

@@ -325,3 +325,22 @@ all are schematic-level (no layout is drawn yet).
     and the larger amplifier (doc/energy.md). The large cut left is a shorter
     cell (the 10 um read device folded), which shrinks the bitline, WLEN and
     driver-column wires together.
+48. **Decision at ss (decision, y_settled), attempt 2: met on the
+    schematic.** Read on the waveforms (a scratch copy of the step deck at
+    ss saving the chain's nodes): CLK to RWL 0.61 ns; RWL to PCB 0.55 ns,
+    the overlap in which the 3 um precharge restores the stacks' kick
+    (about 0.13 V); window to the replica's trip 0.59; trip to TRK 0.83; TRK
+    to SAE 0.28; SAE to the tail 0.25; tail to Y 0.6-0.7 ns. A release chain
+    of L 0.5 or 0.4 alone started the window on bitlines still about 0.1 V
+    down and apart (level at count 16 0.68 and 0.64 V, held differential off
+    by 32 and 86 mV): the overlap is set by the precharge's recovery, not by
+    the chain. Fix: precharge PMOS 9 um with the release chain at L 0.45
+    (overlap 0.26 ns), input switches n 1u / p 4u (held differential within
+    0.63 mV at ss), stage capacitor 1.8 um. Step bench (signoff sim, each
+    corner): step15 22.08 mV at ss (21.24 tt), held differential 0.20-0.67 mV,
+    level at count 16 0.761 V at ss, every row of the bench met at every
+    corner, and the sf run no longer stops. mac at ss: 0 wrong decisions; Y's
+    edges come 3.56-3.72 ns after CLK rises, 0.26 ns before the late sample.
+    The six late decisions that run printed were Y = 0 reads a fraction of a
+    millivolt below ground, which the check loop took for a failed measure
+    (the loop now counts only its -1 sentinel as failed).
