@@ -43,14 +43,18 @@ C {lab_pin.sym} 420 -30 0 1 {name=l5 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 420 30 0 1 {name=l7 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 420 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MT l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MT l=0.26u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l9 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=SAEI}
 C {lab_pin.sym} 820 30 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
 T {tail switch, shared by both halves: its own mismatch is
 common mode. 4u: the tail sets the pair's current; wider
-only loads SAEI (energy) for little speed.} 860 -60 0 0 0.15 0.15 {}
+only loads SAEI (energy) for little speed. L 0.26: at ff
+the input level is high and L 0.13 let the pair's drains
+fall before it had gained over the latch NMOS (residual
+up to 15.5 mV; 5.5 mV with L 0.26, offset bench, ff, 40
+samples; sense delay +0.03 ns at ss; schematic)} 860 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MN5 l=0.5u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l13 sig_type=std_logic lab=OP}
 C {lab_pin.sym} -20 300 0 0 {name=l14 sig_type=std_logic lab=ON}

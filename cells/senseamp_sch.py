@@ -91,11 +91,15 @@ untrimmed sigma 9.2, 8.1, 5.9 mV at 4u, 8u, 16u). L 0.26u halves the
 2 nm sigma of L against minimum length.""")
 mos("n", "MN2", 400, 0, "DN", "INN", "TAIL", "VSS", wp, f"{PAIR_L:g}u", ngp)
 TAIL_W = os.environ.get("SA_TAIL_W", "4u")
-TAIL_L = os.environ.get("SA_TAIL_L", "0.13u")
+TAIL_L = os.environ.get("SA_TAIL_L", "0.26u")
 mos("n", "MT", 800, 0, "TAIL", "SAEI", "VSS", "VSS", TAIL_W, TAIL_L, 2)
 text(860, -60, """tail switch, shared by both halves: its own mismatch is
 common mode. 4u: the tail sets the pair's current; wider
-only loads SAEI (energy) for little speed.""")
+only loads SAEI (energy) for little speed. L 0.26: at ff
+the input level is high and L 0.13 let the pair's drains
+fall before it had gained over the latch NMOS (residual
+up to 15.5 mV; 5.5 mV with L 0.26, offset bench, ff, 40
+samples; sense delay +0.03 ns at ss; schematic)""")
 
 # ------------------------------------------------------------ latch
 LN_W = os.environ.get("SA_LN_W", "3u")
