@@ -344,3 +344,15 @@ all are schematic-level (no layout is drawn yet).
     The six late decisions that run printed were Y = 0 reads a fraction of a
     millivolt below ground, which the check loop took for a failed measure
     (the loop now counts only its -1 sentinel as failed).
+49. **Sense offset at ff (offset_residual), attempt 3: met on the
+    schematic.** At ff (1.32 V, 100 C) the threshold-2 level puts the pair's
+    gates near VDD; with a tail of L 0.13 the pair's drains fell before the
+    pair had gained over the latch NMOS, so the offset there outgrew the
+    trim (two of 40 samples at the end of the search, 15.5 mV; offset bench,
+    ff, 40 samples, with the 9 um precharge). Read on those two samples in
+    scratch copies of their decks: tail L 0.26 left them at -3.5 and -2.5 mV,
+    L 0.5 at -3.5 and -1.5 mV. L 0.26 was taken (sense bench at ss: 1.013 ns,
+    +0.03 ns, against 1.094 ns with L 0.5). Offset bench, 40 samples a
+    corner (signoff sim): residual at most 4.5 (tt), 2.5 (ss), 5.5 (ff),
+    2.5 (sf) and 2.5 mV (fs); untrimmed sigma 6.29, 3.92, 14.0, 4.15 and
+    6.16 mV; trim_range met at every corner.
