@@ -72,6 +72,86 @@ DEVICES = {
     },
 }
 
+DEVICES["senseamp"] = {
+    # input pair, common centroid: each drawn as 4 units of 2 fingers
+    "MN1": ("nmos", 16, 0.26, 8, "DP INP TAIL VSS"),
+    "MN2": ("nmos", 16, 0.26, 8, "DN INN TAIL VSS"),
+    # tail switch, drawn as 2 mirrored halves
+    "MT": ("nmos", 4, 0.13, 2, "TAIL SAEI VSS VSS"),
+    # latch
+    "MN5": ("nmos", 3, 0.5, 1, "OP ON DP VSS"),
+    "MN6": ("nmos", 3, 0.5, 1, "ON OP DN VSS"),
+    "MP1": ("pmos", 2, 0.13, 1, "OP ON VDDV VDDV"),
+    "MP2": ("pmos", 2, 0.13, 1, "ON OP VDDV VDDV"),
+    # resets while SAE = 0
+    "MP3": ("pmos", 0.5, 0.13, 1, "OP SAEI VDDV VDDV"),
+    "MP4": ("pmos", 0.5, 0.13, 1, "ON SAEI VDDV VDDV"),
+    "MP5": ("pmos", 0.5, 0.13, 1, "DP SAEI VDDV VDDV"),
+    "MP6": ("pmos", 0.5, 0.13, 1, "DN SAEI VDDV VDDV"),
+    # output inverters on equal loads
+    "MPI1": ("pmos", 0.6, 0.13, 1, "OPB OP VDDV VDDV"),
+    "MNI1": ("nmos", 0.3, 0.13, 1, "OPB OP VSS VSS"),
+    "MPI2": ("pmos", 0.6, 0.13, 1, "ONB ON VDDV VDDV"),
+    "MNI2": ("nmos", 0.3, 0.13, 1, "ONB ON VSS VSS"),
+    # SR latch
+    "MP7": ("pmos", 1.2, 0.13, 1, "NA1 OPB VDDV VDDV"),
+    "MP8": ("pmos", 1.2, 0.13, 1, "Q QB NA1 VDDV"),
+    "MN7": ("nmos", 0.4, 0.13, 1, "Q OPB VSS VSS"),
+    "MN8": ("nmos", 0.4, 0.13, 1, "Q QB VSS VSS"),
+    "MP9": ("pmos", 1.2, 0.13, 1, "NB1 ONB VDDV VDDV"),
+    "MP10": ("pmos", 1.2, 0.13, 1, "QB Q NB1 VDDV"),
+    "MN9": ("nmos", 0.4, 0.13, 1, "QB ONB VSS VSS"),
+    "MN10": ("nmos", 0.4, 0.13, 1, "QB Q VSS VSS"),
+    # Y driver and its equal load
+    "MP11": ("pmos", 1.2, 0.13, 1, "Y QB VDDV VDDV"),
+    "MN11": ("nmos", 0.6, 0.13, 1, "Y QB VSS VSS"),
+    "MP12": ("pmos", 1.2, 0.13, 1, "YD Q VDDV VDDV"),
+    "MN12": ("nmos", 0.6, 0.13, 1, "YD Q VSS VSS"),
+    # SAE buffer chain
+    "MPB1": ("pmos", 1, 0.13, 1, "SAEB SAE VDDV VDDV"),
+    "MNB1": ("nmos", 0.5, 0.13, 1, "SAEB SAE VSS VSS"),
+    "MPB2": ("pmos", 1, 0.13, 1, "SAEX SAEB VDDV VDDV"),
+    "MNB2": ("nmos", 0.5, 0.13, 1, "SAEX SAEB VSS VSS"),
+    "MPB3": ("pmos", 1, 0.13, 1, "SAEY SAEX VDDV VDDV"),
+    "MNB3": ("nmos", 0.5, 0.13, 1, "SAEY SAEX VSS VSS"),
+    "MPB4": ("pmos", 3, 0.13, 2, "SAEI SAEY VDDV VDDV"),
+    "MNB4": ("nmos", 1.5, 0.13, 2, "SAEI SAEY VSS VSS"),
+    # trim: hold caps' reset, the side switch on T7
+    "MRP": ("nmos", 0.15, 0.13, 1, "XP SAEB VSS VSS"),
+    "MRN": ("nmos", 0.15, 0.13, 1, "XN SAEB VSS VSS"),
+    "MPT7": ("pmos", 0.3, 0.13, 1, "T7B T7 VDDV VDDV"),
+    "MNT7": ("nmos", 0.15, 0.13, 1, "T7B T7 VSS VSS"),
+    "MSPT": ("nmos", 1, 0.13, 1, "XT T7 XP VSS"),
+    "MSNT": ("nmos", 1, 0.13, 1, "XT T7B XN VSS"),
+    "MSPD": ("nmos", 1, 0.13, 1, "XD T7B XP VSS"),
+    "MSND": ("nmos", 1, 0.13, 1, "XD T7 XN VSS"),
+    # trim units (MOS capacitors, one finger 0.15/0.13 each; m = units)
+    "MCD": ("nmos", 0.15, 0.13, 1, "VSS XD VSS VSS", 128),
+    "MCU": ("nmos", 0.15, 0.13, 1, "SAE XT SAE VSS", 1),
+    "ME0": ("nmos", 0.15, 0.13, 1, "D0 VSS D0 VSS", 3),
+    "ME1": ("nmos", 0.15, 0.13, 1, "D1 VSS D1 VSS", 2),
+}
+# per trim bit k: T inverter, pass gate SAE -> Dk, Dk's pull-down, 2^k units
+for _k, _wg in enumerate([0.15, 0.15, 0.15, 0.3, 0.6, 1.2, 2.4]):
+    DEVICES["senseamp"].update({
+        "MPT%d" % _k: ("pmos", 0.3, 0.13, 1, "T%dB T%d VDDV VDDV" % (_k, _k)),
+        "MNT%d" % _k: ("nmos", 0.15, 0.13, 1, "T%dB T%d VSS VSS" % (_k, _k)),
+        "MNG%d" % _k: ("nmos", _wg, 0.13, 1, "D%d T%d SAE VSS" % (_k, _k)),
+        "MPG%d" % _k: ("pmos", 2 * _wg, 0.13, 1, "D%d T%dB SAE VDDV" % (_k, _k)),
+        "MD%d" % _k: ("nmos", _wg, 0.13, 1, "D%d T%dB VSS VSS" % (_k, _k)),
+        "MC%d" % _k: ("nmos", 0.15, 0.13, 1, "D%d XT D%d VSS" % (_k, _k), 2 ** _k),
+    })
+
+# devices drawn as several equal parallel units (LVS merges them back)
+UNITS = {"MN1": 4, "MN2": 4, "MT": 2}
+
+# hold and trim capacitors (MIM), w = l in um; top plate first
+CAPS = {
+    "CHP": (3.5, "INP VSS"), "CHN": (3.5, "INN VSS"),
+    "CSP": (3.2, "INP XP"), "CSN": (3.2, "INN XN"),
+    "CFP": (5.5, "XP VSS"), "CFN": (5.5, "XN VSS"),
+}
+
 PORTS = {
     "precharge": "RBL RBLR PCB CAL TRK PD INP INN VDD VDDV VSS",
     "senseamp": "INP INN SAE T0 T1 T2 T3 T4 T5 T6 T7 Y VDDV VSS",
@@ -141,6 +221,7 @@ class Block:
 
     def sq(self, layer, x, y, a, b=None):
         b = a if b is None else b
+        x, y = um(x) / 1000.0, um(y) / 1000.0
         self.box(layer, x - a / 2, y - b / 2, x + a / 2, y + b / 2)
 
     def via(self, n, x, y, lo_h=PAD, hi_h=PAD):
@@ -188,7 +269,7 @@ class Block:
     def place(self, name, x, y, mirror=False, cell=None):
         """Place device NAME with its active's lower left corner at local
         (0, 0) put at x, y; NMOS bring their pins up, PMOS down."""
-        model, w, l, ng, nets = DEVICES[cell or self.name][name]
+        model, w, l, ng, nets = unit_of(cell or self.name, name)
         pc, geo = self.pcell(model, w, l, ng)
         up = model.startswith("nmos")
         t = pya.Trans(pya.Trans.M90 if mirror else pya.Trans.R0, um(x), um(y))
@@ -305,6 +386,19 @@ class Block:
         return y + 0.5
 
 
+def unit_of(cell, name):
+    """Size and nets of a drawn device: NAME, NAME#i (one of UNITS[NAME]
+    equal parts) or DUM#NAME#i (a dummy of NAME's unit, every terminal on
+    VSS)."""
+    if name.startswith("DUM#"):
+        model, w, l, ng, nets = unit_of(cell, name[4:])
+        return model, w, l, ng, "VSS VSS VSS VSS"
+    base = name.split("#")[0]
+    model, w, l, ng, nets = DEVICES[cell][base][:5]
+    k = UNITS.get(base, 1) if "#" in name else 1
+    return model, w / k, l, ng // k, nets
+
+
 # ---- schematic check ----
 
 def read_schematic(path):
@@ -339,15 +433,23 @@ def check_table(cell, root):
     bad = []
     for n, (model, w, l, ng, m, nets) in sch.items():
         if model.startswith("cap_"):
+            c = CAPS.get(n)
+            if c is None or (round(c[0], 4), c[1].split()) != (round(w, 4), nets) \
+                    or round(w, 4) != round(l, 4) or m != 1:
+                bad.append("%s: table %s, schematic %s" % (n, c, sch[n]))
             continue
         if n not in tab:
             bad.append("%s in the schematic, not in the table" % n)
             continue
-        tm, tw, tl, tng, tnets = tab[n]
-        if (MODEL[tm], round(tw, 4), round(tl, 4), tng, tnets.split()) != \
-                (model, round(w, 4), round(l, 4), ng, nets):
+        tm, tw, tl, tng, tnets = tab[n][:5]
+        tmult = tab[n][5] if len(tab[n]) > 5 else 1
+        if (MODEL[tm], round(tw, 4), round(tl, 4), tng, tnets.split(), tmult) != \
+                (model, round(w, 4), round(l, 4), ng, nets, m):
             bad.append("%s: table %s, schematic %s" % (n, tab[n], sch[n]))
     for n in tab:
+        if n not in sch:
+            bad.append("%s in the table, not in the schematic" % n)
+    for n in CAPS if cell == "senseamp" else ():
         if n not in sch:
             bad.append("%s in the table, not in the schematic" % n)
     if bad:
@@ -361,7 +463,7 @@ def place_row_left(b, names, x_right, y):
     """Place devices leftwards from x_right, outer shapes GAP apart."""
     x = x_right
     for n in names:
-        pc, geo = b.pcell(*DEVICES[b.name][n][:4])
+        pc, geo = b.pcell(*unit_of(b.name, n)[:4])
         x0 = x - (geo["xmax"] - geo["xmin"])
         b.place(n, x0 - geo["xmin"], y)
         x = x0 - GAP
@@ -373,7 +475,7 @@ def place_mirrored(b, pairs, x_start, y):
     right one's mirror image about x = 0."""
     x = x_start
     for right, left in pairs:
-        pc, geo = b.pcell(*DEVICES[b.name][right][:4])
+        pc, geo = b.pcell(*unit_of(b.name, right)[:4])
         d = b.place(right, x - geo["xmin"], y)
         b.place(left, -d.x, y, mirror=True)
         x = d.span()[1] + GAP
@@ -504,6 +606,264 @@ def draw_decap(b, name, x, y, rail_bottom):
     b.decap_gate_x1 = p1 - 0.02
 
 
+# ---- sense amplifier ----
+
+def place_row_right(b, names, x_left, y):
+    """Place devices rightwards from x_left, outer shapes GAP apart."""
+    x = x_left
+    for n in names:
+        pc, geo = b.pcell(*unit_of(b.name, n)[:4])
+        d = b.place(n, x - geo["xmin"], y)
+        x = d.span()[1] + GAP
+    return x - GAP
+
+
+TRIM_PITCH = 1.10   # unit to unit: Act.b 0.21 between the 0.87 um units
+# lanes of a trim row (Metal2, y from the row's active bottom): the gate's,
+# then one for each piece of the row's terminal bus, right piece first
+LANE_G = 0.70
+LANES = [-0.53, 0.15, -1.20, -1.85, -2.50]
+
+
+def trim_rows():
+    """Rows of 16 units, bottom to top: a dummy row at each end, rows of XT
+    units (bit k = 2^k units) each followed by a row of XD units (the dummy
+    side, 128 units), and the load-equalising units of bits 0 and 1 with
+    the rest of their row dummies. (gate net, [(terminal net, units)])."""
+    xt = [[("D6", 16)], [("D6", 16)], [("D6", 16)], [("D6", 16)],
+          [("D5", 16)], [("D5", 16)], [("D4", 16)],
+          [("D3", 8), ("D2", 4), ("D1", 2), ("D0", 1), ("SAE", 1)]]
+    rows = [("VSS", [("VSS", 16)])]
+    for r in xt:
+        rows.append(("XT", r))
+        rows.append(("XD", [("VSS", 16)]))
+    rows.append(("VSS", [("D0", 3), ("D1", 2), ("VSS", 11)]))
+    rows.append(("VSS", [("VSS", 16)]))
+    return rows
+
+
+def check_trim(rows):
+    """The array holds every trim unit of the table, no more."""
+    want = {}
+    for n, t in DEVICES["senseamp"].items():
+        if len(t) > 5:
+            dn, gn, sn = t[4].split()[:3]
+            want[(gn, dn)] = want.get((gn, dn), 0) + t[5]
+    got = {}
+    for g, segs in rows[1:-1]:
+        for net, k in segs:
+            if (g, net) == ("VSS", "VSS"):
+                continue
+            got[(g, net)] = got.get((g, net), 0) + k
+    if got != want:
+        raise SystemExit("trim array %s differs from the table %s" % (got, want))
+
+
+def draw_trim(b, x0, y0):
+    """The trim's unit array from x0, y0 upwards. Returns the lanes'
+    (net, x, y) ends and the array's box."""
+    pc, g = b.pcell("nmos", 0.15, 0.13, 1)
+    rows = trim_rows()
+    check_trim(rows)
+    ends = []
+    y = y0
+    ncol = 16
+    xg = x0 + ncol * TRIM_PITCH + 0.3      # the rows' gate contacts
+    for gate, segs in rows:
+        lanes = LANES[:len(segs)]
+        y += -min(lanes) + 0.17
+        # units
+        i = 0
+        for si, (net, k) in enumerate(segs):
+            xa = x0 + i * TRIM_PITCH
+            for j in range(k):
+                x = x0 + (i + j) * TRIM_PITCH
+                b.cell.insert(pya.CellInstArray(pc.cell_index(), pya.Trans(um(x), um(y))))
+                p0, p1 = x + g["polys"][0][0], x + g["polys"][0][1]
+                b.box("GatPoly", p0, y + 0.3, p1, y + 0.60)
+                for cx in g["cols"]:
+                    b.box("Metal1", x + cx - 0.08, y - 0.5, x + cx + 0.08, y + 0.1)
+            xb = x0 + (i + k - 1) * TRIM_PITCH
+            b.box("Metal1", xa + 0.07, y - 0.66, xb + 0.80, y - 0.40)
+            # this piece's lane: right piece on the bus's own lane
+            lane = lanes[len(segs) - 1 - si]
+            xv = xb + g["cols"][-1]
+            if lane >= LANES[0]:
+                b.sq("Metal1", xv, y + lane, PAD, PAD)
+            else:
+                b.box("Metal1", xv - 0.08, y + lane, xv + 0.08, y - 0.53)
+                b.sq("Metal1", xv, y + lane, PAD, 0.32)
+            b.sq("Via1", xv, y + lane, VIA)
+            b.sq("Metal2", xv, y + lane, PAD, PAD)
+            ends.append((net, xv, y + lane))
+            i += k
+        # gate bus in poly and its contact beyond the last unit
+        b.box("GatPoly", x0 + g["polys"][0][0], y + 0.55, xg + 0.15, y + 0.85)
+        b.sq("Cont", xg, y + LANE_G, 0.16)
+        b.sq("Metal1", xg, y + LANE_G, PAD, 0.32)
+        b.sq("Via1", xg, y + LANE_G, VIA)
+        b.sq("Metal2", xg, y + LANE_G, PAD, PAD)
+        ends.append((gate, xg, y + LANE_G))
+        y += 0.85 + 0.35
+    return ends, (x0, y0, xg + 0.3, y)
+
+
+def draw_cap(b, name, x, y, mirror, spines):
+    """A MIM capacitor whose Metal5 plate has its lower left corner at x, y
+    (lower right with mirror). The bottom plate goes out sideways on Metal5
+    to its spine; the top plate on TopMetal1 (TM1.a 1.64 um) to a Metal5
+    island on its spine through TopVia1; both land on the Metal4 spine
+    through Via4."""
+    a, nets = CAPS[name]
+    top, bot = nets.split()
+    pc = b.ly.create_cell("cmim", "SG13_dev", {"w": "%gu" % a, "l": "%gu" % a})
+    s = a + 1.2
+    xl = x - s if mirror else x
+    b.cell.insert(pya.CellInstArray(pc.cell_index(), pya.Trans(um(xl + 0.6), um(y + 0.6))))
+    xs = spines[bot]
+    if mirror:
+        b.box("Metal5", xl + s - 0.5, y + 0.3, xs + PAD / 2, y + 1.3)
+    else:
+        b.box("Metal5", xs - PAD / 2, y + 0.3, xl + 0.5, y + 1.3)
+    b.sq("Via4", xs, y + 0.8, VIA)
+    xt = spines[top]
+    yt = y + s - 1.4
+    xc = xl + s / 2
+    if mirror:
+        b.box("TopMetal1", xc, yt - 0.82, xt + 0.63, yt + 0.82)
+    else:
+        b.box("TopMetal1", xt - 0.63, yt - 0.82, xc, yt + 0.82)
+    b.sq("TopVia1", xt, yt, 0.42)
+    b.sq("Metal5", xt, yt, 0.62)
+    b.sq("Via4", xt, yt, VIA)
+    return [(bot, xs, y + 0.8), (top, xt, yt)]
+
+
+def draw_senseamp(ly):
+    b = Block(ly, "senseamp")
+    # NMOS row. Input pair about x = 0: D A B B A | A B B A D (A: MN1, B:
+    # MN2, D: dummy), each half the other's mirror image; then the latch
+    # NMOS, the tail's halves, the resets of XP/XN and the side switches,
+    # mirrored likewise.
+    core_n = [("MN1#1", "MN1#2"), ("MN2#1", "MN2#2"), ("MN2#3", "MN2#4"),
+              ("MN1#3", "MN1#4"), ("DUM#MN1#5", "DUM#MN1#6"), ("MN6", "MN5"),
+              ("MT#1", "MT#2"), ("MRN", "MRP"), ("MSNT", "MSPT"), ("MSND", "MSPD")]
+    xr = place_mirrored(b, core_n, GAP / 2, 0)
+    right_n = ["MNI2", "MNI1", "MN9", "MN10", "MN7", "MN8", "MN11", "MN12", "MNT7"]
+    for k in range(7):
+        right_n += ["MNT%d" % k, "MNG%d" % k, "MD%d" % k]
+    xnr = place_row_right(b, right_n, xr + GAP, 0)
+    left_n = ["MNB4", "MNB3", "MNB2", "MNB1"]
+    xnl = place_row_left(b, left_n, -xr - GAP, 0)
+    nmos = list(b.devs)
+    n_top = max(b.devs[n].geo["at"] for n in nmos) + 0.46
+
+    order = ["VSS", "TAIL", "DP", "DN", "SAEI", "SAEB", "SAEX", "SAEY", "SAE",
+             "OP", "ON", "OPB", "ONB", "NA1", "NB1", "Q", "QB", "Y", "YD",
+             "XP", "XN", "XT", "XD", "T7", "T7B"]
+    for k in range(7):
+        order += ["T%d" % k, "T%dB" % k, "D%d" % k]
+    order += ["INP", "INN", "VDDV"]
+    c_top = b.set_tracks(order, n_top + 0.4)
+
+    # PMOS row: the latch PMOS and resets mirrored about x = 0
+    yp = c_top + POWER_S + 0.53
+    core_p = [("MP2", "MP1"), ("MP4", "MP3"), ("MP6", "MP5")]
+    xr = place_mirrored(b, core_p, GAP / 2, yp)
+    right_p = ["MPI2", "MPI1", "MP9", "MP10", "MP7", "MP8", "MP11", "MP12", "MPT7"]
+    for k in range(7):
+        right_p += ["MPT%d" % k, "MPG%d" % k]
+    xpr = place_row_right(b, right_p, xr + GAP, yp)
+    left_p = ["MPB4", "MPB3", "MPB2", "MPB1"]
+    xpl = place_row_left(b, left_p, -xr - GAP, yp)
+    pmos = [n for n in b.devs if n not in nmos]
+    b.wire_devices(nmos + pmos)
+    # one pSD over the row: the mirrored pair's inner edges are closer
+    # than pSD.b
+    px0 = min(b.devs[n].tx(b.devs[n].geo["al"]) for n in pmos) - 0.18
+    px1 = max(b.devs[n].tx(b.devs[n].geo["ar"]) for n in pmos) + 0.18
+    b.box("pSD", px0, yp - 0.3, px1,
+          yp + max(b.devs[n].geo["at"] for n in pmos) + 0.3)
+
+    # well and ties of the PMOS row
+    p_top = yp + max(b.devs[n].geo["at"] for n in pmos)
+    x0 = min(b.devs[n].span()[0] for n in pmos) - 0.31 - 1.2
+    x1 = max(b.devs[n].span()[1] for n in pmos) + 0.31
+    yt = p_top + 0.7
+    rail_v = b.ntap_rail(x0 + 0.24, x1 - 0.24, yt)
+    b.box("NWell", x0, yp - 0.31, x1, yt + 1.0 + 0.24)
+    # substrate ties under the NMOS row
+    xmin = min(min(d.span()[0] for d in b.devs.values()), x0) - 1.5
+    xband = max(x1, xnr)
+    rail_s = b.ptap_rail(xmin + 0.3, xband, -1.38)
+
+    # trim array right of the band, above the channel, spines on both sides
+    left_sp = ["VSS", "XP", "INP"]               # outwards (leftwards)
+    right_sp = ["VSS", "XN", "INN", "XT", "XD", "SAE"] + ["D%d" % k for k in range(7)]
+    xa0 = xband + 1.5 + len(left_sp) * 0.65 + 1.0
+    ya0 = c_top + 1.0
+    ends, (ax0, ay0, ax1, ay1) = draw_trim(b, xa0, ya0)
+    spl = {n: ax0 - 1.0 - i * 0.65 for i, n in enumerate(left_sp)}
+    spr = {n: ax1 + 1.0 + i * 0.65 for i, n in enumerate(right_sp)}
+    # substrate ties at both sides of the array
+    for xs in (ax0 - 1.2, ax1 + 0.3):
+        pc = b.ly.create_cell("ptap1", "SG13_dev",
+                              {"w": "0.78u", "l": "%gu" % (um(ay1 - ay0) / 1000.0)})
+        b.cell.insert(pya.CellInstArray(pc.cell_index(), pya.Trans(um(xs), um(ay0))))
+    # lanes to the right spines
+    for net, x, y in ends:
+        xs = spr[net]
+        b.box("Metal2", x, y - PAD / 2, xs + PAD / 2, y + PAD / 2)
+        b.via(2, xs, y, hi_h=0.38)
+        b.sq("Metal3", xs, y, 0.38)
+        b.sq("Via3", xs, y, VIA)
+        b.sq("Metal4", xs, y, PAD)
+    # ties to VSS: the lowest dummy row's bus reaches both tie strips
+    yb = ay0 + 0.675
+    b.box("Metal1", ax0 - 1.0, yb - 0.66, ax1 + 0.7, yb - 0.40)
+
+    # hold and trim capacitors over the array: P side on the left, N side
+    # its mirror image on the right
+    caps_y = ay0 + 0.5
+    cap_ends = []
+    y = caps_y
+    for pn in (("CFP", "CFN"), ("CSP", "CSN"), ("CHP", "CHN")):
+        a = CAPS[pn[0]][0]
+        cap_ends += draw_cap(b, pn[0], ax0 + 0.3, y, False, spl)
+        cap_ends += draw_cap(b, pn[1], ax1 - 0.3, y, True, spr)
+        y += a + 1.2 + 1.0
+    top_y = max(ay1, y)
+
+    # spines: Metal4 from their track to their highest connection
+    for sp in (spl, spr):
+        for net, xs in sp.items():
+            ys = [yy for n, xx, yy in cap_ends if n == net and abs(xx - xs) < 1e-6]
+            if sp is spr:
+                ys += [yy for n, xx, yy in ends if n == net]
+            ty = b.tracks[net][0]
+            b.box("Metal4", xs - 0.15, ty, xs + 0.15, max(ys + [ty + 1]) + PAD / 2)
+            b.via(3, xs, ty)
+            b.tracks[net][2].append(xs)
+
+    # rails to tracks at the left margin
+    xm = xmin + 0.7
+    b.tracks["VSS"][2].append(xm)
+    b.via(1, xm, rail_s)
+    b.box("Metal2", xm - PAD / 2, rail_s, xm + PAD / 2, b.tracks["VSS"][0])
+    b.via(2, xm, b.tracks["VSS"][0])
+    xv = x0 + 0.74
+    b.tracks["VDDV"][2].append(xv)
+    b.via(1, xv, rail_v, hi_h=PADL)
+    b.via(2, xv, rail_v, lo_h=PADL, hi_h=PADL)
+    b.via(3, xv, rail_v, lo_h=PADL)
+    b.box("Metal4", xv - PAD / 2, b.tracks["VDDV"][0], xv + PAD / 2, rail_v)
+    b.via(3, xv, b.tracks["VDDV"][0])
+
+    b.draw_tracks()
+    b.label_ports(PORTS["senseamp"])
+    return b
+
+
 def picture(path, png):
     """A small picture of the drawn cell (the kit's layer colours)."""
     lv = pya.LayoutView()
@@ -521,7 +881,7 @@ def picture(path, png):
 
 def main():
     root = os.environ.get("ONECIM_ROOT", os.getcwd())
-    draw = {"precharge": draw_precharge}
+    draw = {"precharge": draw_precharge, "senseamp": draw_senseamp}
     for cell in draw:
         check_table(cell, root)
     os.makedirs(os.path.join(root, "build", "gds"), exist_ok=True)
