@@ -208,7 +208,8 @@ class Block:
     def __init__(self, ly, name):
         self.ly, self.name = ly, name
         self.cell = ly.create_cell(name)
-        self.tracks = {}         # net -> [y, width, [x ...]]
+        self.tracks = {}         # band + net -> [y, width, [x ...]]
+        self.band = ""           # the channel that new tracks and pins use
         self.track_segments = {}  # net -> (xmin, xmax) drawn
         self.devs = {}
         self.geo_cache = {}
@@ -322,7 +323,7 @@ class Block:
                 s = POWER_S if (w > 0.39 or prev_w > 0.39) else TRACK_S
                 y += prev_w / 2 + s + w / 2
             for n in names:
-                self.tracks[n] = [y, w, []]
+                self.tracks[self.band + n] = [y, w, []]
             prev_w = w
         return y + prev_w / 2
 
@@ -330,7 +331,7 @@ class Block:
         """Terminal at x, y to its net's track: Metal2 up from a NMOS
         (Via1 at the pin, Via2 at the track), Metal4 down from a PMOS
         (Via1-Via3 stacked at the pin, Via3 at the track)."""
-        ty, tw, xs = self.tracks[net]
+        ty, tw, xs = self.tracks[self.band + net]
         xs.append(x)
         if up:
             self.via(1, x, y, lo_h=0.36)
@@ -350,6 +351,7 @@ class Block:
                 self.to_track(net, x, y, d.up)
 
     def draw_tracks(self):
+        segs = []
         for net, (y, w, xs) in self.tracks.items():
             if not xs:
                 continue
@@ -359,13 +361,19 @@ class Block:
                 x0, x1 = (x0 + x1) / 2 - 0.3, (x0 + x1) / 2 + 0.3
             self.box("Metal3", x0, y - w / 2, x1, y + w / 2)
             self.track_segments[net] = (x0, x1)
+            segs.append((y, x0, x1, net))
+        # tracks that share a y must not meet
+        segs.sort()
+        for (ya, a0, a1, na), (yb, b0, b1, nb) in zip(segs, segs[1:]):
+            if abs(ya - yb) < 1e-6 and b0 < a1 + 0.21:
+                raise SystemExit("%s: tracks %s and %s meet" % (self.name, na, nb))
 
-    def label_ports(self, ports):
+    def label_ports(self, ports, band=""):
         for net in ports.split():
-            y, w, xs = self.tracks[net]
-            x0, x1 = self.track_segments[net]
+            y, w, xs = self.tracks[band + net]
+            x0, x1 = self.track_segments[band + net]
             xm = (x0 + x1) / 2
-            # a label on the track, over a via-free stretch
+            # the label at the track's middle
             self.label("Metal3", net, xm, y, min(x1 - x0, 0.6), w)
 
     # -- ties --
@@ -622,23 +630,25 @@ TRIM_PITCH = 1.10   # unit to unit: Act.b 0.21 between the 0.87 um units
 # lanes of a trim row (Metal2, y from the row's active bottom): the gate's,
 # then one for each piece of the row's terminal bus, right piece first
 LANE_G = 0.70
-LANES = [-0.53, 0.15, -1.20, -1.85, -2.50]
+LANES = [-0.53, 0.15, -1.20, -1.85, -2.50, -3.15, -3.80]
+TRIM_COLS = 64
 
 
 def trim_rows():
-    """Rows of 16 units, bottom to top: a dummy row at each end, rows of XT
+    """Rows of 64 units, bottom to top: a dummy row at each end, rows of XT
     units (bit k = 2^k units) each followed by a row of XD units (the dummy
     side, 128 units), and the load-equalising units of bits 0 and 1 with
     the rest of their row dummies. (gate net, [(terminal net, units)])."""
-    xt = [[("D6", 16)], [("D6", 16)], [("D6", 16)], [("D6", 16)],
-          [("D5", 16)], [("D5", 16)], [("D4", 16)],
-          [("D3", 8), ("D2", 4), ("D1", 2), ("D0", 1), ("SAE", 1)]]
-    rows = [("VSS", [("VSS", 16)])]
+    xt = [[("D6", 64)],
+          [("D5", 32), ("D4", 16), ("D3", 8), ("D2", 4), ("D1", 2), ("D0", 1), ("SAE", 1)]]
+    rows = [("TIE", []), ("VSS", [("VSS", 64)])]
     for r in xt:
         rows.append(("XT", r))
-        rows.append(("XD", [("VSS", 16)]))
-    rows.append(("VSS", [("D0", 3), ("D1", 2), ("VSS", 11)]))
-    rows.append(("VSS", [("VSS", 16)]))
+        rows.append(("XD", [("VSS", 64)]))
+        rows.append(("TIE", []))
+    rows.append(("VSS", [("D0", 3), ("D1", 2), ("VSS", 59)]))
+    rows.append(("VSS", [("VSS", 64)]))
+    rows.append(("TIE", []))
     return rows
 
 
@@ -650,7 +660,7 @@ def check_trim(rows):
             dn, gn, sn = t[4].split()[:3]
             want[(gn, dn)] = want.get((gn, dn), 0) + t[5]
     got = {}
-    for g, segs in rows[1:-1]:
+    for g, segs in rows:
         for net, k in segs:
             if (g, net) == ("VSS", "VSS"):
                 continue
@@ -667,9 +677,25 @@ def draw_trim(b, x0, y0):
     check_trim(rows)
     ends = []
     y = y0
-    ncol = 16
-    xg = x0 + ncol * TRIM_PITCH + 0.3      # the rows' gate contacts
+    xg = x0 + TRIM_COLS * TRIM_PITCH + 0.3      # the rows' gate contacts
     for gate, segs in rows:
+        if gate == "TIE":
+            # substrate ties across the array (LU.b), on a lane to VSS
+            # Metal1 joins it to the tie columns at both sides (see
+            # draw_senseamp); their actives stay apart
+            ts0, ts1 = x0 - 0.1, xg + 0.3
+            b.box("Metal1", x0 - 1.06, y + 0.14, x0 + 0.3, y + 0.64)
+            b.box("Metal1", xg, y + 0.14, xg + 0.6 + 0.64, y + 0.64)
+            b.box("pSD", x0 - 1.23, y - 0.03, xg + 1.41, y + 0.81)
+            w = um(ts1 - ts0) / 1000.0
+            tp = b.ly.create_cell("ptap1", "SG13_dev", {"w": "%gu" % w, "l": "0.78u"})
+            b.cell.insert(pya.CellInstArray(tp.cell_index(), pya.Trans(um(ts0), um(y))))
+            xv = ts0 + w - 0.6
+            b.sq("Via1", xv, y + 0.39, VIA)
+            b.sq("Metal2", xv, y + 0.39, PAD, PAD)
+            ends.append(("VSS", xv, y + 0.39))
+            y += 0.78 + 0.35
+            continue
         lanes = LANES[:len(segs)]
         y += -min(lanes) + 0.17
         # units
@@ -739,78 +765,101 @@ def draw_cap(b, name, x, y, mirror, spines):
     return [(bot, xs, y + 0.8), (top, xt, yt)]
 
 
-def draw_senseamp(ly):
-    b = Block(ly, "senseamp")
-    # NMOS row. Input pair about x = 0: D A B B A | A B B A D (A: MN1, B:
-    # MN2, D: dummy), each half the other's mirror image; then the latch
-    # NMOS, the tail's halves, the resets of XP/XN and the side switches,
-    # mirrored likewise.
-    core_n = [("MN1#1", "MN1#2"), ("MN2#1", "MN2#2"), ("MN2#3", "MN2#4"),
-              ("MN1#3", "MN1#4"), ("DUM#MN1#5", "DUM#MN1#6"), ("MN6", "MN5"),
-              ("MT#1", "MT#2"), ("MRN", "MRP"), ("MSNT", "MSPT"), ("MSND", "MSPD")]
-    xr = place_mirrored(b, core_n, GAP / 2, 0)
-    right_n = ["MNI2", "MNI1", "MN9", "MN10", "MN7", "MN8", "MN11", "MN12", "MNT7"]
-    for k in range(7):
-        right_n += ["MNT%d" % k, "MNG%d" % k, "MD%d" % k]
-    xnr = place_row_right(b, right_n, xr + GAP, 0)
-    left_n = ["MNB4", "MNB3", "MNB2", "MNB1"]
-    xnl = place_row_left(b, left_n, -xr - GAP, 0)
-    nmos = list(b.devs)
-    n_top = max(b.devs[n].geo["at"] for n in nmos) + 0.46
-
-    order = ["VSS", "TAIL", "DP", "DN", "SAEI", "SAEB", "SAEX", "SAEY", "SAE",
-             "OP", "ON", "OPB", "ONB", "NA1", "NB1", "Q", "QB", "Y", "YD",
-             "XP", "XN", "XT", "XD", "T7", "T7B"]
-    for k in range(7):
-        order += ["T%d" % k, "T%dB" % k, "D%d" % k]
-    order += ["INP", "INN", "VDDV"]
+def band(b, tag, y0, core_n, left_n, right_n, core_p, left_p, right_p, order):
+    """One band of the cell from y0 up: substrate-tie rail, NMOS row, the
+    channel, PMOS row, well-tie rail. Pairs in core_* are mirrored about
+    x = 0 (right device first); the rest go left and right of them."""
+    b.band = tag
+    yn = y0 + 1.38 + 0.6
+    before = set(b.devs)
+    xr = place_mirrored(b, core_n, GAP / 2, yn)
+    place_row_right(b, right_n, xr + GAP, yn)
+    place_row_left(b, left_n, -xr - GAP, yn)
+    nmos = [n for n in b.devs if n not in before]
+    n_top = yn + max(b.devs[n].geo["at"] for n in nmos) + 0.46
     c_top = b.set_tracks(order, n_top + 0.4)
-
-    # PMOS row: the latch PMOS and resets mirrored about x = 0
     yp = c_top + POWER_S + 0.53
-    core_p = [("MP2", "MP1"), ("MP4", "MP3"), ("MP6", "MP5")]
     xr = place_mirrored(b, core_p, GAP / 2, yp)
-    right_p = ["MPI2", "MPI1", "MP9", "MP10", "MP7", "MP8", "MP11", "MP12", "MPT7"]
-    for k in range(7):
-        right_p += ["MPT%d" % k, "MPG%d" % k]
-    xpr = place_row_right(b, right_p, xr + GAP, yp)
-    left_p = ["MPB4", "MPB3", "MPB2", "MPB1"]
-    xpl = place_row_left(b, left_p, -xr - GAP, yp)
-    pmos = [n for n in b.devs if n not in nmos]
+    place_row_right(b, right_p, xr + GAP, yp)
+    place_row_left(b, left_p, -xr - GAP, yp)
+    pmos = [n for n in b.devs if n not in before and n not in nmos]
     b.wire_devices(nmos + pmos)
-    # one pSD over the row: the mirrored pair's inner edges are closer
+    # one pSD over the PMOS row: mirrored pairs' inner edges are closer
     # than pSD.b
     px0 = min(b.devs[n].tx(b.devs[n].geo["al"]) for n in pmos) - 0.18
     px1 = max(b.devs[n].tx(b.devs[n].geo["ar"]) for n in pmos) + 0.18
-    b.box("pSD", px0, yp - 0.3, px1,
-          yp + max(b.devs[n].geo["at"] for n in pmos) + 0.3)
-
-    # well and ties of the PMOS row
     p_top = yp + max(b.devs[n].geo["at"] for n in pmos)
+    b.box("pSD", px0, yp - 0.3, px1, p_top + 0.3)
+    # well and its tie rail; 1.2 um more on the left for the VDDV drop
     x0 = min(b.devs[n].span()[0] for n in pmos) - 0.31 - 1.2
     x1 = max(b.devs[n].span()[1] for n in pmos) + 0.31
     yt = p_top + 0.7
     rail_v = b.ntap_rail(x0 + 0.24, x1 - 0.24, yt)
     b.box("NWell", x0, yp - 0.31, x1, yt + 1.0 + 0.24)
-    # substrate ties under the NMOS row
-    xmin = min(min(d.span()[0] for d in b.devs.values()), x0) - 1.5
-    xband = max(x1, xnr)
-    rail_s = b.ptap_rail(xmin + 0.3, xband, -1.38)
+    # substrate-tie rail under the NMOS row
+    xn0 = min(b.devs[n].span()[0] for n in nmos)
+    xn1 = max(b.devs[n].span()[1] for n in nmos)
+    xmin = min(xn0, x0) - 1.5
+    rail_s = b.ptap_rail(xmin + 0.3, xn1, y0)
+    # rails to the channel's power tracks at the left end
+    xm = xmin + 0.7
+    b.tracks[tag + "VSS"][2].append(xm)
+    b.via(1, xm, rail_s)
+    b.box("Metal2", xm - PAD / 2, rail_s, xm + PAD / 2, b.tracks[tag + "VSS"][0])
+    b.via(2, xm, b.tracks[tag + "VSS"][0])
+    xv = x0 + 0.74
+    b.tracks[tag + "VDDV"][2].append(xv)
+    b.via(1, xv, rail_v, hi_h=PADL)
+    b.via(2, xv, rail_v, lo_h=PADL, hi_h=PADL)
+    b.via(3, xv, rail_v, lo_h=PADL)
+    b.box("Metal4", xv - PAD / 2, b.tracks[tag + "VDDV"][0], xv + PAD / 2, rail_v)
+    b.via(3, xv, b.tracks[tag + "VDDV"][0])
+    b.band = ""
+    return yt + 1.24, min(xmin, x0), max(x1, xn1)
 
-    # trim array right of the band, above the channel, spines on both sides
-    left_sp = ["VSS", "XP", "INP"]               # outwards (leftwards)
-    right_sp = ["VSS", "XN", "INN", "XT", "XD", "SAE"] + ["D%d" % k for k in range(7)]
-    xa0 = xband + 1.5 + len(left_sp) * 0.65 + 1.0
-    ya0 = c_top + 1.0
-    ends, (ax0, ay0, ax1, ay1) = draw_trim(b, xa0, ya0)
-    spl = {n: ax0 - 1.0 - i * 0.65 for i, n in enumerate(left_sp)}
-    spr = {n: ax1 + 1.0 + i * 0.65 for i, n in enumerate(right_sp)}
-    # substrate ties at both sides of the array
+
+def draw_senseamp(ly):
+    b = Block(ly, "senseamp")
+    # Band A: the amplifier. NMOS: input pair about x = 0 as
+    # D A B B A | A B B A D (A: MN1, B: MN2, D: dummy), each half the
+    # other's mirror image; latch NMOS, tail halves and output inverters
+    # mirrored likewise. SAE buffers on the left, SR latch and Y on the right.
+    core_n = [("MN1#1", "MN1#2"), ("MN2#1", "MN2#2"), ("MN2#3", "MN2#4"),
+              ("MN1#3", "MN1#4"), ("DUM#MN1#5", "DUM#MN1#6"), ("MN6", "MN5"),
+              ("MT#1", "MT#2"), ("MNI2", "MNI1")]
+    core_p = [("MP2", "MP1"), ("MP4", "MP3"), ("MP6", "MP5"), ("MPI2", "MPI1")]
+    order_a = ORDER_A
+    top_a, xa0, xa1 = band(
+        b, "A:", 0, core_n, ["MNB4", "MNB3", "MNB2", "MNB1"],
+        ["MN9", "MN10", "MN7", "MN8", "MN11", "MN12"],
+        core_p, ["MPB4", "MPB3", "MPB2", "MPB1"],
+        ["MP9", "MP10", "MP7", "MP8", "MP11", "MP12"], order_a)
+    # Band B: the trim's gates. Side switches and hold-cap resets mirrored
+    # about x = 0; bits 0-3 left, 4-6 and T7's inverter right.
+    core_n = [("MRN", "MRP"), ("MSNT", "MSPT"), ("MSND", "MSPD")]
+    left_n, right_n, left_p, right_p = [], ["MNT7"], [], ["MPT7"]
+    for k in range(7):
+        (left_n if k < 4 else right_n).extend(["MNT%d" % k, "MNG%d" % k, "MD%d" % k])
+        (left_p if k < 4 else right_p).extend(["MPT%d" % k, "MPG%d" % k])
+    top_b, xb0, xb1 = band(b, "B:", top_a + 0.6, core_n, left_n, right_n,
+                           [], left_p, right_p, ORDER_B)
+
+    # trim array over band B, centred on the axis
+    xa = -TRIM_COLS * TRIM_PITCH / 2
+    ends, (ax0, ay0, ax1, ay1) = draw_trim(b, xa, top_b + 1.5)
     for xs in (ax0 - 1.2, ax1 + 0.3):
         pc = b.ly.create_cell("ptap1", "SG13_dev",
                               {"w": "0.78u", "l": "%gu" % (um(ay1 - ay0) / 1000.0)})
         b.cell.insert(pya.CellInstArray(pc.cell_index(), pya.Trans(um(xs), um(ay0))))
-    # lanes to the right spines
+
+    # spines at both sides, outwards: caps' and links on the left; caps'
+    # and the array's lanes on the right
+    xl = min(xa0, xb0, ax0 - 1.2) - 1.0
+    xr = max(xa1, xb1, ax1 + 1.1) + 1.0
+    left_sp = ["VSS", "XP", "INP", "SAEB", "VDDV"]
+    right_sp = ["VSS", "XN", "INN", "XT", "XD", "SAE"] + ["D%d" % k for k in range(7)]
+    spl = {n: xl - i * 0.65 for i, n in enumerate(left_sp)}
+    spr = {n: xr + i * 0.65 for i, n in enumerate(right_sp)}
     for net, x, y in ends:
         xs = spr[net]
         b.box("Metal2", x, y - PAD / 2, xs + PAD / 2, y + PAD / 2)
@@ -818,50 +867,49 @@ def draw_senseamp(ly):
         b.sq("Metal3", xs, y, 0.38)
         b.sq("Via3", xs, y, VIA)
         b.sq("Metal4", xs, y, PAD)
-    # ties to VSS: the lowest dummy row's bus reaches both tie strips
-    yb = ay0 + 0.675
-    b.box("Metal1", ax0 - 1.0, yb - 0.66, ax1 + 0.7, yb - 0.40)
 
-    # hold and trim capacitors over the array: P side on the left, N side
-    # its mirror image on the right
-    caps_y = ay0 + 0.5
+    # hold and trim capacitors over the array's ends: P side on the left,
+    # N side its mirror image on the right
     cap_ends = []
-    y = caps_y
+    y = ay0 + 0.3
     for pn in (("CFP", "CFN"), ("CSP", "CSN"), ("CHP", "CHN")):
         a = CAPS[pn[0]][0]
         cap_ends += draw_cap(b, pn[0], ax0 + 0.3, y, False, spl)
         cap_ends += draw_cap(b, pn[1], ax1 - 0.3, y, True, spr)
         y += a + 1.2 + 1.0
-    top_y = max(ay1, y)
 
-    # spines: Metal4 from their track to their highest connection
+    # spines: Metal4 from their lowest track to their highest connection,
+    # a Via3 on each channel's track of their net
     for sp in (spl, spr):
         for net, xs in sp.items():
             ys = [yy for n, xx, yy in cap_ends if n == net and abs(xx - xs) < 1e-6]
             if sp is spr:
                 ys += [yy for n, xx, yy in ends if n == net]
-            ty = b.tracks[net][0]
-            b.box("Metal4", xs - 0.15, ty, xs + 0.15, max(ys + [ty + 1]) + PAD / 2)
-            b.via(3, xs, ty)
-            b.tracks[net][2].append(xs)
-
-    # rails to tracks at the left margin
-    xm = xmin + 0.7
-    b.tracks["VSS"][2].append(xm)
-    b.via(1, xm, rail_s)
-    b.box("Metal2", xm - PAD / 2, rail_s, xm + PAD / 2, b.tracks["VSS"][0])
-    b.via(2, xm, b.tracks["VSS"][0])
-    xv = x0 + 0.74
-    b.tracks["VDDV"][2].append(xv)
-    b.via(1, xv, rail_v, hi_h=PADL)
-    b.via(2, xv, rail_v, lo_h=PADL, hi_h=PADL)
-    b.via(3, xv, rail_v, lo_h=PADL)
-    b.box("Metal4", xv - PAD / 2, b.tracks["VDDV"][0], xv + PAD / 2, rail_v)
-    b.via(3, xv, b.tracks["VDDV"][0])
+            tys = []
+            for tag in ("A:", "B:"):
+                if tag + net in b.tracks:
+                    ty = b.tracks[tag + net][0]
+                    b.via(3, xs, ty)
+                    b.tracks[tag + net][2].append(xs)
+                    tys.append(ty)
+            if not tys:
+                raise SystemExit("spine %s reaches no track" % net)
+            b.box("Metal4", xs - 0.15, min(tys), xs + 0.15, max(ys + tys) + PAD / 2)
 
     b.draw_tracks()
-    b.label_ports(PORTS["senseamp"])
+    ports = PORTS["senseamp"].split()
+    b.label_ports(" ".join(n for n in ports if "A:" + n in b.tracks), "A:")
+    b.label_ports(" ".join(n for n in ports if "A:" + n not in b.tracks), "B:")
     return b
+
+
+# channel tracks, bottom to top; a tuple shares one y
+ORDER_A = ["VSS", "TAIL", "DP", "DN", "SAEI", "SAEB", "SAE", "SAEX", "SAEY",
+           "OP", "ON", "OPB", "ONB", "NA1", "NB1", "Q", "QB", "Y", "YD",
+           "INP", "INN", "VDDV"]
+ORDER_B = ["VSS", "SAE", "SAEB", "XP", "XN", "XT", "XD", "T7", "T7B"] + \
+    ["T%d" % k for k in range(7)] + ["T%dB" % k for k in range(7)] + \
+    ["D%d" % k for k in range(7)] + ["VDDV"]
 
 
 def picture(path, png):
@@ -898,4 +946,15 @@ def main():
         print("wrote", png)
 
 
-main()
+def run():
+    """klayout -r keeps a script's exit quiet: say why and exit non-zero."""
+    try:
+        main()
+    except SystemExit as e:
+        if e.code not in (None, 0):
+            sys.stderr.write("%s\n" % e.code)
+            sys.stderr.flush()
+            os._exit(1)
+
+
+run()
