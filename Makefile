@@ -91,3 +91,17 @@ test: build pytest signoff
 
 clean:
 	rm -rf build
+
+# ---- the drawn core: precharge and sense amplifier ----
+# layout/core.py draws both leaves with the kit's PCells into build/gds/ and
+# the pictures layout/*.png; make core then signs them off (DRC, LVS, pex,
+# the sense delay on the extracted pair, the planted layout fault).
+KLAYOUT_KIT := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
+CORE_CONFIG := signoff/core.toml
+.PHONY: core core-layout
+
+core-layout: build
+	KLAYOUT_PATH=$(KLAYOUT_KIT) klayout -zz -r layout/core.py
+
+core: core-layout
+	signoff run $(CORE_CONFIG)

@@ -176,8 +176,8 @@ PAD = 0.29          # via plus 0.05 on every side (V1.c1, Vn.c1)
 PADL = 0.50         # a lone Metal2/3 pad: 0.29 x 0.50 meets Mn.d (0.144 um2)
 GATE_DX = 0.55      # last terminal to gate contact: M1 0.18, M2 0.21 between pads
 GAP = 0.40          # device to device, outer shapes
-TRACK_W = 0.30      # signal track, Metal3, not wide (< 0.39: Mn.e not raised)
-TRACK_S = 0.30      # between signal tracks
+TRACK_W = 0.20      # signal track, Metal3 at its least width (Mn.a)
+TRACK_S = 0.40      # between signal tracks: twice Mn.b, for less coupling
 POWER_W = 1.00      # VDD, VDDV, VSS tracks: the header's current
 POWER_S = 0.60      # beside a wide track (Mn.e 0.24, kept at Mn.f's 0.6)
 
@@ -210,6 +210,7 @@ class Block:
         self.cell = ly.create_cell(name)
         self.tracks = {}         # band + net -> [y, width, [x ...]]
         self.band = ""           # the channel that new tracks and pins use
+        self.track_w, self.track_s = TRACK_W, TRACK_S
         self.track_segments = {}  # net -> (xmin, xmax) drawn
         self.devs = {}
         self.geo_cache = {}
@@ -267,7 +268,7 @@ class Block:
                 "al": act.left * dbu, "ar": act.right * dbu, "gx": gx,
                 "xmin": act.left * dbu, "xmax": gx + 0.15}
 
-    def place(self, name, x, y, mirror=False, cell=None):
+    def place(self, name, x, y, mirror=False, cell=None, strap=True):
         """Place device NAME with its active's lower left corner at local
         (0, 0) put at x, y; NMOS bring their pins up, PMOS down."""
         model, w, l, ng, nets = unit_of(cell or self.name, name)
@@ -277,7 +278,8 @@ class Block:
         self.cell.insert(pya.CellInstArray(pc.cell_index(), t))
         d = Dev(name, model, w, l, ng, nets.split(), geo, x, y, mirror, up)
         self.devs[name] = d
-        self.gate_strap(d)
+        if strap:
+            self.gate_strap(d)
         return d
 
     def gate_strap(self, d):
@@ -316,11 +318,11 @@ class Block:
         prev_w = None
         for entry in order:
             names = entry if isinstance(entry, tuple) else (entry,)
-            w = POWER_W if names[0] in ("VDD", "VDDV", "VSS") else TRACK_W
+            w = POWER_W if names[0] in ("VDD", "VDDV", "VSS") else self.track_w
             if y is None:
                 y = y0 + w / 2
             else:
-                s = POWER_S if (w > 0.39 or prev_w > 0.39) else TRACK_S
+                s = POWER_S if (w > 0.39 or prev_w > 0.39) else self.track_s
                 y += prev_w / 2 + s + w / 2
             for n in names:
                 self.tracks[self.band + n] = [y, w, []]
@@ -344,11 +346,21 @@ class Block:
             self.box("Metal4", x - PAD / 2, ty, x + PAD / 2, y)
             self.via(3, x, ty)
 
-    def wire_devices(self, names):
+    def wire_devices(self, names, rails=None):
+        """Every terminal to its track; with rails = (top of the substrate-
+        tie rail, bottom of the well-tie rail), an NMOS terminal on VSS and
+        a PMOS terminal on VDDV go straight to their rail on Metal1."""
         for n in names:
             d = self.devs[n]
-            for net, x, y in self.pins(d):
-                self.to_track(net, x, y, d.up)
+            pins = self.pins(d)
+            for i, (net, x, y) in enumerate(pins):
+                gate = i == len(pins) - 1
+                if rails and not gate and d.up and net == "VSS":
+                    self.box("Metal1", x - 0.08, rails[0] - 0.1, x + 0.08, d.y + d.geo["ab"] + 0.1)
+                elif rails and not gate and not d.up and net == "VDDV":
+                    self.box("Metal1", x - 0.08, d.y + d.geo["at"] - 0.1, x + 0.08, rails[1] + 0.1)
+                else:
+                    self.to_track(net, x, y, d.up)
 
     def draw_tracks(self):
         segs = []
@@ -362,6 +374,9 @@ class Block:
             self.box("Metal3", x0, y - w / 2, x1, y + w / 2)
             self.track_segments[net] = (x0, x1)
             segs.append((y, x0, x1, net))
+        if os.environ.get("CORE_SPANS"):
+            for y, x0, x1, net in sorted(segs, key=lambda t: t[3]):
+                print("span %-8s %8.2f %8.2f  y %.2f" % (net, x0, x1, y))
         # tracks that share a y must not meet
         segs.sort()
         for (ya, a0, a1, na), (yb, b0, b1, nb) in zip(segs, segs[1:]):
@@ -492,6 +507,7 @@ def place_mirrored(b, pairs, x_start, y):
 
 def draw_precharge(ly):
     b = Block(ly, "precharge")
+    b.track_w, b.track_s = 0.30, 0.30
     # NMOS row, active bottoms at y = 0. Input switches mirrored about
     # x = 0: RBL's on the left, RBLR's on the right (T1 <-> T2, T4 <-> T3).
     place_mirrored(b, [("MNT3", "MNT4"), ("MNT2", "MNT1")], 0.35, 0)
@@ -765,35 +781,94 @@ def draw_cap(b, name, x, y, mirror, spines):
     return [(bot, xs, y + 0.8), (top, xt, yt)]
 
 
-def band(b, tag, y0, core_n, left_n, right_n, core_p, left_p, right_p, order):
+def band(b, tag, y0, core_n, core_p, left, right, order):
     """One band of the cell from y0 up: substrate-tie rail, NMOS row, the
     channel, PMOS row, well-tie rail. Pairs in core_* are mirrored about
-    x = 0 (right device first); the rest go left and right of them."""
+    x = 0 (right device first); left and right list what follows outwards:
+    a NMOS or PMOS name goes in its row, ("INV", nmos, pmos) is an inverter
+    drawn as one column (see inverter)."""
     b.band = tag
+
+    def geo(n):
+        return b.pcell(*unit_of(b.name, n)[:4])[1]
+
+    def is_n(n):
+        return unit_of(b.name, n)[0].startswith("nmos")
+
+    pos = {}
+    ends = {}
+    for row, core in (("n", core_n), ("p", core_p)):
+        x = GAP / 2
+        for r, l in core:
+            g = geo(r)
+            xr = x - g["xmin"]
+            pos[r], pos[l] = (xr, False), (-xr, True)
+            x = xr + g["xmax"] + GAP
+        ends[row] = x
+    # rightwards
+    xn, xp = ends["n"], ends["p"]
+    invs = []
+    for it in right:
+        if isinstance(it, tuple):
+            x = max(xn, xp)
+            invs.append((it, x))
+            xn = xp = x + max(geo(it[1])["ar"], geo(it[2])["ar"]) + GAP
+        elif is_n(it):
+            pos[it] = (xn - geo(it)["xmin"], False)
+            xn = pos[it][0] + geo(it)["xmax"] + GAP
+        else:
+            pos[it] = (xp - geo(it)["xmin"], False)
+            xp = pos[it][0] + geo(it)["xmax"] + GAP
+    # leftwards
+    xn, xp = -ends["n"], -ends["p"]
+    for it in left:
+        if isinstance(it, tuple):
+            x = min(xn, xp) - max(geo(it[1])["ar"], geo(it[2])["ar"])
+            invs.append((it, x))
+            xn = xp = x - GAP
+        elif is_n(it):
+            pos[it] = (xn - geo(it)["xmax"], False)
+            xn = pos[it][0] + geo(it)["xmin"] - GAP
+        else:
+            pos[it] = (xp - geo(it)["xmax"], False)
+            xp = pos[it][0] + geo(it)["xmin"] - GAP
+
     yn = y0 + 1.38 + 0.6
-    before = set(b.devs)
-    xr = place_mirrored(b, core_n, GAP / 2, yn)
-    place_row_right(b, right_n, xr + GAP, yn)
-    place_row_left(b, left_n, -xr - GAP, yn)
-    nmos = [n for n in b.devs if n not in before]
+    nmos = [n for n in pos if is_n(n)] + [it[1] for it, x in invs]
+    pmos = [n for n in pos if not is_n(n)] + [it[2] for it, x in invs]
+    for n in pos:
+        if is_n(n):
+            b.place(n, pos[n][0], yn, mirror=pos[n][1])
+    for it, x in invs:
+        b.place(it[1], x, yn, strap=False)
     n_top = yn + max(b.devs[n].geo["at"] for n in nmos) + 0.46
     c_top = b.set_tracks(order, n_top + 0.4)
     yp = c_top + POWER_S + 0.53
-    xr = place_mirrored(b, core_p, GAP / 2, yp)
-    place_row_right(b, right_p, xr + GAP, yp)
-    place_row_left(b, left_p, -xr - GAP, yp)
-    pmos = [n for n in b.devs if n not in before and n not in nmos]
-    b.wire_devices(nmos + pmos)
+    for n in pos:
+        if not is_n(n):
+            b.place(n, pos[n][0], yp, mirror=pos[n][1])
+    for it, x in invs:
+        # drains in one line: the PMOS shifted where the finger pitches differ
+        dx = geo(it[1])["cols"][1] - geo(it[2])["cols"][1]
+        b.place(it[2], x + dx, yp, strap=False)
+    p_top = yp + max(b.devs[n].geo["at"] for n in pmos)
+    yt = p_top + 0.7
+    rails = (y0 + 0.69, yt + 0.2)
+    inv_names = set(it[1] for it, x in invs) | set(it[2] for it, x in invs)
+    b.wire_devices([n for n in nmos + pmos if n not in inv_names], rails)
+    outs = {}
+    for it, x in invs:
+        outs[DEVICES[b.name][it[1]][4].split()[0]] = x
+    for it, x in invs:
+        inverter(b, it[1], it[2], rails, outs)
     # one pSD over the PMOS row: mirrored pairs' inner edges are closer
     # than pSD.b
     px0 = min(b.devs[n].tx(b.devs[n].geo["al"]) for n in pmos) - 0.18
     px1 = max(b.devs[n].tx(b.devs[n].geo["ar"]) for n in pmos) + 0.18
-    p_top = yp + max(b.devs[n].geo["at"] for n in pmos)
     b.box("pSD", px0, yp - 0.3, px1, p_top + 0.3)
     # well and its tie rail; 1.2 um more on the left for the VDDV drop
     x0 = min(b.devs[n].span()[0] for n in pmos) - 0.31 - 1.2
     x1 = max(b.devs[n].span()[1] for n in pmos) + 0.31
-    yt = p_top + 0.7
     rail_v = b.ntap_rail(x0 + 0.24, x1 - 0.24, yt)
     b.box("NWell", x0, yp - 0.31, x1, yt + 1.0 + 0.24)
     # substrate-tie rail under the NMOS row
@@ -807,6 +882,16 @@ def band(b, tag, y0, core_n, left_n, right_n, core_p, left_p, right_p, order):
     b.via(1, xm, rail_s)
     b.box("Metal2", xm - PAD / 2, rail_s, xm + PAD / 2, b.tracks[tag + "VSS"][0])
     b.via(2, xm, b.tracks[tag + "VSS"][0])
+    # shield tracks (VSS~n): the channel's length, on the same Metal2 up
+    # from the rail
+    shields = [k for k in b.tracks if k.startswith(tag + "VSS~")]
+    if shields:
+        xe = max(max(v[2]) for k, v in b.tracks.items() if k.startswith(tag) and v[2])
+        ys = [b.tracks[k][0] for k in shields]
+        b.box("Metal2", xm - PAD / 2, b.tracks[tag + "VSS"][0], xm + PAD / 2, max(ys))
+        for k in shields:
+            b.via(2, xm, b.tracks[k][0])
+            b.tracks[k][2].extend([xm, xe])
     xv = x0 + 0.74
     b.tracks[tag + "VDDV"][2].append(xv)
     b.via(1, xv, rail_v, hi_h=PADL)
@@ -818,6 +903,57 @@ def band(b, tag, y0, core_n, left_n, right_n, core_p, left_p, right_p, order):
     return yt + 1.24, min(xmin, x0), max(x1, xn1)
 
 
+def inverter(b, nn, pn, rails, outs):
+    """An inverter as one column across the channel: the NMOS and PMOS at
+    one x, their fingers one poly line each, the drains one Metal1 line,
+    the sources straight to their rails. The input lands on the poly from
+    its track, or from the column beside that drives it, on Metal1."""
+    n, p = b.devs[nn], b.devs[pn]
+    gn, gp = n.geo, p.geo
+    dnet, inet = n.nets[0], n.nets[1]
+    x = n.x
+    ytop, ybot = n.y + gn["at"], p.y + gp["ab"]
+    cols = gn["cols"]
+    for i, cx in enumerate(cols):
+        if i % 2:
+            b.box("Metal1", x + cx - 0.08, ytop - 0.1, x + cx + 0.08, ybot + 0.1)
+        else:
+            b.box("Metal1", x + cx - 0.08, rails[0] - 0.1, x + cx + 0.08, n.y + gn["ab"] + 0.1)
+    for i, cx in enumerate(gp["cols"]):
+        if i % 2 == 0:
+            b.box("Metal1", p.x + cx - 0.08, p.y + gp["at"] - 0.1, p.x + cx + 0.08, rails[1] + 0.1)
+    xo = x + cols[1]
+    # output onto its track
+    key = b.band + dnet
+    if key in b.tracks:
+        ty = b.tracks[key][0]
+        b.via(1, xo, ty, lo_h=0.36, hi_h=PADL)
+        b.via(2, xo, ty, lo_h=PADL)
+        b.tracks[key][2].append(xo)
+    # input: poly pad and contact left of the first finger
+    xi = x + cols[0]
+    if inet in outs:
+        xs = outs[inet]
+        src = [d for d in b.devs.values() if abs(d.x - xs) < 1e-6 and d.up][0]
+        xso = xs + src.geo["cols"][1]
+        yi = (ytop + ybot) / 2
+        b.box("Metal1", min(xso, xi) - 0.08, yi - 0.13, max(xso, xi) + 0.08, yi + 0.13)
+    else:
+        yi = b.tracks[b.band + inet][0]
+        b.via(1, xi, yi, lo_h=0.32, hi_h=PADL)
+        b.via(2, xi, yi, lo_h=PADL)
+        b.tracks[b.band + inet][2].append(xi)
+    # fingers down and up to the input's poly strap
+    for (a0, a1) in gn["polys"]:
+        b.box("GatPoly", x + a0, ytop, x + a1, yi)
+    for (a0, a1) in gp["polys"]:
+        b.box("GatPoly", p.x + a0, yi, p.x + a1, ybot)
+    b.box("GatPoly", xi - 0.15, yi - 0.15,
+          max(x + gn["polys"][-1][1], p.x + gp["polys"][-1][1]), yi + 0.15)
+    b.sq("Cont", xi, yi, 0.16)
+    b.sq("Metal1", xi, yi, 0.26, 0.32)
+
+
 def draw_senseamp(ly):
     b = Block(ly, "senseamp")
     # Band A: the amplifier. NMOS: input pair about x = 0 as
@@ -826,23 +962,22 @@ def draw_senseamp(ly):
     # mirrored likewise. SAE buffers on the left, SR latch and Y on the right.
     core_n = [("MN1#1", "MN1#2"), ("MN2#1", "MN2#2"), ("MN2#3", "MN2#4"),
               ("MN1#3", "MN1#4"), ("DUM#MN1#5", "DUM#MN1#6"), ("MN6", "MN5"),
-              ("MT#1", "MT#2"), ("MNI2", "MNI1")]
-    core_p = [("MP2", "MP1"), ("MP4", "MP3"), ("MP6", "MP5"), ("MPI2", "MPI1")]
-    order_a = ORDER_A
-    top_a, xa0, xa1 = band(
-        b, "A:", 0, core_n, ["MNB4", "MNB3", "MNB2", "MNB1"],
-        ["MN9", "MN10", "MN7", "MN8", "MN11", "MN12"],
-        core_p, ["MPB4", "MPB3", "MPB2", "MPB1"],
-        ["MP9", "MP10", "MP7", "MP8", "MP11", "MP12"], order_a)
-    # Band B: the trim's gates. Side switches and hold-cap resets mirrored
-    # about x = 0; bits 0-3 left, 4-6 and T7's inverter right.
-    core_n = [("MRN", "MRP"), ("MSNT", "MSPT"), ("MSND", "MSPD")]
-    left_n, right_n, left_p, right_p = [], ["MNT7"], [], ["MPT7"]
+              ("MT#1", "MT#2")]
+    core_p = [("MP2", "MP1"), ("MP4", "MP3"), ("MP6", "MP5")]
+    left = [("INV", "MNI1", "MPI1"), ("INV", "MNB4", "MPB4"), ("INV", "MNB3", "MPB3"),
+            ("INV", "MNB2", "MPB2"), ("INV", "MNB1", "MPB1"), "MRP", "MRN"]
+    right = [("INV", "MNI2", "MPI2"), "MN9", "MN10", "MN7", "MN8",
+             "MP9", "MP10", "MP7", "MP8",
+             ("INV", "MN11", "MP11"), ("INV", "MN12", "MP12")]
+    top_a, xa0, xa1 = band(b, "A:", 0, core_n, core_p, left, right, ORDER_A)
+    # Band B: the trim's gates. Side switches mirrored about x = 0; bits
+    # 0-3 left, 4-6 and T7's inverter right.
+    core_n = [("MSNT", "MSPT"), ("MSND", "MSPD")]
+    left, right = [], [("INV", "MNT7", "MPT7")]
     for k in range(7):
-        (left_n if k < 4 else right_n).extend(["MNT%d" % k, "MNG%d" % k, "MD%d" % k])
-        (left_p if k < 4 else right_p).extend(["MPT%d" % k, "MPG%d" % k])
-    top_b, xb0, xb1 = band(b, "B:", top_a + 0.6, core_n, left_n, right_n,
-                           [], left_p, right_p, ORDER_B)
+        (left if k < 4 else right).extend(
+            [("INV", "MNT%d" % k, "MPT%d" % k), "MNG%d" % k, "MD%d" % k, "MPG%d" % k])
+    top_b, xb0, xb1 = band(b, "B:", top_a + 0.6, core_n, [], left, right, ORDER_B)
 
     # trim array over band B, centred on the axis
     xa = -TRIM_COLS * TRIM_PITCH / 2
@@ -856,8 +991,15 @@ def draw_senseamp(ly):
     # and the array's lanes on the right
     xl = min(xa0, xb0, ax0 - 1.2) - 1.0
     xr = max(xa1, xb1, ax1 + 1.1) + 1.0
-    left_sp = ["VSS", "XP", "INP", "SAEB", "VDDV"]
-    right_sp = ["VSS", "XN", "INN", "XT", "XD", "SAE"] + ["D%d" % k for k in range(7)]
+    # (net, channels it drops to)
+    # the hold nodes' spines between quiet ones (XP, VDDV; XN, XD)
+    left_sp = [("VSS", "AB"), ("XP", "AB"), ("INP", "A"), ("VDDV", "AB"), ("SAE", "AB")]
+    right_sp = [("VSS", "AB"), ("XN", "AB"), ("INN", "A"), ("XD", "B"), ("XT", "B"),
+                ("SAE", "B")] + [("D%d" % k, "B") for k in range(7)]
+    drops = {("L", n): c for n, c in left_sp}
+    drops.update({("R", n): c for n, c in right_sp})
+    left_sp = [n for n, c in left_sp]
+    right_sp = [n for n, c in right_sp]
     spl = {n: xl - i * 0.65 for i, n in enumerate(left_sp)}
     spr = {n: xr + i * 0.65 for i, n in enumerate(right_sp)}
     for net, x, y in ends:
@@ -880,13 +1022,14 @@ def draw_senseamp(ly):
 
     # spines: Metal4 from their lowest track to their highest connection,
     # a Via3 on each channel's track of their net
-    for sp in (spl, spr):
+    for side, sp in (("L", spl), ("R", spr)):
         for net, xs in sp.items():
             ys = [yy for n, xx, yy in cap_ends if n == net and abs(xx - xs) < 1e-6]
             if sp is spr:
                 ys += [yy for n, xx, yy in ends if n == net]
             tys = []
-            for tag in ("A:", "B:"):
+            for ch in drops[(side, net)]:
+                tag = ch + ":"
                 if tag + net in b.tracks:
                     ty = b.tracks[tag + net][0]
                     b.via(3, xs, ty)
@@ -904,12 +1047,13 @@ def draw_senseamp(ly):
 
 
 # channel tracks, bottom to top; a tuple shares one y
-ORDER_A = ["VSS", "TAIL", "DP", "DN", "SAEI", "SAEB", "SAE", "SAEX", "SAEY",
-           "OP", "ON", "OPB", "ONB", "NA1", "NB1", "Q", "QB", "Y", "YD",
-           "INP", "INN", "VDDV"]
-ORDER_B = ["VSS", "SAE", "SAEB", "XP", "XN", "XT", "XD", "T7", "T7B"] + \
-    ["T%d" % k for k in range(7)] + ["T%dB" % k for k in range(7)] + \
-    ["D%d" % k for k in range(7)] + ["VDDV"]
+ORDER_A = ["VSS", "TAIL", "XN", "Q", "DP", "QB", "DN", "SAEI", ("SAE", "Y"),
+           "VSS~0", "OP", "VSS~1", "ON", "VSS~2", ("XP", "NB1", "NA1"),
+           ("SAEB", "ONB"), "OPB", "VSS~3", "INP", "VSS~4", "INN", "VSS~5", "VDDV"]
+ORDER_B = ["VSS", "SAE", "XP", "XN", "XT", "XD", ("T3", "T7"), ("T3B", "T7B")] + \
+    ["D%d" % k for k in range(7)] + \
+    [("T%d" % k, "T%d" % (k + 4)) for k in range(3)] + \
+    [("T%dB" % k, "T%dB" % (k + 4)) for k in range(3)] + ["VDDV"]
 
 
 def picture(path, png):
