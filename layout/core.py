@@ -211,6 +211,7 @@ class Block:
         self.tracks = {}         # band + net -> [y, width, [x ...]]
         self.band = ""           # the channel that new tracks and pins use
         self.track_w, self.track_s = TRACK_W, TRACK_S
+        self.twist_x = 0.0
         self.track_segments = {}  # net -> (xmin, xmax) drawn
         self.devs = {}
         self.geo_cache = {}
@@ -329,11 +330,19 @@ class Block:
             prev_w = w
         return y + prev_w / 2
 
+    def key(self, net, x, band=None):
+        """The track of net at x: a twisted net (see twist) has a left
+        and a right piece on two tracks."""
+        band = self.band if band is None else band
+        if band + net + ".L" in self.tracks:
+            return band + net + (".L" if x < self.twist_x else ".R")
+        return band + net
+
     def to_track(self, net, x, y, up):
         """Terminal at x, y to its net's track: Metal2 up from a NMOS
         (Via1 at the pin, Via2 at the track), Metal4 down from a PMOS
         (Via1-Via3 stacked at the pin, Via3 at the track)."""
-        ty, tw, xs = self.tracks[self.band + net]
+        ty, tw, xs = self.tracks[self.key(net, x)]
         xs.append(x)
         if up:
             self.via(1, x, y, lo_h=0.36)
@@ -385,8 +394,9 @@ class Block:
 
     def label_ports(self, ports, band=""):
         for net in ports.split():
-            y, w, xs = self.tracks[band + net]
-            x0, x1 = self.track_segments[band + net]
+            k = band + net if band + net in self.tracks else band + net + ".L"
+            y, w, xs = self.tracks[k]
+            x0, x1 = self.track_segments[k]
             xm = (x0 + x1) / 2
             # the label at the track's middle
             self.label("Metal3", net, xm, y, min(x1 - x0, 0.6), w)
@@ -781,7 +791,8 @@ def draw_cap(b, name, x, y, mirror, spines):
     return [(bot, xs, y + 0.8), (top, xt, yt)]
 
 
-def band(b, tag, y0, core_n, core_p, left, right, order):
+def band(b, tag, y0, core_n, core_p, left, right, order, center=(), twists=(),
+         twist_at=None):
     """One band of the cell from y0 up: substrate-tie rail, NMOS row, the
     channel, PMOS row, well-tie rail. Pairs in core_* are mirrored about
     x = 0 (right device first); left and right list what follows outwards:
@@ -797,17 +808,30 @@ def band(b, tag, y0, core_n, core_p, left, right, order):
 
     pos = {}
     ends = {}
+    invs = []
+    # inverter columns on the axis, left to right
+    wc = sum(max(geo(it[1])["ar"], geo(it[2])["ar"]) for it in center) + GAP * (len(center) - 1)
+    x = -wc / 2
+    for it in center:
+        invs.append((it, x))
+        x += max(geo(it[1])["ar"], geo(it[2])["ar"]) + GAP
     for row, core in (("n", core_n), ("p", core_p)):
-        x = GAP / 2
-        for r, l in core:
+        x = wc / 2 + GAP if center else GAP / 2
+        for pair in core:
+            r, l = pair[:2]
             g = geo(r)
-            xr = x - g["xmin"]
-            pos[r], pos[l] = (xr, False), (-xr, True)
-            x = xr + g["xmax"] + GAP
+            if len(pair) > 2:
+                # turned: the right device's gate contact on its inner side
+                xr = x + g["xmax"]
+                pos[r], pos[l] = (xr, True), (-xr, False)
+                x = xr - g["xmin"] + GAP
+            else:
+                xr = x - g["xmin"]
+                pos[r], pos[l] = (xr, False), (-xr, True)
+                x = xr + g["xmax"] + GAP
         ends[row] = x
     # rightwards
     xn, xp = ends["n"], ends["p"]
-    invs = []
     for it in right:
         if isinstance(it, tuple):
             x = max(xn, xp)
@@ -855,12 +879,18 @@ def band(b, tag, y0, core_n, core_p, left, right, order):
     yt = p_top + 0.7
     rails = (y0 + 0.69, yt + 0.2)
     inv_names = set(it[1] for it, x in invs) | set(it[2] for it, x in invs)
+    if twists:
+        xc = [x for it, x in invs if it[1] == twist_at][0]
+        xa, xb = xc + geo(twist_at)["cols"][0], xc + geo(twist_at)["cols"][1]
+        b.twist_x = (xa + xb) / 2
     b.wire_devices([n for n in nmos + pmos if n not in inv_names], rails)
     outs = {}
     for it, x in invs:
         outs[DEVICES[b.name][it[1]][4].split()[0]] = x
     for it, x in invs:
         inverter(b, it[1], it[2], rails, outs)
+    if twists:
+        twist(b, tag, twists, xa, xb)
     # one pSD over the PMOS row: mirrored pairs' inner edges are closer
     # than pSD.b
     px0 = min(b.devs[n].tx(b.devs[n].geo["al"]) for n in pmos) - 0.18
@@ -903,6 +933,31 @@ def band(b, tag, y0, core_n, core_p, left, right, order):
     return yt + 1.24, min(xmin, x0), max(x1, xn1)
 
 
+def twist(b, tag, pairs, xa, xb):
+    """Differential pairs on two tracks each, crossed over at the axis:
+    P runs left on one track and right on the other, N the other way
+    round, so both see the same tracks and neighbours. P changes track on
+    Metal2 at xa; N leaves its left piece at xa - 0.55 on Metal4, passes
+    over P's change and drops to its right piece at xb."""
+    for p, n in pairs:
+        kl, kr = tag + p + ".L", tag + p + ".R"
+        yl, yr = b.tracks[kl][0], b.tracks[kr][0]
+        b.tracks[kl][2].append(xa)
+        b.tracks[kr][2].append(xa)
+        b.via(2, xa, yl)
+        b.via(2, xa, yr)
+        b.box("Metal2", xa - PAD / 2, min(yl, yr), xa + PAD / 2, max(yl, yr))
+        kl, kr = tag + n + ".L", tag + n + ".R"
+        yl, yr = b.tracks[kl][0], b.tracks[kr][0]
+        xn = xa - 0.55
+        b.tracks[kl][2].append(xn)
+        b.tracks[kr][2].append(xb)
+        b.via(3, xn, yl)
+        b.via(3, xb, yr)
+        b.box("Metal4", xn - PAD / 2, yl - PAD / 2, xb + PAD / 2, yl + PAD / 2)
+        b.box("Metal4", xb - PAD / 2, min(yl, yr), xb + PAD / 2, max(yl, yr))
+
+
 def inverter(b, nn, pn, rails, outs):
     """An inverter as one column across the channel: the NMOS and PMOS at
     one x, their fingers one poly line each, the drains one Metal1 line,
@@ -924,7 +979,7 @@ def inverter(b, nn, pn, rails, outs):
             b.box("Metal1", p.x + cx - 0.08, p.y + gp["at"] - 0.1, p.x + cx + 0.08, rails[1] + 0.1)
     xo = x + cols[1]
     # output onto its track
-    key = b.band + dnet
+    key = b.key(dnet, xo)
     if key in b.tracks:
         ty = b.tracks[key][0]
         b.via(1, xo, ty, lo_h=0.36, hi_h=PADL)
@@ -939,10 +994,10 @@ def inverter(b, nn, pn, rails, outs):
         yi = (ytop + ybot) / 2
         b.box("Metal1", min(xso, xi) - 0.08, yi - 0.13, max(xso, xi) + 0.08, yi + 0.13)
     else:
-        yi = b.tracks[b.band + inet][0]
+        yi = b.tracks[b.key(inet, xi)][0]
         b.via(1, xi, yi, lo_h=0.32, hi_h=PADL)
         b.via(2, xi, yi, lo_h=PADL)
-        b.tracks[b.band + inet][2].append(xi)
+        b.tracks[b.key(inet, xi)][2].append(xi)
     # fingers down and up to the input's poly strap
     for (a0, a1) in gn["polys"]:
         b.box("GatPoly", x + a0, ytop, x + a1, yi)
@@ -960,16 +1015,20 @@ def draw_senseamp(ly):
     # D A B B A | A B B A D (A: MN1, B: MN2, D: dummy), each half the
     # other's mirror image; latch NMOS, tail halves and output inverters
     # mirrored likewise. SAE buffers on the left, SR latch and Y on the right.
-    core_n = [("MN1#1", "MN1#2"), ("MN2#1", "MN2#2"), ("MN2#3", "MN2#4"),
-              ("MN1#3", "MN1#4"), ("DUM#MN1#5", "DUM#MN1#6"), ("MN6", "MN5"),
+    center = [("INV", "MNB1", "MPB1"), ("INV", "MNB2", "MPB2"),
+              ("INV", "MNB3", "MPB3"), ("INV", "MNB4", "MPB4")]
+    # the outer A turned, so that every unit's gate contact has one tail
+    # terminal and one gate contact of the other input beside it
+    core_n = [("MRN", "MRP"), ("MN1#1", "MN1#2"), ("MN2#1", "MN2#2"), ("MN2#3", "MN2#4"),
+              ("MN1#3", "MN1#4", "turned"), ("DUM#MN1#5", "DUM#MN1#6"), ("MN6", "MN5"),
               ("MT#1", "MT#2")]
     core_p = [("MP2", "MP1"), ("MP4", "MP3"), ("MP6", "MP5")]
-    left = [("INV", "MNI1", "MPI1"), ("INV", "MNB4", "MPB4"), ("INV", "MNB3", "MPB3"),
-            ("INV", "MNB2", "MPB2"), ("INV", "MNB1", "MPB1"), "MRP", "MRN"]
+    left = [("INV", "MNI1", "MPI1")]
     right = [("INV", "MNI2", "MPI2"), "MN9", "MN10", "MN7", "MN8",
              "MP9", "MP10", "MP7", "MP8",
              ("INV", "MN11", "MP11"), ("INV", "MN12", "MP12")]
-    top_a, xa0, xa1 = band(b, "A:", 0, core_n, core_p, left, right, ORDER_A)
+    top_a, xa0, xa1 = band(b, "A:", 0, core_n, core_p, left, right, ORDER_A,
+                           center, [("INP", "INN"), ("OP", "ON"), ("DP", "DN")], "MNB2")
     # Band B: the trim's gates. Side switches mirrored about x = 0; bits
     # 0-3 left, 4-6 and T7's inverter right.
     core_n = [("MSNT", "MSPT"), ("MSND", "MSPD")]
@@ -992,10 +1051,10 @@ def draw_senseamp(ly):
     xl = min(xa0, xb0, ax0 - 1.2) - 1.0
     xr = max(xa1, xb1, ax1 + 1.1) + 1.0
     # (net, channels it drops to)
-    # the hold nodes' spines between quiet ones (XP, VDDV; XN, XD)
+    # the hold nodes' spines between quiet ones (XP, VDDV; XN, VDDV)
     left_sp = [("VSS", "AB"), ("XP", "AB"), ("INP", "A"), ("VDDV", "AB"), ("SAE", "AB")]
-    right_sp = [("VSS", "AB"), ("XN", "AB"), ("INN", "A"), ("XD", "B"), ("XT", "B"),
-                ("SAE", "B")] + [("D%d" % k, "B") for k in range(7)]
+    right_sp = [("VSS", "AB"), ("XN", "AB"), ("INN", "A"), ("VDDV", "AB"), ("XD", "B"),
+                ("XT", "B"), ("SAE", "B")] + [("D%d" % k, "B") for k in range(7)]
     drops = {("L", n): c for n, c in left_sp}
     drops.update({("R", n): c for n, c in right_sp})
     left_sp = [n for n, c in left_sp]
@@ -1020,6 +1079,12 @@ def draw_senseamp(ly):
         cap_ends += draw_cap(b, pn[1], ax1 - 0.3, y, True, spr)
         y += a + 1.2 + 1.0
 
+    # a Metal4 plane under each column of capacitors, on VSS through the
+    # nearest spine: the lanes of the array below stay off the plates
+    yc1 = y - 1.0
+    b.box("Metal4", spl["VSS"] - 0.15, ay0 + 0.3, ax0 + 0.3 + CAPS["CFP"][0] + 1.2, yc1)
+    b.box("Metal4", ax1 - 0.3 - CAPS["CFN"][0] - 1.2, ay0 + 0.3, spr["VSS"] + 0.15, yc1)
+
     # spines: Metal4 from their lowest track to their highest connection,
     # a Via3 on each channel's track of their net
     for side, sp in (("L", spl), ("R", spr)):
@@ -1030,10 +1095,11 @@ def draw_senseamp(ly):
             tys = []
             for ch in drops[(side, net)]:
                 tag = ch + ":"
-                if tag + net in b.tracks:
-                    ty = b.tracks[tag + net][0]
+                k = b.key(net, xs, tag)
+                if k in b.tracks:
+                    ty = b.tracks[k][0]
                     b.via(3, xs, ty)
-                    b.tracks[tag + net][2].append(xs)
+                    b.tracks[k][2].append(xs)
                     tys.append(ty)
             if not tys:
                 raise SystemExit("spine %s reaches no track" % net)
@@ -1041,16 +1107,19 @@ def draw_senseamp(ly):
 
     b.draw_tracks()
     ports = PORTS["senseamp"].split()
-    b.label_ports(" ".join(n for n in ports if "A:" + n in b.tracks), "A:")
-    b.label_ports(" ".join(n for n in ports if "A:" + n not in b.tracks), "B:")
+    in_a = [n for n in ports if "A:" + n in b.tracks or "A:" + n + ".L" in b.tracks]
+    b.label_ports(" ".join(in_a), "A:")
+    b.label_ports(" ".join(n for n in ports if n not in in_a), "B:")
     return b
 
 
 # channel tracks, bottom to top; a tuple shares one y
-ORDER_A = ["VSS", "TAIL", "XN", "Q", "DP", "QB", "DN", "SAEI", ("SAE", "Y"),
-           "VSS~0", "OP", "VSS~1", "ON", "VSS~2", ("XP", "NB1", "NA1"),
-           ("SAEB", "ONB"), "OPB", "VSS~3", "INP", "VSS~4", "INN", "VSS~5", "VDDV"]
-ORDER_B = ["VSS", "SAE", "XP", "XN", "XT", "XD", ("T3", "T7"), ("T3B", "T7B")] + \
+ORDER_A = ["VSS", "TAIL", ("XP", "XN"), ("DP.L", "DN.R"), ("DN.L", "DP.R"), "SAEI",
+           ("SAE", "Q"), "VSS~0", ("OP.L", "ON.R"), "VSS~1", ("ON.L", "OP.R"), "VSS~2",
+           ("SAEB", "QB"), ("NA1", "NB1"), "ONB", "OPB", "VSS~3", ("INP.L", "INN.R"),
+           "VSS~4", ("INN.L", "INP.R"), "VSS~5", "Y", "VDDV"]
+ORDER_B = ["VSS", "SAE", "VSS~0", ("XP", "XN"), "VSS~1", "XT", "XD", ("T3", "T7"),
+           ("T3B", "T7B")] + \
     ["D%d" % k for k in range(7)] + \
     [("T%d" % k, "T%d" % (k + 4)) for k in range(3)] + \
     [("T%dB" % k, "T%dB" % (k + 4)) for k in range(3)] + ["VDDV"]
