@@ -174,7 +174,8 @@ TXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50,
 VIA = 0.19          # Via1..Via4 (V1.a, Vn.a)
 PAD = 0.29          # via plus 0.05 on every side (V1.c1, Vn.c1)
 PADL = 0.50         # a lone Metal2/3 pad: 0.29 x 0.50 meets Mn.d (0.144 um2)
-GATE_DX = 0.55      # last terminal to gate contact: M1 0.18, M2 0.21 between pads
+GATE_DX = 0.80      # last terminal to gate contact: M1 0.18, M2 0.21 between pads
+                    # at 0.55; 0.8 for less drain-gate coupling
 GAP = 0.40          # device to device, outer shapes
 TRACK_W = 0.20      # signal track, Metal3 at its least width (Mn.a)
 TRACK_S = 0.40      # between signal tracks: twice Mn.b, for less coupling
@@ -212,6 +213,9 @@ class Block:
         self.band = ""           # the channel that new tracks and pins use
         self.track_w, self.track_s = TRACK_W, TRACK_S
         self.twist_x = 0.0
+        self.nbus = {}           # net -> [y, [x ...]]: Metal2 under the NMOS row
+        self.jumped = set()      # (device, net) joined in the row on Metal1
+        self.inv_out = {}        # net -> (x, y0, y1) of an inverter column's drains
         self.track_segments = {}  # net -> (xmin, xmax) drawn
         self.devs = {}
         self.geo_cache = {}
@@ -364,6 +368,15 @@ class Block:
             pins = self.pins(d)
             for i, (net, x, y) in enumerate(pins):
                 gate = i == len(pins) - 1
+                if not gate and (n, net) in self.jumped:
+                    continue
+                if not gate and d.up and net in self.nbus:
+                    # down to the bus under the NMOS row
+                    yb = self.nbus[net][0]
+                    self.box("Metal1", x - 0.08, yb, x + 0.08, d.y + d.geo["ab"] + 0.1)
+                    self.via(1, x, yb, lo_h=0.32)
+                    self.nbus[net][1].append(x)
+                    continue
                 if rails and not gate and d.up and net == "VSS":
                     self.box("Metal1", x - 0.08, rails[0] - 0.1, x + 0.08, d.y + d.geo["ab"] + 0.1)
                 elif rails and not gate and not d.up and net == "VDDV":
@@ -394,6 +407,10 @@ class Block:
 
     def label_ports(self, ports, band=""):
         for net in ports.split():
+            if band + net not in self.tracks and band + net + ".L" not in self.tracks:
+                x, y0, y1 = self.inv_out[net]
+                self.label("Metal1", net, x, (y0 + y1) / 2, 0.16, 0.6)
+                continue
             k = band + net if band + net in self.tracks else band + net + ".L"
             y, w, xs = self.tracks[k]
             x0, x1 = self.track_segments[k]
@@ -792,7 +809,7 @@ def draw_cap(b, name, x, y, mirror, spines):
 
 
 def band(b, tag, y0, core_n, core_p, left, right, order, center=(), twists=(),
-         twist_at=None):
+         twist_at=None, nbus=(), pjumps=()):
     """One band of the cell from y0 up: substrate-tie rail, NMOS row, the
     channel, PMOS row, well-tie rail. Pairs in core_* are mirrored about
     x = 0 (right device first); left and right list what follows outwards:
@@ -878,6 +895,18 @@ def band(b, tag, y0, core_n, core_p, left, right, order, center=(), twists=(),
     p_top = yp + max(b.devs[n].geo["at"] for n in pmos)
     yt = p_top + 0.7
     rails = (y0 + 0.69, yt + 0.2)
+    # nets on a Metal2 bus under the NMOS row
+    b.nbus = {net: [yn - 0.55 - 0.5 * i, []] for i, net in enumerate(nbus)}
+    # PMOS pairs side by side joined over their active on Metal1
+    for da, db_, net in pjumps:
+        a, c = b.devs[da], b.devs[db_]
+        xa = a.tx(a.geo["cols"][[i for i, t in enumerate(pin_nets(a)) if t == net][0]])
+        xc = c.tx(c.geo["cols"][[i for i, t in enumerate(pin_nets(c)) if t == net][0]])
+        yj = yp + max(a.geo["at"], c.geo["at"]) + 0.3
+        b.box("Metal1", min(xa, xc) - 0.08, yj - 0.13, max(xa, xc) + 0.08, yj + 0.13)
+        for d, x in ((a, xa), (c, xc)):
+            b.box("Metal1", x - 0.08, d.y + d.geo["at"] - 0.1, x + 0.08, yj)
+        b.jumped |= {(da, net), (db_, net)}
     inv_names = set(it[1] for it, x in invs) | set(it[2] for it, x in invs)
     if twists:
         xc = [x for it, x in invs if it[1] == twist_at][0]
@@ -891,6 +920,9 @@ def band(b, tag, y0, core_n, core_p, left, right, order, center=(), twists=(),
         inverter(b, it[1], it[2], rails, outs)
     if twists:
         twist(b, tag, twists, xa, xb)
+    for net, (yb, xs) in b.nbus.items():
+        b.box("Metal2", min(xs) - PAD / 2, yb - PAD / 2, max(xs) + PAD / 2, yb + PAD / 2)
+    b.nbus = {}
     # one pSD over the PMOS row: mirrored pairs' inner edges are closer
     # than pSD.b
     px0 = min(b.devs[n].tx(b.devs[n].geo["al"]) for n in pmos) - 0.18
@@ -931,6 +963,12 @@ def band(b, tag, y0, core_n, core_p, left, right, order, center=(), twists=(),
     b.via(3, xv, b.tracks[tag + "VDDV"][0])
     b.band = ""
     return yt + 1.24, min(xmin, x0), max(x1, xn1)
+
+
+def pin_nets(d):
+    """Nets of a device's terminal columns, left to right (local)."""
+    dn, gn, sn = d.nets[:3]
+    return [sn if i % 2 == 0 else dn for i in range(len(d.geo["cols"]))]
 
 
 def twist(b, tag, pairs, xa, xb):
@@ -978,6 +1016,7 @@ def inverter(b, nn, pn, rails, outs):
         if i % 2 == 0:
             b.box("Metal1", p.x + cx - 0.08, p.y + gp["at"] - 0.1, p.x + cx + 0.08, rails[1] + 0.1)
     xo = x + cols[1]
+    b.inv_out[dnet] = (xo, ytop, ybot)
     # output onto its track
     key = b.key(dnet, xo)
     if key in b.tracks:
@@ -991,7 +1030,10 @@ def inverter(b, nn, pn, rails, outs):
         xs = outs[inet]
         src = [d for d in b.devs.values() if abs(d.x - xs) < 1e-6 and d.up][0]
         xso = xs + src.geo["cols"][1]
-        yi = (ytop + ybot) / 2
+        # at the driving column's own track, if it has one (no notch
+        # beside its via), else across the channel's middle
+        k = b.key(inet, xso)
+        yi = b.tracks[k][0] if k in b.tracks else (ytop + ybot) / 2
         b.box("Metal1", min(xso, xi) - 0.08, yi - 0.13, max(xso, xi) + 0.08, yi + 0.13)
     else:
         yi = b.tracks[b.key(inet, xi)][0]
@@ -1023,12 +1065,14 @@ def draw_senseamp(ly):
               ("MN1#3", "MN1#4", "turned"), ("DUM#MN1#5", "DUM#MN1#6"), ("MN6", "MN5"),
               ("MT#1", "MT#2")]
     core_p = [("MP2", "MP1"), ("MP4", "MP3"), ("MP6", "MP5")]
-    left = [("INV", "MNI1", "MPI1")]
-    right = [("INV", "MNI2", "MPI2"), "MN9", "MN10", "MN7", "MN8",
+    # output inverters side by side next to the SR latch they drive
+    left = []
+    right = [("INV", "MNI2", "MPI2"), ("INV", "MNI1", "MPI1"), "MN9", "MN10", "MN7", "MN8",
              "MP9", "MP10", "MP7", "MP8",
              ("INV", "MN11", "MP11"), ("INV", "MN12", "MP12")]
     top_a, xa0, xa1 = band(b, "A:", 0, core_n, core_p, left, right, ORDER_A,
-                           center, [("INP", "INN"), ("OP", "ON"), ("DP", "DN")], "MNB2")
+                           center, [("INP", "INN"), ("OP", "ON"), ("DP", "DN")], "MNB2",
+                           nbus=["TAIL"], pjumps=[("MP9", "MP10", "NB1"), ("MP7", "MP8", "NA1")])
     # Band B: the trim's gates. Side switches mirrored about x = 0; bits
     # 0-3 left, 4-6 and T7's inverter right.
     core_n = [("MSNT", "MSPT"), ("MSND", "MSPD")]
@@ -1054,7 +1098,7 @@ def draw_senseamp(ly):
     # the hold nodes' spines between quiet ones (XP, VDDV; XN, VDDV)
     left_sp = [("VSS", "AB"), ("XP", "AB"), ("INP", "A"), ("VDDV", "AB"), ("SAE", "AB")]
     right_sp = [("VSS", "AB"), ("XN", "AB"), ("INN", "A"), ("VDDV", "AB"), ("XD", "B"),
-                ("XT", "B"), ("SAE", "B")] + [("D%d" % k, "B") for k in range(7)]
+                ("XT", "B")] + [("D%d" % k, "B") for k in range(7)] + [("SAE", "B")]
     drops = {("L", n): c for n, c in left_sp}
     drops.update({("R", n): c for n, c in right_sp})
     left_sp = [n for n, c in left_sp]
@@ -1107,17 +1151,21 @@ def draw_senseamp(ly):
 
     b.draw_tracks()
     ports = PORTS["senseamp"].split()
-    in_a = [n for n in ports if "A:" + n in b.tracks or "A:" + n + ".L" in b.tracks]
+    in_a = [n for n in ports if "A:" + n in b.tracks or "A:" + n + ".L" in b.tracks
+            or n == "Y"]
     b.label_ports(" ".join(in_a), "A:")
     b.label_ports(" ".join(n for n in ports if n not in in_a), "B:")
     return b
 
 
 # channel tracks, bottom to top; a tuple shares one y
-ORDER_A = ["VSS", "TAIL", ("XP", "XN"), ("DP.L", "DN.R"), ("DN.L", "DP.R"), "SAEI",
-           ("SAE", "Q"), "VSS~0", ("OP.L", "ON.R"), "VSS~1", ("ON.L", "OP.R"), "VSS~2",
-           ("SAEB", "QB"), ("NA1", "NB1"), "ONB", "OPB", "VSS~3", ("INP.L", "INN.R"),
-           "VSS~4", ("INN.L", "INP.R"), "VSS~5", "Y", "VDDV"]
+# Twisted pairs and nets symmetric about the axis next to each other; a
+# net on one side only (SAE, ONB, OPB, QB) only between the two tracks of a
+# twisted pair, where it sees both nets alike
+ORDER_A = ["VSS", ("SAEB", "Q"), "SAEI", ("XP", "XN"), ("DP.L", "DN.R"), ("SAE", "ONB"),
+           ("DN.L", "DP.R"), ("OP.L", "ON.R"), "OPB", ("ON.L", "OP.R"), ("INP.L", "INN.R"),
+           "QB", ("INN.L", "INP.R"), "VDDV"]
+# SAE between shields at the channel's foot, away from the bits' lines
 ORDER_B = ["VSS", "SAE", "VSS~0", ("XP", "XN"), "VSS~1", "XT", "XD", ("T3", "T7"),
            ("T3B", "T7B")] + \
     ["D%d" % k for k in range(7)] + \
