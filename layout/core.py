@@ -334,6 +334,10 @@ class Block:
             prev_w = w
         return y + prev_w / 2
 
+    def devs_at(self, x):
+        """The NMOS of the inverter column at x."""
+        return [d for d in self.devs.values() if abs(d.x - x) < 1e-6 and d.up][0]
+
     def key(self, net, x, band=None):
         """The track of net at x: a twisted net (see twist) has a left
         and a right piece on two tracks."""
@@ -915,7 +919,9 @@ def band(b, tag, y0, core_n, core_p, left, right, order, center=(), twists=(),
     b.wire_devices([n for n in nmos + pmos if n not in inv_names], rails)
     outs = {}
     for it, x in invs:
-        outs[DEVICES[b.name][it[1]][4].split()[0]] = x
+        dn_, dp_ = DEVICES[b.name][it[1]][4].split()[0], DEVICES[b.name][it[2]][4].split()[0]
+        if dn_ == dp_:
+            outs[dn_] = x
     for it, x in invs:
         inverter(b, it[1], it[2], rails, outs)
     if twists:
@@ -1000,25 +1006,38 @@ def inverter(b, nn, pn, rails, outs):
     """An inverter as one column across the channel: the NMOS and PMOS at
     one x, their fingers one poly line each, the drains one Metal1 line,
     the sources straight to their rails. The input lands on the poly from
-    its track, or from the column beside that drives it, on Metal1."""
+    its track, or from the column beside that drives it, on Metal1.
+    A NOR2 is two such columns side by side: in the first the PMOS drain
+    (the series node) is left to its jumper in the row and the NMOS drain
+    joins the second column's output just over the NMOS row."""
     n, p = b.devs[nn], b.devs[pn]
     gn, gp = n.geo, p.geo
     dnet, inet = n.nets[0], n.nets[1]
     x = n.x
     ytop, ybot = n.y + gn["at"], p.y + gp["ab"]
     cols = gn["cols"]
+    joined = p.nets[0] == dnet
     for i, cx in enumerate(cols):
-        if i % 2:
+        if i % 2 and joined:
             b.box("Metal1", x + cx - 0.08, ytop - 0.1, x + cx + 0.08, ybot + 0.1)
-        else:
+        elif i % 2:
+            xt = outs[dnet] + b.devs_at(outs[dnet]).geo["cols"][1]
+            yj = ytop + 0.35
+            b.box("Metal1", x + cx - 0.08, ytop - 0.1, x + cx + 0.08, yj + 0.13)
+            b.box("Metal1", min(x + cx, xt) - 0.08, yj - 0.13, max(x + cx, xt) + 0.08, yj + 0.13)
+        elif n.nets[2] == "VSS":
             b.box("Metal1", x + cx - 0.08, rails[0] - 0.1, x + cx + 0.08, n.y + gn["ab"] + 0.1)
     for i, cx in enumerate(gp["cols"]):
-        if i % 2 == 0:
+        if i % 2 == 0 and p.nets[2] == "VDDV":
             b.box("Metal1", p.x + cx - 0.08, p.y + gp["at"] - 0.1, p.x + cx + 0.08, rails[1] + 0.1)
-    xo = x + cols[1]
-    b.inv_out[dnet] = (xo, ytop, ybot)
+    if not joined:
+        # no output of its own: only the input below
+        xo = None
+    else:
+        xo = x + cols[1]
+        b.inv_out[dnet] = (xo, ytop, ybot)
     # output onto its track
-    key = b.key(dnet, xo)
+    key = b.key(dnet, xo) if xo is not None else None
     if key in b.tracks:
         ty = b.tracks[key][0]
         b.via(1, xo, ty, lo_h=0.36, hi_h=PADL)
@@ -1026,10 +1045,9 @@ def inverter(b, nn, pn, rails, outs):
         b.tracks[key][2].append(xo)
     # input: poly pad and contact left of the first finger
     xi = x + cols[0]
-    if inet in outs:
+    if inet in outs and abs(outs[inet] - x) < 1.5:
         xs = outs[inet]
-        src = [d for d in b.devs.values() if abs(d.x - xs) < 1e-6 and d.up][0]
-        xso = xs + src.geo["cols"][1]
+        xso = xs + b.devs_at(xs).geo["cols"][1]
         # at the driving column's own track, if it has one (no notch
         # beside its via), else across the channel's middle
         k = b.key(inet, xso)
@@ -1067,8 +1085,10 @@ def draw_senseamp(ly):
     core_p = [("MP2", "MP1"), ("MP4", "MP3"), ("MP6", "MP5")]
     # output inverters side by side next to the SR latch they drive
     left = []
-    right = [("INV", "MNI2", "MPI2"), ("INV", "MNI1", "MPI1"), "MN9", "MN10", "MN7", "MN8",
-             "MP9", "MP10", "MP7", "MP8",
+    # the SR latch as two NOR2 columns pairs, then Y and its equal load
+    right = [("INV", "MNI2", "MPI2"), ("INV", "MNI1", "MPI1"),
+             ("INV", "MN9", "MP9"), ("INV", "MN10", "MP10"),
+             ("INV", "MN7", "MP7"), ("INV", "MN8", "MP8"),
              ("INV", "MN11", "MP11"), ("INV", "MN12", "MP12")]
     top_a, xa0, xa1 = band(b, "A:", 0, core_n, core_p, left, right, ORDER_A,
                            center, [("INP", "INN"), ("OP", "ON"), ("DP", "DN")], "MNB2",
@@ -1160,12 +1180,11 @@ def draw_senseamp(ly):
 
 # channel tracks, bottom to top; a tuple shares one y
 # Twisted pairs and nets symmetric about the axis next to each other; a
-# net on one side only (SAE, ONB, OPB, QB) only between the two tracks of a
+# net on one side only (ONB, OPB) only between the two tracks of a
 # twisted pair, where it sees both nets alike
-ORDER_A = ["VSS", ("SAEB", "Q"), "SAEI", ("XP", "XN"), ("DP.L", "DN.R"), ("SAE", "ONB"),
+ORDER_A = ["VSS", ("SAE", "Q"), ("SAEB", "QB"), "SAEI", ("XP", "XN"), ("DP.L", "DN.R"), "ONB",
            ("DN.L", "DP.R"), ("OP.L", "ON.R"), "OPB", ("ON.L", "OP.R"), ("INP.L", "INN.R"),
-           "QB", ("INN.L", "INP.R"), "VDDV"]
-# SAE between shields at the channel's foot, away from the bits' lines
+           ("INN.L", "INP.R"), "VDDV"]
 ORDER_B = ["VSS", "SAE", "VSS~0", ("XP", "XN"), "VSS~1", "XT", "XD", ("T3", "T7"),
            ("T3B", "T7B")] + \
     ["D%d" % k for k in range(7)] + \
