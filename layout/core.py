@@ -1185,11 +1185,13 @@ def draw_senseamp(ly):
 ORDER_A = ["VSS", ("SAE", "Q"), ("SAEB", "QB"), "SAEI", ("XP", "XN"), ("DP.L", "DN.R"), "ONB",
            ("DN.L", "DP.R"), ("OP.L", "ON.R"), "OPB", ("ON.L", "OP.R"), ("INP.L", "INN.R"),
            ("INN.L", "INP.R"), "VDDV"]
+# SAE between shields at the channel's foot, the bits' lines at its head:
+# the pass gates' SAE and D terminals run side by side only a short way
 ORDER_B = ["VSS", "SAE", "VSS~0", ("XP", "XN"), "VSS~1", "XT", "XD", ("T3", "T7"),
            ("T3B", "T7B")] + \
-    ["D%d" % k for k in range(7)] + \
     [("T%d" % k, "T%d" % (k + 4)) for k in range(3)] + \
-    [("T%dB" % k, "T%dB" % (k + 4)) for k in range(3)] + ["VDDV"]
+    [("T%dB" % k, "T%dB" % (k + 4)) for k in range(3)] + \
+    ["D%d" % k for k in range(7)] + ["VDDV"]
 
 
 def picture(path, png):
