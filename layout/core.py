@@ -1183,8 +1183,8 @@ def draw_senseamp(ly):
 # net on one side only (ONB, OPB) only between the two tracks of a
 # twisted pair, where it sees both nets alike
 ORDER_A = ["VSS", ("SAE", "Q"), ("SAEB", "QB"), "SAEI", ("XP", "XN"), ("DP.L", "DN.R"), "ONB",
-           ("DN.L", "DP.R"), ("OP.L", "ON.R"), "OPB", ("ON.L", "OP.R"), ("INP.L", "INN.R"),
-           ("INN.L", "INP.R"), "VDDV"]
+           ("DN.L", "DP.R"), "VSS~0", ("OP.L", "ON.R"), "OPB", ("ON.L", "OP.R"), "VSS~1",
+           ("INP.L", "INN.R"), ("INN.L", "INP.R"), "VDDV"]
 # SAE between shields at the channel's foot, the bits' lines at its head:
 # the pass gates' SAE and D terminals run side by side only a short way
 ORDER_B = ["VSS", "SAE", "VSS~0", ("XP", "XN"), "VSS~1", "XT", "XD", ("T3", "T7"),
