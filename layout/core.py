@@ -1071,10 +1071,11 @@ def inverter(b, nn, pn, rails, outs):
 
 def draw_senseamp(ly):
     b = Block(ly, "senseamp")
-    # Band A: the amplifier. NMOS: input pair about x = 0 as
-    # D A B B A | A B B A D (A: MN1, B: MN2, D: dummy), each half the
-    # other's mirror image; latch NMOS, tail halves and output inverters
-    # mirrored likewise. SAE buffers on the left, SR latch and Y on the right.
+    # Band A: the amplifier. The SAE buffer's four inverter columns on the
+    # axis x = 0; outwards the hold-cap resets, the input pair as
+    # D A B B A | A B B A D (A: MN1, B: MN2, D: dummy), the latch NMOS and
+    # the tail halves, each left device the mirror image of its right twin.
+    # Output inverters, SR latch and Y on the right.
     center = [("INV", "MNB1", "MPB1"), ("INV", "MNB2", "MPB2"),
               ("INV", "MNB3", "MPB3"), ("INV", "MNB4", "MPB4")]
     # the outer A turned, so that every unit's gate contact has one tail
@@ -1083,9 +1084,9 @@ def draw_senseamp(ly):
               ("MN1#3", "MN1#4", "turned"), ("DUM#MN1#5", "DUM#MN1#6"), ("MN6", "MN5"),
               ("MT#1", "MT#2")]
     core_p = [("MP2", "MP1"), ("MP4", "MP3"), ("MP6", "MP5")]
-    # output inverters side by side next to the SR latch they drive
+    # output inverters side by side next to the SR latch they drive, the
+    # SR latch as two NOR2 column pairs, then Y and its equal load
     left = []
-    # the SR latch as two NOR2 columns pairs, then Y and its equal load
     right = [("INV", "MNI2", "MPI2"), ("INV", "MNI1", "MPI1"),
              ("INV", "MN9", "MP9"), ("INV", "MN10", "MP10"),
              ("INV", "MN7", "MP7"), ("INV", "MN8", "MP8"),

@@ -20,7 +20,7 @@ input pair and tail in `UNITS`, the trim array's rows in `trim_rows()`.
 | cell | width x height | area | devices | wiring (pex) |
 |---|---|---|---|---|
 | precharge | 57.96 x 31.95 um | 1852 um2 | 33 | 188.1 fF |
-| senseamp | 86.69 x 73.34 um | 6358 um2 | 95 (261 trim units) | 540.9 fF |
+| senseamp | 86.69 x 74.54 um | 6462 um2 | 95 (261 trim units) | 547.8 fF |
 
 Areas and wiring are the signoff figures (`CELL.area_um2`, `CELL.wiring_fF`,
 capacitance only) of the run named below.
@@ -102,31 +102,32 @@ placed about one vertical axis:
 
 ## Sign-off figures
 
-`make core` on commit b766f09 (signoff 1.6c; `signoff run signoff/core.toml`
-after drawing): 40 s wall, 1.4 core-minutes of CPU (user 1 min 22 s, sys
-3 s):
+`make core` on commit b070624 (signoff 1.6c; `signoff run signoff/core.toml`
+after drawing): 42 s wall, 1.5 core-minutes of CPU (user 1 min 25 s, sys
+4 s):
 
 | check | result |
 |---|---|
 | drc | 0 errors in the kit's KLayout deck, both cells (density rules not run on cells; antenna rules not run) |
 | lvs | matched: precharge 33 devices and 11 ports, senseamp 95 devices and 14 ports (sizes within 1 %, parallel units merged) |
-| pex | precharge 188.1 fF, senseamp 531.7 fF of wiring (capacitance only) |
+| pex | precharge 188.1 fF, senseamp 547.8 fF of wiring (capacitance only) |
 | fault | layout_header_well_via caught by lvs:precharge (the header's n-well cut from VDD) |
 | lock | passes with the note "this configuration includes no locked *.limits.toml, so its limits are its own" |
-| spec sense_delay | not met: delay_rise_ns = 1.418 at 0 C and 1.409 at 100 C (ss, extracted), delay_fall_ns = 99 at both: Y falls after the bench's check 1.7 ns after SAE |
+| spec sense_delay | not met: delay_rise_ns = 1.445 at 0 C and 1.451 at 100 C (ss, extracted), delay_fall_ns = 99 at both: Y falls after the bench's check 1.7 ns after SAE |
 
 Where the time goes, from a scratch run of the signoff deck at ss, 0 C on
 the same extracted netlists with more nodes saved (50 % crossings, ns after
 SAE at the amplifier's pin; in brackets the same deck on the schematic,
-signoff sim --schematic): SAE 10-90 % edge 0.41 (0.11); SAEB 0.22 (0.07),
-SAEI 0.54 (0.24); the latch decides at 0.85, OPB 1.22, Q 1.40, QB 1.62, Y
-falls at 1.76 (0.99); Y rises at 1.41 (0.85). Each stage is slower by its
+signoff sim --schematic): SAE 10-90 % edge 0.38 (0.11); SAEB 0.23 (0.07),
+SAEI 0.56 (0.24); the latch decides at 0.89, OPB 1.20, Q 1.40, QB 1.61, Y
+falls at 1.76 (0.99); Y rises at 1.44 (0.85). Each stage is slower by its
 wiring: the SAE input carries 60 fF of wiring against about 12 fF of gates
 and junctions, so its edge from the bench's sg13g2_inv_2 is four times
-slower; SAEI has 19 fF, OP and ON 16 fF each. The held inputs move by about
-+2.5 mV (INP against INN) at the SAE edge and -5 mV at the SAEI edge in both
-cycles, a residual asymmetry of the extracted coupling; the schematic shows
-neither.
+slower; SAEI has 19 fF, OP and ON 17 fF each (5 fF of it between them,
+from the cross-coupled devices' drain and gate lines). The held inputs move
+by about +2.5 mV (INP against INN) at the SAE edge and -5 mV at the SAEI
+edge in both cycles, a residual asymmetry of the extracted coupling; the
+schematic shows neither.
 
 Steps taken on the sense delay, each run with the sense bench at ss (scratch
 runs of the signoff deck on the extracted pair):
@@ -143,6 +144,11 @@ runs of the signoff deck on the extracted pair):
    inverters beside the latch, channel order: rise 1.50, fall 1.98 ns.
 5. SR latch as NOR2 columns, 0.8 um gate contact offset, SAE away from the
    pairs' tracks, bits' lines at the head of band B: rise 1.41, fall 1.76 ns.
+6. Shields each side of the OP/ON tracks, so that both see the same
+   neighbours (OP and ON 17.3 and 17.0 fF, was 16.2 and 15.9; the held
+   inputs no longer drift apart while the latch regenerates): rise 1.45,
+   fall 1.76 ns. Signal tracks at 0.5 um pitch instead of 0.6 um were
+   slower (fall 1.82 ns) and were not kept.
 
 What is left is mostly the SAE edge and the latch's output nodes: a shorter
 SAE net (the link between the bands through the axis instead of a spine,
