@@ -92,7 +92,7 @@ signoff: build
 	signoff run $(CONFIG)
 
 # what CI runs
-test: build pytest signoff
+test: build pytest core signoff
 
 clean:
 	rm -rf build
