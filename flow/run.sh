@@ -73,10 +73,25 @@ for name in ("5_2_route.json", "5_route.json"):
 PY
 )
 need "detailed-route DRC errors" "$drc"
+
+# clock to output of the routed logic (slow, latest output) against the
+# delay that the column benches give the logic in d_cosim (spice/ctrl.sp)
+routed=$(awk '$1 == "sta_outputs" && $2 == "slow" { on = 1; next }
+              $1 == "sta_outputs" && $2 == "end" { on = 0 }
+              on && $2 == "(output)" && $4 > m { m = $4; n++ }
+              END { if (n) print m }' "$sta_log")
+need "latest output arrival, slow" "$routed"
+modeled=$(sed -n 's/^.*d_cosim .* delay=\([0-9.]*\)p.*$/\1/p; s/^+ *sim_args=.* delay=\([0-9.]*\)p.*$/\1/p' spice/ctrl.sp | head -1)
+need "the logic's delay in spice/ctrl.sp (ps)" "$modeled"
 [ $fail -eq 0 ] || exit 1
+# the outputs are launched by the falling edge, at half the 10 ns period
+clk_to_out=$(python3 -c "print(round($routed - 5.0, 3))")
 
 echo "flow: slow setup $setup_slow ns, hold $hold_slow ns; fast setup $setup_fast ns, hold $hold_fast ns"
 echo "flow: route DRC $drc, antenna $antenna, unrouted $unrouted, slew/cap/fanout $electrical"
 echo "violations = $((drc + antenna + unrouted + electrical))"
 echo "setup_slack_ns = $(python3 -c "print(min($setup_slow, $setup_fast))")"
 echo "hold_slack_ns = $(python3 -c "print(min($hold_slow, $hold_fast))")"
+echo "flow: routed clock fall to output $clk_to_out ns (slow); the benches' logic delay $modeled ps"
+echo "clk_to_out_ns = $clk_to_out"
+echo "cosim_delay_margin_ns = $(python3 -c "print(round($modeled / 1000 - $clk_to_out, 3))")"

@@ -34,6 +34,11 @@ foreach corner {slow fast} {
     report_checks -scenes $corner -path_delay min -format full_clock_expanded -digits 3
 }
 
+# latest arrival at each output at the slow corner, for the logic's delay in
+# the column benches (spice/ctrl.sp); flow/run.sh reads the table after this
+puts "sta_outputs slow"
+report_checks -to [all_outputs] -path_delay max -scenes slow -format end -group_path_count 100 -endpoint_path_count 1
+puts "sta_outputs end"
 
 puts "sta_antenna [check_antennas]"
 

@@ -58,14 +58,15 @@ AY    [%vd(yb   VSS)] [d_y]     ctrl_in
 + rise_delay=20p fall_delay=20p
 
 * ---- the logic: ports in the module's order, vectors MSB first ----
-* delay 0.25 ns: with the buffers around it, CLK to output is 0.40 ns
-* (ctrl_demo, tt), inside the placed logic's clock tree plus flip-flop,
-* 0.27 ns (fast) to 0.64 ns (slow) in flow/run.sh's timing. The outputs
-* move after the falling edge, not on it.
+* delay 1 ns: the routed logic's latest clock-to-output at the slow corner,
+* 0.96 ns (flow/run.sh, its timing of the stock flow's result), rounded up;
+* the flow bench prints it (clk_to_out_ns) and the margin of this delay over
+* it (cosim_delay_margin_ns, a row at >= 0). The bench's own output buffers
+* add their delay on top. The outputs move after the falling edge, not on it.
 ALOGIC [d_clk d_rstn d_pd d_rdreq d_recal d_y]
 + [d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_cal d_rd d_ready] ctrl_logic
 .model ctrl_logic d_cosim simulation="ivlng"
-+ sim_args=["$ROOT/build/onecim_ctrl.vvp"] delay=250p
++ sim_args=["$ROOT/build/onecim_ctrl.vvp"] delay=1000p
 
 * ---- outputs: 30 ps edges into the kit's output buffers ----
 * out_undef at mid-supply, so that an unknown state, where the logic passes
