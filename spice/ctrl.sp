@@ -31,7 +31,8 @@
 * Run that checked it: benches/ctrl_demo.sp, plain ngspice, tt, 27 C, VDDL =
 * 1.2 V, schematic (kit cells): 21 falling edges from reset release and
 * from PD falling to READY, both codes as the RTL's sequence gives, CLK fall
-* to CAL 0.40 ns, VDDL 3.6 uA average during the searches.
+* to CAL 0.40 ns with the former d_cosim delay of 0.25 ns, VDDL 3.6 uA
+* average during the searches.
 
 .subckt ctrl CLK RSTN PD RDREQ RECAL Y T0 T1 T2 T3 T4 T5 T6 T7 CAL RD READY VDDL VSS
 + vddl=1.2
