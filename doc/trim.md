@@ -13,9 +13,20 @@ bench with full = 0). All figures are from the schematic.
 | run | level | range | largest step | carries the largest | non-monotonic |
 |---|---|---|---|---|---|
 | scratch run of the full mode, tt, threshold 14 (amplifier of commit 0e4ee59) | threshold 14 | 89.8 mV | 0.949 mV (a carry; 0.801 mV the largest other step) | yes | 0 |
+| `make trim`, tt, commit 769f2ff with the tail L 0.26 of the commit after it (9 um precharge) | read level | 74.5 mV | 1.329 mV (not a carry; the largest carry step 0.950 mV) | no | 3 |
+| same run | threshold 2 | 75.3 mV | 1.325 mV (not a carry; carries at most 0.750 mV) | no | 3 |
+| same run | threshold 8 | 77.2 mV | 0.850 mV (a carry; 0.808 mV the largest other step) | yes | 0 |
+| same run | threshold 14 | 77.6 mV | 0.850 mV (a carry) | yes | 0 |
 
-Not run yet: the full mode at the read level and thresholds 2 and 8, and at
-the other corners (about 30 minutes of CPU a level at tt). The CI mode at
+LSB of that run: 0.567 (read level), 0.579, 0.602 and 0.600 mV (thresholds
+2, 8, 14). At the read level and threshold 2 the largest step is not at a
+carry, so the CI mode (carries and -0 -> +0 only) reads a largest step
+below the true one there (0.95 against 1.33 mV); both are inside the
+specification's 2.5 mV. The three non-monotonic steps at each of those two
+levels were not looked at on the waveforms.
+
+Not run yet: the full mode at the other corners (about 40 minutes of CPU a
+corner at tt). The CI mode at
 tt, ss and ff (trim bench, commit 0e4ee59) gave LSB 0.57-0.95 mV and a
 largest step of 0.92 mV (the two-unit -0 -> +0 step), 1.67 mV at threshold
 14 at ss, with one non-monotonic step at the read level at ff.
