@@ -244,12 +244,14 @@ let half = vsup / 2
 """
 
 # one reading of Y at time tk, added to the count {count}: wrong, or -1 from
-# a measure that failed (a transient that stopped early), counts one
+# a measure that failed (a transient that stopped early), counts one. A low Y
+# may read a few millivolts below ground: only the -1 left by a failed
+# measure is taken for one
 READ_Y = """\
   let tk = (ck_{group}[i] + {at}) * perv + xk_{group}[i] * 1e-9{shift}
   let yv = -1
   meas tran yv find v(y) at=$&tk
-  if yv < 0
+  if yv < -0.5
     let {count} = {count} + 1
   else
     let {count} = {count} + abs((yv gt half) - ex_{group}[i])
@@ -524,7 +526,7 @@ def mac1():
         "let decision = yv gt half",
         "let expected = cnt gt thr",
         "let wrong = abs(decision - expected)",
-        "if yv < 0",
+        "if yv < -0.5",
         "  let wrong = 1",
         "end",
         "let not_ready = ready_at_eval lt half",
@@ -725,8 +727,9 @@ def wake():
         "  let tr0 = (ck[i] + 0.05) * perv + xk[i] * 1e-9",
         "  let rdy = -1",
         "  meas tran rdy find v(ready) at=$&tr0",
-        "  * a measure that fails (a transient that stopped early) is wrong",
-        "  let ok = (abs((yv gt half) - ex[i]) lt 0.5) & (yv ge 0)",
+        "  * a measure that fails (a transient that stopped early) leaves -1 and",
+        "  * is wrong; a low Y may read a few millivolts below ground",
+        "  let ok = (abs((yv gt half) - ex[i]) lt 0.5) & (yv gt -0.5)",
         "  if cycles gt 998",
         "    if rdy gt half",
         "      if ok",
