@@ -299,22 +299,17 @@ DECISION_OPTIONS = """\
 * halves the run time, and a decision needs only the sign of a 15-30 mV input
 .options reltol=1e-3"""
 
-MAC_OPTIONS = DECISION_OPTIONS + """
-* trtol 1, as ngspice sets it for the benches with the logic in d_cosim: with
-* the host in place of the logic (trtol 7) reltol 1e-3 stopped with a too
-* small time step at 68 ns (tt, node xdut.xper.pdb) and trapezoidal
-* integration at 618 ns; a latch leaving its metastable point slowly needs
-* the tighter truncation control (doc/failures.md 24, 25)
-.options trtol=1"""
-
-
 # a step pilot: an isolated 1 pF driven by a 200 ps sine, on only while SAE
 # is high and the latch has not yet split (|OP - ON| under half the supply),
 # with gates that ramp instead of stepping. Its truncation error holds the
 # time step near 10 ps through a regeneration from a near-balanced input,
 # where the accepted steps otherwise grew from 7 to 66 ps at a metastable
 # point and the next one failed Newton at every size (wake bench, ff,
-# doc/failures.md 44). It loads no node of the macro.
+# doc/failures.md 44). It loads no node of the macro. With it the mac bench
+# runs with ngspice's trtol 7 (no XSPICE device there), where reltol 1e-3
+# without it stopped at 68 ns (tt) and trtol 1 was set (doc/failures.md 24):
+# every sample of Y the same as with trtol 1 at tt and ss, 100 and 200 MHz, in
+# 0.2-0.65 of the CPU time (doc/ci-budget.md).
 PILOT = """\
 * ---- step pilot (isolated, loads nothing) ----
 BPIL pil 0 v = 0.5*sin(6.2832*time/200p)
@@ -494,8 +489,7 @@ def mac():
         ".param fclk. Also prints late_decisions (Y wrong 1 ns before CLK",
         "falls) and the tie point's offset at the amplifier input for each",
         "threshold.",
-    ], h, control, save="v(y) v(xdut.sae) v(xdut.inp) v(xdut.inn)",
-        options=MAC_OPTIONS)
+    ], h, control, save="v(y) v(xdut.sae) v(xdut.inp) v(xdut.inn)", params=PILOT)
 
 
 def mac1():
