@@ -375,6 +375,8 @@ def column():
     h.set(h.now(dx=0.1), "pd", 0)
     h.hold(1)
     h.wake_up()
+    # RECAL once READY is up: both searches again, READY low while they run
+    h.recal()
     h.mark("ready")
     h.readback(W_COLUMN, "rb")
     ones = [i for i in range(ROWS) if W_COLUMN[i]]
@@ -387,7 +389,7 @@ def column():
     h.activate([0] * ROWS)
     h.cycles(1)
     control = checks_text(h, ["rb", "mac"]) + "\n".join([
-        "* READY must be high when the reads start after the wake-up",
+        "* READY must be high when the reads start after RECAL",
         "let rdy = -1",
         at("t1", h.marks["ready"], 0.05), "meas tran rdy find v(ready) at=$&t1",
         "let ready_fails = rdy lt half",
@@ -401,12 +403,13 @@ def column():
         f"Writes a weight pattern (popcount 9) and threshold {T_COLUMN} through the write",
         "port while the logic is in reset, releases reset and powers down at",
         "once: every write wordline toggles on inverted data in power-down.",
-        "Wakes (wait and both searches, 21 cycles), reads all 16 rows back in",
-        "read mode (the pattern as written, kept across power-down) and makes",
-        "five MAC decisions at counts 7 and 9 with the calibrated trim. Prints",
-        "the failures of each group and their sum. The calibration after reset",
-        "release and after RECAL runs the same searches as the wake-up's (the",
-        "logic bench runs both in the RTL); they are not repeated here.",
+        "Wakes (wait and both searches, 21 cycles), pulses RECAL (both searches",
+        "again), reads all 16 rows back in read mode (the pattern as written,",
+        "kept across power-down) and makes five MAC decisions at counts 7 and 9",
+        "with the threshold's code. Prints the failures of each group and their",
+        "sum. The calibration after reset release runs the same searches as the",
+        "wake-up's, and a read-back before power-down the same reads as the one",
+        "after it: neither is repeated here (the logic bench runs the former).",
     ], h, control, params=PILOT, pre=XTRTOL_SET)
 
 
