@@ -323,6 +323,20 @@ CPIL pil 0 1p"""
 # calibration decision (doc/failures.md 25); the step pilot holds the step
 # through such a regeneration, and with it the decks make the same decisions
 # as with trtol 1 in 0.3-0.6 of the CPU time (doc/ci-budget.md)
+# a second pilot for the replica window: an isolated 1 pF on a 500 ps sine,
+# on while the precharge is released (PCB high), the replica stage node S has
+# fallen below 0.8 of the supply and the detector's output DONE has not yet
+# risen. With trtol 7 a 200 ps step carried DONE from its foot to 0.7 V and
+# the next one failed Newton at every size (column deck at tt, 288 ns: the
+# first cycle after the release of PD, doc/ci-budget.md); this holds the step
+# near 25 ps while the detector trips. It loads no node of the macro.
+WINDOW_PILOT = """\
+BPLW plw 0 v = 0.5*sin(6.2832*time/500p)
++ * max(0, min(1, (v(xdut.pcb) - 0.3*{vdd})/(0.2*{vdd})))
++ * max(0, min(1, (0.8*{vdd} - v(xdut.xdly.s))/(0.2*{vdd})))
++ * max(0, min(1, (0.9*{vdd} - v(xdut.xdly.done))/(0.2*{vdd})))
+CPLW plw 0 1p"""
+
 XTRTOL_SET = """\
 * trtol 7 with the logic in d_cosim, where ngspice would cut it to 1 (doc/failures.md 25)
 set xtrtol=7
@@ -410,7 +424,7 @@ def column():
         "sum. The calibration after reset release runs the same searches as the",
         "wake-up's, and a read-back before power-down the same reads as the one",
         "after it: neither is repeated here (the logic bench runs the former).",
-    ], h, control, params=PILOT, pre=XTRTOL_SET)
+    ], h, control, params=PILOT + "\n" + WINDOW_PILOT, pre=XTRTOL_SET)
 
 
 def mac():
