@@ -329,7 +329,8 @@ CPIL pil 0 1p"""
 # risen. With trtol 7 a 200 ps step carried DONE from its foot to 0.7 V and
 # the next one failed Newton at every size (column deck at tt, 288 ns: the
 # first cycle after the release of PD, doc/ci-budget.md); this holds the step
-# near 25 ps while the detector trips. It loads no node of the macro.
+# near 25 ps while the detector trips. It loads no node of the macro. In the
+# decks that wake the macro from power-down: column, powerdown and wake.
 WINDOW_PILOT = """\
 BPLW plw 0 v = 0.5*sin(6.2832*time/500p)
 + * max(0, min(1, (v(xdut.pcb) - 0.3*{vdd})/(0.2*{vdd})))
@@ -652,7 +653,11 @@ def powerdown():
         h.write_row(i, 1 - W_CHECKER[i], 1 - ref[i])
     # VDDV is down to about a millivolt 300 ns into power-down (wake bench);
     # the current is taken from 460 ns on, after the 400 ns over which the
-    # entry's undershoot is watched
+    # entry's undershoot is watched. At ff, where its rows are, it is then
+    # within 0.6 % of the current at the end of a 2.5 us power-down, with a
+    # drift of -0.5 %; at tt and ss it is still falling (drift 9 and 25 %:
+    # the bitlines and amplifier inputs leaking down), which no row judges
+    # (powerdown bench, schematic, doc/ci-budget.md)
     h.hold(PD_SETTLE_NS)
     h.mark("meas_from")
     h.hold(200)
@@ -714,7 +719,7 @@ def powerdown():
         "counts 7 and 5 against threshold 6.",
     ], h, control, save="v(y) v(ready) i(vdd) v(xdut.vddv) v(xdut.rbl) v(xdut.rblr) v(xdut.inp) "
              "v(xdut.inn) v(xdut.trk) v(xdut.wbl) v(xdut.wblb) v(xdut.wblr) v(xdut.wblbr)",
-        params=PILOT, pre=XTRTOL_SET)
+        params=PILOT + "\n" + WINDOW_PILOT, pre=XTRTOL_SET)
 
 
 def wake():
@@ -782,7 +787,8 @@ def wake():
         "count 7 in turn. cycles counts from the first cycle after the release to",
         "the first right decision made with READY high; a wrong decision after it",
         "is counted in late_errors. 999 means no right decision was seen.",
-    ], h, control, save="v(y) v(ready) v(xdut.vddv)", params=PILOT, pre=XTRTOL_SET)
+    ], h, control, save="v(y) v(ready) v(xdut.vddv)", params=PILOT + "\n" + WINDOW_PILOT,
+        pre=XTRTOL_SET)
 
 
 if __name__ == "__main__":
