@@ -323,19 +323,23 @@ CPIL pil 0 1p"""
 # calibration decision (doc/failures.md 25); the step pilot holds the step
 # through such a regeneration, and with it the decks make the same decisions
 # as with trtol 1 in 0.3-0.6 of the CPU time (doc/ci-budget.md)
-# a second pilot for the replica window: an isolated 1 pF on a 500 ps sine,
-# on while the precharge is released (PCB high), the replica stage node S has
-# fallen below 0.8 of the supply and the detector's output DONE has not yet
-# risen. With trtol 7 a 200 ps step carried DONE from its foot to 0.7 V and
-# the next one failed Newton at every size (column deck at tt, 288 ns: the
-# first cycle after the release of PD, doc/ci-budget.md); this holds the step
-# near 25 ps while the detector trips. It loads no node of the macro. In the
-# decks that wake the macro from power-down: column, powerdown and wake.
+# a second pilot for the replica window and the settling delay: an isolated
+# 1 pF on a 500 ps sine, on while the precharge is released (PCB high), the
+# replica stage node S has fallen below 0.8 of the supply and SAE has not yet
+# risen halfway, where the first pilot takes over. With trtol 7 and no such
+# pilot, a 200 ps step carried the detector's output DONE from its foot to
+# 0.7 V and the next step failed Newton at every size (column deck, tt,
+# 288 ns, the first cycle after the release of PD); with it gated off once
+# DONE had risen, a 77 ps step carried DONED, at the end of the settling
+# delay, from 0.55 to 0.98 V and the next one failed the same way (ff,
+# 448 ns, a calibration decision). It holds the step near 25 ps from the
+# detector's trip to SAE, and loads no node of the macro. In the decks that
+# wake the macro from power-down: column, powerdown and wake.
 WINDOW_PILOT = """\
 BPLW plw 0 v = 0.5*sin(6.2832*time/500p)
 + * max(0, min(1, (v(xdut.pcb) - 0.3*{vdd})/(0.2*{vdd})))
 + * max(0, min(1, (0.8*{vdd} - v(xdut.xdly.s))/(0.2*{vdd})))
-+ * max(0, min(1, (0.9*{vdd} - v(xdut.xdly.done))/(0.2*{vdd})))
++ * max(0, min(1, (0.5*{vdd} - v(xdut.sae))/(0.2*{vdd})))
 CPLW plw 0 1p"""
 
 XTRTOL_SET = """\
