@@ -48,3 +48,91 @@ a CI run: the figure stands in signoff/pending (ci_cpu). The largest lines
 are the whole-column benches with the logic in d_cosim, which runs with
 trtol = 1 (doc/failures.md 25), the column at ss alone about 40 minutes, and
 the mac bench's 200 MHz runs.
+
+## After the bench changes (branch cpu)
+
+What changed in the decks (benches/gen_benches.py), none of it in the
+circuit; every figure below is from the schematic:
+
+- Check loops: a low Y that reads a few millivolts below ground was taken
+  for the -1 left by a failed measure and counted as wrong. Only a value
+  below -0.5 V is taken for a failed measure now. Recounted from the logged
+  samples of the CI run of commit 5b62065, this alone gives, at ss: column
+  0 failures (not 11), mac 0 wrong decisions (not 6) and 12 late ones (not
+  16), powerdown 0 lost bits and 0 wrong decisions (not 7 and 1), wake 22
+  cycles and 0 late errors (not 23 and 2); at 200 MHz, mac wrong
+  decisions 12 at tt (not 17), 9 at ss (not 12), 9 at fs (not 16), 12 at
+  sf and 6 at ff as before.
+- Solver: the decks with the logic in d_cosim set `xtrtol=7` (ngspice
+  otherwise cuts trtol to 1), and the mac deck drops its `trtol=1`. Two
+  isolated step pilots hold the step through the places where trtol 7 alone
+  stopped with a too small time step: the latch's regeneration (as in the
+  wake deck before) and, in the decks that wake from power-down, the replica
+  window from the detector's trip to SAE (the column deck stopped there at
+  tt, 288 ns, and at ff, 448 ns).
+- column: the calibration after reset release and the read-back before
+  power-down are gone (the wake-up after power-down runs the same searches
+  and the read-back after it the same reads); 64 cycles in place of 103.
+  RECAL stays, after the wake-up.
+- powerdown: the current is taken from 460 ns into power-down, not from
+  2.3 us (2.7 us of simulated time down to 1.1 us).
+
+Scratch `signoff sim` runs of the commits named, on the 8-core machine with
+other simulations running beside them, each `cpu_s`:
+
+| bench, commit of the deck | tt | ss | ff | figures against the CI run of 5b62065 |
+|---|---|---|---|---|
+| column, 1c1cf02 | 316.6 | 360.9 | 390.9 | failures 0, 0, 0 (CI run: 0, 11 from the check loop, stopped at 1.06 us at ff); Y at 0.95 of each read-back and MAC cycle on the same side as in the CI run's cycles after the wake-up, at tt and ss, and at ff as in the same deck without RECAL (3d4fcb6) |
+| mac 100 MHz, 850aa00 | 193.6 | 203.1 | 219.8 | every sample of Y on the same side at tt, ss and ff; wrong 0, 0, 0; late 0, 12, 0 (recounted: 0, 12, 0); tie_offset_mv 0.347, 0.661, 0.869 (0.360, 0.566, 1.086) |
+| mac 200 MHz, 850aa00 | 182.2 | 128.0 | 208.5 | tt and ss: every sample the same (wrong 12 and 9); ff: 12 wrong, not 6: six samples of Y at 0.95 of the cycle caught mid-rise (0.33-0.41 V, 0.69-0.96 V in the CI run) |
+| powerdown, 3d4fcb6 | 272.5 | 246.5 | 293.3 | lost_bits 0, wrong_decisions 0, pd_entry_low_v -0.045, -0.040, -0.046 V (-0.045, -0.040, -0.047); idd_na 0.80, 0.27, 52.19 (0.57, 0.089, 52.49) and drift 9.1, 25, -0.5 % from the shorter power-down |
+| powerdown, 1c1cf02 | 287.9 | | | the same figures as 3d4fcb6 at tt to three digits |
+| wake, 3d4fcb6 | 167.3 | 173.8 | | cycles 22, 22, late_errors 0, 0, VDDV at release 0.889, 0.997 mV (the same) |
+| wake, 1c1cf02 | 151.9 | 190.6 | | the same: cycles 22, 22, late_errors 0, 0, VDDV at release 0.889, 0.997 mV |
+
+What trtol 7 moves: the time at which Y rises, by some tens of
+picoseconds, where the latch resolves a small input. Where Y rises right at
+a sampling point, the sample lands on the other side of half the supply: at
+ss, Y read 1 ns before CLK falls (0.9 of the cycle, a figure the column deck
+does not print) was mid-rise, near 0.5 V, in the CI run and still low with
+trtol 7; at ff and 200 MHz, six decisions read at 0.95 of the cycle were
+0.69-0.96 V in the CI run and 0.33-0.41 V with trtol 7. No printed figure
+of a row at 100 MHz moved at tt, ss or ff; the stretch row decision_200mhz
+did at ff (6 to 12).
+
+The powerdown deck with trtol 7 and the pilot but the former 2.5 us
+power-down (not committed) printed at tt every figure of the CI run to four
+digits (idd_na 0.56988, drift 0.556 %) in 353.6 s. The column deck with
+trtol 7 and the latch's pilot but its former 103 cycles printed the same
+Y at 0.95 of every cycle as the CI run at tt (516.7 s) and ss (562.0 s).
+
+Expected CPU of make test from these runs, with the decks of 1c1cf02 (sf
+and fs taken as the mean of the measured corners; powerdown at ss and ff
+from 3d4fcb6, plus the 5.7 % that the window pilot added at tt; step,
+offset, trim, energy, sense and the rest as in the CI run):
+
+| bench | runs | core-minutes | budget |
+|---|---|---|---|
+| column | 5 | 29.7 | 30 |
+| mac | 10 | 31.5 | 40 |
+| powerdown | 5 | 23.8 | 20 |
+| offset | 200 | 48.3 | 50 |
+| wake | 5 | 14.3 | 10 |
+| trim | 5 | 14.0 | 15 |
+| step | 5 | 10.2 (sf stopped at 1.4 ns; about 12.7 if it runs through) | 10 |
+| energy, sense | 3 | 1.6 | 4 |
+| logic, flow, build, pytest | | about 3 | 13 |
+| make test | | about 177 | 200 |
+
+On a 2-core machine that is about 90 minutes if the two cores are kept
+busy, within the 120-minute limit; powerdown and wake stay above their own
+budgets (by 3.8 and 4.3 core-minutes), mac below its own by 8.5.
+
+Not measured: column, mac, powerdown and wake at sf and fs; powerdown with
+the window pilot at ss and ff, wake at ff. A too small time step in a deck
+with trtol 7 is a matter of where the steps fall: the column deck of
+32261e4 (latch pilot only) ran at ss and stopped at tt, the 45-cycle deck
+of 3d4fcb6 ran at ss and ff, and that of e3dc0fa (window pilot off once
+DONE had risen) ran at tt and ss and stopped at ff; a corner not run may
+still stop.
+
