@@ -308,8 +308,10 @@ DECISION_OPTIONS = """\
 # doc/failures.md 44). It loads no node of the macro. With it the mac bench
 # runs with ngspice's trtol 7 (no XSPICE device there), where reltol 1e-3
 # without it stopped at 68 ns (tt) and trtol 1 was set (doc/failures.md 24):
-# every sample of Y the same as with trtol 1 at tt and ss, 100 and 200 MHz, in
-# 0.2-0.65 of the CPU time (doc/ci-budget.md).
+# every sample of Y on the same side as with trtol 1 at tt, ss and ff at
+# 100 MHz and at tt and ss at 200 MHz, in 0.2-0.7 of the CPU time; at ff and
+# 200 MHz six samples that caught Y mid-rise fell on the other side
+# (doc/ci-budget.md).
 PILOT = """\
 * ---- step pilot (isolated, loads nothing) ----
 BPIL pil 0 v = 0.5*sin(6.2832*time/200p)
@@ -317,12 +319,6 @@ BPIL pil 0 v = 0.5*sin(6.2832*time/200p)
 + * max(0, min(1, (0.6*{vdd} - abs(v(xdut.xsa.op) - v(xdut.xsa.on)))/(0.2*{vdd})))
 CPIL pil 0 1p"""
 
-# trtol 7 for the benches with the logic in d_cosim (ngspice cuts it to 1 for
-# XSPICE devices unless xtrtol is set before the circuit is read; a set line
-# in .control is). With trtol 7 the column deck at ss once stopped in a
-# calibration decision (doc/failures.md 25); the step pilot holds the step
-# through such a regeneration, and with it the decks make the same decisions
-# as with trtol 1 in 0.3-0.6 of the CPU time (doc/ci-budget.md)
 # a second pilot for the replica window and the settling delay: an isolated
 # 1 pF on a 500 ps sine, on while the precharge is released (PCB high), the
 # replica stage node S has fallen below 0.8 of the supply and SAE has not yet
@@ -342,6 +338,12 @@ BPLW plw 0 v = 0.5*sin(6.2832*time/500p)
 + * max(0, min(1, (0.5*{vdd} - v(xdut.sae))/(0.2*{vdd})))
 CPLW plw 0 1p"""
 
+# trtol 7 for the benches with the logic in d_cosim (ngspice cuts it to 1 for
+# XSPICE devices unless xtrtol is set before the circuit is read; a set line
+# in .control is). With trtol 7 the column deck at ss once stopped in a
+# calibration decision (doc/failures.md 25); with the two pilots above the
+# column, powerdown and wake decks make the same decisions as with trtol 1
+# wherever both were run, in 0.3-0.7 of the CPU time (doc/ci-budget.md)
 XTRTOL_SET = """\
 * trtol 7 with the logic in d_cosim, where ngspice would cut it to 1 (doc/failures.md 25)
 set xtrtol=7
