@@ -82,7 +82,7 @@ other simulations running beside them, each `cpu_s`:
 
 | bench, commit of the deck | tt | ss | ff | figures against the CI run of 5b62065 |
 |---|---|---|---|---|
-| column, 1c1cf02 | 316.6 | 360.9 | 390.9 | failures 0, 0, 0 (CI run: 0, 11 from the check loop, stopped at 1.06 us at ff); Y at 0.95 of each read-back and MAC cycle on the same side as in the CI run's cycles after the wake-up, at tt and ss, and at ff as in the same deck without RECAL (3d4fcb6) |
+| column, 1c1cf02 | 316.6 | 360.9 | 390.9 | failures 0, 0, 0 (CI run: 0, 11 from the check loop, stopped at 1.06 us at ff); Y at 0.95 of each read-back and MAC cycle on the same side as in the CI run's cycles after the wake-up, at tt and ss, and at ff as in the same deck without RECAL (3d4fcb6); at sf 405.6 s, failures 0, every sample of Y as in the CI run's cycles after the wake-up |
 | mac 100 MHz, 850aa00 | 193.6 | 203.1 | 219.8 | every sample of Y on the same side at tt, ss and ff; wrong 0, 0, 0; late 0, 12, 0 (recounted: 0, 12, 0); tie_offset_mv 0.347, 0.661, 0.869 (0.360, 0.566, 1.086) |
 | mac 200 MHz, 850aa00 | 182.2 | 128.0 | 208.5 | tt and ss: every sample the same (wrong 12 and 9); ff: 12 wrong, not 6: six samples of Y at 0.95 of the cycle caught mid-rise (0.33-0.41 V, 0.69-0.96 V in the CI run) |
 | powerdown, 3d4fcb6 | 272.5 | 246.5 | 293.3 | lost_bits 0, wrong_decisions 0, pd_entry_low_v -0.045, -0.040, -0.046 V (-0.045, -0.040, -0.047); idd_na 0.80, 0.27, 52.19 (0.57, 0.089, 52.49) and drift 9.1, 25, -0.5 % from the shorter power-down |
@@ -112,7 +112,7 @@ energy, sense and the rest as in the CI run):
 
 | bench | runs | core-minutes | budget |
 |---|---|---|---|
-| column | 5 | 29.7 | 30 |
+| column | 5 | 30.7 | 30 |
 | mac | 10 | 31.5 | 40 |
 | powerdown | 5 | 25.2 | 20 |
 | offset | 200 | 48.3 | 50 |
@@ -121,13 +121,14 @@ energy, sense and the rest as in the CI run):
 | step | 5 | 10.2 (sf stopped at 1.4 ns; about 12.7 if it runs through) | 10 |
 | energy, sense | 3 | 1.6 | 4 |
 | logic, flow, build, pytest | | about 3 | 13 |
-| make test | | about 179 | 200 |
+| make test | | about 180 | 200 |
 
 On a 2-core machine that is about 90 minutes if the two cores are kept
 busy, within the 120-minute limit; powerdown and wake stay above their own
-budgets (by 5.2 and 5.3 core-minutes), mac below its own by 8.5.
+budgets (by 5.2 and 5.3 core-minutes) and column just above (0.7), mac
+below its own by 8.5.
 
-Not measured: column, mac, powerdown and wake at sf and fs. A too small
+Not measured: column at fs; mac, powerdown and wake at sf and fs. A too small
 time step in a deck with trtol 7 is a matter of where the steps fall: the column deck of
 32261e4 (latch pilot only) ran at ss and stopped at tt, the 45-cycle deck
 of 3d4fcb6 ran at ss and ff, and that of e3dc0fa (window pilot off once
