@@ -60,8 +60,10 @@ Design: an NMOS on PD in the periphery discharges VDDV at once in
 power-down, so the write drivers and both write bitlines fall to 0 V within
 nanoseconds and the state at 2 us is the settled one.
 
-Kept by: the powerdown bench takes the current over the last 200 ns of a
-2.5 us power-down in two halves and prints their drift and VDDV there; the
+Kept by: the powerdown bench takes the current over 200 ns from 460 ns into
+power-down (VDDV is down to about a millivolt by 300 ns), in two halves, and
+prints their drift and VDDV there (at ff, where the current is a row, within
+0.6 % of the current at the end of a 2.5 us power-down); the
 wake bench prints VDDV at the release of PD. Own rows in
 signoff/onecim.toml: pd_vddv_collapsed, pd_current_flat and
 wake_from_collapsed.

@@ -16,6 +16,10 @@ junction areas and estimated wire loads); no layout is drawn yet.
 | header (precharge leaf, VDD pin) | 4/0.25 um lv PMOS, off, into the collapsed VDDV | 4.83 | 5 |
 | total | | 55.47 | 78 |
 
+The powerdown bench now takes the current over 200 ns from 460 ns into
+power-down (52.19 nA at ff against 52.49 nA at the end of a 2.5 us
+power-down, drift -0.5 %; scratch signoff sim runs, doc/ci-budget.md).
+
 Source: scratch run (schematic), ff, 1.32 V, 100 C, of the periphery of
 commit def9850; mean current over the last 200 ns of a 2.5 us power-down,
 drift between the two 100 ns halves 0.31 %. The powerdown bench with the
