@@ -154,7 +154,8 @@ all are schematic-level (no layout is drawn yet).
     both on node xdut.xper.pdb (scratch runs of the deck, commit a165b62).
     With the configuration's gear 2 and reltol 1e-4 it ran through in 340 s
     of CPU at tt with no wrong decision (mac bench, commit 920b865); the
-    former deck with the logic took about 17 minutes a corner.
+    former deck with the logic took about 17 minutes a corner. Later
+    (entry 51): the mac deck runs with trtol 7 and the step pilot.
 25. **d_cosim and the time step.** ngspice prints "Reducing trtol to 1 for
     xspice 'A' devices": every bench with the logic in d_cosim runs with
     trtol = 1. `set xtrtol=7` in .spiceinit overrides it: the wake deck at
@@ -168,7 +169,8 @@ all are schematic-level (no layout is drawn yet).
     from 25 to 85 ps; the next step failed Newton at every size down to
     2.5e-22 s. With trtol = 1 (reltol 1e-3), or trtol = 7 with reltol 1e-4,
     the same deck ran past that point (scratch runs to 330 ns). The benches
-    keep ngspice's trtol = 1 with the logic; no xtrtol is set.
+    keep ngspice's trtol = 1 with the logic; no xtrtol is set. Later
+    (entry 51): the step pilots made `xtrtol=7` safe, and it is set now.
 
 ## Sense amplifier, second design (tail switch below the pair)
 
@@ -356,3 +358,29 @@ all are schematic-level (no layout is drawn yet).
     corner (signoff sim): residual at most 4.5 (tt), 2.5 (ss), 5.5 (ff),
     2.5 (sf) and 2.5 mV (fs); untrimmed sigma 6.29, 3.92, 14.0, 4.15 and
     6.16 mV; trim_range met at every corner.
+50. **The check loop counted a right 0 as a failed measure.** Entry 23's
+    fix took any sample of Y below 0 V for the -1 that a failed measure
+    leaves, but a right low Y at ss reads 0.2 to 7 mV below ground. Recounted
+    from the logged samples of the CI run of commit 5b62065: at ss, column 0
+    failures (not 11), mac 0 wrong (not 6) and 12 late (not 16), powerdown 0
+    lost bits and 0 wrong decisions (not 7 and 1), wake 22 cycles (not 23).
+    So the ss counts of entries 39 and 46 were partly this fault; the late Y
+    at ss was real (12 late). Fix: only a value below -0.5 V is a failed
+    measure.
+51. **trtol 7 with the logic, and where it stopped.** ngspice cuts trtol to
+    1 with d_cosim (entry 25); `xtrtol=7` with the latch's step pilot
+    (entry 44) cut the CPU of the decks with the logic by a third to a half,
+    but stopped the column deck in the replica window: a 200 ps step carried
+    DONE from its foot to 0.7 V (tt, 288 ns, the first cycle after the
+    wake-up), and with that pilot off after DONE, a 77 ps step carried DONED
+    from 0.55 to 0.98 V (ff, 448 ns); Newton then failed at every step size.
+    Fix: a second isolated pilot, a 500 ps sine on from S < 0.8 VDD until SAE
+    passes half the supply (column, powerdown, wake decks). Every sample of
+    Y in the rows' cycles at 100 MHz fell on the same side as with trtol 1
+    at tt, ss and ff (scratch signoff sim runs, doc/ci-budget.md).
+52. **Y's edge moves with the truncation tolerance.** Where the latch
+    resolves a small input, trtol 7 moves Y's edge by some tens of
+    picoseconds, so a sample taken on the edge can flip: decision_200mhz
+    (stretch) at ff went from 6 to 12 wrong, six samples at 0.95 of the
+    cycle reading 0.33-0.41 V in place of 0.69-0.96 V. No row at 100 MHz
+    moved.
