@@ -10,5 +10,22 @@ with the logic in d_cosim).
 
 ## Recorded
 
-Not run yet on the present design: about 140 simulations, most of them mac1
-runs of several minutes each; it stands in signoff/pending (crossings).
+The block part of `make crossings` (its first two loops: sense, trim, step
+and wake at the two crossings, and the two step runs of R7) was run on
+commit 96dba5d (the same commands as tools/crossings.sh, one after another;
+schematic). Every block worked at every crossing: no run stopped, no wrong
+decision, no late or unresolved read.
+
+| crossing | sense delay, 20 mV | trim: largest step, LSB (all four levels) | step bench: step15, smallest step, level16 (over Vth) | wake |
+|---|---|---|---|---|
+| ss, 0 C, 1.32 V | 0.600 ns | 1.17 mV, 0.60-0.64 mV; 2 non-monotonic steps at the read level | 23.29 mV, 23.14 mV, 0.992 V (0.613 V); 0 failures | 23 cycles, 0 late |
+| ff, 100 C, 1.08 V | 0.644 ns | 0.92 mV, 0.53-0.56 mV | 17.00 mV, 16.51 mV, 0.843 V (0.659 V); 0 failures | 23 cycles, 0 late |
+| mos ss, cap bcs (1.08 V, 0 C) | | | 22.46 mV, 22.25 mV, 0.755 V (0.376 V); 0 failures | |
+| mos ff, cap wcs (1.32 V, 100 C) | | | 18.10 mV, 18.04 mV, 1.067 V (0.883 V); 0 failures | |
+
+The step at ff, 100 C, 1.08 V (17.0 mV) is below the 20 mV that the
+specification sets at ss; the rows that bear on it there are the decisions
+of mac1 at the crossings, which were not run.
+
+Not run yet: the mac1 part (120 runs with the logic in d_cosim, about 3
+minutes of CPU each); it stands in signoff/pending (crossings).
