@@ -32,8 +32,8 @@ DEVICES = {
         # MOS decap on VDDV
         "MND1": ("nmos", 40, 5, 8, "VSS VDDV VSS VSS"),
         # bitline precharge and equalizer
-        "MPP1": ("pmos", 3, 0.13, 2, "VDDV PCB RBL VDDV"),
-        "MPP2": ("pmos", 3, 0.13, 2, "VDDV PCB RBLR VDDV"),
+        "MPP1": ("pmos", 9, 0.13, 6, "VDDV PCB RBL VDDV"),
+        "MPP2": ("pmos", 9, 0.13, 6, "VDDV PCB RBLR VDDV"),
         "MPE1": ("pmos", 0.5, 0.13, 1, "RBLR PCB RBL VDDV"),
         # CAL inverter
         "MPC1": ("pmos", 0.3, 0.13, 1, "VDDV CAL CALB VDDV"),
@@ -61,14 +61,14 @@ DEVICES = {
         "MNG3": ("nmos", 0.15, 0.13, 1, "G3 G3B VSS VSS"),
         # input transmission gates; T4 is always on (RBL -> INN in calibration
         # is T3's twin, kept for equal loads)
-        "MNT1": ("nmos", 0.5, 0.13, 1, "RBL G1 INP VSS"),
-        "MPT1": ("pmos", 2, 0.13, 1, "INP G1B RBL VDDV"),
-        "MNT2": ("nmos", 0.5, 0.13, 1, "RBLR G2 INP VSS"),
-        "MPT2": ("pmos", 2, 0.13, 1, "INP G2B RBLR VDDV"),
-        "MNT3": ("nmos", 0.5, 0.13, 1, "RBLR G3 INN VSS"),
-        "MPT3": ("pmos", 2, 0.13, 1, "INN G3B RBLR VDDV"),
-        "MNT4": ("nmos", 0.5, 0.13, 1, "RBL VSS INN VSS"),
-        "MPT4": ("pmos", 2, 0.13, 1, "INN VDDV RBL VDDV"),
+        "MNT1": ("nmos", 1, 0.13, 1, "RBL G1 INP VSS"),
+        "MPT1": ("pmos", 4, 0.13, 2, "INP G1B RBL VDDV"),
+        "MNT2": ("nmos", 1, 0.13, 1, "RBLR G2 INP VSS"),
+        "MPT2": ("pmos", 4, 0.13, 2, "INP G2B RBLR VDDV"),
+        "MNT3": ("nmos", 1, 0.13, 1, "RBLR G3 INN VSS"),
+        "MPT3": ("pmos", 4, 0.13, 2, "INN G3B RBLR VDDV"),
+        "MNT4": ("nmos", 1, 0.13, 1, "RBL VSS INN VSS"),
+        "MPT4": ("pmos", 4, 0.13, 2, "INN VDDV RBL VDDV"),
     },
 }
 
@@ -77,7 +77,7 @@ DEVICES["senseamp"] = {
     "MN1": ("nmos", 16, 0.26, 8, "DP INP TAIL VSS"),
     "MN2": ("nmos", 16, 0.26, 8, "DN INN TAIL VSS"),
     # tail switch, drawn as 2 mirrored halves
-    "MT": ("nmos", 4, 0.13, 2, "TAIL SAEI VSS VSS"),
+    "MT": ("nmos", 4, 0.26, 2, "TAIL SAEI VSS VSS"),
     # latch
     "MN5": ("nmos", 3, 0.5, 1, "OP ON DP VSS"),
     "MN6": ("nmos", 3, 0.5, 1, "ON OP DN VSS"),
