@@ -1080,10 +1080,11 @@ def draw_senseamp(ly):
               ("INV", "MNB3", "MPB3"), ("INV", "MNB4", "MPB4")]
     # the outer A turned, so that every unit's gate contact has one tail
     # terminal and one gate contact of the other input beside it
-    core_n = [("MRN", "MRP"), ("MN1#1", "MN1#2"), ("MN2#1", "MN2#2"), ("MN2#3", "MN2#4"),
-              ("MN1#3", "MN1#4", "turned"), ("DUM#MN1#5", "DUM#MN1#6"), ("MN6", "MN5"),
-              ("MT#1", "MT#2")]
-    core_p = [("MP2", "MP1"), ("MP4", "MP3"), ("MP6", "MP5")]
+    # the tail halves and the resets next to the buffer: SAEI stays short
+    core_n = [("MT#1", "MT#2"), ("MRN", "MRP"), ("MN1#1", "MN1#2"), ("MN2#1", "MN2#2"),
+              ("MN2#3", "MN2#4"), ("MN1#3", "MN1#4", "turned"), ("DUM#MN1#5", "DUM#MN1#6"),
+              ("MN6", "MN5")]
+    core_p = [("MP4", "MP3"), ("MP6", "MP5"), ("MP2", "MP1")]
     # output inverters side by side next to the SR latch they drive, the
     # SR latch as two NOR2 column pairs, then Y and its equal load
     left = []
@@ -1094,13 +1095,13 @@ def draw_senseamp(ly):
     top_a, xa0, xa1 = band(b, "A:", 0, core_n, core_p, left, right, ORDER_A,
                            center, [("INP", "INN"), ("OP", "ON"), ("DP", "DN")], "MNB2",
                            nbus=["TAIL"], pjumps=[("MP9", "MP10", "NB1"), ("MP7", "MP8", "NA1")])
-    # Band B: the trim's gates. Side switches mirrored about x = 0; bits
-    # 0-3 left, 4-6 and T7's inverter right.
+    # Band B: the trim's gates. Side switches mirrored about x = 0; T7's
+    # inverter and every bit on the right, so that SAE runs from the axis
+    # to the right only
     core_n = [("MSNT", "MSPT"), ("MSND", "MSPD")]
     left, right = [], [("INV", "MNT7", "MPT7")]
     for k in range(7):
-        (left if k < 4 else right).extend(
-            [("INV", "MNT%d" % k, "MPT%d" % k), "MNG%d" % k, "MD%d" % k, "MPG%d" % k])
+        right.extend([("INV", "MNT%d" % k, "MPT%d" % k), "MNG%d" % k, "MD%d" % k, "MPG%d" % k])
     top_b, xb0, xb1 = band(b, "B:", top_a + 0.6, core_n, [], left, right, ORDER_B)
 
     # trim array over band B, centred on the axis
@@ -1117,7 +1118,9 @@ def draw_senseamp(ly):
     xr = max(xa1, xb1, ax1 + 1.1) + 1.0
     # (net, channels it drops to)
     # the hold nodes' spines between quiet ones (XP, VDDV; XN, VDDV)
-    left_sp = [("VSS", "AB"), ("XP", "AB"), ("INP", "A"), ("VDDV", "AB"), ("SAE", "AB")]
+    # SAE reaches band B on the axis (below), and the array's SAE lane on
+    # the outermost spine, far from the hold nodes' spines
+    left_sp = [("VSS", "AB"), ("XP", "AB"), ("INP", "A"), ("VDDV", "AB")]
     right_sp = [("VSS", "AB"), ("XN", "AB"), ("INN", "A"), ("VDDV", "AB"), ("XD", "B"),
                 ("XT", "B")] + [("D%d" % k, "B") for k in range(7)] + [("SAE", "B")]
     drops = {("L", n): c for n, c in left_sp}
@@ -1170,6 +1173,17 @@ def draw_senseamp(ly):
                 raise SystemExit("spine %s reaches no track" % net)
             b.box("Metal4", xs - 0.15, min(tys), xs + 0.15, max(ys + tys) + PAD / 2)
 
+    # SAE from band A's track up to band B's on Metal5, beside the buffer's
+    # input: over every row, on no track of its own
+    xk = min(b.tracks["A:SAE"][2])
+    ya, yb = b.tracks["A:SAE"][0], b.tracks["B:SAE"][0]
+    b.tracks["B:SAE"][2].append(xk)
+    for y in (ya, yb):
+        b.via(3, xk, y, hi_h=PADL)
+        b.sq("Via4", xk, y, VIA)
+        b.sq("Metal5", xk, y, PAD)
+    b.box("Metal5", xk - PAD / 2, ya, xk + PAD / 2, yb)
+
     b.draw_tracks()
     ports = PORTS["senseamp"].split()
     in_a = [n for n in ports if "A:" + n in b.tracks or "A:" + n + ".L" in b.tracks
@@ -1188,10 +1202,10 @@ ORDER_A = ["VSS", ("SAE", "Q"), ("SAEB", "QB"), "SAEI", ("XP", "XN"), ("DP.L", "
            ("INP.L", "INN.R"), ("INN.L", "INP.R"), "VDDV"]
 # SAE between shields at the channel's foot, the bits' lines at its head:
 # the pass gates' SAE and D terminals run side by side only a short way
-ORDER_B = ["VSS", "SAE", "VSS~0", ("XP", "XN"), "VSS~1", "XT", "XD", ("T3", "T7"),
-           ("T3B", "T7B")] + \
-    [("T%d" % k, "T%d" % (k + 4)) for k in range(3)] + \
-    [("T%dB" % k, "T%dB" % (k + 4)) for k in range(3)] + \
+# every bit's column on the right, one beside the next: their T and TB
+# lines share two tracks
+ORDER_B = ["VSS", "SAE", "VSS~0", ("XP", "XN"), "VSS~1", "XT", "XD",
+           tuple("T%d" % k for k in range(8)), tuple("T%dB" % k for k in range(8))] + \
     ["D%d" % k for k in range(7)] + ["VDDV"]
 
 
