@@ -813,12 +813,13 @@ def draw_cap(b, name, x, y, mirror, spines):
 
 
 def band(b, tag, y0, core_n, core_p, left, right, order, center=(), twists=(),
-         twist_at=None, nbus=(), pjumps=()):
+         twist_at=None, nbus=(), pjumps=(), blank=0.0):
     """One band of the cell from y0 up: substrate-tie rail, NMOS row, the
     channel, PMOS row, well-tie rail. Pairs in core_* are mirrored about
     x = 0 (right device first); left and right list what follows outwards:
     a NMOS or PMOS name goes in its row, ("INV", nmos, pmos) is an inverter
-    drawn as one column (see inverter)."""
+    drawn as one column (see inverter). With no centre columns, blank keeps
+    that width free on the axis (twists at x = 0, links between bands)."""
     b.band = tag
 
     def geo(n):
@@ -831,13 +832,14 @@ def band(b, tag, y0, core_n, core_p, left, right, order, center=(), twists=(),
     ends = {}
     invs = []
     # inverter columns on the axis, left to right
-    wc = sum(max(geo(it[1])["ar"], geo(it[2])["ar"]) for it in center) + GAP * (len(center) - 1)
+    wc = sum(max(geo(it[1])["ar"], geo(it[2])["ar"]) for it in center) + GAP * (len(center) - 1) \
+        if center else blank
     x = -wc / 2
     for it in center:
         invs.append((it, x))
         x += max(geo(it[1])["ar"], geo(it[2])["ar"]) + GAP
     for row, core in (("n", core_n), ("p", core_p)):
-        x = wc / 2 + GAP if center else GAP / 2
+        x = wc / 2 + GAP if wc else GAP / 2
         for pair in core:
             r, l = pair[:2]
             g = geo(r)
@@ -913,8 +915,11 @@ def band(b, tag, y0, core_n, core_p, left, right, order, center=(), twists=(),
         b.jumped |= {(da, net), (db_, net)}
     inv_names = set(it[1] for it, x in invs) | set(it[2] for it, x in invs)
     if twists:
-        xc = [x for it, x in invs if it[1] == twist_at][0]
-        xa, xb = xc + geo(twist_at)["cols"][0], xc + geo(twist_at)["cols"][1]
+        if twist_at:
+            xc = [x for it, x in invs if it[1] == twist_at][0]
+            xa, xb = xc + geo(twist_at)["cols"][0], xc + geo(twist_at)["cols"][1]
+        else:
+            xa, xb = -0.25, 0.25
         b.twist_x = (xa + xb) / 2
     b.wire_devices([n for n in nmos + pmos if n not in inv_names], rails)
     outs = {}
@@ -1071,30 +1076,35 @@ def inverter(b, nn, pn, rails, outs):
 
 def draw_senseamp(ly):
     b = Block(ly, "senseamp")
-    # Band A: the amplifier. The SAE buffer's four inverter columns on the
-    # axis x = 0; outwards the hold-cap resets, the input pair as
-    # D A B B A | A B B A D (A: MN1, B: MN2, D: dummy), the latch NMOS and
-    # the tail halves, each left device the mirror image of its right twin.
-    # Output inverters, SR latch and Y on the right.
-    center = [("INV", "MNB1", "MPB1"), ("INV", "MNB2", "MPB2"),
-              ("INV", "MNB3", "MPB3"), ("INV", "MNB4", "MPB4")]
-    # the outer A turned, so that every unit's gate contact has one tail
-    # terminal and one gate contact of the other input beside it
-    # the tail halves and the resets next to the buffer: SAEI stays short
-    core_n = [("MT#1", "MT#2"), ("MRN", "MRP"), ("MN1#1", "MN1#2"), ("MN2#1", "MN2#2"),
-              ("MN2#3", "MN2#4"), ("MN1#3", "MN1#4", "turned"), ("DUM#MN1#5", "DUM#MN1#6"),
-              ("MN6", "MN5")]
-    core_p = [("MP4", "MP3"), ("MP6", "MP5"), ("MP2", "MP1")]
-    # output inverters side by side next to the SR latch they drive, the
-    # SR latch as two NOR2 column pairs, then Y and its equal load
-    left = []
-    right = [("INV", "MNI2", "MPI2"), ("INV", "MNI1", "MPI1"),
-             ("INV", "MN9", "MP9"), ("INV", "MN10", "MP10"),
+    # Band A: the amplifier, no logic. The axis is kept free (BLANK_A) for
+    # the twists and the links up to band C; outwards the tail halves, the
+    # latch NMOS (OP and ON stay short), the hold-cap resets, the input
+    # pair as D A B B A | A B B A D (A: MN1, B: MN2, D: dummy), each left
+    # device the mirror image of its right twin; in the PMOS row the resets
+    # of OP and ON, the latch PMOS, then the resets of DP and DN. The outer
+    # A turned, so that every unit's gate contact has one tail terminal and
+    # one gate contact of the other input beside it.
+    core_n = [("MT#1", "MT#2"), ("MN6", "MN5"), ("MRN", "MRP"), ("MN1#1", "MN1#2"),
+              ("MN2#1", "MN2#2"), ("MN2#3", "MN2#4"), ("MN1#3", "MN1#4", "turned"),
+              ("DUM#MN1#5", "DUM#MN1#6")]
+    core_p = [("MP4", "MP3"), ("MP2", "MP1"), ("MP6", "MP5")]
+    top_a, xa0, xa1 = band(b, "A:", 0, core_n, core_p, [], [], ORDER_A, (),
+                           [("INP", "INN"), ("OP", "ON"), ("DP", "DN")],
+                           nbus=["TAIL"], blank=BLANK_A)
+    # Band C: the logic, in a short channel, so that its inverter columns
+    # are short. The output inverters on the axis (OP's left, ON's right),
+    # the SAE buffer leftwards (its last stage nearest the links), the SR
+    # latch as two NOR2 column pairs, Y and its equal load rightwards.
+    center = [("INV", "MNI1", "MPI1"), ("INV", "MNI2", "MPI2")]
+    left = [("INV", "MNB4", "MPB4"), ("INV", "MNB3", "MPB3"),
+            ("INV", "MNB2", "MPB2"), ("INV", "MNB1", "MPB1")]
+    right = [("INV", "MN9", "MP9"), ("INV", "MN10", "MP10"),
              ("INV", "MN7", "MP7"), ("INV", "MN8", "MP8"),
              ("INV", "MN11", "MP11"), ("INV", "MN12", "MP12")]
-    top_a, xa0, xa1 = band(b, "A:", 0, core_n, core_p, left, right, ORDER_A,
-                           center, [("INP", "INN"), ("OP", "ON"), ("DP", "DN")], "MNB2",
-                           nbus=["TAIL"], pjumps=[("MP9", "MP10", "NB1"), ("MP7", "MP8", "NA1")])
+    top_c, xc0, xc1 = band(b, "C:", top_a + 0.6, [], [], left, right, ORDER_C, center,
+                           pjumps=[("MP9", "MP10", "NB1"), ("MP7", "MP8", "NA1")])
+    top_a = top_c
+    xa0, xa1 = min(xa0, xc0), max(xa1, xc1)
     # Band B: the trim's gates. Side switches mirrored about x = 0; T7's
     # inverter and every bit on the right, so that SAE runs from the axis
     # to the right only
@@ -1120,8 +1130,8 @@ def draw_senseamp(ly):
     # the hold nodes' spines between quiet ones (XP, VDDV; XN, VDDV)
     # SAE reaches band B on the axis (below), and the array's SAE lane on
     # the outermost spine, far from the hold nodes' spines
-    left_sp = [("VSS", "AB"), ("XP", "AB"), ("INP", "A"), ("VDDV", "AB")]
-    right_sp = [("VSS", "AB"), ("XN", "AB"), ("INN", "A"), ("VDDV", "AB"), ("XD", "B"),
+    left_sp = [("VSS", "ACB"), ("XP", "AB"), ("INP", "A"), ("VDDV", "ACB")]
+    right_sp = [("VSS", "ACB"), ("XN", "AB"), ("INN", "A"), ("VDDV", "ACB"), ("XD", "B"),
                 ("XT", "B")] + [("D%d" % k, "B") for k in range(7)] + [("SAE", "B")]
     drops = {("L", n): c for n, c in left_sp}
     drops.update({("R", n): c for n, c in right_sp})
@@ -1173,23 +1183,35 @@ def draw_senseamp(ly):
                 raise SystemExit("spine %s reaches no track" % net)
             b.box("Metal4", xs - 0.15, min(tys), xs + 0.15, max(ys + tys) + PAD / 2)
 
-    # SAE from band A's track up to band B's on Metal5, beside the buffer's
-    # input: over every row, on no track of its own
-    xk = min(b.tracks["A:SAE"][2])
-    ya, yb = b.tracks["A:SAE"][0], b.tracks["B:SAE"][0]
-    b.tracks["B:SAE"][2].append(xk)
-    for y in (ya, yb):
-        b.via(3, xk, y, hi_h=PADL)
-        b.sq("Via4", xk, y, VIA)
-        b.sq("Metal5", xk, y, PAD)
-    b.box("Metal5", xk - PAD / 2, ya, xk + PAD / 2, yb)
+    # links between the bands on Metal5, over every row, on no track of
+    # their own: SAE from band B down to the buffer's input in band C;
+    # SAEB, SAEI, OP and ON from band C down to band A's axis
+    # SAEB, SAEI, OP and ON from band C down to band A's axis; SAEI goes
+    # up on the axis, between OP's and ON's links, and over to the
+    # buffer's output at band C's track
+    xsae = min(b.tracks["C:SAE"][2])
+    links = [("B:SAE", xsae, "C:SAE", xsae)]
+    for n, x in LINKS_A:
+        xc = max(b.tracks["C:" + n][2]) if x == 0 else x
+        links.append((b.key(n, x, "A:"), x, "C:" + n, xc))
+    for ka, xa, kc, xc in links:
+        ya, yc = b.tracks[ka][0], b.tracks[kc][0]
+        for k, x, y in ((ka, xa, ya), (kc, xc, yc)):
+            b.tracks[k][2].append(x)
+            b.via(3, x, y, hi_h=PADL)
+            b.sq("Via4", x, y, VIA)
+            b.sq("Metal5", x, y, PAD)
+        b.box("Metal5", xa - PAD / 2, min(ya, yc), xa + PAD / 2, max(ya, yc))
+        b.box("Metal5", min(xa, xc) - PAD / 2, yc - PAD / 2, max(xa, xc) + PAD / 2, yc + PAD / 2)
 
     b.draw_tracks()
     ports = PORTS["senseamp"].split()
-    in_a = [n for n in ports if "A:" + n in b.tracks or "A:" + n + ".L" in b.tracks
-            or n == "Y"]
+    in_c = [n for n in ports if "C:" + n in b.tracks or n == "Y"]
+    in_a = [n for n in ports if n not in in_c and
+            ("A:" + n in b.tracks or "A:" + n + ".L" in b.tracks)]
+    b.label_ports(" ".join(in_c), "C:")
     b.label_ports(" ".join(in_a), "A:")
-    b.label_ports(" ".join(n for n in ports if n not in in_a), "B:")
+    b.label_ports(" ".join(n for n in ports if n not in in_a + in_c), "B:")
     return b
 
 
@@ -1197,9 +1219,18 @@ def draw_senseamp(ly):
 # Twisted pairs and nets symmetric about the axis next to each other; a
 # net on one side only (ONB, OPB) only between the two tracks of a
 # twisted pair, where it sees both nets alike
-ORDER_A = ["VSS", ("SAE", "Q"), ("SAEB", "QB"), "SAEI", ("XP", "XN"), ("DP.L", "DN.R"), "ONB",
-           ("DN.L", "DP.R"), "VSS~0", ("OP.L", "ON.R"), "OPB", ("ON.L", "OP.R"), "VSS~1",
-           ("INP.L", "INN.R"), ("INN.L", "INP.R"), "VDDV"]
+# a shield between the two tracks of the OP/ON and DP/DN pairs: they swing
+# apart while the latch regenerates
+ORDER_A = ["VSS", "SAEB", "SAEI", ("XP", "XN"), ("DP.L", "DN.R"), "VSS~2", ("DN.L", "DP.R"),
+           "VSS~0", ("OP.L", "ON.R"), "VSS~3", ("ON.L", "OP.R"), "VSS~1", ("INP.L", "INN.R"),
+           ("INN.L", "INP.R"), "VDDV"]
+# band A's free axis, and the links' x in it (OP and ON mirrored, on the
+# pieces of their pairs that share a track)
+BLANK_A = 7.0
+LINKS_A = [("SAEB", -3.0), ("SAEI", 0.0), ("OP", -1.4), ("ON", 1.4)]
+# band C: a net of the left (buffer) and one of the right (SR latch) may
+# share a track
+ORDER_C = ["VSS", ("SAE", "Q"), ("SAEB", "QB"), ("OP", "ON"), "SAEI", "OPB", "VDDV"]
 # SAE between shields at the channel's foot, the bits' lines at its head:
 # the pass gates' SAE and D terminals run side by side only a short way
 # every bit's column on the right, one beside the next: their T and TB
