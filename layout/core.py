@@ -219,6 +219,7 @@ class Block:
         self.track_segments = {}  # net -> (xmin, xmax) drawn
         self.devs = {}
         self.geo_cache = {}
+        self.rails = {}          # band -> (VSS rail y, its left end, VDDV rail y, its left end)
 
     # -- drawing primitives --
     def box(self, layer, x0, y0, x1, y1):
@@ -949,7 +950,12 @@ def band(b, tag, y0, core_n, core_p, left, right, order, center=(), twists=(),
     xn1 = max(b.devs[n].span()[1] for n in nmos)
     xmin = min(xn0, x0) - 1.5
     rail_s = b.ptap_rail(xmin + 0.3, xn1, y0)
-    # rails to the channel's power tracks at the left end
+    # rails to the channel's power tracks at the left end; a channel with
+    # no power tracks leaves its rails to the spines (see draw_senseamp)
+    b.rails[tag] = (rail_s, xmin + 0.3, rail_v, x0 + 0.24)
+    if tag + "VSS" not in b.tracks:
+        b.band = ""
+        return yt + 1.24, min(xmin, x0), max(x1, xn1)
     xm = xmin + 0.7
     b.tracks[tag + "VSS"][2].append(xm)
     b.via(1, xm, rail_s)
@@ -1130,8 +1136,8 @@ def draw_senseamp(ly):
     # the hold nodes' spines between quiet ones (XP, VDDV; XN, VDDV)
     # SAE reaches band B on the axis (below), and the array's SAE lane on
     # the outermost spine, far from the hold nodes' spines
-    left_sp = [("VSS", "ACB"), ("XP", "AB"), ("INP", "A"), ("VDDV", "ACB")]
-    right_sp = [("VSS", "ACB"), ("XN", "AB"), ("INN", "A"), ("VDDV", "ACB"), ("XD", "B"),
+    left_sp = [("VSS", "AB"), ("XP", "AB"), ("INP", "A"), ("VDDV", "AB")]
+    right_sp = [("VSS", "AB"), ("XN", "AB"), ("INN", "A"), ("VDDV", "AB"), ("XD", "B"),
                 ("XT", "B")] + [("D%d" % k, "B") for k in range(7)] + [("SAE", "B")]
     drops = {("L", n): c for n, c in left_sp}
     drops.update({("R", n): c for n, c in right_sp})
@@ -1183,6 +1189,15 @@ def draw_senseamp(ly):
                 raise SystemExit("spine %s reaches no track" % net)
             b.box("Metal4", xs - 0.15, min(tys), xs + 0.15, max(ys + tys) + PAD / 2)
 
+    # band C's rails on Metal1 to the left VSS and VDDV spines
+    ys, xs0, yv, xv0 = b.rails["C:"]
+    for y, x0, net, h in ((ys, xs0, "VSS", 0.5), (yv, xv0, "VDDV", 0.6)):
+        xs = spl[net]
+        b.box("Metal1", xs - PAD / 2, y - h / 2, x0 + 0.5, y + h / 2)
+        b.via(1, xs, y, hi_h=PADL)
+        b.via(2, xs, y, lo_h=PADL, hi_h=PADL)
+        b.via(3, xs, y, lo_h=PADL)
+
     # links between the bands on Metal5, over every row, on no track of
     # their own: SAE from band B down to the buffer's input in band C;
     # SAEB, SAEI, OP and ON from band C down to band A's axis
@@ -1229,8 +1244,8 @@ ORDER_A = ["VSS", "SAEB", "SAEI", ("XP", "XN"), ("DP.L", "DN.R"), "VSS~2", ("DN.
 BLANK_A = 7.0
 LINKS_A = [("SAEB", -3.0), ("SAEI", 0.0), ("OP", -1.4), ("ON", 1.4)]
 # band C: a net of the left (buffer) and one of the right (SR latch) may
-# share a track
-ORDER_C = ["VSS", ("SAE", "Q"), ("SAEB", "QB"), ("OP", "ON"), "SAEI", "OPB", "VDDV"]
+# share a track; no power tracks: the rails reach the spines on Metal1
+ORDER_C = [("SAE", "Q"), ("SAEB", "QB"), ("OP", "ON"), "SAEI", "OPB"]
 # SAE between shields at the channel's foot, the bits' lines at its head:
 # the pass gates' SAE and D terminals run side by side only a short way
 # every bit's column on the right, one beside the next: their T and TB
