@@ -214,6 +214,8 @@ class Block:
         self.track_w, self.track_s = TRACK_W, TRACK_S
         self.twist_x = 0.0
         self.nbus = {}           # net -> [y, [x ...]]: Metal2 under the NMOS row
+        self.pbus = {}           # net -> [y, [x ...]]: Metal2 over the PMOS row
+        self.buses = {}          # band + net -> [(y, x0, x1) of each bus drawn]
         self.jumped = set()      # (device, net) joined in the row on Metal1
         self.inv_out = {}        # net -> (x, y0, y1) of an inverter column's drains
         self.track_segments = {}  # net -> (xmin, xmax) drawn
@@ -381,6 +383,13 @@ class Block:
                     self.box("Metal1", x - 0.08, yb, x + 0.08, d.y + d.geo["ab"] + 0.1)
                     self.via(1, x, yb, lo_h=0.32)
                     self.nbus[net][1].append(x)
+                    continue
+                if not gate and not d.up and net in self.pbus:
+                    # up to the bus over the PMOS row
+                    yb = self.pbus[net][0]
+                    self.box("Metal1", x - 0.08, d.y + d.geo["at"] - 0.1, x + 0.08, yb)
+                    self.via(1, x, yb)
+                    self.pbus[net][1].append(x)
                     continue
                 if rails and not gate and d.up and net == "VSS":
                     self.box("Metal1", x - 0.08, rails[0] - 0.1, x + 0.08, d.y + d.geo["ab"] + 0.1)
@@ -814,7 +823,7 @@ def draw_cap(b, name, x, y, mirror, spines):
 
 
 def band(b, tag, y0, core_n, core_p, left, right, order, center=(), twists=(),
-         twist_at=None, nbus=(), pjumps=(), blank=0.0):
+         twist_at=None, nbus=(), pjumps=(), blank=0.0, pbus=()):
     """One band of the cell from y0 up: substrate-tie rail, NMOS row, the
     channel, PMOS row, well-tie rail. Pairs in core_* are mirrored about
     x = 0 (right device first); left and right list what follows outwards:
@@ -904,6 +913,8 @@ def band(b, tag, y0, core_n, core_p, left, right, order, center=(), twists=(),
     rails = (y0 + 0.69, yt + 0.2)
     # nets on a Metal2 bus under the NMOS row
     b.nbus = {net: [yn - 0.55 - 0.5 * i, []] for i, net in enumerate(nbus)}
+    # and on a Metal2 bus between the PMOS row and its tie rail
+    b.pbus = {net: [p_top + 0.35, []] for net in pbus}
     # PMOS pairs side by side joined over their active on Metal1
     for da, db_, net in pjumps:
         a, c = b.devs[da], b.devs[db_]
@@ -932,9 +943,11 @@ def band(b, tag, y0, core_n, core_p, left, right, order, center=(), twists=(),
         inverter(b, it[1], it[2], rails, outs)
     if twists:
         twist(b, tag, twists, xa, xb)
-    for net, (yb, xs) in b.nbus.items():
-        b.box("Metal2", min(xs) - PAD / 2, yb - PAD / 2, max(xs) + PAD / 2, yb + PAD / 2)
-    b.nbus = {}
+    for bus in (b.nbus, b.pbus):
+        for net, (yb, xs) in bus.items():
+            b.box("Metal2", min(xs) - PAD / 2, yb - PAD / 2, max(xs) + PAD / 2, yb + PAD / 2)
+            b.buses.setdefault(tag + net, []).append((yb, min(xs), max(xs)))
+    b.nbus, b.pbus = {}, {}
     # one pSD over the PMOS row: mirrored pairs' inner edges are closer
     # than pSD.b
     px0 = min(b.devs[n].tx(b.devs[n].geo["al"]) for n in pmos) - 0.18
@@ -1118,7 +1131,10 @@ def draw_senseamp(ly):
     left, right = [], [("INV", "MNT7", "MPT7")]
     for k in range(7):
         right.extend([("INV", "MNT%d" % k, "MPT%d" % k), "MNG%d" % k, "MD%d" % k, "MPG%d" % k])
-    top_b, xb0, xb1 = band(b, "B:", top_a + 0.6, core_n, [], left, right, ORDER_B)
+    # SAE on a bus under the NMOS row and one over the PMOS row: the pass
+    # gates reach it without crossing the channel
+    top_b, xb0, xb1 = band(b, "B:", top_a + 0.6, core_n, [], left, right, ORDER_B,
+                           nbus=["SAE"], pbus=["SAE"])
 
     # trim array over band B, centred on the axis
     xa = -TRIM_COLS * TRIM_PITCH / 2
@@ -1185,6 +1201,12 @@ def draw_senseamp(ly):
                     b.via(3, xs, ty)
                     b.tracks[k][2].append(xs)
                     tys.append(ty)
+                for yb, x0, x1 in b.buses.get(tag + net, []):
+                    # a bus runs on to its spine
+                    b.box("Metal2", x1, yb - PAD / 2, xs + PAD / 2, yb + PAD / 2)
+                    b.via(2, xs, yb, hi_h=PADL)
+                    b.via(3, xs, yb, lo_h=PADL)
+                    tys.append(yb)
             if not tys:
                 raise SystemExit("spine %s reaches no track" % net)
             b.box("Metal4", xs - 0.15, min(tys), xs + 0.15, max(ys + tys) + PAD / 2)
@@ -1204,14 +1226,24 @@ def draw_senseamp(ly):
     # SAEB, SAEI, OP and ON from band C down to band A's axis; SAEI goes
     # up on the axis, between OP's and ON's links, and over to the
     # buffer's output at band C's track
+    # SAE leaves band B's lower bus at its first pass gate and runs over
+    # to the buffer's input on Metal5
     xsae = min(b.tracks["C:SAE"][2])
-    links = [("B:SAE", xsae, "C:SAE", xsae)]
+    yb, x0, x1 = min(b.buses["B:SAE"])
+    b.via(2, x0, yb, hi_h=PADL)
+    b.via(3, x0, yb, lo_h=PADL, hi_h=PADL)
+    b.sq("Via4", x0, yb, VIA)
+    b.sq("Metal5", x0, yb, PAD)
+    b.box("Metal5", xsae - PAD / 2, yb - PAD / 2, x0 + PAD / 2, yb + PAD / 2)
+    links = [(None, xsae, "C:SAE", xsae, yb)]
     for n, x in LINKS_A:
         xc = max(b.tracks["C:" + n][2]) if x == 0 else x
-        links.append((b.key(n, x, "A:"), x, "C:" + n, xc))
-    for ka, xa, kc, xc in links:
-        ya, yc = b.tracks[ka][0], b.tracks[kc][0]
+        links.append((b.key(n, x, "A:"), x, "C:" + n, xc, None))
+    for ka, xa, kc, xc, yb in links:
+        ya, yc = b.tracks[ka][0] if ka else yb, b.tracks[kc][0]
         for k, x, y in ((ka, xa, ya), (kc, xc, yc)):
+            if not k:
+                continue
             b.tracks[k][2].append(x)
             b.via(3, x, y, hi_h=PADL)
             b.sq("Via4", x, y, VIA)
@@ -1250,7 +1282,7 @@ ORDER_C = [("SAE", "Q"), ("SAEB", "QB"), ("OP", "ON"), "SAEI", "OPB"]
 # the pass gates' SAE and D terminals run side by side only a short way
 # every bit's column on the right, one beside the next: their T and TB
 # lines share two tracks
-ORDER_B = ["VSS", "SAE", "VSS~0", ("XP", "XN"), "VSS~1", "XT", "XD",
+ORDER_B = ["VSS", "VSS~0", ("XP", "XN"), "VSS~1", "XT", "XD",
            tuple("T%d" % k for k in range(8)), tuple("T%dB" % k for k in range(8))] + \
     ["D%d" % k for k in range(7)] + ["VDDV"]
 
