@@ -1268,8 +1268,8 @@ def draw_senseamp(ly):
 # twisted pair, where it sees both nets alike
 # a shield between the two tracks of the OP/ON and DP/DN pairs: they swing
 # apart while the latch regenerates
-ORDER_A = ["VSS", "SAEB", "SAEI", ("XP", "XN"), ("DP.L", "DN.R"), "VSS~2", ("DN.L", "DP.R"),
-           "VSS~0", ("OP.L", "ON.R"), "VSS~3", ("ON.L", "OP.R"), "VSS~1", ("INP.L", "INN.R"),
+ORDER_A = ["VSS", "SAEB", "SAEI", ("XP", "XN"), ("DP.L", "DN.R"), "-", ("DN.L", "DP.R"),
+           "VSS~0", ("OP.L", "ON.R"), "-", ("ON.L", "OP.R"), "VSS~1", ("INP.L", "INN.R"),
            ("INN.L", "INP.R"), "VDDV"]
 # band A's free axis, and the links' x in it (OP and ON mirrored, on the
 # pieces of their pairs that share a track)
