@@ -1144,14 +1144,14 @@ def draw_senseamp(ly):
                               {"w": "0.78u", "l": "%gu" % (um(ay1 - ay0) / 1000.0)})
         b.cell.insert(pya.CellInstArray(pc.cell_index(), pya.Trans(um(xs), um(ay0))))
 
-    # spines at both sides, outwards: caps' and links on the left; caps'
-    # and the array's lanes on the right
+    # spines at both sides, outwards: the caps' and the power on the left;
+    # the caps', the power and the array's lanes on the right
     xl = min(xa0, xb0, ax0 - 1.2) - 1.0
     xr = max(xa1, xb1, ax1 + 1.1) + 1.0
     # (net, channels it drops to)
     # the hold nodes' spines between quiet ones (XP, VDDV; XN, VDDV)
-    # SAE reaches band B on the axis (below), and the array's SAE lane on
-    # the outermost spine, far from the hold nodes' spines
+    # the array's SAE lane on the outermost spine, far from the hold nodes'
+    # spines, down to band B's two SAE buses
     left_sp = [("VSS", "AB"), ("XP", "AB"), ("INP", "A"), ("VDDV", "AB")]
     right_sp = [("VSS", "AB"), ("XN", "AB"), ("INN", "A"), ("VDDV", "AB"), ("XD", "B"),
                 ("XT", "B")] + [("D%d" % k, "B") for k in range(7)] + [("SAE", "B")]

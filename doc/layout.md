@@ -19,8 +19,8 @@ input pair and tail in `UNITS`, the trim array's rows in `trim_rows()`.
 
 | cell | width x height | area | devices | wiring (pex) |
 |---|---|---|---|---|
-| precharge | 57.96 x 31.95 um | 1852 um2 | 33 | 188.1 fF |
-| senseamp | 86.69 x 74.54 um | 6462 um2 | 95 (261 trim units) | 547.8 fF |
+| precharge | 64.08 x 32.45 um | 2079 um2 | 33 | 216.8 fF |
+| senseamp | 91.62 x 81.10 um | 7430 um2 | 95 (261 trim units) | 496.2 fF |
 
 Areas and wiring are the signoff figures (`CELL.area_um2`, `CELL.wiring_fF`,
 capacitance only) of the run named below.
@@ -36,7 +36,12 @@ so the two never meet. NMOS sources on VSS and PMOS sources on VDDV go
 straight to their rail on Metal1. An inverter is drawn as one column across
 the channel: NMOS and PMOS at one x, each finger one poly line to the input
 strap, the drains one Metal1 line; a NOR2 is two such columns side by side,
-its series node joined over the PMOS row. Gate contacts sit 0.8 um beyond a
+its series node joined over the PMOS row. An inverter column is as long as
+its band's channel, so logic sits in a band whose channel holds only its
+own few nets. A net that many devices of one row share may run on a Metal2
+bus under the NMOS row or over the PMOS row instead of a track, so that
+its terminals do not cross the channel. Nets that pass from one band to
+another go on Metal5, over every row. Gate contacts sit 0.8 um beyond a
 device's last terminal (0.55 um would meet the rules; the wider step keeps
 drain and gate lines apart). Signal tracks are 0.2 um wide at 0.6 um pitch;
 VDD, VDDV and VSS tracks are 1 um wide with 0.6 um beside them (the
@@ -60,28 +65,44 @@ terminals straight up to the rail, its gate on a poly strap below it.
 
 ## senseamp
 
-Two bands under the trim array (`draw_senseamp`), everything that matches
-placed about one vertical axis:
+Three bands under the trim array (`draw_senseamp`), bottom to top A, C, B,
+everything that matches placed about one vertical axis:
 
-- Band A, the amplifier. On the axis the SAE buffer (four inverter
-  columns), so that SAEB and SAEI reach both halves alike. NMOS row outwards
-  from it: the hold-cap resets MRP/MRN, then the input pair as
-  D A B B A | A B B A D (A: a 2-finger quarter of MN1, B of MN2, D a dummy
-  with gate, source and drain on VSS), the latch NMOS MN5/MN6 and the tail
-  MT as two halves; each left device is the mirror image of its right twin.
-  The outer A unit is turned, so that every unit's gate contact has one tail
-  terminal and one gate contact of the other input beside it. The pair's
-  sources (TAIL) are joined on a Metal2 bus under the row. PMOS row: MP1/MP2,
-  MP3/MP4, MP5/MP6 mirrored. Right of the core the output inverters, the SR
-  latch as two NOR2 column pairs, and the Y driver with its equal load. INP
-  and INN, OP and ON, DP and DN are twisted pairs: each net runs on one track
-  left of the axis and on the other right of it, crossing at the axis
-  (Metal2 for one net, Metal4 for the other), so both nets of a pair see the
-  same tracks and neighbours; a net on one side only lies between the two
-  tracks of a pair, where it sees both alike.
+- Band A, the amplifier, no logic. The axis is kept free (7 um) for the
+  crossings of the twisted pairs and the links up to band C. NMOS row
+  outwards: the tail MT as two halves, the latch NMOS MN5/MN6, the
+  hold-cap resets MRP/MRN, then the input pair as D A B B A | A B B A D (A:
+  a 2-finger quarter of MN1, B of MN2, D a dummy with gate, source and
+  drain on VSS); each left device is the mirror image of its right twin.
+  The outer A unit is turned, so that every unit's gate contact has one
+  tail terminal and one gate contact of the other input beside it. The
+  pair's sources (TAIL) are joined on a Metal2 bus under the row. PMOS row
+  outwards: MP3/MP4 (OP/ON resets), MP1/MP2 (latch), MP5/MP6 (DP/DN
+  resets). The latch and the tail sit next to the axis, so that OP, ON and
+  SAEI stay short. INP and INN, OP and ON, DP and DN are twisted pairs:
+  each net runs on one track left of the axis and on the other right of it,
+  crossing at the axis (Metal2 for one net, Metal4 for the other), so both
+  nets of a pair see the same tracks and neighbours. The two tracks of the
+  OP/ON and of the DP/DN pair are one free track apart; shields (VSS) lie
+  between the OP/ON pair and its neighbours on both sides.
+- Band C, the logic, in a channel of five signal tracks and no power
+  tracks (its rails reach the left VSS and VDDV spines on Metal1): the
+  output inverters on the axis (OP's left, ON's right), the SAE buffer
+  leftwards with its last stage nearest the axis, the SR latch as two NOR2
+  column pairs and the Y driver with its equal load rightwards. A net of
+  the buffer and one of the SR latch share a track. Its inverter columns
+  are about 5 um long (band A's channel is about 10 um).
+- Links on Metal5: SAEB (x = -3.0), SAEI (on the axis, then over to the
+  buffer's output at band C's track), OP (-1.4) and ON (+1.4) from band C
+  down to band A's tracks; OP's and ON's links are mirror images and land
+  on the two pieces of the pair that share a track.
 - Band B, the trim's gates: the side switches MSPT/MSNT and MSPD/MSND
-  mirrored about the axis, bits 0-3 (T inverter column, pass gate, pull-down)
-  left, bits 4-6 and T7's inverter right.
+  mirrored about the axis, T7's inverter and every bit (T inverter column,
+  pass gate, pull-down) on the right, their T and TB lines on two shared
+  tracks. SAE runs on a Metal2 bus under the NMOS row (the NMOS pass gates)
+  and one over the PMOS row (the PMOS pass gates), joined by the SAE spine
+  at the right; it leaves the lower bus at the first pass gate on Metal5
+  for the buffer's input in band C. No SAE line crosses band B's channel.
 - The trim array: 261 units (0.15/0.13 um NMOS, one finger each) in rows of
   64 at 1.1 um pitch, bottom to top: tie row, dummy row (every terminal on
   VSS), XT row of bit 6 (64), XD row (64), tie row, XT row of bits 5 to 0 and
@@ -91,8 +112,9 @@ placed about one vertical axis:
   poly line with its contact at the right end; its terminal pieces reach the
   spines on Metal2 lanes.
 - Spines: Metal4 columns left and right of everything carry the array's
-  lanes and the capacitors down to the channels and join the two bands' VSS,
-  VDDV, SAE, XP and XN. The hold-node spines sit between quiet ones (XP and
+  lanes and the capacitors down to the channels and join the bands' VSS,
+  VDDV, XP and XN; the outermost right spine carries the array's SAE unit
+  down to band B's two SAE buses. The hold-node spines sit between quiet ones (XP and
   VDDV for INP, XN and VDDV for INN).
 - MIM capacitors over the array's ends: CFP, CSP, CHP in a column on the
   left, CFN, CSN, CHN their mirror image on the right. The bottom plate goes
@@ -102,35 +124,81 @@ placed about one vertical axis:
 
 ## Sign-off figures
 
-`make core` on commit b070624 (signoff 1.6c; `signoff run signoff/core.toml`
-after drawing): 42 s wall, 1.5 core-minutes of CPU (user 1 min 25 s, sys
-4 s):
+`make core-layout`, then `signoff run signoff/core.toml` on commit 1d17a22
+(signoff 1.6c): 58 s wall, 2.0 core-minutes of CPU (user 1 min 55 s, sys
+5 s); verdict SIGNOFF PASS:
 
 | check | result |
 |---|---|
 | drc | 0 errors in the kit's KLayout deck, both cells (density rules not run on cells; antenna rules not run) |
 | lvs | matched: precharge 33 devices and 11 ports, senseamp 95 devices and 14 ports (sizes within 1 %, parallel units merged) |
-| pex | precharge 188.1 fF, senseamp 547.8 fF of wiring (capacitance only) |
+| pex | precharge 216.8 fF, senseamp 496.2 fF of wiring (capacitance only) |
 | fault | layout_header_well_via caught by lvs:precharge (the header's n-well cut from VDD) |
 | lock | passes with the note "this configuration includes no locked *.limits.toml, so its limits are its own" |
-| spec sense_delay | not met: delay_rise_ns = 1.445 at 0 C and 1.451 at 100 C (ss, extracted), delay_fall_ns = 99 at both: Y falls after the bench's check 1.7 ns after SAE |
+| spec sense_delay | met: 1.400 ns at 0 C, 1.435 ns at 100 C (ss, extracted; the fall of Y, the worse edge); Y rises 1.181 and 1.220 ns after SAE |
+
+Wiring of the nets that set the delay (fF, pex of the senseamp; sums of
+the coupling capacitances that touch each net), at commit 71898e2 (the
+first pass's drawing at the present sizes) and at 1d17a22:
+
+| net | 71898e2 | 1d17a22 |
+|---|---|---|
+| SAE | 60.6 | 25.6 |
+| SAEI | 19.4 | 16.3 |
+| SAEB | 8.1 | 9.5 |
+| OP / ON | 17.3 / 17.1 | 13.1 / 12.8 |
+| DP / DN | 13.7 / 13.2 | 14.1 / 13.1 |
+| INP / INN | 32.7 / 33.8 | 35.5 / 37.9 |
 
 Where the time goes, from a scratch run of the signoff deck at ss, 0 C on
-the same extracted netlists with more nodes saved (50 % crossings, ns after
-SAE at the amplifier's pin; in brackets the same deck on the schematic,
-signoff sim --schematic): SAE 10-90 % edge 0.38 (0.11); SAEB 0.23 (0.07),
-SAEI 0.56 (0.24); the latch decides at 0.89, OPB 1.20, Q 1.40, QB 1.61, Y
-falls at 1.76 (0.99); Y rises at 1.44 (0.85). Each stage is slower by its
-wiring: the SAE input carries 60 fF of wiring against about 12 fF of gates
-and junctions, so its edge from the bench's sg13g2_inv_2 is four times
-slower; SAEI has 19 fF, OP and ON 17 fF each (5 fF of it between them,
-from the cross-coupled devices' drain and gate lines). The held inputs move
-by about +2.5 mV (INP against INN) at the SAE edge and -5 mV at the SAEI
-edge in both cycles, a residual asymmetry of the extracted coupling; the
-schematic shows neither.
+the extracted netlists of 1d17a22 with more nodes saved (50 % crossings of
+the falling decision, ns after SAE at the amplifier's pin; in brackets the
+same deck on the schematic's netlists from signoff sim --schematic, which
+carry no wire loads): SAE 10-90 % edge 0.25 (0.11); SAEB 0.19 (0.07), SAEX
+0.27 (0.12), SAEY 0.35 (0.18), SAEI 0.44 (0.25); DP and DN 0.60 (0.34); the
+latch decides at 0.77 (0.43); OPB 0.98 (0.65), Q 1.12 (0.76), QB 1.28
+(0.90), Y 1.40 (1.00). The logic stages are now within 0.02-0.04 ns each of
+the schematic; the SAE edge (0.12 ns) and the latch (0.13 ns from SAEI to
+the decision) are what is left. The held differential moves toward zero by
+about 5.5 mV at the SAEI edge in both cycles and comes back (the pair's
+kickback; the schematic shows 9 mV at the same edge).
 
-Steps taken on the sense delay, each run with the sense bench at ss (scratch
-runs of the signoff deck on the extracted pair):
+Steps taken on the sense delay at the present sizes (signoff sim of the
+sense bench at ss, 0 C, unless said; the fall of Y is the worse edge):
+
+1. Commit 71898e2, the first pass's drawing at the new sizes: rise 1.463,
+   fall 1.754 ns (after the bench's check: printed 99).
+2. Commit a2aa2c3: SAE from band A to band B on Metal5 beside the buffer
+   instead of a spine on the left, every trim bit on the right, tail
+   halves and resets next to the buffer (SAE 49 fF, SAEI 14 fF): rise
+   1.429, fall 1.740 at 0 C; 1.468 and 1.773 at 100 C (signoff run). The
+   scratch run showed every inverter stage about twice as slow as on the
+   schematic, and the wiring of each stage's net mostly its column lines
+   across band A's 11 um channel. Tried and not kept: the SAE spine as the
+   innermost right spine (INN-SAE 1.1 fF, a kick on a held input at the SAE
+   edge); inverter columns 0.9 um apart instead of 0.4 um (no change).
+3. Commit 8342025: the logic in band C with its own short channel, linked
+   to band A on Metal5; latch devices next to the axis (OP and ON 14 fF):
+   rise 1.289, fall 1.570.
+4. Commit 4d3426e: band C without power tracks, its rails to the spines on
+   Metal1, its columns 3 um shorter: rise 1.219, fall 1.468 at 0 C; 1.502
+   at 100 C (signoff run: missed by 2 ps).
+5. Commit 2e9134a: SAE on two Metal2 buses of band B instead of a track
+   that every pass gate reached across the channel; the risers and drops
+   of the pass gates' SAE terminals had added about 4 fF a bit (found by
+   cutting one bit's channel out of the flat GDS and extracting it again
+   with the signoff's Magic script, scratch): SAE 26 fF, rise 1.192, fall
+   1.427 at 0 C; 1.467 at 100 C (signoff run: met). Tried before it and
+   not kept: SAE at the head of band B's channel (50.7 fF), the bits'
+   lines at its foot (49.5 fF), a free track beside the SAE track (45.1
+   fF).
+6. Commit 1d17a22: a free track instead of a shield between the two
+   tracks of the OP/ON and of the DP/DN pairs: rise 1.181, fall 1.400 at
+   0 C; 1.220 and 1.435 at 100 C (signoff run above).
+
+First pass (up to commit b070624, earlier device sizes), each step run with
+the sense bench at ss (scratch runs of the signoff deck on the extracted
+pair):
 
 1. One band with a track for every net (10463 um2): no decision at all; the
    SAE buffer alone took over 1 ns (SAE 104 fF, SAEB 37 fF of wiring).
@@ -150,7 +218,13 @@ runs of the signoff deck on the extracted pair):
    fall 1.76 ns. Signal tracks at 0.5 um pitch instead of 0.6 um were
    slower (fall 1.82 ns) and were not kept.
 
-What is left is mostly the SAE edge and the latch's output nodes: a shorter
-SAE net (the link between the bands through the axis instead of a spine,
-the pass gates of all bits on one side) and a compact latch core with its
-cross-coupled wiring in the rows would be the next steps.
+What is left: the SAE edge (SAE's buses lie beside band B's tie rails:
+10 fF to VSS, 6 fF to VDDV) and the latch's internal nodes (DP, DN and
+TAIL span the whole input pair). The cell grew (7430 um2, was 6462): band
+C adds 8 um of height, and band B, with every bit on the right, leaves the
+left half of its band empty under the 64-wide trim array, which sets the
+width. A 32-wide array with band B's bits under it, and band C beside
+band A's axis, would be the next steps toward a smaller cell. INP and INN
+differ by 2.4 fF of wiring (the right spines' band-B tracks, XD among
+them, cross INN's spine; nothing crosses INP's), which the trim absorbs
+but which a dummy crossing on the left would remove.
