@@ -32,8 +32,8 @@ DEVICES = {
         # MOS decap on VDDV
         "MND1": ("nmos", 40, 5, 8, "VSS VDDV VSS VSS"),
         # bitline precharge and equalizer
-        "MPP1": ("pmos", 3, 0.13, 2, "VDDV PCB RBL VDDV"),
-        "MPP2": ("pmos", 3, 0.13, 2, "VDDV PCB RBLR VDDV"),
+        "MPP1": ("pmos", 9, 0.13, 6, "VDDV PCB RBL VDDV"),
+        "MPP2": ("pmos", 9, 0.13, 6, "VDDV PCB RBLR VDDV"),
         "MPE1": ("pmos", 0.5, 0.13, 1, "RBLR PCB RBL VDDV"),
         # CAL inverter
         "MPC1": ("pmos", 0.3, 0.13, 1, "VDDV CAL CALB VDDV"),
@@ -61,14 +61,14 @@ DEVICES = {
         "MNG3": ("nmos", 0.15, 0.13, 1, "G3 G3B VSS VSS"),
         # input transmission gates; T4 is always on (RBL -> INN in calibration
         # is T3's twin, kept for equal loads)
-        "MNT1": ("nmos", 0.5, 0.13, 1, "RBL G1 INP VSS"),
-        "MPT1": ("pmos", 2, 0.13, 1, "INP G1B RBL VDDV"),
-        "MNT2": ("nmos", 0.5, 0.13, 1, "RBLR G2 INP VSS"),
-        "MPT2": ("pmos", 2, 0.13, 1, "INP G2B RBLR VDDV"),
-        "MNT3": ("nmos", 0.5, 0.13, 1, "RBLR G3 INN VSS"),
-        "MPT3": ("pmos", 2, 0.13, 1, "INN G3B RBLR VDDV"),
-        "MNT4": ("nmos", 0.5, 0.13, 1, "RBL VSS INN VSS"),
-        "MPT4": ("pmos", 2, 0.13, 1, "INN VDDV RBL VDDV"),
+        "MNT1": ("nmos", 1, 0.13, 1, "RBL G1 INP VSS"),
+        "MPT1": ("pmos", 4, 0.13, 2, "INP G1B RBL VDDV"),
+        "MNT2": ("nmos", 1, 0.13, 1, "RBLR G2 INP VSS"),
+        "MPT2": ("pmos", 4, 0.13, 2, "INP G2B RBLR VDDV"),
+        "MNT3": ("nmos", 1, 0.13, 1, "RBLR G3 INN VSS"),
+        "MPT3": ("pmos", 4, 0.13, 2, "INN G3B RBLR VDDV"),
+        "MNT4": ("nmos", 1, 0.13, 1, "RBL VSS INN VSS"),
+        "MPT4": ("pmos", 4, 0.13, 2, "INN VDDV RBL VDDV"),
     },
 }
 
@@ -77,7 +77,7 @@ DEVICES["senseamp"] = {
     "MN1": ("nmos", 16, 0.26, 8, "DP INP TAIL VSS"),
     "MN2": ("nmos", 16, 0.26, 8, "DN INN TAIL VSS"),
     # tail switch, drawn as 2 mirrored halves
-    "MT": ("nmos", 4, 0.13, 2, "TAIL SAEI VSS VSS"),
+    "MT": ("nmos", 4, 0.26, 2, "TAIL SAEI VSS VSS"),
     # latch
     "MN5": ("nmos", 3, 0.5, 1, "OP ON DP VSS"),
     "MN6": ("nmos", 3, 0.5, 1, "ON OP DN VSS"),
@@ -214,11 +214,14 @@ class Block:
         self.track_w, self.track_s = TRACK_W, TRACK_S
         self.twist_x = 0.0
         self.nbus = {}           # net -> [y, [x ...]]: Metal2 under the NMOS row
+        self.pbus = {}           # net -> [y, [x ...]]: Metal2 over the PMOS row
+        self.buses = {}          # band + net -> [(y, x0, x1) of each bus drawn]
         self.jumped = set()      # (device, net) joined in the row on Metal1
         self.inv_out = {}        # net -> (x, y0, y1) of an inverter column's drains
         self.track_segments = {}  # net -> (xmin, xmax) drawn
         self.devs = {}
         self.geo_cache = {}
+        self.rails = {}          # band -> (VSS rail y, its left end, VDDV rail y, its left end)
 
     # -- drawing primitives --
     def box(self, layer, x0, y0, x1, y1):
@@ -380,6 +383,13 @@ class Block:
                     self.box("Metal1", x - 0.08, yb, x + 0.08, d.y + d.geo["ab"] + 0.1)
                     self.via(1, x, yb, lo_h=0.32)
                     self.nbus[net][1].append(x)
+                    continue
+                if not gate and not d.up and net in self.pbus:
+                    # up to the bus over the PMOS row
+                    yb = self.pbus[net][0]
+                    self.box("Metal1", x - 0.08, d.y + d.geo["at"] - 0.1, x + 0.08, yb)
+                    self.via(1, x, yb)
+                    self.pbus[net][1].append(x)
                     continue
                 if rails and not gate and d.up and net == "VSS":
                     self.box("Metal1", x - 0.08, rails[0] - 0.1, x + 0.08, d.y + d.geo["ab"] + 0.1)
@@ -813,12 +823,13 @@ def draw_cap(b, name, x, y, mirror, spines):
 
 
 def band(b, tag, y0, core_n, core_p, left, right, order, center=(), twists=(),
-         twist_at=None, nbus=(), pjumps=()):
+         twist_at=None, nbus=(), pjumps=(), blank=0.0, pbus=()):
     """One band of the cell from y0 up: substrate-tie rail, NMOS row, the
     channel, PMOS row, well-tie rail. Pairs in core_* are mirrored about
     x = 0 (right device first); left and right list what follows outwards:
     a NMOS or PMOS name goes in its row, ("INV", nmos, pmos) is an inverter
-    drawn as one column (see inverter)."""
+    drawn as one column (see inverter). With no centre columns, blank keeps
+    that width free on the axis (twists at x = 0, links between bands)."""
     b.band = tag
 
     def geo(n):
@@ -831,13 +842,14 @@ def band(b, tag, y0, core_n, core_p, left, right, order, center=(), twists=(),
     ends = {}
     invs = []
     # inverter columns on the axis, left to right
-    wc = sum(max(geo(it[1])["ar"], geo(it[2])["ar"]) for it in center) + GAP * (len(center) - 1)
+    wc = sum(max(geo(it[1])["ar"], geo(it[2])["ar"]) for it in center) + GAP * (len(center) - 1) \
+        if center else blank
     x = -wc / 2
     for it in center:
         invs.append((it, x))
         x += max(geo(it[1])["ar"], geo(it[2])["ar"]) + GAP
     for row, core in (("n", core_n), ("p", core_p)):
-        x = wc / 2 + GAP if center else GAP / 2
+        x = wc / 2 + GAP if wc else GAP / 2
         for pair in core:
             r, l = pair[:2]
             g = geo(r)
@@ -901,6 +913,8 @@ def band(b, tag, y0, core_n, core_p, left, right, order, center=(), twists=(),
     rails = (y0 + 0.69, yt + 0.2)
     # nets on a Metal2 bus under the NMOS row
     b.nbus = {net: [yn - 0.55 - 0.5 * i, []] for i, net in enumerate(nbus)}
+    # and on a Metal2 bus between the PMOS row and its tie rail
+    b.pbus = {net: [p_top + 0.35, []] for net in pbus}
     # PMOS pairs side by side joined over their active on Metal1
     for da, db_, net in pjumps:
         a, c = b.devs[da], b.devs[db_]
@@ -913,8 +927,11 @@ def band(b, tag, y0, core_n, core_p, left, right, order, center=(), twists=(),
         b.jumped |= {(da, net), (db_, net)}
     inv_names = set(it[1] for it, x in invs) | set(it[2] for it, x in invs)
     if twists:
-        xc = [x for it, x in invs if it[1] == twist_at][0]
-        xa, xb = xc + geo(twist_at)["cols"][0], xc + geo(twist_at)["cols"][1]
+        if twist_at:
+            xc = [x for it, x in invs if it[1] == twist_at][0]
+            xa, xb = xc + geo(twist_at)["cols"][0], xc + geo(twist_at)["cols"][1]
+        else:
+            xa, xb = -0.25, 0.25
         b.twist_x = (xa + xb) / 2
     b.wire_devices([n for n in nmos + pmos if n not in inv_names], rails)
     outs = {}
@@ -926,9 +943,11 @@ def band(b, tag, y0, core_n, core_p, left, right, order, center=(), twists=(),
         inverter(b, it[1], it[2], rails, outs)
     if twists:
         twist(b, tag, twists, xa, xb)
-    for net, (yb, xs) in b.nbus.items():
-        b.box("Metal2", min(xs) - PAD / 2, yb - PAD / 2, max(xs) + PAD / 2, yb + PAD / 2)
-    b.nbus = {}
+    for bus in (b.nbus, b.pbus):
+        for net, (yb, xs) in bus.items():
+            b.box("Metal2", min(xs) - PAD / 2, yb - PAD / 2, max(xs) + PAD / 2, yb + PAD / 2)
+            b.buses.setdefault(tag + net, []).append((yb, min(xs), max(xs)))
+    b.nbus, b.pbus = {}, {}
     # one pSD over the PMOS row: mirrored pairs' inner edges are closer
     # than pSD.b
     px0 = min(b.devs[n].tx(b.devs[n].geo["al"]) for n in pmos) - 0.18
@@ -944,7 +963,12 @@ def band(b, tag, y0, core_n, core_p, left, right, order, center=(), twists=(),
     xn1 = max(b.devs[n].span()[1] for n in nmos)
     xmin = min(xn0, x0) - 1.5
     rail_s = b.ptap_rail(xmin + 0.3, xn1, y0)
-    # rails to the channel's power tracks at the left end
+    # rails to the channel's power tracks at the left end; a channel with
+    # no power tracks leaves its rails to the spines (see draw_senseamp)
+    b.rails[tag] = (rail_s, xmin + 0.3, rail_v, x0 + 0.24)
+    if tag + "VSS" not in b.tracks:
+        b.band = ""
+        return yt + 1.24, min(xmin, x0), max(x1, xn1)
     xm = xmin + 0.7
     b.tracks[tag + "VSS"][2].append(xm)
     b.via(1, xm, rail_s)
@@ -1071,37 +1095,46 @@ def inverter(b, nn, pn, rails, outs):
 
 def draw_senseamp(ly):
     b = Block(ly, "senseamp")
-    # Band A: the amplifier. The SAE buffer's four inverter columns on the
-    # axis x = 0; outwards the hold-cap resets, the input pair as
-    # D A B B A | A B B A D (A: MN1, B: MN2, D: dummy), the latch NMOS and
-    # the tail halves, each left device the mirror image of its right twin.
-    # Output inverters, SR latch and Y on the right.
-    center = [("INV", "MNB1", "MPB1"), ("INV", "MNB2", "MPB2"),
-              ("INV", "MNB3", "MPB3"), ("INV", "MNB4", "MPB4")]
-    # the outer A turned, so that every unit's gate contact has one tail
-    # terminal and one gate contact of the other input beside it
-    core_n = [("MRN", "MRP"), ("MN1#1", "MN1#2"), ("MN2#1", "MN2#2"), ("MN2#3", "MN2#4"),
-              ("MN1#3", "MN1#4", "turned"), ("DUM#MN1#5", "DUM#MN1#6"), ("MN6", "MN5"),
-              ("MT#1", "MT#2")]
-    core_p = [("MP2", "MP1"), ("MP4", "MP3"), ("MP6", "MP5")]
-    # output inverters side by side next to the SR latch they drive, the
-    # SR latch as two NOR2 column pairs, then Y and its equal load
-    left = []
-    right = [("INV", "MNI2", "MPI2"), ("INV", "MNI1", "MPI1"),
-             ("INV", "MN9", "MP9"), ("INV", "MN10", "MP10"),
+    # Band A: the amplifier, no logic. The axis is kept free (BLANK_A) for
+    # the twists and the links up to band C; outwards the tail halves, the
+    # latch NMOS (OP and ON stay short), the hold-cap resets, the input
+    # pair as D A B B A | A B B A D (A: MN1, B: MN2, D: dummy), each left
+    # device the mirror image of its right twin; in the PMOS row the resets
+    # of OP and ON, the latch PMOS, then the resets of DP and DN. The outer
+    # A turned, so that every unit's gate contact has one tail terminal and
+    # one gate contact of the other input beside it.
+    core_n = [("MT#1", "MT#2"), ("MN6", "MN5"), ("MRN", "MRP"), ("MN1#1", "MN1#2"),
+              ("MN2#1", "MN2#2"), ("MN2#3", "MN2#4"), ("MN1#3", "MN1#4", "turned"),
+              ("DUM#MN1#5", "DUM#MN1#6")]
+    core_p = [("MP4", "MP3"), ("MP2", "MP1"), ("MP6", "MP5")]
+    top_a, xa0, xa1 = band(b, "A:", 0, core_n, core_p, [], [], ORDER_A, (),
+                           [("INP", "INN"), ("OP", "ON"), ("DP", "DN")],
+                           nbus=["TAIL"], blank=BLANK_A)
+    # Band C: the logic, in a short channel, so that its inverter columns
+    # are short. The output inverters on the axis (OP's left, ON's right),
+    # the SAE buffer leftwards (its last stage nearest the links), the SR
+    # latch as two NOR2 column pairs, Y and its equal load rightwards.
+    center = [("INV", "MNI1", "MPI1"), ("INV", "MNI2", "MPI2")]
+    left = [("INV", "MNB4", "MPB4"), ("INV", "MNB3", "MPB3"),
+            ("INV", "MNB2", "MPB2"), ("INV", "MNB1", "MPB1")]
+    right = [("INV", "MN9", "MP9"), ("INV", "MN10", "MP10"),
              ("INV", "MN7", "MP7"), ("INV", "MN8", "MP8"),
              ("INV", "MN11", "MP11"), ("INV", "MN12", "MP12")]
-    top_a, xa0, xa1 = band(b, "A:", 0, core_n, core_p, left, right, ORDER_A,
-                           center, [("INP", "INN"), ("OP", "ON"), ("DP", "DN")], "MNB2",
-                           nbus=["TAIL"], pjumps=[("MP9", "MP10", "NB1"), ("MP7", "MP8", "NA1")])
-    # Band B: the trim's gates. Side switches mirrored about x = 0; bits
-    # 0-3 left, 4-6 and T7's inverter right.
+    top_c, xc0, xc1 = band(b, "C:", top_a + 0.6, [], [], left, right, ORDER_C, center,
+                           pjumps=[("MP9", "MP10", "NB1"), ("MP7", "MP8", "NA1")])
+    top_a = top_c
+    xa0, xa1 = min(xa0, xc0), max(xa1, xc1)
+    # Band B: the trim's gates. Side switches mirrored about x = 0; T7's
+    # inverter and every bit on the right, so that SAE runs from the axis
+    # to the right only
     core_n = [("MSNT", "MSPT"), ("MSND", "MSPD")]
     left, right = [], [("INV", "MNT7", "MPT7")]
     for k in range(7):
-        (left if k < 4 else right).extend(
-            [("INV", "MNT%d" % k, "MPT%d" % k), "MNG%d" % k, "MD%d" % k, "MPG%d" % k])
-    top_b, xb0, xb1 = band(b, "B:", top_a + 0.6, core_n, [], left, right, ORDER_B)
+        right.extend([("INV", "MNT%d" % k, "MPT%d" % k), "MNG%d" % k, "MD%d" % k, "MPG%d" % k])
+    # SAE on a bus under the NMOS row and one over the PMOS row: the pass
+    # gates reach it without crossing the channel
+    top_b, xb0, xb1 = band(b, "B:", top_a + 0.6, core_n, [], left, right, ORDER_B,
+                           nbus=["SAE"], pbus=["SAE"])
 
     # trim array over band B, centred on the axis
     xa = -TRIM_COLS * TRIM_PITCH / 2
@@ -1111,13 +1144,15 @@ def draw_senseamp(ly):
                               {"w": "0.78u", "l": "%gu" % (um(ay1 - ay0) / 1000.0)})
         b.cell.insert(pya.CellInstArray(pc.cell_index(), pya.Trans(um(xs), um(ay0))))
 
-    # spines at both sides, outwards: caps' and links on the left; caps'
-    # and the array's lanes on the right
+    # spines at both sides, outwards: the caps' and the power on the left;
+    # the caps', the power and the array's lanes on the right
     xl = min(xa0, xb0, ax0 - 1.2) - 1.0
     xr = max(xa1, xb1, ax1 + 1.1) + 1.0
     # (net, channels it drops to)
     # the hold nodes' spines between quiet ones (XP, VDDV; XN, VDDV)
-    left_sp = [("VSS", "AB"), ("XP", "AB"), ("INP", "A"), ("VDDV", "AB"), ("SAE", "AB")]
+    # the array's SAE lane on the outermost spine, far from the hold nodes'
+    # spines, down to band B's two SAE buses
+    left_sp = [("VSS", "AB"), ("XP", "AB"), ("INP", "A"), ("VDDV", "AB")]
     right_sp = [("VSS", "AB"), ("XN", "AB"), ("INN", "A"), ("VDDV", "AB"), ("XD", "B"),
                 ("XT", "B")] + [("D%d" % k, "B") for k in range(7)] + [("SAE", "B")]
     drops = {("L", n): c for n, c in left_sp}
@@ -1166,16 +1201,64 @@ def draw_senseamp(ly):
                     b.via(3, xs, ty)
                     b.tracks[k][2].append(xs)
                     tys.append(ty)
+                for yb, x0, x1 in b.buses.get(tag + net, []):
+                    # a bus runs on to its spine
+                    b.box("Metal2", x1, yb - PAD / 2, xs + PAD / 2, yb + PAD / 2)
+                    b.via(2, xs, yb, hi_h=PADL)
+                    b.via(3, xs, yb, lo_h=PADL)
+                    tys.append(yb)
             if not tys:
                 raise SystemExit("spine %s reaches no track" % net)
             b.box("Metal4", xs - 0.15, min(tys), xs + 0.15, max(ys + tys) + PAD / 2)
 
+    # band C's rails on Metal1 to the left VSS and VDDV spines
+    ys, xs0, yv, xv0 = b.rails["C:"]
+    for y, x0, net, h in ((ys, xs0, "VSS", 0.5), (yv, xv0, "VDDV", 0.6)):
+        xs = spl[net]
+        b.box("Metal1", xs - PAD / 2, y - h / 2, x0 + 0.5, y + h / 2)
+        b.via(1, xs, y, hi_h=PADL)
+        b.via(2, xs, y, lo_h=PADL, hi_h=PADL)
+        b.via(3, xs, y, lo_h=PADL)
+
+    # links between the bands on Metal5, over every row, on no track of
+    # their own: SAE from band B down to the buffer's input in band C;
+    # SAEB, SAEI, OP and ON from band C down to band A's axis
+    # SAEB, SAEI, OP and ON from band C down to band A's axis; SAEI goes
+    # up on the axis, between OP's and ON's links, and over to the
+    # buffer's output at band C's track
+    # SAE leaves band B's lower bus at its first pass gate and runs over
+    # to the buffer's input on Metal5
+    xsae = min(b.tracks["C:SAE"][2])
+    yb, x0, x1 = min(b.buses["B:SAE"])
+    b.via(2, x0, yb, hi_h=PADL)
+    b.via(3, x0, yb, lo_h=PADL, hi_h=PADL)
+    b.sq("Via4", x0, yb, VIA)
+    b.sq("Metal5", x0, yb, PAD)
+    b.box("Metal5", xsae - PAD / 2, yb - PAD / 2, x0 + PAD / 2, yb + PAD / 2)
+    links = [(None, xsae, "C:SAE", xsae, yb)]
+    for n, x in LINKS_A:
+        xc = max(b.tracks["C:" + n][2]) if x == 0 else x
+        links.append((b.key(n, x, "A:"), x, "C:" + n, xc, None))
+    for ka, xa, kc, xc, yb in links:
+        ya, yc = b.tracks[ka][0] if ka else yb, b.tracks[kc][0]
+        for k, x, y in ((ka, xa, ya), (kc, xc, yc)):
+            if not k:
+                continue
+            b.tracks[k][2].append(x)
+            b.via(3, x, y, hi_h=PADL)
+            b.sq("Via4", x, y, VIA)
+            b.sq("Metal5", x, y, PAD)
+        b.box("Metal5", xa - PAD / 2, min(ya, yc), xa + PAD / 2, max(ya, yc))
+        b.box("Metal5", min(xa, xc) - PAD / 2, yc - PAD / 2, max(xa, xc) + PAD / 2, yc + PAD / 2)
+
     b.draw_tracks()
     ports = PORTS["senseamp"].split()
-    in_a = [n for n in ports if "A:" + n in b.tracks or "A:" + n + ".L" in b.tracks
-            or n == "Y"]
+    in_c = [n for n in ports if "C:" + n in b.tracks or n == "Y"]
+    in_a = [n for n in ports if n not in in_c and
+            ("A:" + n in b.tracks or "A:" + n + ".L" in b.tracks)]
+    b.label_ports(" ".join(in_c), "C:")
     b.label_ports(" ".join(in_a), "A:")
-    b.label_ports(" ".join(n for n in ports if n not in in_a), "B:")
+    b.label_ports(" ".join(n for n in ports if n not in in_a + in_c), "B:")
     return b
 
 
@@ -1183,15 +1266,24 @@ def draw_senseamp(ly):
 # Twisted pairs and nets symmetric about the axis next to each other; a
 # net on one side only (ONB, OPB) only between the two tracks of a
 # twisted pair, where it sees both nets alike
-ORDER_A = ["VSS", ("SAE", "Q"), ("SAEB", "QB"), "SAEI", ("XP", "XN"), ("DP.L", "DN.R"), "ONB",
-           ("DN.L", "DP.R"), "VSS~0", ("OP.L", "ON.R"), "OPB", ("ON.L", "OP.R"), "VSS~1",
-           ("INP.L", "INN.R"), ("INN.L", "INP.R"), "VDDV"]
+# a shield between the two tracks of the OP/ON and DP/DN pairs: they swing
+# apart while the latch regenerates
+ORDER_A = ["VSS", "SAEB", "SAEI", ("XP", "XN"), ("DP.L", "DN.R"), "-", ("DN.L", "DP.R"),
+           "VSS~0", ("OP.L", "ON.R"), "-", ("ON.L", "OP.R"), "VSS~1", ("INP.L", "INN.R"),
+           ("INN.L", "INP.R"), "VDDV"]
+# band A's free axis, and the links' x in it (OP and ON mirrored, on the
+# pieces of their pairs that share a track)
+BLANK_A = 7.0
+LINKS_A = [("SAEB", -3.0), ("SAEI", 0.0), ("OP", -1.4), ("ON", 1.4)]
+# band C: a net of the left (buffer) and one of the right (SR latch) may
+# share a track; no power tracks: the rails reach the spines on Metal1
+ORDER_C = [("SAE", "Q"), ("SAEB", "QB"), ("OP", "ON"), "SAEI", "OPB"]
 # SAE between shields at the channel's foot, the bits' lines at its head:
 # the pass gates' SAE and D terminals run side by side only a short way
-ORDER_B = ["VSS", "SAE", "VSS~0", ("XP", "XN"), "VSS~1", "XT", "XD", ("T3", "T7"),
-           ("T3B", "T7B")] + \
-    [("T%d" % k, "T%d" % (k + 4)) for k in range(3)] + \
-    [("T%dB" % k, "T%dB" % (k + 4)) for k in range(3)] + \
+# every bit's column on the right, one beside the next: their T and TB
+# lines share two tracks
+ORDER_B = ["VSS", "VSS~0", ("XP", "XN"), "VSS~1", "XT", "XD",
+           tuple("T%d" % k for k in range(8)), tuple("T%dB" % k for k in range(8))] + \
     ["D%d" % k for k in range(7)] + ["VDDV"]
 
 
