@@ -384,3 +384,51 @@ all are schematic-level (no layout is drawn yet).
     (stretch) at ff went from 6 to 12 wrong, six samples at 0.95 of the
     cycle reading 0.33-0.41 V in place of 0.69-0.96 V. No row at 100 MHz
     moved.
+
+## Layout (drawn core)
+
+53. **The first drawn amplifier made no decision.** Every net had its own
+    track in one long band, so each SAE buffer stage drove 30-100 fF of
+    wiring (SAE 104 fF, SAEB 37 fF) and the buffer alone took over 1 ns.
+    Fix: two bands, inverters drawn as one column across the channel,
+    sources straight to their tie rails, the SAE buffer on the axis.
+54. **Miller coupling between neighbouring tracks** (OP-ON 11.8 fF, SAE-SAEB
+    9.8 fF). Fix: channel reordered; OP/ON, DP/DN and INP/INN as twisted
+    pairs crossing at the axis; later a free track between the two tracks of
+    a pair (a VSS shield there was slower; OP and ON took 7.9 fF from each
+    other once their inverted nets left the space between them).
+55. **Both cycles of the sense bench decided alike.** Asymmetric coupling
+    into INP/INN shifted the held differential by up to 26 mV: INP's spine
+    beside SAE's, INN's track higher than INP's, the outer input unit's gate
+    contact beside a dummy, the hold capacitors over the trim's wiring. Fix:
+    hold spines between quiet ones, twisted tracks, the outer unit turned,
+    VSS Metal4 planes under the capacitors; SAE the outermost spine (beside
+    INN's it put 1.1 fF on a held input).
+56. **LU.b on the 64-unit-wide trim array**, tied only at its sides. Fix:
+    substrate-tie rows across the array.
+57. **Overlapping ptap strips merged their contacts into ContBar shapes**
+    (CntB errors). Fix: strips apart, joined on Metal1 under one pSD.
+58. **`klayout -r` exits 0 on SystemExit**, so make passed a failed draw.
+    Fix: the script exits non-zero itself.
+59. **Extracted sense delay 1.76 ns against 1.5 ns** (sense bench, ss;
+    schematic 0.99 ns). Every inverter stage was about twice as slow as on
+    the schematic: the logic columns crossed the amplifier band's 11 um
+    channel, loading each stage with two to three times its gate
+    capacitance, and each trim bit's pass gate put about 4 fF on SAE (found
+    by cutting one bit from the flat GDS and extracting again). Fix: the
+    logic in a band of its own with a short channel, SAE on buses under the
+    NMOS row and over the PMOS row, links between bands on Metal5: SAE
+    wiring 60.6 to 25.6 fF, SAEI 19.4 to 16.3 fF, OP/ON 17 to 13 fF; sense
+    delay 1.400 ns (0 C) and 1.435 ns (100 C) on the extracted pair
+    (`make core`, commit 1d17a22). An SAE bus stretched over the band's VSS
+    rail drop shorted SAE to VSS (LVS), and a Metal4 landing pad fell under
+    the minimum area (M4.d); both mended.
+60. **The drawn leaves in the whole column: a systematic offset.** The mac
+    bench at ss with the extracted precharge and amplifier in place of their
+    schematics (a scratch copy of signoff/onecim.toml with their layout
+    keys, commit 9045f16) gave a tie offset of 5.2-8.3 mV and 8 wrong
+    decisions of 21, with T held at +0 by the bench (no calibration), and 12
+    of them late. The drawn INP and INN differ by 2.4 fF (the trim's lines
+    cross INN's spine and nothing crosses INP's), and Y's path is about
+    0.4 ns slower than on the schematic. Not fixed: the column benches stay
+    on the schematic (pending: extracted_column).
