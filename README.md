@@ -45,51 +45,69 @@ refcol16, periphery, onecim) and spice/ctrl.sp places the logic
 
 ## Results
 
-All figures are from the schematic (leaf cells netlisted from xschem, with
-junction areas and estimated wire loads); no layout is drawn yet, so no figure
-is extracted, and no model exists yet. "Full run" is `signoff run
-signoff/onecim.toml` of commit 738d6cd (2026-12-25); "wake runs" are `signoff
-sim signoff/onecim.toml wake` at each corner on the wake deck with its step
-pilot (commit after 738d6cd, doc/failures.md 44); "scratch" is a named deck
-run outside signoff. Rows not met stand in signoff/pending with their
-reasons; doc/ci-budget.md has the CPU time of CI (310.8 core-minutes in the
-CI run of commit 5b62065, .ci/run on a clean clone: make test exit non-zero,
-SIGNOFF FAIL only for write_across_release and pd_decisions at ss, which
-were then added to signoff/pending; every other failure was on that list).
+Figures are from the schematic (leaf cells netlisted from xschem, with
+junction areas and estimated wire loads) unless marked extracted; no model
+exists yet. "Full run" is `signoff run signoff/onecim.toml` of commit
+ff2f8b8 (2026-12-25; the layout rules on the drawn core of commit 1d17a22);
+"core run" is `make core` (`signoff run signoff/core.toml`, the drawn
+precharge and amplifier: DRC, LVS, extraction, the sense delay on the
+extracted pair) of commit 1d17a22, which ended in SIGNOFF PASS. Rows not met
+stand in signoff/pending with their reasons; doc/ci-budget.md has the CPU
+time of CI.
 
 | row | limit | figure | corner | source, run | status |
 |---|---|---|---|---|---|
-| decision: count = threshold -1, +1 | 0 wrong | 0 at tt, ff, sf, fs; 6 at ss (Y settles too late) | all | schematic, full run (mac) | pending |
-| decision_200mhz (stretch, gates nothing) | 0 wrong | 6-17 wrong a corner | all | schematic, full run (mac at 200 MHz) | missed |
-| step15: bitline step at count 15 | >= 20 mV | 20.21 mV (tt 20.44, ff 18.26, fs 18.97) | ss | schematic, full run (step) | met |
-| offset_residual: after trim, 40 samples | <= 8 mV | worst 1.5 (tt), 2.5 (ss), 3.5 (sf), 1.5 (fs) mV; 13.5 mV at ff, 2 of 40 samples above 8 | all | schematic, full run (offset) | pending (ff) |
-| trim_range: untrimmed over range, mean +- 3 sigma | within +-1 | ff 0.02 +- 0.54, tt 0.01 +- 0.25, ss 0.005 +- 0.16 | all | schematic, full run (offset) | met |
-| offset_untrimmed (stretch): sigma | printed | 6.50 tt, 3.85 ss, 15.7 ff, 4.33 sf, 6.23 fs mV | all | schematic, full run (offset) | printed |
-| trim_step: largest trim step | <= 2.5 mV | 0.92-1.03 mV (the -0 -> +0 step) | all | schematic, full run (trim, CI mode) | met |
-| sense_delay: SAE to Y, 20 mV | <= 1.5 ns | 0.991 ns at 0 C, 0.983 ns at 100 C | ss | schematic, full run (sense) | met |
-| energy: per evaluation, 100 MHz | <= 0.4 pJ | 0.974 pJ (split: doc/energy.md) | tt | schematic, full run (energy) | pending |
-| powerdown_current | <= 100 nA | 52.5 nA (split: doc/powerdown.md) | ff | schematic, full run (powerdown) | met |
-| wake_cycles: PD release to first correct read | <= 64 | 22 (ss 23) | all | schematic with logic, wake runs | met |
-| function_tt: whole column with logic | 0 failures | 0 | tt | schematic, full run (column) | met |
-| function: whole column, every corner | 0 failures | 0 at tt, sf, fs; 11 at ss (Y late); ff stopped at 1.06 us | all | schematic, full run (column) | pending |
+| decision: count = threshold -1, +1 | 0 wrong | 0 at every corner | all | schematic, full run (mac) | met (schematic) |
+| decision_200mhz (stretch, gates nothing) | 0 wrong | 12 tt, 9 ss, 0 ff, 12 sf, 12 fs | all | schematic, full run (mac at 200 MHz) | missed |
+| step15: bitline step at count 15 | >= 20 mV | 22.02 mV | ss | schematic, full run (step) | met |
+| offset_residual: after trim, 40 samples | <= 8 mV | worst 4.5 (tt), 2.5 (ss), 5.5 (ff), 2.5 (sf), 2.5 (fs) mV | all | schematic, full run (offset) | met (schematic) |
+| trim_range: untrimmed over range, 3 sigma | within +-1 | 0.52 at ff (0.18-0.28 elsewhere) | all | schematic, full run (offset) | met |
+| offset_untrimmed (stretch): sigma | printed | 6.29 tt, 3.92 ss, 14.0 ff, 4.15 sf, 6.16 fs mV | all | schematic, full run (offset) | printed |
+| offset_residual_4mv (stretch) | <= 4 mV | 5.5 mV at ff, 4.5 mV at tt (4 of 200 samples above 4) | all | schematic, full run (offset) | missed |
+| trim_step: largest trim step | <= 2.5 mV | 0.72-1.02 mV (CI mode); 1.33 mV tt, 1.34 mV ff (every transition, doc/trim.md) | all | schematic, full run (trim); make trim | met |
+| sense_delay: SAE to Y, 20 mV | <= 1.5 ns | 1.013 ns (schematic); 1.400 ns at 0 C, 1.435 ns at 100 C (extracted) | ss | full run (sense); core run | met |
+| energy: per evaluation, 100 MHz | <= 0.4 pJ | 0.977 pJ (split: doc/energy.md) | tt | schematic, full run (energy) | pending |
+| powerdown_current | <= 100 nA | 52.07 nA (split: doc/powerdown.md) | ff | schematic, full run (powerdown) | met |
+| wake_cycles: PD release to first correct read | <= 64 | 23 | all | schematic with logic, full run (wake) | met |
+| function_tt, function: whole column with logic | 0 failures | 0 at every corner | all | schematic with logic, full run (column) | met |
 | model_bitline | <= 5 mV | no model yet | tt | - | pending |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | - | RTL in Icarus, full run (logic) | met |
 | flow_violations, setup, hold slack | 0, >= 0, >= 0 | 0, 0.1929 ns, 0.1352 ns | slow, fast | stock flow on the logic, full run (flow) | met |
-| tie_offset (own): tie point at the amplifier | <= 2 mV | 0.36-1.09 mV | all | schematic, full run (mac) | met |
-| y_settled (own): Y right 1 ns before CLK falls | 0 late | 0 at tt, ff, sf, fs; 16 at ss | all | schematic, full run (mac) | pending |
-| held_differential (own): held against bitline | <= 1 mV | 0.23-0.90 mV at tt, ff, fs; 6.16 mV at ss (count 16); sf stopped at 1.4 ns | all | schematic, full run (step) | pending |
-| level16_floor_ss, level16_over_vth (own) | >= 0.72 V; >= Vth + 0.15 V | 0.752 V at ss; 0.37-0.86 V over Vth (sf stopped) | ss; all | schematic, full run (step) | met; pending (sf) |
-| hold_after_window (own) | 0 | 0 at tt, ss, ff, fs; sf stopped at 1.4 ns | all | schematic, full run (step) | pending |
-| pd_entry_undershoot (own): lowest node in power-down entry | >= -0.2 V | -0.040 to -0.047 V | all | schematic, full run (powerdown) | met |
-| wake_from_collapsed, pd_current_flat, pd_vddv_collapsed (own) | 50 mV, +-10 %, 50 mV | 0.9-2.3 mV; 0.001 % at ff; 0.04-0.13 mV | all | schematic, full run | met |
-| write_across_release, pd_decisions (own) | 0, 0 | 0, 0 at tt, ff, sf, fs; 7 read-back and 1 decision wrong at ss (Y late) | all | schematic, full run and powerdown at ss alone | pending |
+| cosim_delay_margin (own): benches' logic delay over the routed one | >= 0 | 0.04 ns (1 ns against 0.96 ns) | slow | routed logic, full run (flow) | met |
+| tie_offset (own): tie point at the amplifier | <= 2 mV | 0.51-1.15 mV | all | schematic, full run (mac) | met |
+| y_settled (own): Y right 1 ns before CLK falls | 0 late | 0 at every corner | all | schematic, full run (mac) | met |
+| held_differential (own): held against bitline | <= 1 mV | 0.20-0.66 mV | all | schematic, full run (step) | met |
+| level16_floor_ss, level16_over_vth (own) | >= 0.72 V; >= Vth + 0.15 V | 0.761 V at ss; 0.38-0.88 V over Vth | ss; all | schematic, full run (step) | met |
+| hold_after_window (own) | 0 | 0 at every corner | all | schematic, full run (step) | met |
+| pd_entry_undershoot (own): lowest node in power-down entry | >= -0.2 V | -0.040 to -0.046 V | all | schematic, full run (powerdown) | met |
+| wake_from_collapsed, pd_current_flat, pd_vddv_collapsed (own) | 50 mV, +-10 %, 50 mV | 0.77-2.30 mV; -0.61 % at ff; 0.17-0.32 mV | all | schematic, full run | met |
+| write_across_release, pd_decisions (own) | 0, 0 | 0, 0 at every corner | all | schematic with logic, full run (powerdown) | met |
+| lu_b, wide-metal spacing (own, tools/layout_rules.py) | 0 each | 0 each | - | drawn core (1d17a22), full run (layout_rules) | met |
+| DRC, LVS of the drawn core | clean, matched | 0 errors; 33 and 95 devices matched | - | drawn core, core run | met |
+
+The column benches (decision, offset_residual, function) still simulate the
+schematics of the precharge and the amplifier: with the drawn leaves in
+their place the mac bench at ss showed a systematic offset of 5-8 mV at a
+fixed trim code and a slower Y (doc/failures.md 60; pending:
+extracted_column).
+
+## Layout
+
+`make core` draws the sense amplifier with its trim and the precharge with
+its switches, equalizer and headers (layout/core.py, KLayout with the kit's
+PCells) and signs them off with signoff/core.toml. doc/layout.md has the
+floorplans, sizes (precharge 2079 um2, sense amplifier 7430 um2) and the
+rounds that brought the extracted sense delay under its limit.
+
+![sense amplifier](layout/senseamp.png)
+![precharge](layout/precharge.png)
 
 ## Use
 
 On a fresh machine with the tools below on PATH:
 
     make mac      # one evaluation on transistors: COUNT=9 THRESH=8 CORNER=ss TEMP=100 VDD=1.08
-    make test     # what CI runs: build, pytest, and the whole sign-off
+    make test     # what CI runs: build, pytest, the drawn core (make core), and the whole sign-off
 
 `make mac` takes COUNT (0 to 16), THRESH (0 to 15, not equal to COUNT: that is
 a tie), CORNER (tt, ss, ff, sf, fs), TEMP and VDD; it refuses other values
@@ -108,20 +126,22 @@ the first COUNT rows once, and prints:
 
 and ends with one line, `decision D, expected E: PASS` or `FAIL`; it exits
 non-zero on FAIL. `make test` installs the Python packages it needs (numpy,
-scipy, pytest) where they are missing.
+scipy, pytest, and klayout for the layout scripts) where they are missing.
 
 Other targets: `make build` (netlists and logic from source), `make offset`
 (the offset bench at tt), `make wake`, `make trim` (every trim transition at
 the four levels, at TRIM_CORNER, default tt), `make crossings` (the
 specification's ranges crossed, outside CI; results in doc/crossings.md),
-`make signoff`, `make benches` (types out the whole-column decks from
+`make core-layout` (draws the core only), `make core` (draws it and runs
+signoff/core.toml), `make signoff`, `make benches` (types out the whole-column decks from
 benches/gen_benches.py).
 
 ## Tools
 
 The project needs ngspice 45 (with d_cosim and Icarus' ivlng), xschem, Icarus
 Verilog, Yosys and OpenROAD with its flow scripts, the IHP SG13G2 kit under
-$PDK_ROOT, Python 3 with numpy, scipy and pytest, and `signoff`, the
+$PDK_ROOT, KLayout and a Python 3 with its klayout module ($PYTHON_EXE,
+default python3), numpy, scipy and pytest, and `signoff`, the
 sign-off command, which runs every bench at the specification's corners and
 holds each figure to its limit. Its last line is the verdict: only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
