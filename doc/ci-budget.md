@@ -135,3 +135,29 @@ of 3d4fcb6 ran at ss and ff, and that of e3dc0fa (window pilot off once
 DONE had risen) ran at tt and ss and stopped at ff; a corner not run may
 still stop.
 
+## Measured in the full run of commit ff2f8b8
+
+`signoff run signoff/onecim.toml` of commit ff2f8b8 on the 8-core machine
+(27 minutes wall, with the drawn core's layout rules read from the GDS of
+commit 1d17a22), each run's `cpu_s` summed by tools/cpu_table.py:
+
+| bench | runs | core-minutes | budget |
+|---|---|---|---|
+| offset | 200 | 46.0 | 50 |
+| mac | 10 | 38.2 | 40 |
+| column | 5 | 33.8 | 30 |
+| powerdown | 5 | 24.0 | 20 |
+| wake | 5 | 15.7 | 10 |
+| trim | 5 | 13.4 | 15 |
+| step | 5 | 13.2 | 10 |
+| energy | 1 | 1.1 | 2 |
+| sense | 4 | 0.5 | 2 |
+| all decks | 240 | 185.9 | |
+
+With the drawn core's sign-off (`make core`, about 2 core-minutes in the
+core run of commit 1d17a22), the logic, the flow, the build and pytest
+(about 3 in the CI run of commit 5b62065), make test comes to about 191
+core-minutes, inside the 200 of the budget; .ci/run prints the measured
+figure at its end. Column, powerdown, wake and step are over their own
+shares (by 3.8, 4.0, 5.7 and 3.2 core-minutes), mac, offset and trim under
+theirs; the planted faults (8 in the split) took under a minute.
