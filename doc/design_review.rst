@@ -132,7 +132,11 @@ switches held it to 0.72 mV at the cost of the step (19.7 mV). The kick at
 ss, 0 C, threshold 14 (scratch run of the amplifier with held inputs at
 0.753 V): -184 mV common mode, 0.141 V of overdrive left after it, and a
 differential part of 0.32 mV with 2 mV on the bitlines, inside the 1 mV
-kickback line. held_differential stands in signoff/pending.
+kickback line. Later, a 9 um precharge with a 0.26 ns overlap gave back the
+time that stronger switches (n 1u, p 4u) need: the held differential is now
+within 0.20-0.66 mV of the bitlines' at every corner and step15 22.02 mV at
+ss (full run of commit ff2f8b8; doc/failures.md 48); the row is met. The
+kick's figures above were not run again with the present switches.
 
 R12. A droop cap at every corner contradicted the step at ss
 ------------------------------------------------------------
@@ -173,8 +177,9 @@ Kept by: the powerdown bench at ff (powerdown_current, and the split in
 doc/powerdown.md), the step bench's VDDV at the window's start at every
 corner.
 
-Result: power-down 52.5 nA at ff (powerdown bench); VDDV 1.044 V at the
-window's start at ss (step bench).
+Result: power-down 52.07 nA at ff (powerdown bench, full run of commit
+ff2f8b8); VDDV 1.044 V at the window's start at ss (step bench, full run of
+commit 738d6cd).
 
 R15. 200 core-minutes did not fit the benches as measured
 ---------------------------------------------------------
@@ -186,5 +191,7 @@ of 5 ns a sample; the trim bench checks the carries only in CI.
 Kept by: .ci/run prints the CPU time of `make test` and a table by bench
 (doc/ci-budget.md).
 
-Result: see doc/ci-budget.md; above 200 core-minutes the figure stands in
-signoff/pending (ci_cpu).
+Result: the decks took 185.9 core-minutes in the full run of commit
+ff2f8b8, make test about 191 (doc/ci-budget.md), after trtol 7 with two
+step pilots in the decks with the logic, a shorter column deck and a
+shorter power-down (doc/failures.md 51); .ci/run prints the measured figure.
