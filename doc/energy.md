@@ -32,6 +32,13 @@ output 31, trim logic under 0.01 fJ; the SAE pin's load (the trim bank's
 drive gates) adds 48 fJ at +0 and 134 fJ at the full code, charged by
 saedelay's SAE driver.
 
+## Now
+
+The energy bench printed 0.977 pJ in the full run of commit ff2f8b8 (tt),
+after the 9 um precharge with its shorter overlap, the stronger input
+switches and the tail of L 0.26: the total moved by under 1 %, and the split
+above was not measured again.
+
 ## Before
 
 The first circuit (commit 05c5706, count 15 against 14, all rows on):
