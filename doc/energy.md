@@ -36,8 +36,29 @@ saedelay's SAE driver.
 
 The energy bench printed 0.977 pJ in the full run of commit ff2f8b8 (tt),
 after the 9 um precharge with its shorter overlap, the stronger input
-switches and the tail of L 0.26: the total moved by under 1 %, and the split
-above was not measured again.
+switches and the tail of L 0.26: the total moved by under 1 %.
+
+Split of commit fa2bcad: a scratch copy of the energy bench's deck at tt
+(`signoff sim signoff/onecim.toml energy --corner tt`, then the deck run
+with `ngspice -b` beside signoff's .spiceinit) with a 0 V source in each
+block's VDDV pin, energy = VDD x charge over four cycles, as the bench takes
+it; the deck printed 0.977 pJ, as the bench did. The header sits in the
+precharge leaf, so that block's own share is the total less the others.
+
+| block | fJ | budget, fJ |
+|---|---|---|
+| main row drivers (16 rwldrv) | 112.7 | 120 with the reference rows' |
+| reference row drivers (16 rwldrv) | 112.7 | |
+| saedelay (WLEN path, stage node, PCB driver for the two 9 um precharge gates, SAE buffer, release and settling chains) | 333.0 | 70 |
+| precharge block: bitlines, equalizer, switches and decap (the remainder, with the always-on VDD side) | about 197 | 70 |
+| sense amplifier with trim | 184.2 | 80 |
+| periphery, switched part | 36.3 | 30 |
+| arrays' VDDV (the long read devices' gates) | 0.7 | |
+
+Each row driver spends about 7 fJ an evaluation, about 5 fF of RWL line
+(2.5 fF of wire, the driver's own drains, one 0.15 um gate a cell) at
+1.2 V; the drivers are minimum size already, so the cut there is the wire,
+set by the cell's pitch. Not tried in this commit.
 
 ## Before
 
