@@ -55,6 +55,13 @@ precharge leaf, so that block's own share is the total less the others.
 | periphery, switched part | 36.3 | 30 |
 | arrays' VDDV (the long read devices' gates) | 0.7 | |
 
+saedelay's 333 fJ by stage (the same deck, a 0 V source in each stage's
+supply): WLEN driver 99.4 (about 69 fF: 39 fF of wire estimate, 32 driver
+and 8 replica gates, its own drains), PCB driver 55.8 (the two 9 um
+precharge gates), SAE buffer 51.6 (the trim bank's drive gates), stage node
+S against the stacks 44.0, WLEN's NAND 29.0, SLB 13.1, release chain 11.6,
+DONE 11.3, TRK 9.4, settling chain 7.6.
+
 Each row driver spends about 7 fJ an evaluation, about 5 fF of RWL line
 (2.5 fF of wire, the driver's own drains, one 0.15 um gate a cell) at
 1.2 V; the drivers are minimum size already, so the cut there is the wire,
