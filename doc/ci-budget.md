@@ -161,3 +161,15 @@ core-minutes, inside the 200 of the budget; .ci/run prints the measured
 figure at its end. Column, powerdown, wake and step are over their own
 shares (by 3.8, 4.0, 5.7 and 3.2 core-minutes), mac, offset and trim under
 theirs; the planted faults (8 in the split) took under a minute.
+
+## CI run of commit fa2bcad
+
+`.ci/run` on a clean clone of commit fa2bcad with an empty HOME (8 cores):
+make test exit 0, SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the
+column (only energy and model_bitline failed, both pending), 1658 s
+elapsed, 194.4 core-minutes of CPU for make test, inside the 200 of the
+budget. By bench (each run's `cpu_s`): offset 47.5, mac 38.8, column 32.3,
+powerdown 26.5, step 15.2, wake 15.0, trim 13.0, energy 0.9, sense 0.5;
+all decks 189.9. On a 2-core machine that is about 97 minutes of CPU a
+core, inside the 120-minute limit if the two cores stay busy; it was not
+run on 2 cores.
