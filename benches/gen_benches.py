@@ -410,9 +410,10 @@ def column():
     h.activate([0] * ROWS)
     h.cycles(1)
     control = checks_text(h, ["rb", "mac"]) + "\n".join([
-        "* READY must be high when the reads start after RECAL",
+        "* READY must be high when the reads start after RECAL: read just",
+        "* before the cycle's CLK rises, the logic's output delay after it",
         "let rdy = -1",
-        at("t1", h.marks["ready"], 0.05), "meas tran rdy find v(ready) at=$&t1",
+        at("t1", h.marks["ready"], 0.45), "meas tran rdy find v(ready) at=$&t1",
         "let ready_fails = rdy lt half",
         "let failures = fails_rb + fails_mac + ready_fails",
         'echo "readback_failures = $&fails_rb"',
@@ -549,7 +550,8 @@ def mac1():
         "* a measure that fails (a transient that stopped early) leaves -1",
         "let yv = -1", "let ready_at_eval = -1",
         at("te", t_eval, 0.95), "meas tran yv find v(y) at=$&te",
-        at("tr0", t_eval, 0.05), "meas tran ready_at_eval find v(ready) at=$&tr0",
+        "* READY read just before the evaluation's CLK rises",
+        at("tr0", t_eval, 0.45), "meas tran ready_at_eval find v(ready) at=$&tr0",
         "let cnt = v(cntn)[0]",
         "let thr = v(thrn)[0]",
         "let decision = yv gt half",
@@ -763,7 +765,8 @@ def wake():
         "  let tk = (ck[i] + 0.95) * perv + xk[i] * 1e-9",
         "  let yv = -1",
         "  meas tran yv find v(y) at=$&tk",
-        "  let tr0 = (ck[i] + 0.05) * perv + xk[i] * 1e-9",
+        "  * READY read just before the cycle's CLK rises",
+        "  let tr0 = (ck[i] + 0.45) * perv + xk[i] * 1e-9",
         "  let rdy = -1",
         "  meas tran rdy find v(ready) at=$&tr0",
         "  * a measure that fails (a transient that stopped early) leaves -1 and",
