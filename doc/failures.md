@@ -432,3 +432,11 @@ all are schematic-level (no layout is drawn yet).
     cross INN's spine and nothing crosses INP's), and Y's path is about
     0.4 ns slower than on the schematic. Not fixed: the column benches stay
     on the schematic (pending: extracted_column).
+61. **READY read before the logic's delay had passed.** With the logic's
+    d_cosim delay raised from 0.25 to 1 ns (the routed clock-to-output), the
+    column, mac1 and wake decks still read READY 0.05 of a cycle after the
+    falling edge that raises it, 0.5 ns, before it had risen: the wake bench
+    counted 23 cycles in place of 22 (full run of commit ff2f8b8) and mac1,
+    so make mac, reported not_ready. Fix: READY is read just before the
+    evaluation's CLK rises (0.45 of the cycle); the wake bench at tt gives
+    22 cycles again.
