@@ -70,7 +70,7 @@ SIGNOFF OPEN, in 28 minutes and 194.4 core-minutes of CPU
 | sense_delay: SAE to Y, 20 mV | <= 1.5 ns | 1.013 ns (schematic); 1.400 ns at 0 C, 1.435 ns at 100 C (extracted) | ss | full run (sense); core run | met |
 | energy: per evaluation, 100 MHz | <= 0.4 pJ | 0.977 pJ (split: doc/energy.md) | tt | schematic, full run (energy) | pending |
 | powerdown_current | <= 100 nA | 52.07 nA (split: doc/powerdown.md) | ff | schematic, full run (powerdown) | met |
-| wake_cycles: PD release to first correct read | <= 64 | 23 | all | schematic with logic, full run (wake) | met |
+| wake_cycles: PD release to first correct read | <= 64 | 23 at every corner in the full run, 22 at tt once READY is read just before CLK rises (doc/failures.md 61; wake bench, signoff sim, commit bb02b90) | all | schematic with logic | met |
 | function_tt, function: whole column with logic | 0 failures | 0 at every corner | all | schematic with logic, full run (column) | met |
 | model_bitline | <= 5 mV | no model yet | tt | - | pending |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | - | RTL in Icarus, full run (logic) | met |
