@@ -818,7 +818,8 @@ def draw_cap(b, name, x, y, mirror, spines):
         b.box("TopMetal1", xt - 0.63, yt - 0.82, xc, yt + 0.82)
     b.sq("TopVia1", xt, yt, 0.42)
     b.sq("Metal5", xt, yt, 0.62)
-    b.sq("Via4", xt, yt, VIA)
+    if top not in HOLD_M5:
+        b.sq("Via4", xt, yt, VIA)
     return [(bot, xs, y + 0.8), (top, xt, yt)]
 
 
@@ -995,6 +996,30 @@ def band(b, tag, y0, core_n, core_p, left, right, order, center=(), twists=(),
     return yt + 1.24, min(xmin, x0), max(x1, xn1)
 
 
+# the hold nodes' spines above band A: Metal5 over a VSS Metal4 shield
+HOLD_M5 = ("INP", "INN")
+
+
+def hold_spine(b, xs, y0, y1, y2, side):
+    """A hold node's spine: Metal4 from its band-A track at y0 up to y1
+    (over band A's well-tie rail), then Metal5 up to its capacitors' plates
+    (y2), over a VSS Metal4 shield as long as it. Band B's tracks, the SAE
+    buses and the array's lanes pass under the shield on both sides alike,
+    so INP and INN see them only through VSS."""
+    b.box("Metal4", xs - 0.15, y0, xs + 0.15, y1 + PAD / 2)
+    b.sq("Via4", xs, y1, VIA)
+    b.sq("Metal4", xs, y1, PAD)
+    # 0.2 um wide: 0.24 um from the XP or XN plates' Metal5 islands
+    b.box("Metal5", xs - 0.10, y1 - PAD / 2, xs + 0.10, y2 + 0.31)
+    # the shield: 0.5 um wide, Mn.e's 0.24 um from the next spines; on VSS
+    # through band B's VSS track, run on to it
+    ys0 = y1 + PAD / 2 + 0.25
+    b.box("Metal4", xs - 0.25, ys0, xs + 0.25, y2 + 0.31)
+    k = "B:VSS"
+    b.tracks[k][2].append(xs)
+    b.via(3, xs, b.tracks[k][0])
+
+
 def pin_nets(d):
     """Nets of a device's terminal columns, left to right (local)."""
     dn, gn, sn = d.nets[:3]
@@ -1104,7 +1129,7 @@ def draw_senseamp(ly):
     # A turned, so that every unit's gate contact has one tail terminal and
     # one gate contact of the other input beside it.
     core_n = [("MT#1", "MT#2"), ("MN6", "MN5"), ("MRN", "MRP"), ("MN1#1", "MN1#2"),
-              ("MN2#1", "MN2#2"), ("MN2#3", "MN2#4"), ("MN1#3", "MN1#4", "turned"),
+              ("MN2#1", "MN2#2", "turned"), ("MN2#3", "MN2#4"), ("MN1#3", "MN1#4", "turned"),
               ("DUM#MN1#5", "DUM#MN1#6")]
     core_p = [("MP4", "MP3"), ("MP2", "MP1"), ("MP6", "MP5")]
     top_a, xa0, xa1 = band(b, "A:", 0, core_n, core_p, [], [], ORDER_A, (),
@@ -1120,6 +1145,7 @@ def draw_senseamp(ly):
     right = [("INV", "MN9", "MP9"), ("INV", "MN10", "MP10"),
              ("INV", "MN7", "MP7"), ("INV", "MN8", "MP8"),
              ("INV", "MN11", "MP11"), ("INV", "MN12", "MP12")]
+    top_amp = top_a
     top_c, xc0, xc1 = band(b, "C:", top_a + 0.6, [], [], left, right, ORDER_C, center,
                            pjumps=[("MP9", "MP10", "NB1"), ("MP7", "MP8", "NA1")])
     top_a = top_c
@@ -1146,8 +1172,10 @@ def draw_senseamp(ly):
 
     # spines at both sides, outwards: the caps' and the power on the left;
     # the caps', the power and the array's lanes on the right
-    xl = min(xa0, xb0, ax0 - 1.2) - 1.0
-    xr = max(xa1, xb1, ax1 + 1.1) + 1.0
+    # at equal distances from the axis, so that the left and right
+    # pieces of every mirrored net are equally long
+    xr = max(-min(xa0, xb0, ax0 - 1.2), max(xa1, xb1, ax1 + 1.1)) + 1.0
+    xl = -xr
     # (net, channels it drops to)
     # the hold nodes' spines between quiet ones (XP, VDDV; XN, VDDV)
     # the array's SAE lane on the outermost spine, far from the hold nodes'
@@ -1170,23 +1198,27 @@ def draw_senseamp(ly):
         b.sq("Metal4", xs, y, PAD)
 
     # hold and trim capacitors over the array's ends: P side on the left,
-    # N side its mirror image on the right
+    # N side its mirror image on the right, the two columns at equal
+    # distances from the axis (the array reaches 0.6 um further right, its
+    # gate contacts)
     cap_ends = []
     y = ay0 + 0.3
+    xcap = ax1 - 0.3
     for pn in (("CFP", "CFN"), ("CSP", "CSN"), ("CHP", "CHN")):
         a = CAPS[pn[0]][0]
-        cap_ends += draw_cap(b, pn[0], ax0 + 0.3, y, False, spl)
-        cap_ends += draw_cap(b, pn[1], ax1 - 0.3, y, True, spr)
+        cap_ends += draw_cap(b, pn[0], -xcap, y, False, spl)
+        cap_ends += draw_cap(b, pn[1], xcap, y, True, spr)
         y += a + 1.2 + 1.0
 
     # a Metal4 plane under each column of capacitors, on VSS through the
     # nearest spine: the lanes of the array below stay off the plates
     yc1 = y - 1.0
-    b.box("Metal4", spl["VSS"] - 0.15, ay0 + 0.3, ax0 + 0.3 + CAPS["CFP"][0] + 1.2, yc1)
-    b.box("Metal4", ax1 - 0.3 - CAPS["CFN"][0] - 1.2, ay0 + 0.3, spr["VSS"] + 0.15, yc1)
+    b.box("Metal4", spl["VSS"] - 0.15, ay0 + 0.3, -xcap + CAPS["CFP"][0] + 1.2, yc1)
+    b.box("Metal4", xcap - CAPS["CFN"][0] - 1.2, ay0 + 0.3, spr["VSS"] + 0.15, yc1)
 
     # spines: Metal4 from their lowest track to their highest connection,
     # a Via3 on each channel's track of their net
+    y_hold = max(yy for n, xx, yy in cap_ends if n in HOLD_M5) + 0.31
     for side, sp in (("L", spl), ("R", spr)):
         for net, xs in sp.items():
             ys = [yy for n, xx, yy in cap_ends if n == net and abs(xx - xs) < 1e-6]
@@ -1209,6 +1241,13 @@ def draw_senseamp(ly):
                     tys.append(yb)
             if not tys:
                 raise SystemExit("spine %s reaches no track" % net)
+            if net in HOLD_M5:
+                hold_spine(b, xs, min(tys), top_amp + 0.3, max(ys), side)
+                continue
+            if net == "VDDV":
+                # as long as the hold node's spine beside it, which then
+                # sees the outer spines only past a quiet one
+                ys += [y_hold]
             b.box("Metal4", xs - 0.15, min(tys), xs + 0.15, max(ys + tys) + PAD / 2)
 
     # band C's rails on Metal1 to the left VSS and VDDV spines
