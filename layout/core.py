@@ -824,13 +824,15 @@ def draw_cap(b, name, x, y, mirror, spines):
 
 
 def band(b, tag, y0, core_n, core_p, left, right, order, center=(), twists=(),
-         twist_at=None, nbus=(), pjumps=(), blank=0.0, pbus=()):
+         twist_at=None, nbus=(), pjumps=(), blank=0.0, pbus=(), sym=False):
     """One band of the cell from y0 up: substrate-tie rail, NMOS row, the
     channel, PMOS row, well-tie rail. Pairs in core_* are mirrored about
     x = 0 (right device first); left and right list what follows outwards:
     a NMOS or PMOS name goes in its row, ("INV", nmos, pmos) is an inverter
     drawn as one column (see inverter). With no centre columns, blank keeps
-    that width free on the axis (twists at x = 0, links between bands)."""
+    that width free on the axis (twists at x = 0, links between bands).
+    With sym, the shield tracks and their riser are mirrored about the
+    axis too."""
     b.band = tag
 
     def geo(n):
@@ -982,9 +984,17 @@ def band(b, tag, y0, core_n, core_p, left, right, order, center=(), twists=(),
         xe = max(max(v[2]) for k, v in b.tracks.items() if k.startswith(tag) and v[2])
         ys = [b.tracks[k][0] for k in shields]
         b.box("Metal2", xm - PAD / 2, b.tracks[tag + "VSS"][0], xm + PAD / 2, max(ys))
+        if sym:
+            # a riser at the mirror image of xm, from the VSS track up
+            xe = max(xe, -xm)
+            b.box("Metal2", -xm - PAD / 2, b.tracks[tag + "VSS"][0], -xm + PAD / 2, max(ys))
+            b.via(2, -xm, b.tracks[tag + "VSS"][0])
+            b.tracks[tag + "VSS"][2].append(-xm)
         for k in shields:
             b.via(2, xm, b.tracks[k][0])
             b.tracks[k][2].extend([xm, xe])
+            if sym:
+                b.via(2, -xm, b.tracks[k][0])
     xv = x0 + 0.74
     b.tracks[tag + "VDDV"][2].append(xv)
     b.via(1, xv, rail_v, hi_h=PADL)
@@ -1000,6 +1010,21 @@ def band(b, tag, y0, core_n, core_p, left, right, order, center=(), twists=(),
 HOLD_M5 = ("INP", "INN")
 
 
+SPINE_PITCH = 0.65
+# beside a hold node's spine: room for its shield (see hold_spine)
+HOLD_PITCH = 1.6
+
+
+def spine_offsets(nets):
+    """Distances of a side's spines from its first one."""
+    out, d = [], 0.0
+    for i, n in enumerate(nets):
+        if i:
+            d += HOLD_PITCH if (n in HOLD_M5 or nets[i - 1] in HOLD_M5) else SPINE_PITCH
+        out.append(d)
+    return out
+
+
 def hold_spine(b, xs, y0, y1, y2, side):
     """A hold node's spine: Metal4 from its band-A track at y0 up to y1
     (over band A's well-tie rail), then Metal5 up to its capacitors' plates
@@ -1011,10 +1036,19 @@ def hold_spine(b, xs, y0, y1, y2, side):
     b.sq("Metal4", xs, y1, PAD)
     # 0.2 um wide: 0.24 um from the XP or XN plates' Metal5 islands
     b.box("Metal5", xs - 0.10, y1 - PAD / 2, xs + 0.10, y2 + 0.31)
-    # the shield: 0.5 um wide, Mn.e's 0.24 um from the next spines; on VSS
-    # through band B's VSS track, run on to it
+    # the shield: 2.4 um wide (1.1 um beyond the line on each side, for
+    # the fringe), Mn.e's 0.24 um from the next spines; on VSS through band
+    # B's VSS track, run on to it
     ys0 = y1 + PAD / 2 + 0.25
-    b.box("Metal4", xs - 0.25, ys0, xs + 0.25, y2 + 0.31)
+    hw = HOLD_PITCH - 0.15 - 0.25
+    b.box("Metal4", xs - hw, ys0, xs + hw, y2 + 0.31)
+    # a VSS Metal5 line on the outer side, on the shield
+    o = 1 if side == "R" else -1
+    xf = xs + o * (hw - 0.15)
+    b.box("Metal5", xf - 0.15, ys0, xf + 0.15, y2 + 0.31)
+    n = int((y2 + 0.31 - ys0 - 0.4) / 5.0)
+    for i in range(n + 1):
+        b.sq("Via4", xf, ys0 + 0.2 + i * (y2 + 0.31 - ys0 - 0.4) / n, VIA)
     k = "B:VSS"
     b.tracks[k][2].append(xs)
     b.via(3, xs, b.tracks[k][0])
@@ -1134,7 +1168,7 @@ def draw_senseamp(ly):
     core_p = [("MP4", "MP3"), ("MP2", "MP1"), ("MP6", "MP5")]
     top_a, xa0, xa1 = band(b, "A:", 0, core_n, core_p, [], [], ORDER_A, (),
                            [("INP", "INN"), ("OP", "ON"), ("DP", "DN")],
-                           nbus=["TAIL"], blank=BLANK_A)
+                           nbus=["TAIL"], blank=BLANK_A, sym=True)
     # Band C: the logic, in a short channel, so that its inverter columns
     # are short. The output inverters on the axis (OP's left, ON's right),
     # the SAE buffer leftwards (its last stage nearest the links), the SR
@@ -1187,8 +1221,8 @@ def draw_senseamp(ly):
     drops.update({("R", n): c for n, c in right_sp})
     left_sp = [n for n, c in left_sp]
     right_sp = [n for n, c in right_sp]
-    spl = {n: xl - i * 0.65 for i, n in enumerate(left_sp)}
-    spr = {n: xr + i * 0.65 for i, n in enumerate(right_sp)}
+    spl = dict(zip(left_sp, [xl - d for d in spine_offsets(left_sp)]))
+    spr = dict(zip(right_sp, [xr + d for d in spine_offsets(right_sp)]))
     for net, x, y in ends:
         xs = spr[net]
         b.box("Metal2", x, y - PAD / 2, xs + PAD / 2, y + PAD / 2)
@@ -1290,6 +1324,14 @@ def draw_senseamp(ly):
         b.box("Metal5", xa - PAD / 2, min(ya, yc), xa + PAD / 2, max(ya, yc))
         b.box("Metal5", min(xa, xc) - PAD / 2, yc - PAD / 2, max(xa, xc) + PAD / 2, yc + PAD / 2)
 
+    # INP's and INN's pieces mirror images of each other: the outer A
+    # unit's gate reaches further out than the B units'
+    for p, n in (("INP", "INN"),):
+        for kp, kn in (("A:%s.R" % p, "A:%s.L" % n), ("A:%s.L" % p, "A:%s.R" % n)):
+            xp, xn = b.tracks[kp][2], b.tracks[kn][2]
+            ext = max(max(xp), -min(xn)) if kp.endswith(".R") else max(-min(xp), max(xn))
+            (xp if kp.endswith(".R") else xn).append(ext)
+            (xn if kp.endswith(".R") else xp).append(-ext)
     b.draw_tracks()
     ports = PORTS["senseamp"].split()
     in_c = [n for n in ports if "C:" + n in b.tracks or n == "Y"]
