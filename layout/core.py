@@ -1034,7 +1034,7 @@ def hold_spine(b, xs, y0, y1, y2, side):
     b.box("Metal4", xs - 0.15, y0, xs + 0.15, y1 + PAD / 2)
     b.sq("Via4", xs, y1, VIA)
     b.sq("Metal4", xs, y1, PAD)
-    # 0.2 um wide: 0.24 um from the XP or XN plates' Metal5 islands
+    # at Metal5's least width: less area over the shield
     b.box("Metal5", xs - 0.10, y1 - PAD / 2, xs + 0.10, y2 + 0.31)
     # the shield: 2.4 um wide (1.1 um beyond the line on each side, for
     # the fringe), Mn.e's 0.24 um from the next spines; on VSS through band
@@ -1042,9 +1042,12 @@ def hold_spine(b, xs, y0, y1, y2, side):
     ys0 = y1 + PAD / 2 + 0.25
     hw = HOLD_PITCH - 0.15 - 0.25
     b.box("Metal4", xs - hw, ys0, xs + hw, y2 + 0.31)
-    # a VSS Metal5 line on the outer side, on the shield
+    # a VSS Metal5 line on the outer side, on the shield, 0.21 um from
+    # the plates' islands on the spine: on the right it keeps the spine's
+    # view off the outer spines (XD, XT, the D lines, SAE); INN-XD 0.09 fF
+    # of wiring without it, 0.02 fF with it (signoff extract, scratch)
     o = 1 if side == "R" else -1
-    xf = xs + o * (hw - 0.15)
+    xf = xs + o * 0.67
     b.box("Metal5", xf - 0.15, ys0, xf + 0.15, y2 + 0.31)
     n = int((y2 + 0.31 - ys0 - 0.4) / 5.0)
     for i in range(n + 1):
