@@ -1045,7 +1045,8 @@ def hold_spine(b, xs, y0, y1, y2, side):
     # a VSS Metal5 line on the outer side, on the shield, 0.21 um from
     # the plates' islands on the spine: on the right it keeps the spine's
     # view off the outer spines (XD, XT, the D lines, SAE); INN-XD 0.09 fF
-    # of wiring without it, 0.02 fF with it (signoff extract, scratch)
+    # of wiring without it (spines then 1.15 um apart), 0.02 fF with it
+    # (signoff extract)
     o = 1 if side == "R" else -1
     xf = xs + o * 0.67
     b.box("Metal5", xf - 0.15, ys0, xf + 0.15, y2 + 0.31)

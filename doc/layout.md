@@ -20,7 +20,7 @@ input pair and tail in `UNITS`, the trim array's rows in `trim_rows()`.
 | cell | width x height | area | devices | wiring (pex) |
 |---|---|---|---|---|
 | precharge | 64.08 x 32.45 um | 2079 um2 | 33 | 216.8 fF |
-| senseamp | 91.62 x 81.10 um | 7430 um2 | 95 (261 trim units) | 496.2 fF |
+| senseamp | 101.50 x 81.10 um | 8232 um2 | 95 (261 trim units) | 552.4 fF |
 
 Areas and wiring are the signoff figures (`CELL.area_um2`, `CELL.wiring_fF`,
 capacitance only) of the run named below.
@@ -74,15 +74,20 @@ everything that matches placed about one vertical axis:
   hold-cap resets MRP/MRN, then the input pair as D A B B A | A B B A D (A:
   a 2-finger quarter of MN1, B of MN2, D a dummy with gate, source and
   drain on VSS); each left device is the mirror image of its right twin.
-  The outer A unit is turned, so that every unit's gate contact has one
-  tail terminal and one gate contact of the other input beside it. The
+  The inner B and the outer A units are turned, so that the gate contacts
+  face each other in pairs (A B, then B A, from the axis): each unit's
+  gate contact has its own tail terminal on one side and the other
+  input's gate contact on the other, and each input's drains lie as near
+  the other input's gate as its own lie near the other's. The
   pair's sources (TAIL) are joined on a Metal2 bus under the row. PMOS row
   outwards: MP3/MP4 (OP/ON resets), MP1/MP2 (latch), MP5/MP6 (DP/DN
   resets). The latch and the tail sit next to the axis, so that OP, ON and
   SAEI stay short. INP and INN, OP and ON, DP and DN are twisted pairs:
   each net runs on one track left of the axis and on the other right of it,
   crossing at the axis (Metal2 for one net, Metal4 for the other), so both
-  nets of a pair see the same tracks and neighbours. The two tracks of the
+  nets of a pair see the same tracks and neighbours. INN's inner piece
+  runs on as far as INP's (the outer A unit's gate reaches further out
+  than the B units'), and the VSS shields and their riser are mirrored. The two tracks of the
   OP/ON and of the DP/DN pair are one free track apart; shields (VSS) lie
   between the OP/ON pair and its neighbours on both sides.
 - Band C, the logic, in a channel of five signal tracks and no power
@@ -111,44 +116,115 @@ everything that matches placed about one vertical axis:
   Each bit is its unit count; XT and XD rows alternate. A row's gate is one
   poly line with its contact at the right end; its terminal pieces reach the
   spines on Metal2 lanes.
-- Spines: Metal4 columns left and right of everything carry the array's
-  lanes and the capacitors down to the channels and join the bands' VSS,
-  VDDV, XP and XN; the outermost right spine carries the array's SAE unit
-  down to band B's two SAE buses. The hold-node spines sit between quiet ones (XP and
-  VDDV for INP, XN and VDDV for INN).
+- Spines: Metal4 columns left and right of everything, at equal distances
+  from the axis, carry the array's lanes and the capacitors down to the
+  channels and join the bands' VSS, VDDV, XP and XN; the outermost right
+  spine carries the array's SAE unit down to band B's two SAE buses. The
+  hold-node spines sit between quiet ones (XP and VDDV for INP, XN and
+  VDDV for INN), 1.6 um from each. Band B's tracks (XD, XT, the D lines),
+  the SAE buses and the array's lanes reach their spines on the right
+  only, across INN's: so above band A the hold spines leave Metal4 for a
+  0.2 um Metal5 line over a 2.4 um VSS Metal4 shield (on VSS through band
+  B's VSS track), with a VSS Metal5 line 0.42 um from it on the outer
+  side, the same on both sides. The VDDV spines run up as far as them.
 - MIM capacitors over the array's ends: CFP, CSP, CHP in a column on the
-  left, CFN, CSN, CHN their mirror image on the right. The bottom plate goes
+  left, CFN, CSN, CHN their mirror image on the right, the two columns at
+  equal distances from the axis. The bottom plate goes
   out on Metal5, the top plate on TopMetal1 through TopVia1 to a Metal5
   island, both onto their spines through Via4. A VSS Metal4 plane under each
   column keeps the array's lanes off the plates.
 
 ## Sign-off figures
 
-`make core-layout`, then `signoff run signoff/core.toml` on commit 1d17a22
-(signoff 1.6c): 58 s wall, 2.0 core-minutes of CPU (user 1 min 55 s, sys
-5 s); verdict SIGNOFF PASS:
+`make core` (make core-layout, then `signoff run signoff/core.toml`) on
+commit c256816 (signoff 1.6c): 56 s wall, user 1 min 56 s, sys 3 s;
+verdict SIGNOFF PASS:
 
 | check | result |
 |---|---|
 | drc | 0 errors in the kit's KLayout deck, both cells (density rules not run on cells; antenna rules not run) |
 | lvs | matched: precharge 33 devices and 11 ports, senseamp 95 devices and 14 ports (sizes within 1 %, parallel units merged) |
-| pex | precharge 216.8 fF, senseamp 496.2 fF of wiring (capacitance only) |
+| pex | precharge 216.8 fF, senseamp 552.4 fF of wiring (capacitance only) |
 | fault | layout_header_well_via caught by lvs:precharge (the header's n-well cut from VDD) |
 | lock | passes with the note "this configuration includes no locked *.limits.toml, so its limits are its own" |
-| spec sense_delay | met: 1.400 ns at 0 C, 1.435 ns at 100 C (ss, extracted; the fall of Y, the worse edge); Y rises 1.181 and 1.220 ns after SAE |
+| spec sense_delay | met: 1.395 ns at 0 C, 1.435 ns (1.4346) at 100 C (ss, extracted; the fall of Y, the worse edge); Y rises 1.176 and 1.215 ns after SAE (signoff sim of the sense bench at ss on the same drawing) |
+
+The run on commit 1d17a22 (before the hold nodes were balanced, below)
+gave 1.400 and 1.435 ns (1.3996 and 1.4346 from signoff sim of the sense
+bench at ss, 0 and 100 C), Y rising 1.181 and 1.220 ns after SAE.
 
 Wiring of the nets that set the delay (fF, pex of the senseamp; sums of
 the coupling capacitances that touch each net), at commit 71898e2 (the
-first pass's drawing at the present sizes) and at 1d17a22:
+first pass's drawing at the present sizes), at 1d17a22 and at c256816:
 
-| net | 71898e2 | 1d17a22 |
+| net | 71898e2 | 1d17a22 | c256816 |
+|---|---|---|---|
+| SAE | 60.6 | 25.6 | 26.5 |
+| SAEI | 19.4 | 16.3 | 16.3 |
+| SAEB | 8.1 | 9.5 | 9.5 |
+| OP / ON | 17.3 / 17.1 | 13.1 / 12.8 | 13.1 / 12.8 |
+| DP / DN | 13.7 / 13.2 | 14.1 / 13.1 | 14.0 / 12.2 |
+| INP / INN | 32.7 / 33.8 | 35.5 / 37.9 | 37.4 / 37.2 |
+| XP / XN | | 33.8 / 42.8 | 38.6 / 44.8 |
+
+## Balance of the hold nodes
+
+INP's and INN's wiring by neighbour (fF; `signoff extract signoff/core.toml
+senseamp`, sums of the coupling capacitances between the two nets) at
+commit 1d17a22 and at c256816. The nets named are every net each touches
+with more than 0.01 fF; the D lines, XT, XD and SAE all move with SAE.
+
+| to | 1d17a22 INP / INN | c256816 INP / INN |
 |---|---|---|
-| SAE | 60.6 | 25.6 |
-| SAEI | 19.4 | 16.3 |
-| SAEB | 8.1 | 9.5 |
-| OP / ON | 17.3 / 17.1 | 13.1 / 12.8 |
-| DP / DN | 13.7 / 13.2 | 14.1 / 13.1 |
-| INP / INN | 32.7 / 33.8 | 35.5 / 37.9 |
+| total | 35.46 / 37.86 | 37.37 / 37.24 |
+| VSS | 10.64 / 10.82 | 22.03 / 21.75 |
+| VDDV | 6.95 / 7.00 | 2.59 / 2.56 |
+| the other input | 6.62 | 8.79 |
+| own hold plate (XP / XN) | 8.65 / 9.07 | 1.85 / 1.86 |
+| the other plate (XN / XP) | 0.06 / 0.06 | 0.06 / 0.05 |
+| own drain (DP / DN) | 1.28 / 1.71 | 1.27 / 1.23 |
+| other drain (DN / DP) | 0.56 / 0.13 | 0.08 / 0.13 |
+| TAIL | 0.30 / 0.30 | 0.30 / 0.30 |
+| SAEI | 0.12 / 0.15 | 0.12 / 0.15 |
+| OP | 0.12 / 0.10 | 0.12 / 0.10 |
+| ON | 0.12 / 0.15 | 0.12 / 0.15 |
+| SAEB | 0.03 / 0.02 | 0.03 / 0.02 |
+| XD | 0.00 / 1.28 | 0.00 / 0.02 |
+| XT | 0.00 / 0.06 | 0.00 / 0.01 |
+| D0-D6 | 0.01 / 0.34 | 0.01 / 0.10 |
+| SAE | 0.00 / 0.06 | 0.00 / 0.02 |
+
+Steps, each measured with the same extraction:
+
+1. The spines at equal distances from the axis (they were 6 um further
+   out on the right, where band B's bits and band C's SR latch reach):
+   INN's and XN's band-A tracks had been 6 um longer than INP's and XP's.
+2. The inner B unit turned as well as the outer A unit: the inner A's
+   gate contact had had the B unit's drain beside it and no B gate one
+   of A's (INP-DN 0.56, INN-DP 0.13); now 0.08 / 0.13. The two inputs'
+   gate contacts now face each other in two places, not one: INP-INN
+   6.6 to 8.8 fF.
+3. Above band A the hold spines on Metal5 over a VSS Metal4 shield
+   (at the end 2.4 um wide, the hold spines 1.6 um from their
+   neighbours), the capacitor columns at equal distances from the axis,
+   the VDDV spines as long as the hold spines: INN-XD 1.28 to 0.09 fF.
+4. A VSS Metal5 line beside each hold line on its outer side: the rest of
+   INN's view of the outer right spines (XD 0.09 to 0.02 fF). At 0.8 um
+   from the hold line (INP 34.8 fF in all) it gave 1.4353 ns at 100 C,
+   0.7 ps slower than 1d17a22; at 0.42 um (INP 37.4 fF) 1.4346, as before
+   (signoff sim of the sense bench at ss).
+5. INN's inner band-A track piece as long as INP's, band A's VSS shields
+   and their riser mirrored about the axis.
+
+Still unequal: VSS by 0.28 fF (INP more). Scratch extractions of pieces
+of the flat layout (Magic with the signoff's script on a clipped copy)
+put about 0.2 fF of it in band A's input-pair half-rows (INP's left half
+against INN's right half, where the VSS pieces of a clipped half are not
+all joined, so not found more closely) and 0.08 fF above band A; the
+switching nets are all within 0.2 fF each, and INN's couplings to the
+nets that move with SAE add up to 0.17 fF (0.47 at 1d17a22 without XD,
+1.75 with it). The sense delay of each step was run at ss, 0 and 100 C
+with signoff sim; none was slower at the end than 1d17a22's.
 
 Where the time goes, from a scratch run of the signoff deck at ss, 0 C on
 the extracted netlists of 1d17a22 with more nodes saved (50 % crossings of
@@ -194,7 +270,10 @@ sense bench at ss, 0 C, unless said; the fall of Y is the worse edge):
    fF).
 6. Commit 1d17a22: a free track instead of a shield between the two
    tracks of the OP/ON and of the DP/DN pairs: rise 1.181, fall 1.400 at
-   0 C; 1.220 and 1.435 at 100 C (signoff run above).
+   0 C; 1.220 and 1.435 at 100 C (signoff run on 1d17a22).
+7. Commit c256816: INP and INN balanced (see "Balance of the hold
+   nodes"): rise 1.176, fall 1.395 at 0 C; 1.215 and 1.435 at 100 C
+   (signoff run above).
 
 First pass (up to commit b070624, earlier device sizes), each step run with
 the sense bench at ss (scratch runs of the signoff deck on the extracted
@@ -224,7 +303,7 @@ TAIL span the whole input pair). The cell grew (7430 um2, was 6462): band
 C adds 8 um of height, and band B, with every bit on the right, leaves the
 left half of its band empty under the 64-wide trim array, which sets the
 width. A 32-wide array with band B's bits under it, and band C beside
-band A's axis, would be the next steps toward a smaller cell. INP and INN
-differ by 2.4 fF of wiring (the right spines' band-B tracks, XD among
-them, cross INN's spine; nothing crosses INP's), which the trim absorbs
-but which a dummy crossing on the left would remove.
+band A's axis, would be the next steps toward a smaller cell. The cell grew
+again with the balanced hold nodes (8232 um2): the left spines now sit as
+far out as the right ones, and the hold spines 1.6 um from their
+neighbours.
