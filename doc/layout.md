@@ -226,6 +226,19 @@ nets that move with SAE add up to 0.17 fF (0.47 at 1d17a22 without XD,
 1.75 with it). The sense delay of each step was run at ss, 0 and 100 C
 with signoff sim; none was slower at the end than 1d17a22's.
 
+In the whole column (the mac bench at ss with the extracted leaves of
+c256816 in place of their schematics, from a scratch copy of
+signoff/onecim.toml with the two leaves' layout keys; T held at +0, no
+calibration): tie offset 5.1, 5.6 and 6.0 mV at thresholds 2, 8 and 14
+(5.2-8.3 mV on 9045f16's leaves), 10 wrong decisions of 21 and 12 late
+(8 and 12 before); at 200 MHz 9 wrong and 9 late. The hold nodes'
+imbalance was not the main part of the offset. Still unequal in the
+amplifier on both drawings (fF, same extraction): DP-SAEB 0.38 against
+DN-SAEB 0.04, DP-XP 1.32 against DN-XN 0.91, DP and DN 14.0 and 12.2 in
+all (14.1 and 13.1 before the inner B unit was turned), XP and XN 38.6
+and 44.8 (band B's tracks and the array's lanes cross XN's spine, with
+0.5 fF to the D lines and 0.4 fF to the T and TB lines).
+
 Where the time goes, from a scratch run of the signoff deck at ss, 0 C on
 the extracted netlists of 1d17a22 with more nodes saved (50 % crossings of
 the falling decision, ns after SAE at the amplifier's pin; in brackets the
