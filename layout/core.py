@@ -818,18 +818,21 @@ def draw_cap(b, name, x, y, mirror, spines):
         b.box("TopMetal1", xt - 0.63, yt - 0.82, xc, yt + 0.82)
     b.sq("TopVia1", xt, yt, 0.42)
     b.sq("Metal5", xt, yt, 0.62)
-    b.sq("Via4", xt, yt, VIA)
+    if top not in HOLD_M5:
+        b.sq("Via4", xt, yt, VIA)
     return [(bot, xs, y + 0.8), (top, xt, yt)]
 
 
 def band(b, tag, y0, core_n, core_p, left, right, order, center=(), twists=(),
-         twist_at=None, nbus=(), pjumps=(), blank=0.0, pbus=()):
+         twist_at=None, nbus=(), pjumps=(), blank=0.0, pbus=(), sym=False):
     """One band of the cell from y0 up: substrate-tie rail, NMOS row, the
     channel, PMOS row, well-tie rail. Pairs in core_* are mirrored about
     x = 0 (right device first); left and right list what follows outwards:
     a NMOS or PMOS name goes in its row, ("INV", nmos, pmos) is an inverter
     drawn as one column (see inverter). With no centre columns, blank keeps
-    that width free on the axis (twists at x = 0, links between bands)."""
+    that width free on the axis (twists at x = 0, links between bands).
+    With sym, the shield tracks and their riser are mirrored about the
+    axis too."""
     b.band = tag
 
     def geo(n):
@@ -981,9 +984,17 @@ def band(b, tag, y0, core_n, core_p, left, right, order, center=(), twists=(),
         xe = max(max(v[2]) for k, v in b.tracks.items() if k.startswith(tag) and v[2])
         ys = [b.tracks[k][0] for k in shields]
         b.box("Metal2", xm - PAD / 2, b.tracks[tag + "VSS"][0], xm + PAD / 2, max(ys))
+        if sym:
+            # a riser at the mirror image of xm, from the VSS track up
+            xe = max(xe, -xm)
+            b.box("Metal2", -xm - PAD / 2, b.tracks[tag + "VSS"][0], -xm + PAD / 2, max(ys))
+            b.via(2, -xm, b.tracks[tag + "VSS"][0])
+            b.tracks[tag + "VSS"][2].append(-xm)
         for k in shields:
             b.via(2, xm, b.tracks[k][0])
             b.tracks[k][2].extend([xm, xe])
+            if sym:
+                b.via(2, -xm, b.tracks[k][0])
     xv = x0 + 0.74
     b.tracks[tag + "VDDV"][2].append(xv)
     b.via(1, xv, rail_v, hi_h=PADL)
@@ -993,6 +1004,58 @@ def band(b, tag, y0, core_n, core_p, left, right, order, center=(), twists=(),
     b.via(3, xv, b.tracks[tag + "VDDV"][0])
     b.band = ""
     return yt + 1.24, min(xmin, x0), max(x1, xn1)
+
+
+# the hold nodes' spines above band A: Metal5 over a VSS Metal4 shield
+HOLD_M5 = ("INP", "INN")
+
+
+SPINE_PITCH = 0.65
+# beside a hold node's spine: room for its shield (see hold_spine)
+HOLD_PITCH = 1.6
+
+
+def spine_offsets(nets):
+    """Distances of a side's spines from its first one."""
+    out, d = [], 0.0
+    for i, n in enumerate(nets):
+        if i:
+            d += HOLD_PITCH if (n in HOLD_M5 or nets[i - 1] in HOLD_M5) else SPINE_PITCH
+        out.append(d)
+    return out
+
+
+def hold_spine(b, xs, y0, y1, y2, side):
+    """A hold node's spine: Metal4 from its band-A track at y0 up to y1
+    (over band A's well-tie rail), then Metal5 up to its capacitors' plates
+    (y2), over a VSS Metal4 shield as long as it. Band B's tracks, the SAE
+    buses and the array's lanes pass under the shield on both sides alike,
+    so INP and INN see them only through VSS."""
+    b.box("Metal4", xs - 0.15, y0, xs + 0.15, y1 + PAD / 2)
+    b.sq("Via4", xs, y1, VIA)
+    b.sq("Metal4", xs, y1, PAD)
+    # at Metal5's least width: less area over the shield
+    b.box("Metal5", xs - 0.10, y1 - PAD / 2, xs + 0.10, y2 + 0.31)
+    # the shield: 2.4 um wide (1.1 um beyond the line on each side, for
+    # the fringe), Mn.e's 0.24 um from the next spines; on VSS through band
+    # B's VSS track, run on to it
+    ys0 = y1 + PAD / 2 + 0.25
+    hw = HOLD_PITCH - 0.15 - 0.25
+    b.box("Metal4", xs - hw, ys0, xs + hw, y2 + 0.31)
+    # a VSS Metal5 line on the outer side, on the shield, 0.21 um from
+    # the plates' islands on the spine: on the right it keeps the spine's
+    # view off the outer spines (XD, XT, the D lines, SAE); INN-XD 0.09 fF
+    # of wiring without it (spines then 1.15 um apart), 0.02 fF with it
+    # (signoff extract)
+    o = 1 if side == "R" else -1
+    xf = xs + o * 0.67
+    b.box("Metal5", xf - 0.15, ys0, xf + 0.15, y2 + 0.31)
+    n = int((y2 + 0.31 - ys0 - 0.4) / 5.0)
+    for i in range(n + 1):
+        b.sq("Via4", xf, ys0 + 0.2 + i * (y2 + 0.31 - ys0 - 0.4) / n, VIA)
+    k = "B:VSS"
+    b.tracks[k][2].append(xs)
+    b.via(3, xs, b.tracks[k][0])
 
 
 def pin_nets(d):
@@ -1104,12 +1167,12 @@ def draw_senseamp(ly):
     # A turned, so that every unit's gate contact has one tail terminal and
     # one gate contact of the other input beside it.
     core_n = [("MT#1", "MT#2"), ("MN6", "MN5"), ("MRN", "MRP"), ("MN1#1", "MN1#2"),
-              ("MN2#1", "MN2#2"), ("MN2#3", "MN2#4"), ("MN1#3", "MN1#4", "turned"),
+              ("MN2#1", "MN2#2", "turned"), ("MN2#3", "MN2#4"), ("MN1#3", "MN1#4", "turned"),
               ("DUM#MN1#5", "DUM#MN1#6")]
     core_p = [("MP4", "MP3"), ("MP2", "MP1"), ("MP6", "MP5")]
     top_a, xa0, xa1 = band(b, "A:", 0, core_n, core_p, [], [], ORDER_A, (),
                            [("INP", "INN"), ("OP", "ON"), ("DP", "DN")],
-                           nbus=["TAIL"], blank=BLANK_A)
+                           nbus=["TAIL"], blank=BLANK_A, sym=True)
     # Band C: the logic, in a short channel, so that its inverter columns
     # are short. The output inverters on the axis (OP's left, ON's right),
     # the SAE buffer leftwards (its last stage nearest the links), the SR
@@ -1120,6 +1183,7 @@ def draw_senseamp(ly):
     right = [("INV", "MN9", "MP9"), ("INV", "MN10", "MP10"),
              ("INV", "MN7", "MP7"), ("INV", "MN8", "MP8"),
              ("INV", "MN11", "MP11"), ("INV", "MN12", "MP12")]
+    top_amp = top_a
     top_c, xc0, xc1 = band(b, "C:", top_a + 0.6, [], [], left, right, ORDER_C, center,
                            pjumps=[("MP9", "MP10", "NB1"), ("MP7", "MP8", "NA1")])
     top_a = top_c
@@ -1146,8 +1210,10 @@ def draw_senseamp(ly):
 
     # spines at both sides, outwards: the caps' and the power on the left;
     # the caps', the power and the array's lanes on the right
-    xl = min(xa0, xb0, ax0 - 1.2) - 1.0
-    xr = max(xa1, xb1, ax1 + 1.1) + 1.0
+    # at equal distances from the axis, so that the left and right
+    # pieces of every mirrored net are equally long
+    xr = max(-min(xa0, xb0, ax0 - 1.2), max(xa1, xb1, ax1 + 1.1)) + 1.0
+    xl = -xr
     # (net, channels it drops to)
     # the hold nodes' spines between quiet ones (XP, VDDV; XN, VDDV)
     # the array's SAE lane on the outermost spine, far from the hold nodes'
@@ -1159,8 +1225,8 @@ def draw_senseamp(ly):
     drops.update({("R", n): c for n, c in right_sp})
     left_sp = [n for n, c in left_sp]
     right_sp = [n for n, c in right_sp]
-    spl = {n: xl - i * 0.65 for i, n in enumerate(left_sp)}
-    spr = {n: xr + i * 0.65 for i, n in enumerate(right_sp)}
+    spl = dict(zip(left_sp, [xl - d for d in spine_offsets(left_sp)]))
+    spr = dict(zip(right_sp, [xr + d for d in spine_offsets(right_sp)]))
     for net, x, y in ends:
         xs = spr[net]
         b.box("Metal2", x, y - PAD / 2, xs + PAD / 2, y + PAD / 2)
@@ -1170,23 +1236,27 @@ def draw_senseamp(ly):
         b.sq("Metal4", xs, y, PAD)
 
     # hold and trim capacitors over the array's ends: P side on the left,
-    # N side its mirror image on the right
+    # N side its mirror image on the right, the two columns at equal
+    # distances from the axis (the array reaches 0.6 um further right, its
+    # gate contacts)
     cap_ends = []
     y = ay0 + 0.3
+    xcap = ax1 - 0.3
     for pn in (("CFP", "CFN"), ("CSP", "CSN"), ("CHP", "CHN")):
         a = CAPS[pn[0]][0]
-        cap_ends += draw_cap(b, pn[0], ax0 + 0.3, y, False, spl)
-        cap_ends += draw_cap(b, pn[1], ax1 - 0.3, y, True, spr)
+        cap_ends += draw_cap(b, pn[0], -xcap, y, False, spl)
+        cap_ends += draw_cap(b, pn[1], xcap, y, True, spr)
         y += a + 1.2 + 1.0
 
     # a Metal4 plane under each column of capacitors, on VSS through the
     # nearest spine: the lanes of the array below stay off the plates
     yc1 = y - 1.0
-    b.box("Metal4", spl["VSS"] - 0.15, ay0 + 0.3, ax0 + 0.3 + CAPS["CFP"][0] + 1.2, yc1)
-    b.box("Metal4", ax1 - 0.3 - CAPS["CFN"][0] - 1.2, ay0 + 0.3, spr["VSS"] + 0.15, yc1)
+    b.box("Metal4", spl["VSS"] - 0.15, ay0 + 0.3, -xcap + CAPS["CFP"][0] + 1.2, yc1)
+    b.box("Metal4", xcap - CAPS["CFN"][0] - 1.2, ay0 + 0.3, spr["VSS"] + 0.15, yc1)
 
     # spines: Metal4 from their lowest track to their highest connection,
     # a Via3 on each channel's track of their net
+    y_hold = max(yy for n, xx, yy in cap_ends if n in HOLD_M5) + 0.31
     for side, sp in (("L", spl), ("R", spr)):
         for net, xs in sp.items():
             ys = [yy for n, xx, yy in cap_ends if n == net and abs(xx - xs) < 1e-6]
@@ -1209,6 +1279,13 @@ def draw_senseamp(ly):
                     tys.append(yb)
             if not tys:
                 raise SystemExit("spine %s reaches no track" % net)
+            if net in HOLD_M5:
+                hold_spine(b, xs, min(tys), top_amp + 0.3, max(ys), side)
+                continue
+            if net == "VDDV":
+                # as long as the hold node's spine beside it, which then
+                # sees the outer spines only past a quiet one
+                ys += [y_hold]
             b.box("Metal4", xs - 0.15, min(tys), xs + 0.15, max(ys + tys) + PAD / 2)
 
     # band C's rails on Metal1 to the left VSS and VDDV spines
@@ -1251,6 +1328,14 @@ def draw_senseamp(ly):
         b.box("Metal5", xa - PAD / 2, min(ya, yc), xa + PAD / 2, max(ya, yc))
         b.box("Metal5", min(xa, xc) - PAD / 2, yc - PAD / 2, max(xa, xc) + PAD / 2, yc + PAD / 2)
 
+    # INP's and INN's pieces mirror images of each other: the outer A
+    # unit's gate reaches further out than the B units'
+    for p, n in (("INP", "INN"),):
+        for kp, kn in (("A:%s.R" % p, "A:%s.L" % n), ("A:%s.L" % p, "A:%s.R" % n)):
+            xp, xn = b.tracks[kp][2], b.tracks[kn][2]
+            ext = max(max(xp), -min(xn)) if kp.endswith(".R") else max(-min(xp), max(xn))
+            (xp if kp.endswith(".R") else xn).append(ext)
+            (xn if kp.endswith(".R") else xp).append(-ext)
     b.draw_tracks()
     ports = PORTS["senseamp"].split()
     in_c = [n for n in ports if "C:" + n in b.tracks or n == "Y"]
