@@ -51,7 +51,7 @@ exists yet. "Full run" is `signoff run signoff/onecim.toml` of commit
 ff2f8b8 (2026-12-25; the layout rules on the drawn core of commit 1d17a22);
 "core run" is `make core` (`signoff run signoff/core.toml`, the drawn
 precharge and amplifier: DRC, LVS, extraction, the sense delay on the
-extracted pair) of commit 1d17a22, which ended in SIGNOFF PASS. Rows not met
+extracted pair) of commit c256816, which ended in SIGNOFF PASS. Rows not met
 stand in signoff/pending with their reasons. The CI run of commit fa2bcad
 (.ci/run on a clean clone with an empty HOME) ended with make test exit 0,
 SIGNOFF OPEN, in 28 minutes and 194.4 core-minutes of CPU
@@ -67,7 +67,7 @@ SIGNOFF OPEN, in 28 minutes and 194.4 core-minutes of CPU
 | offset_untrimmed (stretch): sigma | printed | 6.29 tt, 3.92 ss, 14.0 ff, 4.15 sf, 6.16 fs mV | all | schematic, full run (offset) | printed |
 | offset_residual_4mv (stretch) | <= 4 mV | 5.5 mV at ff, 4.5 mV at tt (4 of 200 samples above 4) | all | schematic, full run (offset) | missed |
 | trim_step: largest trim step | <= 2.5 mV | 0.72-1.02 mV (CI mode); 1.33 mV tt, 1.34 mV ff (every transition, doc/trim.md) | all | schematic, full run (trim); make trim | met |
-| sense_delay: SAE to Y, 20 mV | <= 1.5 ns | 1.013 ns (schematic); 1.400 ns at 0 C, 1.435 ns at 100 C (extracted) | ss | full run (sense); core run | met |
+| sense_delay: SAE to Y, 20 mV | <= 1.5 ns | 1.013 ns (schematic); 1.395 ns at 0 C, 1.435 ns at 100 C (extracted) | ss | full run (sense); core run | met |
 | energy: per evaluation, 100 MHz | <= 0.4 pJ | 0.977 pJ (split: doc/energy.md) | tt | schematic, full run (energy) | pending |
 | powerdown_current | <= 100 nA | 52.07 nA (split: doc/powerdown.md) | ff | schematic, full run (powerdown) | met |
 | wake_cycles: PD release to first correct read | <= 64 | 23 at every corner in the full run, 22 at tt once READY is read just before CLK rises (doc/failures.md 61; wake bench, signoff sim, commit bb02b90) | all | schematic with logic | met |
@@ -84,12 +84,12 @@ SIGNOFF OPEN, in 28 minutes and 194.4 core-minutes of CPU
 | pd_entry_undershoot (own): lowest node in power-down entry | >= -0.2 V | -0.040 to -0.046 V | all | schematic, full run (powerdown) | met |
 | wake_from_collapsed, pd_current_flat, pd_vddv_collapsed (own) | 50 mV, +-10 %, 50 mV | 0.77-2.30 mV; -0.61 % at ff; 0.17-0.32 mV | all | schematic, full run | met |
 | write_across_release, pd_decisions (own) | 0, 0 | 0, 0 at every corner | all | schematic with logic, full run (powerdown) | met |
-| lu_b, wide-metal spacing (own, tools/layout_rules.py) | 0 each | 0 each | - | drawn core (1d17a22), full run (layout_rules) | met |
+| lu_b, wide-metal spacing (own, tools/layout_rules.py) | 0 each | 0 each | - | drawn core (1d17a22 in the full run; c256816 in a signoff sim run) | met |
 | DRC, LVS of the drawn core | clean, matched | 0 errors; 33 and 95 devices matched | - | drawn core, core run | met |
 
 The column benches (decision, offset_residual, function) still simulate the
 schematics of the precharge and the amplifier: with the drawn leaves in
-their place the mac bench at ss showed a systematic offset of 5-8 mV at a
+their place the mac bench at ss showed a systematic offset of 5-6 mV at a
 fixed trim code and a slower Y (doc/failures.md 60; pending:
 extracted_column).
 
@@ -98,7 +98,7 @@ extracted_column).
 `make core` draws the sense amplifier with its trim and the precharge with
 its switches, equalizer and headers (layout/core.py, KLayout with the kit's
 PCells) and signs them off with signoff/core.toml. doc/layout.md has the
-floorplans, sizes (precharge 2079 um2, sense amplifier 7430 um2) and the
+floorplans, sizes (precharge 2079 um2, sense amplifier 8232 um2) and the
 rounds that brought the extracted sense delay under its limit.
 
 ![sense amplifier](layout/senseamp.png)

@@ -431,7 +431,13 @@ all are schematic-level (no layout is drawn yet).
     of them late. The drawn INP and INN differ by 2.4 fF (the trim's lines
     cross INN's spine and nothing crosses INP's), and Y's path is about
     0.4 ns slower than on the schematic. Not fixed: the column benches stay
-    on the schematic (pending: extracted_column).
+    on the schematic (pending: extracted_column). The hold nodes were then
+    balanced (entry 62: INP 37.37, INN 37.24 fF, every switching net within
+    0.2 fF of both); the same scratch mac run at ss (commit c256816) gave a
+    tie offset of 5.1-6.0 mV, 10 wrong and 12 late: the hold nodes were not
+    the main source. Imbalances left in the drawn amplifier: DP-SAEB 0.38 fF
+    against DN-SAEB 0.04 fF (SAEB falls before the tail turns on), DP-XP
+    1.32 against DN-XN 0.91 fF, the hold plates XP 38.6 and XN 44.8 fF.
 61. **READY read before the logic's delay had passed.** With the logic's
     d_cosim delay raised from 0.25 to 1 ns (the routed clock-to-output), the
     column, mac1 and wake decks still read READY 0.05 of a cycle after the
@@ -440,3 +446,15 @@ all are schematic-level (no layout is drawn yet).
     so make mac, reported not_ready. Fix: READY is read just before the
     evaluation's CLK rises (0.45 of the cycle); the wake bench at tt gives
     22 cycles again.
+62. **Drawn hold nodes out of balance.** The spines were placed from each
+    side's own extent, and the right side reaches 6 um further (the trim
+    bits, the SR latch), so INN's and XN's tracks were 6 um longer; the
+    inner input unit's gate sat beside the other half's drain (INP-DN 0.56
+    against INN-DP 0.13 fF); the trim's tracks crossed INN's spine (INN-XD
+    1.28 fF). Fix: spines at equal distances from the axis, the inner unit
+    turned too, hold spines on Metal5 over a VSS Metal4 shield above the
+    amplifier band, a VSS Metal5 line on their outer side. INP/INN 35.46 /
+    37.86 fF before, 37.37 / 37.24 fF after (0.28 fF apart to VSS, the
+    switching nets within 0.2 fF); area 7430 to 8232 um2; sense delay
+    unchanged (core run of commit c256816: 1.395 ns at 0 C, 1.435 ns at
+    100 C).
