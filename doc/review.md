@@ -4,7 +4,7 @@ The design review's findings R1..R15, what in the design answers each, the
 bench or run that guards it, and its result now. Figures are from the
 schematic unless named extracted; each names its run: "full run" is
 `signoff run signoff/onecim.toml` of commit ff2f8b8, "core run" `make core`
-of commit 1d17a22 (the drawn precharge and amplifier), "scratch" the named
+of commit c256816 (the drawn precharge and amplifier), "scratch" the named
 deck run alone at one corner. "Pending" rows stand in signoff/pending with their reason.
 doc/design_review.rst has the R11-R15 entries in full.
 
