@@ -52,10 +52,11 @@ ff2f8b8 (2026-12-25; the layout rules on the drawn core of commit 1d17a22);
 "core run" is `make core` (`signoff run signoff/core.toml`, the drawn
 precharge and amplifier: DRC, LVS, extraction, the sense delay on the
 extracted pair) of commit c256816, which ended in SIGNOFF PASS. Rows not met
-stand in signoff/pending with their reasons. The CI run of commit fa2bcad
-(.ci/run on a clean clone with an empty HOME) ended with make test exit 0,
-SIGNOFF OPEN, in 28 minutes and 194.4 core-minutes of CPU
-(doc/ci-budget.md).
+stand in signoff/pending with their reasons. The CI runs of commits fa2bcad
+and e6fc9cd (.ci/run on a clean clone with an empty HOME) ended with make
+test exit 0, SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the
+column, in 194.4 and 211.3 core-minutes of CPU (the second on a loaded
+machine; doc/ci-budget.md, pending ci_cpu).
 
 | row | limit | figure | corner | source, run | status |
 |---|---|---|---|---|---|

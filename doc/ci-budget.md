@@ -173,3 +173,16 @@ powerdown 26.5, step 15.2, wake 15.0, trim 13.0, energy 0.9, sense 0.5;
 all decks 189.9. On a 2-core machine that is about 97 minutes of CPU a
 core, inside the 120-minute limit if the two cores stay busy; it was not
 run on 2 cores.
+
+## CI run of commit e6fc9cd
+
+The same `.ci/run` on a clean clone of commit e6fc9cd (READY read just
+before CLK rises, the balanced hold nodes of the drawn amplifier), run
+while eight simulations of the crossings ran beside it on the same 8 cores:
+make test exit 0, SIGNOFF PASS for the drawn core, SIGNOFF OPEN for the
+column (energy and model_bitline), 3198 s elapsed, 211.3 core-minutes:
+offset 53.5, mac 41.0, column 35.5, powerdown 26.7, wake 17.1, trim 15.7,
+step 14.5, energy 1.4, sense 0.5; all decks 206.0. The decks are those of
+fa2bcad but for READY's read point, so most of the 17 core-minutes more
+than that run are the loaded machine (each deck's CPU time rose 9-13 %).
+Above 200 the figure stands in signoff/pending (ci_cpu).
