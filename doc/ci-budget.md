@@ -184,5 +184,5 @@ column (energy and model_bitline), 3198 s elapsed, 211.3 core-minutes:
 offset 53.5, mac 41.0, column 35.5, powerdown 26.7, wake 17.1, trim 15.7,
 step 14.5, energy 1.4, sense 0.5; all decks 206.0. The decks are those of
 fa2bcad but for READY's read point, so most of the 17 core-minutes more
-than that run are the loaded machine (each deck's CPU time rose 9-13 %).
+than that run are likely the loaded machine (by bench, -5 to +21 % against that run: step fell, trim rose most); not tested on an idle machine.
 Above 200 the figure stands in signoff/pending (ci_cpu).
