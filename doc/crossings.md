@@ -30,11 +30,10 @@ of mac1 at the crossings, which were not run.
 The mac1 part (one evaluation after the wake-up calibration, thresholds 2,
 8 and 14 with counts one below and one above, each process corner at 1.08
 and 1.32 V and at 0 and 100 C) was run on commit 9045f16 with the same
-commands as tools/crossings.sh: 112 of its 120 runs finished, every one
-with the right decision (tt, ss, ff, sf at every threshold; fs at
-thresholds 2 and 8); the eight fs runs at threshold 14 had not finished
-when this was written. Those runs all print not_ready = 1: that deck read
+commands as tools/crossings.sh: all 120 runs decided right, at every
+process corner, threshold, count, supply end and temperature end. They all
+print not_ready = 1: that deck read
 READY 0.5 ns into the evaluation cycle, before the logic's 1 ns output
 delay had passed (doc/failures.md 61; READY is high before the evaluation's
 CLK rises); the decisions are not affected. About 3 minutes of CPU a run
-(377 core-minutes for the 112).
+(about 400 core-minutes for the 120).

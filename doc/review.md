@@ -16,7 +16,7 @@ doc/design_review.rst has the R11-R15 entries in full.
 | R4 reference column not a replica of the main column's load | same cells and wire on both bitlines; stack RBL - Q select - RWL switch - long device | mac bench: A = W rows only, A all ones, sparse A with dense W and the reverse, at thresholds 2, 8, 14 | 0 wrong at every corner; tie offset 0.51-1.15 mV (full run) |
 | R5 search code and trim code disagreed | monotone map t7 = c7, t6..0 = c7 ? c6..0 : ~c6..0 in the logic | logic bench; trim bench (trip point monotone in c) | logic bench failures 0; trim largest step 0.72-1.02 mV at every corner (full run, CI mode), 1.33-1.34 mV at tt and ff over every transition (make trim) |
 | R6 a 6-bit width trim could not meet range and step | 8-bit signed charge-injection trim, one binary bank of single-finger units | trim bench (carries and -0 -> +0 at the read level and thresholds 2, 8, 14); offset bench (range over 3 sigma) | trim_step and trim_range met at every corner (full run) |
-| R7 replica window capacitance not following the bitline's corner | replica stage node loaded by replica stacks, a MIM as the hold capacitors that load the bitlines, and wire | crossings run (step15 at ss with cap bcs and wcs), outside CI | step at ss with cap bcs 22.46 mV, at ff with cap wcs 18.10 mV, no stop (block part of the crossings, doc/crossings.md); the mac1 part not run (pending: crossings) |
+| R7 replica window capacitance not following the bitline's corner | replica stage node loaded by replica stacks, a MIM as the hold capacitors that load the bitlines, and wire | crossings run (step15 at ss with cap bcs and wcs), outside CI | step at ss with cap bcs 22.46 mV, at ff with cap wcs 18.10 mV, no stop; mac1 right in all 120 runs at the crossings (doc/crossings.md) |
 | R8 power-down did not protect the write port | write-wordline gates on VDDV take VOK from a thick-oxide VDDV detector; an NMOS on PD clamps each WWLG | powerdown bench (checkerboard, WWL toggling in power-down, WWL held across the release, every row read back) | 0 bits lost at every corner (full run) |
 | R9 energy left out the wordline drivers and clock fan-out | minimum wordline driver leaf, sixteen of them for the reference rows too | energy bench (count 15 against 14, every row active); split in doc/energy.md | 0.977 pJ at tt against 0.4 pJ: pending (full run) |
 | R10 CI time of 200 offset samples | bisection of the input differential, 52 cycles of 5 ns a sample | offset bench prints its time a sample; .ci/run prints its CPU time | 14.5 s of CPU a sample on average (CI run of commit 5b62065) |
