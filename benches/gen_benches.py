@@ -234,6 +234,11 @@ def header(logic=True):
                        logic=LOGIC.format(t=t) if logic else NO_LOGIC.replace("{{", "{").replace("}}", "}"))
 
 
+# where in a cycle the benches read READY: just before the cycle's CLK
+# rises (half a cycle in), after the logic's 1 ns output delay
+# (doc/failures.md 61)
+READY_AT = 0.45
+
 CONTROL_HEAD = """\
 .control
 {pre}save v(pern) v(supn) {save}
@@ -413,7 +418,7 @@ def column():
         "* READY must be high when the reads start after RECAL: read just",
         "* before the cycle's CLK rises, the logic's output delay after it",
         "let rdy = -1",
-        at("t1", h.marks["ready"], 0.45), "meas tran rdy find v(ready) at=$&t1",
+        at("t1", h.marks["ready"], READY_AT), "meas tran rdy find v(ready) at=$&t1",
         "let ready_fails = rdy lt half",
         "let failures = fails_rb + fails_mac + ready_fails",
         'echo "readback_failures = $&fails_rb"',
@@ -551,7 +556,7 @@ def mac1():
         "let yv = -1", "let ready_at_eval = -1",
         at("te", t_eval, 0.95), "meas tran yv find v(y) at=$&te",
         "* READY read just before the evaluation's CLK rises",
-        at("tr0", t_eval, 0.45), "meas tran ready_at_eval find v(ready) at=$&tr0",
+        at("tr0", t_eval, READY_AT), "meas tran ready_at_eval find v(ready) at=$&tr0",
         "let cnt = v(cntn)[0]",
         "let thr = v(thrn)[0]",
         "let decision = yv gt half",
@@ -766,7 +771,7 @@ def wake():
         "  let yv = -1",
         "  meas tran yv find v(y) at=$&tk",
         "  * READY read just before the cycle's CLK rises",
-        "  let tr0 = (ck[i] + 0.45) * perv + xk[i] * 1e-9",
+        f"  let tr0 = (ck[i] + {READY_AT:g}) * perv + xk[i] * 1e-9",
         "  let rdy = -1",
         "  meas tran rdy find v(ready) at=$&tr0",
         "  * a measure that fails (a transient that stopped early) leaves -1 and",
