@@ -217,6 +217,7 @@ class Block:
         self.pbus = {}           # net -> [y, [x ...]]: Metal2 over the PMOS row
         self.buses = {}          # band + net -> [(y, x0, x1) of each bus drawn]
         self.jumped = set()      # (device, net) joined in the row on Metal1
+        self.no_gate_pin = set()  # devices whose gate is joined by poly alone
         self.inv_out = {}        # net -> (x, y0, y1) of an inverter column's drains
         self.track_segments = {}  # net -> (xmin, xmax) drawn
         self.devs = {}
@@ -375,6 +376,8 @@ class Block:
             pins = self.pins(d)
             for i, (net, x, y) in enumerate(pins):
                 gate = i == len(pins) - 1
+                if gate and n in self.no_gate_pin:
+                    continue
                 if not gate and (n, net) in self.jumped:
                     continue
                 if not gate and d.up and net in self.nbus:
@@ -550,8 +553,11 @@ def draw_precharge(ly):
     b = Block(ly, "precharge")
     b.track_w, b.track_s = 0.30, 0.30
     # NMOS row, active bottoms at y = 0. Input switches mirrored about
-    # x = 0: RBL's on the left, RBLR's on the right (T1 <-> T2, T4 <-> T3).
-    place_mirrored(b, [("MNT3", "MNT4"), ("MNT2", "MNT1")], 0.35, 0)
+    # x = 0: RBL's on the left, RBLR's on the right. The two that switch in
+    # an evaluation (T1 RBL -> INP, T3 RBLR -> INN) inner, the cal switch T2
+    # and the dummy T4 outer: each switching gate's stub then lies beside
+    # the other side's held node alike (G1 by INN, G3 by INP)
+    place_mirrored(b, [("MNT3", "MNT1"), ("MNT2", "MNT4")], 0.35, 0)
     xl = min(b.devs[n].span()[0] for n in ("MNT1", "MNT4"))
     # switch drivers leftwards, nearest first: G3, G2, G1, CAL inverter
     nlogic = ["MNG3", "MNG2", "MNG1", "MNB3", "MNB2", "MNB1",
@@ -571,11 +577,20 @@ def draw_precharge(ly):
     yp = c_top + POWER_S + 0.53
     pe = b.pcell(*DEVICES["precharge"]["MPE1"][:4])[1]
     xe = -(pe["al"] + pe["ar"]) / 2
-    b.place("MPE1", xe, yp)
+    # the equalizer's gate joins the precharge PMOS's by poly, with no
+    # contact of its own: a stub beside RBLR's would couple PCB's rise more
+    # into RBLR than into RBL
+    b.place("MPE1", xe, yp, strap=False)
+    b.no_gate_pin.add("MPE1")
     half = max(xe + pe["xmax"], -(xe + pe["xmin"]))
-    xr = place_mirrored(b, [("MPP2", "MPP1"), ("MPT3", "MPT4"), ("MPT2", "MPT1")],
+    xr = place_mirrored(b, [("MPP2", "MPP1"), ("MPT3", "MPT1"), ("MPT2", "MPT4")],
                         half + GAP, yp)
-    xl = min(b.devs[n].span()[0] for n in ("MPT1",))
+    p1, p2 = b.devs["MPP1"], b.devs["MPP2"]
+    xs0 = p1.tx(p1.geo["polys"][0][0])
+    xs1 = p2.tx(p2.geo["polys"][0][0])
+    b.box("GatPoly", min(xs0, xs1), yp + p2.geo["ab"] - 0.46,
+          max(xs0, xs1), yp + p2.geo["ab"] - 0.10)
+    xl = min(b.devs[n].span()[0] for n in ("MPT1", "MPT4"))
     plogic = ["MPG3", "MPG2", "MPG1", "MPB3", "MPB2", "MPB1",
               "MPA3", "MPA2", "MPA1", "MPC1"]
     xpl = place_row_left(b, plogic, xl - GAP, yp)
