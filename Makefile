@@ -88,7 +88,7 @@ crossings: build
 pytest: pydeps
 	$(PYTHON) -m pytest -q tests
 
-signoff: build
+signoff: build pex
 	signoff run $(CONFIG)
 
 # what CI runs
@@ -110,3 +110,13 @@ core-layout: build
 
 core: core-layout
 	signoff run $(CORE_CONFIG)
+
+# the drawn leaves' netlists for the column benches: Magic's extraction
+# (signoff extract) with each drawn device's units merged back into one
+# device with m and the shorted dummies dropped (tools/pex_merge.py)
+DRAWN := precharge senseamp
+.PHONY: pex
+pex: core-layout
+	@mkdir -p build/pex
+	signoff extract $(CORE_CONFIG) $(DRAWN) --to build/extracted
+	for c in $(DRAWN); do $(PYTHON) tools/pex_merge.py build/extracted/$$c.spice build/pex/$$c.spice || exit 1; done

@@ -191,24 +191,27 @@ C {lab_pin.sym} 2420 -570 0 0 {name=p99 sig_type=std_logic lab=TRK}
 C {lab_pin.sym} 2380 -600 0 0 {name=p100 sig_type=std_logic lab=DONED}
 C {lab_pin.sym} 2420 -630 0 0 {name=p101 sig_type=std_logic lab=VDDV}
 C {lab_pin.sym} 2420 -600 2 0 {name=p102 sig_type=std_logic lab=VDDV}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -450 0 0 {name=M26 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -450 0 0 {name=M26 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-ad=0.102p pd=1.28u as=0.03p ps=0.2u}
+ad=0.408p pd=3.08u as=0.12p ps=0.2u}
 C {lab_pin.sym} 2320 -480 0 0 {name=p103 sig_type=std_logic lab=TRK}
 C {lab_pin.sym} 2280 -450 0 0 {name=p104 sig_type=std_logic lab=DONED}
 C {lab_pin.sym} 2320 -420 0 0 {name=p105 sig_type=std_logic lab=T1}
 C {lab_pin.sym} 2320 -450 2 0 {name=p106 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -300 0 0 {name=M27 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -300 0 0 {name=M27 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-ad=0.03p pd=0.2u as=0.102p ps=1.28u}
+ad=0.12p pd=0.2u as=0.408p ps=3.08u}
 C {lab_pin.sym} 2320 -330 0 0 {name=p107 sig_type=std_logic lab=T1}
 C {lab_pin.sym} 2280 -300 0 0 {name=p108 sig_type=std_logic lab=CLKD}
 C {lab_pin.sym} 2320 -270 0 0 {name=p109 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2320 -300 2 0 {name=p110 sig_type=std_logic lab=VSS}
-T {M24-M27: TRK = NAND(CLKD, DONED), W 0.3: drives three
-transmission gates (about 5 fF) and the SAE inverter in
-about 40 ps (tt); DONE on the top NMOS for the fast fall; T1 and W1
-are shared uncontacted diffusion (0.2 um)} 2180 -250 0 0 0.2 0.2 {}
+T {M24-M27: TRK = NAND(CLKD, DONED): NMOS W 1.2 for TRK's fall
+(the switches open), which carries the drawn precharge's 15 fF of
+wiring besides the three switch gates' NANDs and the SAE inverter;
+at W 0.3 SAE came 0.18 ns later at ss (scratch mac runs with the
+extracted precharge); PMOS 0.3 (the rise is in precharge); DONED
+on the top NMOS for the fast fall; T1 and W1 are shared
+uncontacted diffusion (0.2 um)} 2180 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -600 0 0 {name=M28 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 -570 0 0 {name=p111 sig_type=std_logic lab=SAE1}
 C {lab_pin.sym} 2580 -600 0 0 {name=p112 sig_type=std_logic lab=TRK}
