@@ -1,23 +1,6 @@
-"""Reduce an extracted netlist: parallel devices merged, shorted dummies dropped.
+"""Reduce an extracted netlist: parallel MOS units merged, shorted dummies dropped.
 
-Usage: python3 tools/pex_merge.py IN.spice OUT.spice
-
-Magic writes every finger and every unit of a drawn device as a transistor
-of its own. MOS devices of one model, W and L on the same drain/source
-pair, gate and bulk become one device with m = their count, their junction
-areas and perimeters averaged (m multiplies them back, so each junction's
-sum is kept); units with a junction given as 0, which the kit's models then
-compute, stay a device of their own. A MOS device whose four terminals are one net is dropped.
-Every capacitor, every other instance and every other line is kept as
-written.
-
-Without mismatch the result simulates as Magic's netlist does. With
-mismatch the kit's models draw one sample for a device with m = N, its
-threshold spread scaled by 1/sqrt(N), as for the schematic's own m, where
-Magic's N units drew N samples: the spread is the schematic's, the samples
-are others. The simulator's time falls to about the schematic's (the
-trim's 127 units, its 128 dummy-side units and the array's 191 dummies are
-otherwise a transistor each).
+Usage: python3 tools/pex_merge.py IN.spice OUT.spice (doc/extraction.md).
 """
 import re
 import sys
