@@ -1166,7 +1166,7 @@ def draw_senseamp(ly):
     # of OP and ON, the latch PMOS, then the resets of DP and DN. The outer
     # A turned, so that every unit's gate contact has one tail terminal and
     # one gate contact of the other input beside it.
-    core_n = [("MT#1", "MT#2"), ("MN6", "MN5"), ("MRN", "MRP"), ("MN1#1", "MN1#2"),
+    core_n = [("MT#1", "MT#2"), ("MN6", "MN5"), ("MN1#1", "MN1#2"),
               ("MN2#1", "MN2#2", "turned"), ("MN2#3", "MN2#4"), ("MN1#3", "MN1#4", "turned"),
               ("DUM#MN1#5", "DUM#MN1#6")]
     core_p = [("MP4", "MP3"), ("MP2", "MP1"), ("MP6", "MP5")]
@@ -1191,7 +1191,7 @@ def draw_senseamp(ly):
     # Band B: the trim's gates. Side switches mirrored about x = 0; T7's
     # inverter and every bit on the right, so that SAE runs from the axis
     # to the right only
-    core_n = [("MSNT", "MSPT"), ("MSND", "MSPD")]
+    core_n = [("MSNT", "MSPT"), ("MSND", "MSPD"), ("MRN", "MRP")]
     left, right = [], [("INV", "MNT7", "MPT7")]
     for k in range(7):
         right.extend([("INV", "MNT%d" % k, "MPT%d" % k), "MNG%d" % k, "MD%d" % k, "MPG%d" % k])
@@ -1218,8 +1218,8 @@ def draw_senseamp(ly):
     # the hold nodes' spines between quiet ones (XP, VDDV; XN, VDDV)
     # the array's SAE lane on the outermost spine, far from the hold nodes'
     # spines, down to band B's two SAE buses
-    left_sp = [("VSS", "AB"), ("XP", "AB"), ("INP", "A"), ("VDDV", "AB")]
-    right_sp = [("VSS", "AB"), ("XN", "AB"), ("INN", "A"), ("VDDV", "AB"), ("XD", "B"),
+    left_sp = [("VSS", "AB"), ("XP", "B"), ("INP", "A"), ("VDDV", "AB")]
+    right_sp = [("VSS", "AB"), ("XN", "B"), ("INN", "A"), ("VDDV", "AB"), ("XD", "B"),
                 ("XT", "B")] + [("D%d" % k, "B") for k in range(7)] + [("SAE", "B")]
     drops = {("L", n): c for n, c in left_sp}
     drops.update({("R", n): c for n, c in right_sp})
@@ -1313,6 +1313,15 @@ def draw_senseamp(ly):
     b.sq("Metal5", x0, yb, PAD)
     b.box("Metal5", xsae - PAD / 2, yb - PAD / 2, x0 + PAD / 2, yb + PAD / 2)
     links = [(None, xsae, "C:SAE", xsae, yb)]
+    # SAEB up from band C to the hold-cap resets in band B on Metal4, 1.7
+    # um right of SAE's link and under its Metal5 (SAE and SAEB swing
+    # apart)
+    xsb = xsae + 1.7
+    for k in ("C:SAEB", "B:SAEB"):
+        b.tracks[k][2].append(xsb)
+        b.via(3, xsb, b.tracks[k][0])
+    y0, y1 = b.tracks["C:SAEB"][0], b.tracks["B:SAEB"][0]
+    b.box("Metal4", xsb - PAD / 2, y0, xsb + PAD / 2, y1)
     for n, x in LINKS_A:
         xc = max(b.tracks["C:" + n][2]) if x == 0 else x
         links.append((b.key(n, x, "A:"), x, "C:" + n, xc, None))
@@ -1353,13 +1362,13 @@ def draw_senseamp(ly):
 # twisted pair, where it sees both nets alike
 # a shield between the two tracks of the OP/ON and DP/DN pairs: they swing
 # apart while the latch regenerates
-ORDER_A = ["VSS", "SAEB", "SAEI", ("XP", "XN"), ("DP.L", "DN.R"), "-", ("DN.L", "DP.R"),
+ORDER_A = ["VSS", "SAEI", "-", ("DP.L", "DN.R"), "-", ("DN.L", "DP.R"),
            "VSS~0", ("OP.L", "ON.R"), "-", ("ON.L", "OP.R"), "VSS~1", ("INP.L", "INN.R"),
            ("INN.L", "INP.R"), "VDDV"]
 # band A's free axis, and the links' x in it (OP and ON mirrored, on the
 # pieces of their pairs that share a track)
 BLANK_A = 7.0
-LINKS_A = [("SAEB", -3.0), ("SAEI", 0.0), ("OP", -1.4), ("ON", 1.4)]
+LINKS_A = [("SAEI", 0.0), ("OP", -1.4), ("ON", 1.4)]
 # band C: a net of the left (buffer) and one of the right (SR latch) may
 # share a track; no power tracks: the rails reach the spines on Metal1
 ORDER_C = [("SAE", "Q"), ("SAEB", "QB"), ("OP", "ON"), "SAEI", "OPB"]
@@ -1367,7 +1376,7 @@ ORDER_C = [("SAE", "Q"), ("SAEB", "QB"), ("OP", "ON"), "SAEI", "OPB"]
 # the pass gates' SAE and D terminals run side by side only a short way
 # every bit's column on the right, one beside the next: their T and TB
 # lines share two tracks
-ORDER_B = ["VSS", "VSS~0", ("XP", "XN"), "VSS~1", "XT", "XD",
+ORDER_B = ["VSS", "SAEB", "VSS~0", ("XP", "XN"), "VSS~1", "XT", "XD",
            tuple("T%d" % k for k in range(8)), tuple("T%dB" % k for k in range(8))] + \
     ["D%d" % k for k in range(7)] + ["VDDV"]
 
