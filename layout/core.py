@@ -992,7 +992,7 @@ def band(b, tag, y0, core_n, core_p, left, right, order, center=(), twists=(),
             b.tracks[tag + "VSS"][2].append(-xm)
         for k in shields:
             b.via(2, xm, b.tracks[k][0])
-            b.tracks[k][2].extend([xm, xe])
+            b.tracks[k][2].extend([xm, xe] + ([-xe] if sym else []))
             if sym:
                 b.via(2, -xm, b.tracks[k][0])
     xv = x0 + 0.74
@@ -1197,8 +1197,11 @@ def draw_senseamp(ly):
         right.extend([("INV", "MNT%d" % k, "MPT%d" % k), "MNG%d" % k, "MD%d" % k, "MPG%d" % k])
     # SAE on a bus under the NMOS row and one over the PMOS row: the pass
     # gates reach it without crossing the channel
+    # the shields as long on the left as on the right: XP's track as well
+    # shielded as XN's (XN-VSS 26.7 fF against XP-VSS 20.8 fF with the
+    # shields on the right only, signoff extract)
     top_b, xb0, xb1 = band(b, "B:", top_a + 0.6, core_n, [], left, right, ORDER_B,
-                           nbus=["SAE"], pbus=["SAE"])
+                           nbus=["SAE"], pbus=["SAE"], sym=True)
 
     # trim array over band B, centred on the axis
     xa = -TRIM_COLS * TRIM_PITCH / 2
@@ -1339,7 +1342,9 @@ def draw_senseamp(ly):
 
     # INP's and INN's pieces mirror images of each other: the outer A
     # unit's gate reaches further out than the B units'
-    for p, n in (("INP", "INN"),):
+    # DN's pieces as long as DP's likewise (DP's outer A unit: DP 12.2 fF
+    # against DN 10.7 fF without, signoff extract)
+    for p, n in (("INP", "INN"), ("DP", "DN")):
         for kp, kn in (("A:%s.R" % p, "A:%s.L" % n), ("A:%s.L" % p, "A:%s.R" % n)):
             xp, xn = b.tracks[kp][2], b.tracks[kn][2]
             ext = max(max(xp), -min(xn)) if kp.endswith(".R") else max(-min(xp), max(xn))
