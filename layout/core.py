@@ -1191,7 +1191,7 @@ def draw_senseamp(ly):
     # Band B: the trim's gates. Side switches mirrored about x = 0; T7's
     # inverter and every bit on the right, so that SAE runs from the axis
     # to the right only
-    core_n = [("MSNT", "MSPT"), ("MSND", "MSPD"), ("MRN", "MRP")]
+    core_n = [("MRN", "MRP"), ("MSNT", "MSPT"), ("MSND", "MSPD")]
     left, right = [], [("INV", "MNT7", "MPT7")]
     for k in range(7):
         right.extend([("INV", "MNT%d" % k, "MPT%d" % k), "MNG%d" % k, "MD%d" % k, "MPG%d" % k])
