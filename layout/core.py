@@ -1021,6 +1021,8 @@ def spine_offsets(nets):
     for i, n in enumerate(nets):
         if i:
             d += HOLD_PITCH if (n in HOLD_M5 or nets[i - 1] in HOLD_M5) else SPINE_PITCH
+            # SAE one pitch further from D6's spine beside it
+            d += SPINE_PITCH if n == "SAE" else 0.0
         out.append(d)
     return out
 
@@ -1376,7 +1378,7 @@ BLANK_A = 7.0
 LINKS_A = [("SAEI", 0.0), ("OP", -1.4), ("ON", 1.4)]
 # band C: a net of the left (buffer) and one of the right (SR latch) may
 # share a track; no power tracks: the rails reach the spines on Metal1
-ORDER_C = [("SAE", "Q"), ("OP", "ON"), ("SAEB", "QB"), "SAEI", "OPB"]
+ORDER_C = [("SAE", "OP", "ON", "Q"), ("SAEI", "OPB"), ("SAEB", "QB")]
 # SAE between shields at the channel's foot, the bits' lines at its head:
 # the pass gates' SAE and D terminals run side by side only a short way
 # every bit's column on the right, one beside the next: their T and TB
