@@ -1370,8 +1370,8 @@ def draw_senseamp(ly):
 # a shield between the two tracks of the OP/ON and DP/DN pairs: they swing
 # apart while the latch regenerates
 ORDER_A = ["VSS", ("DP.L", "DN.R"), "-", ("DN.L", "DP.R"),
-           "VSS~0", ("OP.L", "ON.R"), "-", ("ON.L", "OP.R"), "VSS~1", ("INP.L", "INN.R"),
-           ("INN.L", "INP.R"), "VDDV", "SAEI"]
+           "VSS~0", ("INP.L", "INN.R"), ("INN.L", "INP.R"), "VSS~1", ("OP.L", "ON.R"), "-",
+           ("ON.L", "OP.R"), "VDDV", "SAEI"]
 # band A's free axis, and the links' x in it (OP and ON mirrored, on the
 # pieces of their pairs that share a track)
 BLANK_A = 7.0
