@@ -1383,7 +1383,7 @@ ORDER_C = [("SAE", "OP", "ON", "Q"), ("SAEI", "OPB"), ("SAEB", "QB")]
 # the pass gates' SAE and D terminals run side by side only a short way
 # every bit's column on the right, one beside the next: their T and TB
 # lines share two tracks
-ORDER_B = ["VSS", "SAEB", "VSS~0", ("XP", "XN"), "VSS~1", "XT", "XD",
+ORDER_B = ["SAEB", "VSS", "VSS~0", ("XP", "XN"), "VSS~1", "XT", "XD",
            tuple("T%d" % k for k in range(8)), tuple("T%dB" % k for k in range(8))] + \
     ["D%d" % k for k in range(7)] + ["VDDV"]
 
