@@ -1369,8 +1369,8 @@ def draw_senseamp(ly):
 # twisted pair, where it sees both nets alike
 # a shield between the two tracks of the OP/ON and DP/DN pairs: they swing
 # apart while the latch regenerates
-ORDER_A = ["VSS", ("DP.L", "DN.R"), "-", ("DN.L", "DP.R"),
-           "VSS~0", ("INP.L", "INN.R"), ("INN.L", "INP.R"), "VSS~1", ("OP.L", "ON.R"), "-",
+ORDER_A = [("DP.L", "DN.R"), "-", ("DN.L", "DP.R"), "VSS",
+           ("INP.L", "INN.R"), ("INN.L", "INP.R"), "VSS~1", ("OP.L", "ON.R"), "-",
            ("ON.L", "OP.R"), "VDDV", "SAEI"]
 # band A's free axis, and the links' x in it (OP and ON mirrored, on the
 # pieces of their pairs that share a track)
