@@ -1162,8 +1162,8 @@ def draw_senseamp(ly):
     b = Block(ly, "senseamp")
     # Band A: the amplifier, no logic. The axis is kept free (BLANK_A) for
     # the twists and the links up to band C; outwards the tail halves, the
-    # latch NMOS (OP and ON stay short), the hold-cap resets, the input
-    # pair as D A B B A | A B B A D (A: MN1, B: MN2, D: dummy), each left
+    # latch NMOS (OP and ON stay short), the input pair as
+    # D A B B A | A B B A D (A: MN1, B: MN2, D: dummy), each left
     # device the mirror image of its right twin; in the PMOS row the resets
     # of OP and ON, the latch PMOS, then the resets of DP and DN. The outer
     # A turned, so that every unit's gate contact has one tail terminal and
@@ -1193,6 +1193,8 @@ def draw_senseamp(ly):
     # Band B: the trim's gates. Side switches mirrored about x = 0; T7's
     # inverter and every bit on the right, so that SAE runs from the axis
     # to the right only
+    # the hold-cap resets innermost, beside the side switches: XP and XN
+    # are here already, so SAEB stays short and out of band A
     core_n = [("MRN", "MRP"), ("MSNT", "MSPT"), ("MSND", "MSPD")]
     left, right = [], [("INV", "MNT7", "MPT7")]
     for k in range(7):
@@ -1304,8 +1306,7 @@ def draw_senseamp(ly):
 
     # links between the bands on Metal5, over every row, on no track of
     # their own: SAE from band B down to the buffer's input in band C;
-    # SAEB, SAEI, OP and ON from band C down to band A's axis
-    # SAEB, SAEI, OP and ON from band C down to band A's axis; SAEI goes
+    # SAEI, OP and ON from band C down to band A's axis; SAEI goes
     # up on the axis, between OP's and ON's links, and over to the
     # buffer's output at band C's track
     # SAE leaves band B's lower bus at its first pass gate and runs over
@@ -1367,8 +1368,10 @@ def draw_senseamp(ly):
 # Twisted pairs and nets symmetric about the axis next to each other; a
 # net on one side only (ONB, OPB) only between the two tracks of a
 # twisted pair, where it sees both nets alike
-# a shield between the two tracks of the OP/ON and DP/DN pairs: they swing
-# apart while the latch regenerates
+# a free track between the two tracks of the OP/ON and DP/DN pairs: they
+# swing apart while the latch regenerates. DP/DN lowest, next to the
+# pair's drains, the VSS track their shield; OP/ON next to the latch PMOS
+# and band C; SAEI at the head beside its PMOS gates, behind VDDV
 ORDER_A = [("DP.L", "DN.R"), "-", ("DN.L", "DP.R"), "VSS",
            ("INP.L", "INN.R"), ("INN.L", "INP.R"), "VSS~1", ("OP.L", "ON.R"), "-",
            ("ON.L", "OP.R"), "VDDV", "SAEI"]
@@ -1376,11 +1379,12 @@ ORDER_A = [("DP.L", "DN.R"), "-", ("DN.L", "DP.R"), "VSS",
 # pieces of their pairs that share a track)
 BLANK_A = 7.0
 LINKS_A = [("SAEI", 0.0), ("OP", -1.4), ("ON", 1.4)]
-# band C: a net of the left (buffer) and one of the right (SR latch) may
-# share a track; no power tracks: the rails reach the spines on Metal1
+# band C: nets whose pieces do not meet share a track (three tracks, so
+# the logic's columns are short); OPB's track between Q's and QB's; no
+# power tracks: the rails reach the spines on Metal1
 ORDER_C = [("SAE", "OP", "ON", "Q"), ("SAEI", "OPB"), ("SAEB", "QB")]
-# SAE between shields at the channel's foot, the bits' lines at its head:
-# the pass gates' SAE and D terminals run side by side only a short way
+# SAEB lowest, one neighbour only, the VSS track between it and the XP/XN
+# shields; the bits' lines at the channel's head
 # every bit's column on the right, one beside the next: their T and TB
 # lines share two tracks
 ORDER_B = ["SAEB", "VSS", "VSS~0", ("XP", "XN"), "VSS~1", "XT", "XD",
