@@ -20,7 +20,7 @@ input pair and tail in `UNITS`, the trim array's rows in `trim_rows()`.
 | cell | width x height | area | devices | wiring (pex) |
 |---|---|---|---|---|
 | precharge | 64.08 x 32.45 um | 2079 um2 | 33 | 216.8 fF |
-| senseamp | 101.50 x 81.10 um | 8232 um2 | 95 (261 trim units) | 552.4 fF |
+| senseamp | 106.29 x 79.30 um | 8429 um2 | 95 (261 trim units) | 532.1 fF |
 
 Areas and wiring are the signoff figures (`CELL.area_um2`, `CELL.wiring_fF`,
 capacitance only) of the run named below.
@@ -70,8 +70,8 @@ everything that matches placed about one vertical axis:
 
 - Band A, the amplifier, no logic. The axis is kept free (7 um) for the
   crossings of the twisted pairs and the links up to band C. NMOS row
-  outwards: the tail MT as two halves, the latch NMOS MN5/MN6, the
-  hold-cap resets MRP/MRN, then the input pair as D A B B A | A B B A D (A:
+  outwards: the tail MT as two halves, the latch NMOS MN5/MN6, then the
+  input pair as D A B B A | A B B A D (A:
   a 2-finger quarter of MN1, B of MN2, D a dummy with gate, source and
   drain on VSS); each left device is the mirror image of its right twin.
   The inner B and the outer A units are turned, so that the gate contacts
@@ -87,25 +87,35 @@ everything that matches placed about one vertical axis:
   crossing at the axis (Metal2 for one net, Metal4 for the other), so both
   nets of a pair see the same tracks and neighbours. INN's inner piece
   runs on as far as INP's (the outer A unit's gate reaches further out
-  than the B units'), and the VSS shields and their riser are mirrored. The two tracks of the
-  OP/ON and of the DP/DN pair are one free track apart; shields (VSS) lie
-  between the OP/ON pair and its neighbours on both sides.
-- Band C, the logic, in a channel of five signal tracks and no power
+  than the B units'), DN's pieces as far as DP's (the outer A unit's
+  drain), and the VSS shields and their riser are mirrored. The channel,
+  bottom to top: DP/DN (nearest the pair's drains), the VSS track as
+  their shield, INP/INN, a VSS shield, OP/ON (nearest the latch PMOS and
+  band C), the VDDV track, SAEI (nearest the PMOS resets' gates, behind
+  the VDDV track). The two tracks of the OP/ON and of the DP/DN pair are
+  one free track apart. Neither SAEB nor XP/XN enters band A.
+- Band C, the logic, in a channel of three signal tracks and no power
   tracks (its rails reach the left VSS and VDDV spines on Metal1): the
   output inverters on the axis (OP's left, ON's right), the SAE buffer
   leftwards with its last stage nearest the axis, the SR latch as two NOR2
-  column pairs and the Y driver with its equal load rightwards. A net of
-  the buffer and one of the SR latch share a track. Its inverter columns
-  are about 5 um long (band A's channel is about 10 um).
-- Links on Metal5: SAEB (x = -3.0), SAEI (on the axis, then over to the
-  buffer's output at band C's track), OP (-1.4) and ON (+1.4) from band C
-  down to band A's tracks; OP's and ON's links are mirror images and land
-  on the two pieces of the pair that share a track.
-- Band B, the trim's gates: the side switches MSPT/MSNT and MSPD/MSND
-  mirrored about the axis, T7's inverter and every bit (T inverter column,
-  pass gate, pull-down) on the right, their T and TB lines on two shared
-  tracks. SAE runs on a Metal2 bus under the NMOS row (the NMOS pass gates)
-  and one over the PMOS row (the PMOS pass gates), joined by the SAE spine
+  column pairs and the Y driver with its equal load rightwards. Nets
+  whose pieces do not meet share a track: SAE, OP, ON and Q; SAEI and
+  OPB; SAEB and QB (OPB's track lies between Q's and QB's).
+- Links on Metal5: SAEI (on the axis, then over to the buffer's output
+  at band C's track), OP (-1.4) and ON (+1.4) from band C down to band
+  A's tracks; OP's and ON's links are mirror images and land on the two
+  pieces of the pair that share a track. SAEB goes up from band C to
+  band B on Metal4, 1.7 um right of SAE's Metal5 link and under its
+  horizontal.
+- Band B, the trim's gates: the hold-cap resets MRP/MRN innermost, then
+  the side switches MSPT/MSNT and MSPD/MSND, mirrored about the axis
+  (the resets sit where XP and XN already are, so that SAEB is short and
+  leaves band A), T7's inverter and every bit (T inverter column, pass
+  gate, pull-down) on the right, their T and TB lines on two shared
+  tracks. SAEB is the lowest track, under the VSS track; two VSS shields
+  about the XP/XN track run as far left as right. SAE runs on a Metal2
+  bus under the NMOS row (the NMOS pass gates) and one over the PMOS row
+  (the PMOS pass gates), joined by the SAE spine
   at the right; it leaves the lower bus at the first pass gate on Metal5
   for the buffer's input in band C. No SAE line crosses band B's channel.
 - The trim array: 261 units (0.15/0.13 um NMOS, one finger each) in rows of
@@ -118,8 +128,9 @@ everything that matches placed about one vertical axis:
   spines on Metal2 lanes.
 - Spines: Metal4 columns left and right of everything, at equal distances
   from the axis, carry the array's lanes and the capacitors down to the
-  channels and join the bands' VSS, VDDV, XP and XN; the outermost right
-  spine carries the array's SAE unit down to band B's two SAE buses. The
+  channels and join the bands' VSS, VDDV, XP and XN (XP and XN down to
+  band B only); the outermost right spine, two pitches from D6's, carries
+  the array's SAE unit down to band B's two SAE buses. The
   hold-node spines sit between quiet ones (XP and VDDV for INP, XN and
   VDDV for INN), 1.6 um from each. Band B's tracks (XD, XT, the D lines),
   the SAE buses and the array's lanes reach their spines on the right
@@ -137,62 +148,74 @@ everything that matches placed about one vertical axis:
 ## Sign-off figures
 
 `make core` (make core-layout, then `signoff run signoff/core.toml`) on
-commit c256816 (signoff 1.6c): 56 s wall, user 1 min 56 s, sys 3 s;
+commit 71fcaf0 (signoff 1.6c): 60 s wall, user 1 min 46 s, sys 3 s;
 verdict SIGNOFF PASS:
 
 | check | result |
 |---|---|
 | drc | 0 errors in the kit's KLayout deck, both cells (density rules not run on cells; antenna rules not run) |
 | lvs | matched: precharge 33 devices and 11 ports, senseamp 95 devices and 14 ports (sizes within 1 %, parallel units merged) |
-| pex | precharge 216.8 fF, senseamp 552.4 fF of wiring (capacitance only) |
+| pex | precharge 216.8 fF, senseamp 532.1 fF of wiring (capacitance only) |
 | fault | layout_header_well_via caught by lvs:precharge (the header's n-well cut from VDD) |
 | lock | passes with the note "this configuration includes no locked *.limits.toml, so its limits are its own" |
-| spec sense_delay | met: 1.395 ns at 0 C, 1.435 ns (1.4346) at 100 C (ss, extracted; the fall of Y, the worse edge); Y rises 1.176 and 1.215 ns after SAE (signoff sim of the sense bench at ss on the same drawing) |
+| spec sense_delay | met: 1.248 ns (1.2481) at 0 C, 1.285 ns (1.2854) at 100 C (ss, extracted; the fall of Y, the worse edge); Y rises 1.078 and 1.109 ns after SAE (same run) |
 
-The run on commit 1d17a22 (before the hold nodes were balanced, below)
-gave 1.400 and 1.435 ns (1.3996 and 1.4346 from signoff sim of the sense
-bench at ss, 0 and 100 C), Y rising 1.181 and 1.220 ns after SAE.
+The core run on commit c256816 (before the wiring cuts of "Wiring cut
+on the critical nets", below) gave 1.395 and 1.435 ns, Y rising 1.176
+and 1.215 ns after SAE, 552.4 fF of wiring and 8232 um2; on 1d17a22
+(before the hold nodes were balanced) 1.400 and 1.435 ns. The layout
+rules (`signoff sim signoff/onecim.toml layout_rules`) on 71fcaf0: 0 of
+each.
 
 Wiring of the nets that set the delay (fF, pex of the senseamp; sums of
 the coupling capacitances that touch each net), at commit 71898e2 (the
-first pass's drawing at the present sizes), at 1d17a22 and at c256816:
+first pass's drawing at the present sizes), at 1d17a22, c256816 and
+71fcaf0. The schematic carries no wire load on these nets (and no
+junction areas), so each figure here is all that the extracted netlist
+adds to the schematic's:
 
-| net | 71898e2 | 1d17a22 | c256816 |
-|---|---|---|---|
-| SAE | 60.6 | 25.6 | 26.5 |
-| SAEI | 19.4 | 16.3 | 16.3 |
-| SAEB | 8.1 | 9.5 | 9.5 |
-| OP / ON | 17.3 / 17.1 | 13.1 / 12.8 | 13.1 / 12.8 |
-| DP / DN | 13.7 / 13.2 | 14.1 / 13.1 | 14.0 / 12.2 |
-| INP / INN | 32.7 / 33.8 | 35.5 / 37.9 | 37.4 / 37.2 |
-| XP / XN | | 33.8 / 42.8 | 38.6 / 44.8 |
+| net | 71898e2 | 1d17a22 | c256816 | 71fcaf0 |
+|---|---|---|---|---|
+| SAE | 60.6 | 25.6 | 26.5 | 25.8 |
+| SAEB | 8.1 | 9.5 | 9.5 | 5.0 |
+| SAEX / SAEY | | | 1.6 / 2.0 | 1.3 / 1.7 |
+| SAEI | 19.4 | 16.3 | 16.3 | 10.7 |
+| TAIL | | | 9.3 | 8.8 |
+| DP / DN | 13.7 / 13.2 | 14.1 / 13.1 | 14.0 / 12.2 | 9.2 / 8.9 |
+| OP / ON | 17.3 / 17.1 | 13.1 / 12.8 | 13.1 / 12.8 | 10.8 / 10.9 |
+| OPB / ONB | | | 1.9 / 1.4 | 2.0 / 1.2 |
+| Q / QB | | | 3.4 / 3.1 | 2.9 / 2.6 |
+| Y | | | 0.9 | 0.8 |
+| INP / INN | 32.7 / 33.8 | 35.5 / 37.9 | 37.4 / 37.2 | 34.6 / 34.5 |
+| XP / XN | | 33.8 / 42.8 | 38.6 / 44.8 | 32.8 / 33.6 |
 
 ## Balance of the hold nodes
 
 INP's and INN's wiring by neighbour (fF; `signoff extract signoff/core.toml
 senseamp`, sums of the coupling capacitances between the two nets) at
-commit 1d17a22 and at c256816. The nets named are every net each touches
-with more than 0.01 fF; the D lines, XT, XD and SAE all move with SAE.
+commit 1d17a22, c256816 and 71fcaf0. The nets named are every net each
+touches with more than 0.01 fF; the D lines, XT, XD and SAE all move with
+SAE.
 
-| to | 1d17a22 INP / INN | c256816 INP / INN |
-|---|---|---|
-| total | 35.46 / 37.86 | 37.37 / 37.24 |
-| VSS | 10.64 / 10.82 | 22.03 / 21.75 |
-| VDDV | 6.95 / 7.00 | 2.59 / 2.56 |
-| the other input | 6.62 | 8.79 |
-| own hold plate (XP / XN) | 8.65 / 9.07 | 1.85 / 1.86 |
-| the other plate (XN / XP) | 0.06 / 0.06 | 0.06 / 0.05 |
-| own drain (DP / DN) | 1.28 / 1.71 | 1.27 / 1.23 |
-| other drain (DN / DP) | 0.56 / 0.13 | 0.08 / 0.13 |
-| TAIL | 0.30 / 0.30 | 0.30 / 0.30 |
-| SAEI | 0.12 / 0.15 | 0.12 / 0.15 |
-| OP | 0.12 / 0.10 | 0.12 / 0.10 |
-| ON | 0.12 / 0.15 | 0.12 / 0.15 |
-| SAEB | 0.03 / 0.02 | 0.03 / 0.02 |
-| XD | 0.00 / 1.28 | 0.00 / 0.02 |
-| XT | 0.00 / 0.06 | 0.00 / 0.01 |
-| D0-D6 | 0.01 / 0.34 | 0.01 / 0.10 |
-| SAE | 0.00 / 0.06 | 0.00 / 0.02 |
+| to | 1d17a22 INP / INN | c256816 INP / INN | 71fcaf0 INP / INN |
+|---|---|---|---|
+| total | 35.46 / 37.86 | 37.37 / 37.24 | 34.60 / 34.46 |
+| VSS | 10.64 / 10.82 | 22.03 / 21.75 | 24.53 / 24.28 |
+| VDDV | 6.95 / 7.00 | 2.59 / 2.56 | 0.68 / 0.70 |
+| the other input | 6.62 | 8.79 | 6.38 |
+| own hold plate (XP / XN) | 8.65 / 9.07 | 1.85 / 1.86 | 1.41 / 1.41 |
+| the other plate (XN / XP) | 0.06 / 0.06 | 0.06 / 0.05 | 0.00 / 0.00 |
+| own drain (DP / DN) | 1.28 / 1.71 | 1.27 / 1.23 | 0.82 / 0.85 |
+| other drain (DN / DP) | 0.56 / 0.13 | 0.08 / 0.13 | 0.17 / 0.17 |
+| TAIL | 0.30 / 0.30 | 0.30 / 0.30 | 0.30 / 0.30 |
+| SAEI | 0.12 / 0.15 | 0.12 / 0.15 | 0.07 / 0.05 |
+| OP | 0.12 / 0.10 | 0.12 / 0.10 | 0.12 / 0.05 |
+| ON | 0.12 / 0.15 | 0.12 / 0.15 | 0.12 / 0.10 |
+| SAEB | 0.03 / 0.02 | 0.03 / 0.02 | 0.00 / 0.00 |
+| XD | 0.00 / 1.28 | 0.00 / 0.02 | 0.00 / 0.02 |
+| XT | 0.00 / 0.06 | 0.00 / 0.01 | 0.00 / 0.01 |
+| D0-D6 | 0.01 / 0.34 | 0.01 / 0.10 | 0.00 / 0.10 |
+| SAE | 0.00 / 0.06 | 0.00 / 0.02 | 0.00 / 0.02 |
 
 Steps, each measured with the same extraction:
 
@@ -224,7 +247,11 @@ all joined, so not found more closely) and 0.08 fF above band A; the
 switching nets are all within 0.2 fF each, and INN's couplings to the
 nets that move with SAE add up to 0.17 fF (0.47 at 1d17a22 without XD,
 1.75 with it). The sense delay of each step was run at ss, 0 and 100 C
-with signoff sim; none was slower at the end than 1d17a22's.
+with signoff sim; none was slower at the end than 1d17a22's. At 71fcaf0
+(after the wiring cuts below) INP and INN are 0.14 fF apart in all, 0.25
+fF apart to VSS (INP more), every switching net within 0.07 fF of both,
+and INN's couplings to the nets that move with SAE add up to 0.17 fF
+(INP's 0.01).
 
 In the whole column (the mac bench at ss with the extracted leaves of
 c256816 in place of their schematics, from a scratch copy of
@@ -237,9 +264,12 @@ amplifier on both drawings (fF, same extraction): DP-SAEB 0.38 against
 DN-SAEB 0.04, DP-XP 1.32 against DN-XN 0.91, DP and DN 14.0 and 12.2 in
 all (14.1 and 13.1 before the inner B unit was turned), XP and XN 38.6
 and 44.8 (band B's tracks and the array's lanes cross XN's spine, with
-0.5 fF to the D lines and 0.4 fF to the T and TB lines).
+0.5 fF to the D lines and 0.4 fF to the T and TB lines). At 71fcaf0 the
+first four are gone (SAEB and XP/XN no longer enter band A: 0 each), DP
+and DN are 9.23 and 8.86 and XP and XN 32.80 and 33.62 (next section);
+the mac bench with the drawn leaves was not run again on 71fcaf0.
 
-Where the time goes, from a scratch run of the signoff deck at ss, 0 C on
+Where the time went, from a scratch run of the signoff deck at ss, 0 C on
 the extracted netlists of 1d17a22 with more nodes saved (50 % crossings of
 the falling decision, ns after SAE at the amplifier's pin; in brackets the
 same deck on the schematic's netlists from signoff sim --schematic, which
@@ -250,7 +280,10 @@ latch decides at 0.77 (0.43); OPB 0.98 (0.65), Q 1.12 (0.76), QB 1.28
 the schematic; the SAE edge (0.12 ns) and the latch (0.13 ns from SAEI to
 the decision) are what is left. The held differential moves toward zero by
 about 5.5 mV at the SAEI edge in both cycles and comes back (the pair's
-kickback; the schematic shows 9 mV at the same edge).
+kickback; the schematic shows 9 mV at the same edge). On 71fcaf0, the
+same scratch deck: SAEB 0.15, SAEX 0.22, SAEY 0.30, SAEI 0.37, DP and DN
+0.51, OPB 0.85, Q 0.99, QB 1.14, Y 1.25 (see "Wiring cut on the critical
+nets").
 
 Steps taken on the sense delay at the present sizes (signoff sim of the
 sense bench at ss, 0 C, unless said; the fall of Y is the worse edge):
@@ -286,7 +319,10 @@ sense bench at ss, 0 C, unless said; the fall of Y is the worse edge):
    0 C; 1.220 and 1.435 at 100 C (signoff run on 1d17a22).
 7. Commit c256816: INP and INN balanced (see "Balance of the hold
    nodes"): rise 1.176, fall 1.395 at 0 C; 1.215 and 1.435 at 100 C
-   (signoff run above).
+   (core run).
+8. Commits a3d0b49 to 71fcaf0: the wiring cut on the critical nets
+   (next section): rise 1.078, fall 1.248 at 0 C; 1.109 and 1.285 at
+   100 C (core run above).
 
 First pass (up to commit b070624, earlier device sizes), each step run with
 the sense bench at ss (scratch runs of the signoff deck on the extracted
@@ -310,13 +346,96 @@ pair):
    fall 1.76 ns. Signal tracks at 0.5 um pitch instead of 0.6 um were
    slower (fall 1.82 ns) and were not kept.
 
+## Wiring cut on the critical nets
+
+Which nets' wiring sets the delay: a scratch run of the signoff's sense
+deck at ss, 0 C on the extracted netlist, with the wiring capacitances
+that touch the named nets taken out one group at a time (fall of Y; the
+figure is what the delay would lose with no wiring on those nets):
+
+| nets | wiring at c256816 | delay lost, c256816 | wiring at 71fcaf0 | delay lost, 71fcaf0 |
+|---|---|---|---|---|
+| SAEB | 9.5 fF | 154 ps | 5.0 fF | 80 ps |
+| Q, QB, OPB, ONB, SAEX, SAEY, Y, YD, NA1, NB1 | 13.4 fF | 232 ps | 11.8 fF | 197 ps |
+| OP, ON | 22.5 fF | 114 ps | 18.5 fF | 94 ps |
+| DP, DN | 24.6 fF | 97 ps | 16.2 fF | 37 ps |
+| SAEI | 16.3 fF | 92 ps | 10.7 fF | 47 ps |
+| SAE | 26.5 fF | 65 ps | 25.8 fF | 56 ps |
+| TAIL | 9.3 fF | 12 ps | 8.8 fF | not run |
+
+(Wiring here: every coupling capacitance that touches a net of the
+group, counted once.)
+
+The small logic nets and SAEB cost most for each fF (15-17 ps/fF: their
+drivers are the buffer's 1u/0.5u first stage and the 0.6u/0.3u output
+inverters), SAE least (about 2 ps/fF). Steps, each drawn, checked with
+DRC and LVS (`signoff run signoff/core.toml --only drc,lvs`), extracted
+(`signoff extract`) and run with `signoff sim signoff/core.toml sense
+--corner ss --at temp=0` (fall of Y, the worse edge):
+
+1. Commit a3d0b49: the hold-cap resets MRP/MRN moved from band A to band
+   B beside the side switches, where XP and XN already are; band A loses
+   its SAEB and XP/XN tracks, and SAEB goes up to band B on Metal4 under
+   SAE's Metal5 link:
+   1.3583 ns (1.3955 before). With SAEB's link on Metal5 1 um left of
+   SAE's (SAE-SAEB 0.92 fF, they swing apart) it was 1.3726: not kept.
+2. Commit ded081a: band B's shields about XP/XN run as far left as right
+   (XP-VSS 20.8 against XN-VSS 26.7 fF with them on the right only), DN's
+   pieces as long as DP's: XP/XN 27.4/34.1 to 33.3/34.2, DP/DN 12.2/10.7 to
+   12.4/11.7 fF; fall 1.3462 at 0 C, 1.3856 at 100 C, rise 1.147 to 1.161
+   (DN's load up to DP's).
+3. Commit 5ee7beb: band C's OP/ON track between the tracks of Q and QB
+   (Q-QB 0.83 to 0.59 fF): 1.3331.
+4. Commit 55604fe: SAEI's band-A track at the head of the channel, beside
+   the PMOS resets' gates, behind the VDDV track; the resets' gate drops
+   no longer cross the channel (SAEI 15.2 to 11.2 fF, SAEI-OP/ON 1.9 to
+   1.2 fF each): 1.3173.
+5. Commit ba54c46: the resets innermost in band B, SAEB's track short
+   (7.4 to 6.8 fF): 1.3103.
+6. Commit 2c28e67: band C in three tracks instead of five (nets whose
+   pieces do not meet share a y), so every logic column is 1.2 um
+   shorter; SAE's spine one pitch further from D6's (SAE-D6 3.0 to 1.6
+   fF): 1.2883 at 0 C, 1.3267 at 100 C (core run).
+7. Commit 2f7465f: band A's OP/ON above INP/INN, nearest the latch PMOS
+   and band C (OP/ON 11.6 to 11.0 fF): 1.2800, 1.3176 at 100 C.
+8. Commit 03c9cc7: SAEB the lowest track of band B, under the VSS track,
+   where it has one neighbour (6.4 to 5.0 fF): 1.2628.
+9. Commit 71fcaf0: band A's DP/DN lowest, the VSS track above them as
+   their shield in place of a separate shield track (DP/DN 11.8/11.3 to
+   9.2/8.9 fF): 1.2481 at 0 C, 1.2854 at 100 C (core run).
+
+Tried and not kept: no shield between SAEB and XP/XN in band B (SAEB
+still 7.4 fF, SAEB-XP and SAEB-XN 1.1 fF each); a free track there
+instead (SAEB 6.0 fF, but SAEB-XP 1.19 against SAEB-XN 1.00 fF); OP's and
+ON's links at 2.1 um from the axis instead of 1.4 (ON-SAEI 1.06 against
+OP-SAEI 1.35 fF); the SR latch's columns in the order MN9 MN10 MN11 MN7
+MN8 MN12 (OPB 2.0 to 2.3 fF, Q and QB no better).
+
+Balance at 71fcaf0: DP-SAEB, DN-SAEB, DP-XP and DN-XN are 0 (neither net
+enters band A). XP and XN are 32.80 and 33.62 fF, 0.82 apart and not
+within 0.2: band B's D tracks cross XN's spine and the bits' D risers
+cross XN's band-B track, so XN sees the D lines (0.49 fF) and XP none;
+XT 1.45 / 1.55, SAEB 0.74 / 0.65 (SAEB's Metal4 riser is on the left).
+Giving XP the same crossings would load the D lines, and so SAE, for no
+other gain. DP and DN are 9.23 and 8.86 fF (0.14 to VSS, 0.15 to OP/ON).
+The hold plates now carry 5.8 and 11.2 fF less wiring than at c256816;
+the trim's benches run on the schematic, so no signed-off figure moves,
+but in the drawn column each trim step injects a little more onto XN's
+side than before.
+
 What is left: the SAE edge (SAE's buses lie beside band B's tie rails:
-10 fF to VSS, 6 fF to VDDV) and the latch's internal nodes (DP, DN and
-TAIL span the whole input pair). The cell grew (7430 um2, was 6462): band
+11 fF to VSS, 6 fF to VDDV; the bench's inverter drives 26 fF of wire),
+the first buffer stage (SAEB still 5 fF against about 2 fF of gates) and
+the logic's output inverters and SR latch, whose small devices see each
+fF of wire most; the latch's internal nodes (DP, DN and TAIL span the
+whole input pair). 1.1 ns was not reached: the gap to the schematic
+(1.013 ns, which carries no wire loads or junction areas) is now 0.24 ns
+at 0 C. The cell grew (7430 um2, was 6462): band
 C adds 8 um of height, and band B, with every bit on the right, leaves the
 left half of its band empty under the 64-wide trim array, which sets the
 width. A 32-wide array with band B's bits under it, and band C beside
 band A's axis, would be the next steps toward a smaller cell. The cell grew
 again with the balanced hold nodes (8232 um2): the left spines now sit as
 far out as the right ones, and the hold spines 1.6 um from their
-neighbours.
+neighbours; and with the hold-cap resets in band B (8429 um2, 4.8 um
+wider, 1.8 um lower).
