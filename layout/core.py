@@ -903,7 +903,10 @@ def band(b, tag, y0, core_n, core_p, left, right, order, center=(), twists=(),
         b.place(it[1], x, yn, strap=False)
     n_top = yn + max(b.devs[n].geo["at"] for n in nmos) + 0.46
     c_top = b.set_tracks(order, n_top + 0.4)
-    yp = c_top + POWER_S + 0.53
+    # a signal track at the channel's head: Mn.b's spacing to the PMOS
+    # gates' pads is enough, and the columns get 0.2 um shorter
+    head = order[-1][0] if isinstance(order[-1], tuple) else order[-1]
+    yp = c_top + (POWER_S if head in ("VDD", "VDDV", "VSS") else TRACK_S) + 0.53
     for n in pos:
         if not is_n(n):
             b.place(n, pos[n][0], yp, mirror=pos[n][1])
