@@ -20,7 +20,7 @@ input pair and tail in `UNITS`, the trim array's rows in `trim_rows()`.
 | cell | width x height | area | devices | wiring (pex) |
 |---|---|---|---|---|
 | precharge | 64.08 x 32.45 um | 2079 um2 | 33 | 216.8 fF |
-| senseamp | 106.29 x 79.30 um | 8429 um2 | 95 (261 trim units) | 532.1 fF |
+| senseamp | 106.29 x 78.90 um | 8386 um2 | 95 (261 trim units) | 531.3 fF |
 
 Areas and wiring are the signoff figures (`CELL.area_um2`, `CELL.wiring_fF`,
 capacitance only) of the run named below.
@@ -148,60 +148,60 @@ everything that matches placed about one vertical axis:
 ## Sign-off figures
 
 `make core` (make core-layout, then `signoff run signoff/core.toml`) on
-commit 71fcaf0 (signoff 1.6c): 60 s wall, user 1 min 46 s, sys 3 s;
+commit c087d1d (signoff 1.6c): 54 s wall, user 1 min 49 s, sys 3 s;
 verdict SIGNOFF PASS:
 
 | check | result |
 |---|---|
 | drc | 0 errors in the kit's KLayout deck, both cells (density rules not run on cells; antenna rules not run) |
 | lvs | matched: precharge 33 devices and 11 ports, senseamp 95 devices and 14 ports (sizes within 1 %, parallel units merged) |
-| pex | precharge 216.8 fF, senseamp 532.1 fF of wiring (capacitance only) |
+| pex | precharge 216.8 fF, senseamp 531.3 fF of wiring (capacitance only) |
 | fault | layout_header_well_via caught by lvs:precharge (the header's n-well cut from VDD) |
 | lock | passes with the note "this configuration includes no locked *.limits.toml, so its limits are its own" |
-| spec sense_delay | met: 1.248 ns (1.2481) at 0 C, 1.285 ns (1.2854) at 100 C (ss, extracted; the fall of Y, the worse edge); Y rises 1.078 and 1.109 ns after SAE (same run) |
+| spec sense_delay | met: 1.242 ns (1.2417) at 0 C, 1.279 ns (1.2788) at 100 C (ss, extracted; the fall of Y, the worse edge); Y rises 1.073 and 1.103 ns after SAE (same run) |
 
 The core run on commit c256816 (before the wiring cuts of "Wiring cut
 on the critical nets", below) gave 1.395 and 1.435 ns, Y rising 1.176
 and 1.215 ns after SAE, 552.4 fF of wiring and 8232 um2; on 1d17a22
 (before the hold nodes were balanced) 1.400 and 1.435 ns. The layout
-rules (`signoff sim signoff/onecim.toml layout_rules`) on 71fcaf0: 0 of
+rules (`signoff sim signoff/onecim.toml layout_rules`) on c087d1d: 0 of
 each.
 
 Wiring of the nets that set the delay (fF, pex of the senseamp; sums of
 the coupling capacitances that touch each net), at commit 71898e2 (the
 first pass's drawing at the present sizes), at 1d17a22, c256816 and
-71fcaf0. The schematic carries no wire load on these nets (and no
+c087d1d. The schematic carries no wire load on these nets (and no
 junction areas), so each figure here is all that the extracted netlist
 adds to the schematic's:
 
-| net | 71898e2 | 1d17a22 | c256816 | 71fcaf0 |
+| net | 71898e2 | 1d17a22 | c256816 | c087d1d |
 |---|---|---|---|---|
 | SAE | 60.6 | 25.6 | 26.5 | 25.8 |
-| SAEB | 8.1 | 9.5 | 9.5 | 5.0 |
-| SAEX / SAEY | | | 1.6 / 2.0 | 1.3 / 1.7 |
-| SAEI | 19.4 | 16.3 | 16.3 | 10.7 |
+| SAEB | 8.1 | 9.5 | 9.5 | 4.9 |
+| SAEX / SAEY | | | 1.6 / 2.0 | 1.3 / 1.6 |
+| SAEI | 19.4 | 16.3 | 16.3 | 10.6 |
 | TAIL | | | 9.3 | 8.8 |
-| DP / DN | 13.7 / 13.2 | 14.1 / 13.1 | 14.0 / 12.2 | 9.2 / 8.9 |
-| OP / ON | 17.3 / 17.1 | 13.1 / 12.8 | 13.1 / 12.8 | 10.8 / 10.9 |
+| DP / DN | 13.7 / 13.2 | 14.1 / 13.1 | 14.0 / 12.2 | 9.2 / 8.8 |
+| OP / ON | 17.3 / 17.1 | 13.1 / 12.8 | 13.1 / 12.8 | 10.7 / 10.7 |
 | OPB / ONB | | | 1.9 / 1.4 | 2.0 / 1.2 |
-| Q / QB | | | 3.4 / 3.1 | 2.9 / 2.6 |
-| Y | | | 0.9 | 0.8 |
-| INP / INN | 32.7 / 33.8 | 35.5 / 37.9 | 37.4 / 37.2 | 34.6 / 34.5 |
+| Q / QB | | | 3.4 / 3.1 | 2.8 / 2.5 |
+| Y | | | 0.9 | 0.7 |
+| INP / INN | 32.7 / 33.8 | 35.5 / 37.9 | 37.4 / 37.2 | 34.5 / 34.4 |
 | XP / XN | | 33.8 / 42.8 | 38.6 / 44.8 | 32.8 / 33.6 |
 
 ## Balance of the hold nodes
 
 INP's and INN's wiring by neighbour (fF; `signoff extract signoff/core.toml
 senseamp`, sums of the coupling capacitances between the two nets) at
-commit 1d17a22, c256816 and 71fcaf0. The nets named are every net each
+commit 1d17a22, c256816 and c087d1d. The nets named are every net each
 touches with more than 0.01 fF; the D lines, XT, XD and SAE all move with
 SAE.
 
-| to | 1d17a22 INP / INN | c256816 INP / INN | 71fcaf0 INP / INN |
+| to | 1d17a22 INP / INN | c256816 INP / INN | c087d1d INP / INN |
 |---|---|---|---|
-| total | 35.46 / 37.86 | 37.37 / 37.24 | 34.60 / 34.46 |
-| VSS | 10.64 / 10.82 | 22.03 / 21.75 | 24.53 / 24.28 |
-| VDDV | 6.95 / 7.00 | 2.59 / 2.56 | 0.68 / 0.70 |
+| total | 35.46 / 37.86 | 37.37 / 37.24 | 34.54 / 34.40 |
+| VSS | 10.64 / 10.82 | 22.03 / 21.75 | 24.48 / 24.24 |
+| VDDV | 6.95 / 7.00 | 2.59 / 2.56 | 0.68 / 0.69 |
 | the other input | 6.62 | 8.79 | 6.38 |
 | own hold plate (XP / XN) | 8.65 / 9.07 | 1.85 / 1.86 | 1.41 / 1.41 |
 | the other plate (XN / XP) | 0.06 / 0.06 | 0.06 / 0.05 | 0.00 / 0.00 |
@@ -247,7 +247,7 @@ all joined, so not found more closely) and 0.08 fF above band A; the
 switching nets are all within 0.2 fF each, and INN's couplings to the
 nets that move with SAE add up to 0.17 fF (0.47 at 1d17a22 without XD,
 1.75 with it). The sense delay of each step was run at ss, 0 and 100 C
-with signoff sim; none was slower at the end than 1d17a22's. At 71fcaf0
+with signoff sim; none was slower at the end than 1d17a22's. At c087d1d
 (after the wiring cuts below) INP and INN are 0.14 fF apart in all, 0.25
 fF apart to VSS (INP more), every switching net within 0.07 fF of both,
 and INN's couplings to the nets that move with SAE add up to 0.17 fF
@@ -264,10 +264,10 @@ amplifier on both drawings (fF, same extraction): DP-SAEB 0.38 against
 DN-SAEB 0.04, DP-XP 1.32 against DN-XN 0.91, DP and DN 14.0 and 12.2 in
 all (14.1 and 13.1 before the inner B unit was turned), XP and XN 38.6
 and 44.8 (band B's tracks and the array's lanes cross XN's spine, with
-0.5 fF to the D lines and 0.4 fF to the T and TB lines). At 71fcaf0 the
+0.5 fF to the D lines and 0.4 fF to the T and TB lines). At c087d1d the
 first four are gone (SAEB and XP/XN no longer enter band A: 0 each), DP
-and DN are 9.23 and 8.86 and XP and XN 32.80 and 33.62 (next section);
-the mac bench with the drawn leaves was not run again on 71fcaf0.
+and DN are 9.20 and 8.83 and XP and XN 32.80 and 33.62 (next section);
+the mac bench with the drawn leaves was not run again on c087d1d.
 
 Where the time went, from a scratch run of the signoff deck at ss, 0 C on
 the extracted netlists of 1d17a22 with more nodes saved (50 % crossings of
@@ -320,8 +320,8 @@ sense bench at ss, 0 C, unless said; the fall of Y is the worse edge):
 7. Commit c256816: INP and INN balanced (see "Balance of the hold
    nodes"): rise 1.176, fall 1.395 at 0 C; 1.215 and 1.435 at 100 C
    (core run).
-8. Commits a3d0b49 to 71fcaf0: the wiring cut on the critical nets
-   (next section): rise 1.078, fall 1.248 at 0 C; 1.109 and 1.285 at
+8. Commits a3d0b49 to c087d1d: the wiring cut on the critical nets
+   (next section): rise 1.073, fall 1.242 at 0 C; 1.103 and 1.279 at
    100 C (core run above).
 
 First pass (up to commit b070624, earlier device sizes), each step run with
@@ -376,8 +376,7 @@ DRC and LVS (`signoff run signoff/core.toml --only drc,lvs`), extracted
 1. Commit a3d0b49: the hold-cap resets MRP/MRN moved from band A to band
    B beside the side switches, where XP and XN already are; band A loses
    its SAEB and XP/XN tracks, and SAEB goes up to band B on Metal4 under
-   SAE's Metal5 link:
-   1.3583 ns (1.3955 before). With SAEB's link on Metal5 1 um left of
+   SAE's Metal5 link: 1.3583 ns (1.3955 before). With SAEB's link on Metal5 1 um left of
    SAE's (SAE-SAEB 0.92 fF, they swing apart) it was 1.3726: not kept.
 2. Commit ded081a: band B's shields about XP/XN run as far left as right
    (XP-VSS 20.8 against XN-VSS 26.7 fF with them on the right only), DN's
@@ -397,12 +396,16 @@ DRC and LVS (`signoff run signoff/core.toml --only drc,lvs`), extracted
    shorter; SAE's spine one pitch further from D6's (SAE-D6 3.0 to 1.6
    fF): 1.2883 at 0 C, 1.3267 at 100 C (core run).
 7. Commit 2f7465f: band A's OP/ON above INP/INN, nearest the latch PMOS
-   and band C (OP/ON 11.6 to 11.0 fF): 1.2800, 1.3176 at 100 C.
+   and band C (OP/ON 11.6 to 11.0 fF): 1.2800 at 0 C, 1.3176 at 100 C.
 8. Commit 03c9cc7: SAEB the lowest track of band B, under the VSS track,
    where it has one neighbour (6.4 to 5.0 fF): 1.2628.
 9. Commit 71fcaf0: band A's DP/DN lowest, the VSS track above them as
    their shield in place of a separate shield track (DP/DN 11.8/11.3 to
    9.2/8.9 fF): 1.2481 at 0 C, 1.2854 at 100 C (core run).
+10. Commit c087d1d: a signal track at a channel's head (SAEI in band A,
+   SAEB and QB in band C) 0.4 um from the PMOS row instead of the 0.6 um
+   kept beside a power track, so those bands' columns are 0.2 um shorter:
+   1.2417 at 0 C, 1.2788 at 100 C (core run).
 
 Tried and not kept: no shield between SAEB and XP/XN in band B (SAEB
 still 7.4 fF, SAEB-XP and SAEB-XN 1.1 fF each); a free track there
@@ -411,17 +414,17 @@ ON's links at 2.1 um from the axis instead of 1.4 (ON-SAEI 1.06 against
 OP-SAEI 1.35 fF); the SR latch's columns in the order MN9 MN10 MN11 MN7
 MN8 MN12 (OPB 2.0 to 2.3 fF, Q and QB no better).
 
-Balance at 71fcaf0: DP-SAEB, DN-SAEB, DP-XP and DN-XN are 0 (neither net
+Balance at c087d1d: DP-SAEB, DN-SAEB, DP-XP and DN-XN are 0 (neither net
 enters band A). XP and XN are 32.80 and 33.62 fF, 0.82 apart and not
 within 0.2: band B's D tracks cross XN's spine and the bits' D risers
 cross XN's band-B track, so XN sees the D lines (0.49 fF) and XP none;
 XT 1.45 / 1.55, SAEB 0.74 / 0.65 (SAEB's Metal4 riser is on the left).
 Giving XP the same crossings would load the D lines, and so SAE, for no
-other gain. DP and DN are 9.23 and 8.86 fF (0.14 to VSS, 0.15 to OP/ON).
+other gain. DP and DN are 9.20 and 8.83 fF (0.14 to VSS, 0.15 to OP/ON).
 The hold plates now carry 5.8 and 11.2 fF less wiring than at c256816;
 the trim's benches run on the schematic, so no signed-off figure moves,
-but in the drawn column each trim step injects a little more onto XN's
-side than before.
+but in the drawn column each trim step is a little larger than before,
+and now nearly alike on the two sides.
 
 What is left: the SAE edge (SAE's buses lie beside band B's tie rails:
 11 fF to VSS, 6 fF to VDDV; the bench's inverter drives 26 fF of wire),
@@ -429,13 +432,14 @@ the first buffer stage (SAEB still 5 fF against about 2 fF of gates) and
 the logic's output inverters and SR latch, whose small devices see each
 fF of wire most; the latch's internal nodes (DP, DN and TAIL span the
 whole input pair). 1.1 ns was not reached: the gap to the schematic
-(1.013 ns, which carries no wire loads or junction areas) is now 0.24 ns
-at 0 C. The cell grew (7430 um2, was 6462): band
-C adds 8 um of height, and band B, with every bit on the right, leaves the
+(1.013 ns, which carries no wire loads or junction areas) is now 0.23 ns
+at 0 C.
+
+The cell grew (7430 um2, was 6462): band C adds 8 um of height, and band B, with every bit on the right, leaves the
 left half of its band empty under the 64-wide trim array, which sets the
 width. A 32-wide array with band B's bits under it, and band C beside
 band A's axis, would be the next steps toward a smaller cell. The cell grew
 again with the balanced hold nodes (8232 um2): the left spines now sit as
 far out as the right ones, and the hold spines 1.6 um from their
-neighbours; and with the hold-cap resets in band B (8429 um2, 4.8 um
-wider, 1.8 um lower).
+neighbours; and with the hold-cap resets in band B (8386 um2, 4.8 um
+wider, 2.2 um lower).
