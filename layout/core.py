@@ -918,7 +918,10 @@ def band(b, tag, y0, core_n, core_p, left, right, order, center=(), twists=(),
         b.place(it[1], x, yn, strap=False)
     n_top = yn + max(b.devs[n].geo["at"] for n in nmos) + 0.46
     c_top = b.set_tracks(order, n_top + 0.4)
-    yp = c_top + POWER_S + 0.53
+    # a signal track at the channel's head: Mn.b's spacing to the PMOS
+    # gates' pads is enough, and the columns get 0.2 um shorter
+    head = order[-1][0] if isinstance(order[-1], tuple) else order[-1]
+    yp = c_top + (POWER_S if head in ("VDD", "VDDV", "VSS") else TRACK_S) + 0.53
     for n in pos:
         if not is_n(n):
             b.place(n, pos[n][0], yp, mirror=pos[n][1])
@@ -1007,7 +1010,7 @@ def band(b, tag, y0, core_n, core_p, left, right, order, center=(), twists=(),
             b.tracks[tag + "VSS"][2].append(-xm)
         for k in shields:
             b.via(2, xm, b.tracks[k][0])
-            b.tracks[k][2].extend([xm, xe])
+            b.tracks[k][2].extend([xm, xe] + ([-xe] if sym else []))
             if sym:
                 b.via(2, -xm, b.tracks[k][0])
     xv = x0 + 0.74
@@ -1036,6 +1039,8 @@ def spine_offsets(nets):
     for i, n in enumerate(nets):
         if i:
             d += HOLD_PITCH if (n in HOLD_M5 or nets[i - 1] in HOLD_M5) else SPINE_PITCH
+            # SAE one pitch further from D6's spine beside it
+            d += SPINE_PITCH if n == "SAE" else 0.0
         out.append(d)
     return out
 
@@ -1175,13 +1180,13 @@ def draw_senseamp(ly):
     b = Block(ly, "senseamp")
     # Band A: the amplifier, no logic. The axis is kept free (BLANK_A) for
     # the twists and the links up to band C; outwards the tail halves, the
-    # latch NMOS (OP and ON stay short), the hold-cap resets, the input
-    # pair as D A B B A | A B B A D (A: MN1, B: MN2, D: dummy), each left
+    # latch NMOS (OP and ON stay short), the input pair as
+    # D A B B A | A B B A D (A: MN1, B: MN2, D: dummy), each left
     # device the mirror image of its right twin; in the PMOS row the resets
     # of OP and ON, the latch PMOS, then the resets of DP and DN. The outer
     # A turned, so that every unit's gate contact has one tail terminal and
     # one gate contact of the other input beside it.
-    core_n = [("MT#1", "MT#2"), ("MN6", "MN5"), ("MRN", "MRP"), ("MN1#1", "MN1#2"),
+    core_n = [("MT#1", "MT#2"), ("MN6", "MN5"), ("MN1#1", "MN1#2"),
               ("MN2#1", "MN2#2", "turned"), ("MN2#3", "MN2#4"), ("MN1#3", "MN1#4", "turned"),
               ("DUM#MN1#5", "DUM#MN1#6")]
     core_p = [("MP4", "MP3"), ("MP2", "MP1"), ("MP6", "MP5")]
@@ -1206,14 +1211,19 @@ def draw_senseamp(ly):
     # Band B: the trim's gates. Side switches mirrored about x = 0; T7's
     # inverter and every bit on the right, so that SAE runs from the axis
     # to the right only
-    core_n = [("MSNT", "MSPT"), ("MSND", "MSPD")]
+    # the hold-cap resets innermost, beside the side switches: XP and XN
+    # are here already, so SAEB stays short and out of band A
+    core_n = [("MRN", "MRP"), ("MSNT", "MSPT"), ("MSND", "MSPD")]
     left, right = [], [("INV", "MNT7", "MPT7")]
     for k in range(7):
         right.extend([("INV", "MNT%d" % k, "MPT%d" % k), "MNG%d" % k, "MD%d" % k, "MPG%d" % k])
     # SAE on a bus under the NMOS row and one over the PMOS row: the pass
     # gates reach it without crossing the channel
+    # the shields as long on the left as on the right: XP's track as well
+    # shielded as XN's (XN-VSS 26.7 fF against XP-VSS 20.8 fF with the
+    # shields on the right only, signoff extract)
     top_b, xb0, xb1 = band(b, "B:", top_a + 0.6, core_n, [], left, right, ORDER_B,
-                           nbus=["SAE"], pbus=["SAE"])
+                           nbus=["SAE"], pbus=["SAE"], sym=True)
 
     # trim array over band B, centred on the axis
     xa = -TRIM_COLS * TRIM_PITCH / 2
@@ -1233,8 +1243,8 @@ def draw_senseamp(ly):
     # the hold nodes' spines between quiet ones (XP, VDDV; XN, VDDV)
     # the array's SAE lane on the outermost spine, far from the hold nodes'
     # spines, down to band B's two SAE buses
-    left_sp = [("VSS", "AB"), ("XP", "AB"), ("INP", "A"), ("VDDV", "AB")]
-    right_sp = [("VSS", "AB"), ("XN", "AB"), ("INN", "A"), ("VDDV", "AB"), ("XD", "B"),
+    left_sp = [("VSS", "AB"), ("XP", "B"), ("INP", "A"), ("VDDV", "AB")]
+    right_sp = [("VSS", "AB"), ("XN", "B"), ("INN", "A"), ("VDDV", "AB"), ("XD", "B"),
                 ("XT", "B")] + [("D%d" % k, "B") for k in range(7)] + [("SAE", "B")]
     drops = {("L", n): c for n, c in left_sp}
     drops.update({("R", n): c for n, c in right_sp})
@@ -1314,8 +1324,7 @@ def draw_senseamp(ly):
 
     # links between the bands on Metal5, over every row, on no track of
     # their own: SAE from band B down to the buffer's input in band C;
-    # SAEB, SAEI, OP and ON from band C down to band A's axis
-    # SAEB, SAEI, OP and ON from band C down to band A's axis; SAEI goes
+    # SAEI, OP and ON from band C down to band A's axis; SAEI goes
     # up on the axis, between OP's and ON's links, and over to the
     # buffer's output at band C's track
     # SAE leaves band B's lower bus at its first pass gate and runs over
@@ -1328,6 +1337,15 @@ def draw_senseamp(ly):
     b.sq("Metal5", x0, yb, PAD)
     b.box("Metal5", xsae - PAD / 2, yb - PAD / 2, x0 + PAD / 2, yb + PAD / 2)
     links = [(None, xsae, "C:SAE", xsae, yb)]
+    # SAEB up from band C to the hold-cap resets in band B on Metal4, 1.7
+    # um right of SAE's link and under its Metal5 (SAE and SAEB swing
+    # apart)
+    xsb = xsae + 1.7
+    for k in ("C:SAEB", "B:SAEB"):
+        b.tracks[k][2].append(xsb)
+        b.via(3, xsb, b.tracks[k][0])
+    y0, y1 = b.tracks["C:SAEB"][0], b.tracks["B:SAEB"][0]
+    b.box("Metal4", xsb - PAD / 2, y0, xsb + PAD / 2, y1)
     for n, x in LINKS_A:
         xc = max(b.tracks["C:" + n][2]) if x == 0 else x
         links.append((b.key(n, x, "A:"), x, "C:" + n, xc, None))
@@ -1345,7 +1363,9 @@ def draw_senseamp(ly):
 
     # INP's and INN's pieces mirror images of each other: the outer A
     # unit's gate reaches further out than the B units'
-    for p, n in (("INP", "INN"),):
+    # DN's pieces as long as DP's likewise (DP's outer A unit: DP 12.2 fF
+    # against DN 10.7 fF without, signoff extract)
+    for p, n in (("INP", "INN"), ("DP", "DN")):
         for kp, kn in (("A:%s.R" % p, "A:%s.L" % n), ("A:%s.L" % p, "A:%s.R" % n)):
             xp, xn = b.tracks[kp][2], b.tracks[kn][2]
             ext = max(max(xp), -min(xn)) if kp.endswith(".R") else max(-min(xp), max(xn))
@@ -1366,23 +1386,26 @@ def draw_senseamp(ly):
 # Twisted pairs and nets symmetric about the axis next to each other; a
 # net on one side only (ONB, OPB) only between the two tracks of a
 # twisted pair, where it sees both nets alike
-# a shield between the two tracks of the OP/ON and DP/DN pairs: they swing
-# apart while the latch regenerates
-ORDER_A = ["VSS", "SAEB", "SAEI", ("XP", "XN"), ("DP.L", "DN.R"), "-", ("DN.L", "DP.R"),
-           "VSS~0", ("OP.L", "ON.R"), "-", ("ON.L", "OP.R"), "VSS~1", ("INP.L", "INN.R"),
-           ("INN.L", "INP.R"), "VDDV"]
+# a free track between the two tracks of the OP/ON and DP/DN pairs: they
+# swing apart while the latch regenerates. DP/DN lowest, next to the
+# pair's drains, the VSS track their shield; OP/ON next to the latch PMOS
+# and band C; SAEI at the head beside its PMOS gates, behind VDDV
+ORDER_A = [("DP.L", "DN.R"), "-", ("DN.L", "DP.R"), "VSS",
+           ("INP.L", "INN.R"), ("INN.L", "INP.R"), "VSS~1", ("OP.L", "ON.R"), "-",
+           ("ON.L", "OP.R"), "VDDV", "SAEI"]
 # band A's free axis, and the links' x in it (OP and ON mirrored, on the
 # pieces of their pairs that share a track)
 BLANK_A = 7.0
-LINKS_A = [("SAEB", -3.0), ("SAEI", 0.0), ("OP", -1.4), ("ON", 1.4)]
-# band C: a net of the left (buffer) and one of the right (SR latch) may
-# share a track; no power tracks: the rails reach the spines on Metal1
-ORDER_C = [("SAE", "Q"), ("SAEB", "QB"), ("OP", "ON"), "SAEI", "OPB"]
-# SAE between shields at the channel's foot, the bits' lines at its head:
-# the pass gates' SAE and D terminals run side by side only a short way
+LINKS_A = [("SAEI", 0.0), ("OP", -1.4), ("ON", 1.4)]
+# band C: nets whose pieces do not meet share a track (three tracks, so
+# the logic's columns are short); OPB's track between Q's and QB's; no
+# power tracks: the rails reach the spines on Metal1
+ORDER_C = [("SAE", "OP", "ON", "Q"), ("SAEI", "OPB"), ("SAEB", "QB")]
+# SAEB lowest, one neighbour only, the VSS track between it and the XP/XN
+# shields; the bits' lines at the channel's head
 # every bit's column on the right, one beside the next: their T and TB
 # lines share two tracks
-ORDER_B = ["VSS", "VSS~0", ("XP", "XN"), "VSS~1", "XT", "XD",
+ORDER_B = ["SAEB", "VSS", "VSS~0", ("XP", "XN"), "VSS~1", "XT", "XD",
            tuple("T%d" % k for k in range(8)), tuple("T%dB" % k for k in range(8))] + \
     ["D%d" % k for k in range(7)] + ["VDDV"]
 
