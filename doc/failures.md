@@ -458,3 +458,54 @@ all are schematic-level (no layout is drawn yet).
     switching nets within 0.2 fF); area 7430 to 8232 um2; sense delay
     unchanged (core run of commit c256816: 1.395 ns at 0 C, 1.435 ns at
     100 C).
+63. **The drawn precharge's tie offset.** With the drawn precharge alone in
+    the column (scratch mac run at ss, schematic amplifier, commit 9045f16's
+    deck) the tie offset was 6.4-8.1 mV and Y came about 0.5 ns late; with
+    the drawn amplifier alone it was -0.07 to -0.75 mV. So entry 60's offset
+    came from the precharge: PCB coupled 3.08 fF into RBLR and 1.75 fF into
+    RBL (the equalizer's gate stub lay beside RBLR's), so PCB's rise at the
+    window's start lifted RBLR more; and G3's stub lay beside INP with no
+    switching stub beside INN. Fix (commit a7d6346): the equalizer's gate
+    joined to the precharge PMOS's by poly, with no stub; the two switches
+    that open in an evaluation (T1, T3) placed inner and mirrored, the cal
+    switch and the dummy outer. PCB-RBL = PCB-RBLR = 1.77 fF, G3-INP 0.70
+    and G1-INN 0.57 fF; the same scratch run: -0.50 to +0.42 mV.
+64. **TRK's driver against the drawn load.** The drawn precharge puts
+    15.3 fF of wiring on TRK (three NAND inputs between the NMOS and PMOS
+    rows: about 45 um of risers), which saedelay's 0.3 um NAND was not
+    sized for: SAE came 0.45 ns later at ss than on the schematic (scratch
+    mac runs). Fix (commit 555dd00): its NMOS 1.2 um; SAE 0.27 ns later
+    than on the schematic, the rest from PCB's and DONED's loads.
+65. **Magic's netlist of the amplifier ran five times slower.** Each unit
+    and finger is a transistor of its own (553 against 95): an offset sample
+    took 80 s of CPU against 14.5 s. Fix: make pex merges the units back
+    into devices with m and drops the shorted dummies (doc/extraction.md).
+66. **The hold-cap resets in the amplifier band loaded the SAE buffer's
+    first stage.** MRP/MRN sat in band A, so SAEB (1u/0.5u driver) crossed
+    band C and ran across band A beside SAEI: 9.5 fF, worth 154 ps of
+    extracted delay by itself. Fix: the resets in band B beside the side
+    switches, SAEB band B's lowest track (4.9 fF).
+67. **SAEB's link beside SAE's.** SAEB on Metal5, 1 um from SAE's Metal5
+    link, coupled 0.92 fF to a net that swings the other way. Fix: SAEB on
+    Metal4, 1.7 um away and under SAE's link (0.25 fF).
+68. **Band B's shields on one side only.** The VSS shields around the XP/XN
+    track ran only under the trim bits, so XN had 5.9 fF more to VSS than
+    XP. Fix: the shields mirrored about the axis.
+69. **DN's track shorter than DP's.** The outer input unit's drain reaches
+    3.6 um further out on each side (DP/DN 12.2 / 10.7 fF at that step).
+    Fix: DN's pieces as long as DP's (12.4 / 11.7 fF). With entries 66-69
+    and the band reorders of doc/layout.md the extracted sense delay at ss
+    fell from 1.395 / 1.435 ns to 1.242 / 1.279 ns (0 / 100 C; core run of
+    commit c087d1d).
+70. **The drawn trim array on the extraction.** On the extracted amplifier
+    (trim bench, tt, scratch, commit 997520d) the trim's LSB is 0.12-0.13 mV
+    against 0.57 mV on the schematic, with 49 non-monotonic steps: XT and
+    XD carry 55.7 and 53.6 fF of wiring, XP and XN 38.6 and 44.8 fF,
+    against units of about 0.3 fF, and the drive lines couple to XT
+    directly (D0-XT 6.5 fF, bit 0 being one unit). The 64-wide array's poly
+    gate buses and the D lanes beside them make these.
+71. **The step on the drawn core.** The drawn amplifier's held inputs carry
+    37 fF of wiring each (22 to VSS) on top of the 18.9 fF hold capacitors,
+    and the drawn precharge 20 and 18 fF on INP and INN and 30 fF on each
+    bitline: the step at count 15 at ss fell from 22.0 mV (schematic) to
+    15.1 mV (step bench, scratch, commit 997520d).
