@@ -186,3 +186,12 @@ step 14.5, energy 1.4, sense 0.5; all decks 206.0. The decks are those of
 fa2bcad but for READY's read point, so most of the 17 core-minutes more
 than that run are likely the loaded machine (by bench, -5 to +21 % against that run: step fell, trim rose most); not tested on an idle machine.
 Above 200 the figure stands in signoff/pending (ci_cpu).
+
+## CI run of commit c7cc15f
+
+The same `.ci/run` on a clean clone of commit c7cc15f (READY's read point
+one constant; the decks byte for byte those of e6fc9cd) on an idle 8-core
+machine: make test exit 0, SIGNOFF PASS for the drawn core, SIGNOFF OPEN for
+the column (energy and model_bitline), 1440 s elapsed, 177.1 core-minutes of
+CPU for make test, inside the 200 of the budget. The 211.3 of e6fc9cd was
+the loaded machine, and the ci_cpu row was removed from signoff/pending.
