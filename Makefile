@@ -111,11 +111,13 @@ core-layout: build
 core: core-layout
 	signoff run $(CORE_CONFIG)
 
-# the drawn amplifier's netlist for the column benches: Magic's extraction
-# (signoff extract) with its units merged back into devices with m and the
-# shorted dummies dropped (tools/pex_merge.py, doc/extraction.md)
+# the drawn leaves' netlists for the column benches: Magic's extraction
+# (signoff extract) with each drawn device's units merged back into one
+# device with m and the shorted dummies dropped (tools/pex_merge.py,
+# doc/extraction.md)
+DRAWN := precharge senseamp
 .PHONY: pex
 pex: core-layout
 	@mkdir -p build/pex
-	signoff extract $(CORE_CONFIG) senseamp --to build/extracted
-	$(PYTHON) tools/pex_merge.py build/extracted/senseamp.spice build/pex/senseamp.spice
+	signoff extract $(CORE_CONFIG) $(DRAWN) --to build/extracted
+	for c in $(DRAWN); do $(PYTHON) tools/pex_merge.py build/extracted/$$c.spice build/pex/$$c.spice || exit 1; done
