@@ -79,21 +79,51 @@ T {MRW: minimum switch: the smallest load on RWL (energy).
 Junctions of the stack: RBL end contacted (0.34 um), X and Y
 shared uncontacted diffusion 0.2 um long, half to each side;
 the 6T devices keep the kit's contacted-end areas} 930 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 0 0 0 {name=M9 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 0 0 0 {name=M9 l=2.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-ad=0.015p pd=0.2u as=0.051p ps=0.98u}
+ad=0.015p pd=0.2u as=0.06p ps=0.8u}
 C {lab_pin.sym} 900 -30 0 0 {name=p33 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 860 0 0 0 {name=p34 sig_type=std_logic lab=VDDV}
-C {lab_pin.sym} 900 30 0 0 {name=p35 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 900 30 0 0 {name=p35 sig_type=std_logic lab=Z1}
 C {lab_pin.sym} 900 0 2 0 {name=p36 sig_type=std_logic lab=VSS}
-T {MRI: W 0.15 L 10: sets I_cell, about 1.9 uA at tt. Its area (1.5 um2,
-sigma(Vth) 3.2 mV) does not set the match: sigma(I)/I of the stack is 3.4 %
-at tt, 3.7 % ss, 2.6 % ff, 3.6 % sf, 2.7 % fs, of which MRI alone gives
-2.2-2.6 % (its narrow width), MRW 0.8-2.2 %, MRS 0.7-1.2 % (200 samples,
-RBL at VDD - 0.2 V; scratch mismatch deck, schematic). Gate on VDDV, not
-VDD: its gate tunnels about 9 nA/um2 at ff, 1.32 V, 100 C, and
-VDDV collapses in power-down. The same device sits in the
-replica stacks of saedelay, gate on VDDV too} 930 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 150 0 0 {name=M10 l=2.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.06p pd=0.8u as=0.06p ps=0.8u}
+C {lab_pin.sym} 900 120 0 0 {name=p45 sig_type=std_logic lab=Z1}
+C {lab_pin.sym} 860 150 0 0 {name=p46 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 900 180 0 0 {name=p47 sig_type=std_logic lab=Z2}
+C {lab_pin.sym} 900 150 2 0 {name=p48 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 300 0 0 {name=M11 l=2.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.06p pd=0.8u as=0.06p ps=0.8u}
+C {lab_pin.sym} 900 270 0 0 {name=p49 sig_type=std_logic lab=Z2}
+C {lab_pin.sym} 860 300 0 0 {name=p50 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 900 330 0 0 {name=p51 sig_type=std_logic lab=Z3}
+C {lab_pin.sym} 900 300 2 0 {name=p52 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 450 0 0 {name=M12 l=2.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.06p pd=0.8u as=0.051p ps=0.98u}
+C {lab_pin.sym} 900 420 0 0 {name=p53 sig_type=std_logic lab=Z3}
+C {lab_pin.sym} 860 450 0 0 {name=p54 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 900 480 0 0 {name=p55 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 900 450 2 0 {name=p56 sig_type=std_logic lab=VSS}
+T {MRI (M9-M12): W 0.15, L 10 folded as four series segments of L 2.5: four
+parallel strips under one poly gate at 0.36 um (active 0.15, space 0.21), joined
+by uncontacted U-turns of about 0.8 um (half their junction to each side), the
+VSS end contacted. The fold takes about 1.3 x 3.0 um beside the storage in
+place of 10 um along the column: the pitch goes from about 11.5 to 5 um.
+The four segments give 1.3 % less current than one L 10 at tt, 3.8 % at ss,
+0.6 % at ff (scratch DC deck, RBL at VDD - 0.2 V; schematic), yet in the
+window the folded stack pulls more (count 16 fell 0.365 V/ns against 0.320
+on the same bitline load at ss, step bench; schematic), likely as the
+L 10 channel's charge at Y no longer slows its start. The replica stacks of saedelay are
+folded alike, so the window tracks. Sets I_cell, about
+1.9 uA at tt. Its area (1.5 um2, sigma(Vth) 3.2 mV) does not set the match:
+sigma(I)/I of the stack is 3.4 % at tt, 3.7 % ss, 2.6 % ff, 3.6 % sf, 2.7 % fs,
+of which MRI alone gives 2.2-2.6 % (its narrow width), MRW 0.8-2.2 %, MRS
+0.7-1.2 % (200 samples of the unfolded stack, RBL at VDD - 0.2 V; scratch
+mismatch deck, schematic). Gate on VDDV, not VDD: its gate tunnels about
+9 nA/um2 at ff, 1.32 V, 100 C, and VDDV collapses in power-down} 930 -10 0 0 0.2 0.2 {}
 C {ipin.sym} -300 -300 0 0 {name=p37 lab=WWL}
 C {iopin.sym} -300 -270 0 0 {name=p38 lab=WBL}
 C {iopin.sym} -300 -240 0 0 {name=p39 lab=WBLB}

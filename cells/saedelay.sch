@@ -82,12 +82,12 @@ C {lab_pin.sym} 920 -330 0 0 {name=p41 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 880 -300 0 0 {name=p42 sig_type=std_logic lab=WLEN}
 C {lab_pin.sym} 920 -270 0 0 {name=p43 sig_type=std_logic lab=Y1}
 C {lab_pin.sym} 920 -300 2 0 {name=p44 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -150 0 0 {name=M12 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -150 0 0 {name=M12 l=2.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-ad=0.015p pd=0.2u as=0.051p ps=0.98u}
+ad=0.015p pd=0.2u as=0.06p ps=0.8u}
 C {lab_pin.sym} 920 -180 0 0 {name=p45 sig_type=std_logic lab=Y1}
 C {lab_pin.sym} 880 -150 0 0 {name=p46 sig_type=std_logic lab=VDDV}
-C {lab_pin.sym} 920 -120 0 0 {name=p47 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 -120 0 0 {name=p47 sig_type=std_logic lab=Z11}
 C {lab_pin.sym} 920 -150 2 0 {name=p48 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -450 0 0 {name=M13 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -103,12 +103,12 @@ C {lab_pin.sym} 1120 -330 0 0 {name=p53 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 1080 -300 0 0 {name=p54 sig_type=std_logic lab=WLEN}
 C {lab_pin.sym} 1120 -270 0 0 {name=p55 sig_type=std_logic lab=Y2}
 C {lab_pin.sym} 1120 -300 2 0 {name=p56 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -150 0 0 {name=M15 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -150 0 0 {name=M15 l=2.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-ad=0.015p pd=0.2u as=0.051p ps=0.98u}
+ad=0.015p pd=0.2u as=0.06p ps=0.8u}
 C {lab_pin.sym} 1120 -180 0 0 {name=p57 sig_type=std_logic lab=Y2}
 C {lab_pin.sym} 1080 -150 0 0 {name=p58 sig_type=std_logic lab=VDDV}
-C {lab_pin.sym} 1120 -120 0 0 {name=p59 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1120 -120 0 0 {name=p59 sig_type=std_logic lab=Z21}
 C {lab_pin.sym} 1120 -150 2 0 {name=p60 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -450 0 0 {name=M16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -124,12 +124,12 @@ C {lab_pin.sym} 1320 -330 0 0 {name=p65 sig_type=std_logic lab=X3}
 C {lab_pin.sym} 1280 -300 0 0 {name=p66 sig_type=std_logic lab=WLEN}
 C {lab_pin.sym} 1320 -270 0 0 {name=p67 sig_type=std_logic lab=Y3}
 C {lab_pin.sym} 1320 -300 2 0 {name=p68 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -150 0 0 {name=M18 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -150 0 0 {name=M18 l=2.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-ad=0.015p pd=0.2u as=0.051p ps=0.98u}
+ad=0.015p pd=0.2u as=0.06p ps=0.8u}
 C {lab_pin.sym} 1320 -180 0 0 {name=p69 sig_type=std_logic lab=Y3}
 C {lab_pin.sym} 1280 -150 0 0 {name=p70 sig_type=std_logic lab=VDDV}
-C {lab_pin.sym} 1320 -120 0 0 {name=p71 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1320 -120 0 0 {name=p71 sig_type=std_logic lab=Z31}
 C {lab_pin.sym} 1320 -150 2 0 {name=p72 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -450 0 0 {name=M19 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -145,16 +145,17 @@ C {lab_pin.sym} 1520 -330 0 0 {name=p77 sig_type=std_logic lab=X4}
 C {lab_pin.sym} 1480 -300 0 0 {name=p78 sig_type=std_logic lab=WLEN}
 C {lab_pin.sym} 1520 -270 0 0 {name=p79 sig_type=std_logic lab=Y4}
 C {lab_pin.sym} 1520 -300 2 0 {name=p80 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -150 0 0 {name=M21 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -150 0 0 {name=M21 l=2.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-ad=0.015p pd=0.2u as=0.051p ps=0.98u}
+ad=0.015p pd=0.2u as=0.06p ps=0.8u}
 C {lab_pin.sym} 1520 -180 0 0 {name=p81 sig_type=std_logic lab=Y4}
 C {lab_pin.sym} 1480 -150 0 0 {name=p82 sig_type=std_logic lab=VDDV}
-C {lab_pin.sym} 1520 -120 0 0 {name=p83 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 -120 0 0 {name=p83 sig_type=std_logic lab=Z41}
 C {lab_pin.sym} 1520 -150 2 0 {name=p84 sig_type=std_logic lab=VSS}
-T {M10-M21, M46-M57: eight replica read stacks, each the cell's MRS (W 0.3,
-gate on VDDV as a stored 1 is on VDD), MRW (minimum, gate WLEN as a cell's
-RWL) and MRI (W 0.15 L 10, gate VDDV), with the cell's junction areas.
+T {M10-M21, M46-M57, M78-M101: eight replica read stacks, each the cell's MRS
+(W 0.3, gate on VDDV as a stored 1 is on VDD), MRW (minimum, gate WLEN as a
+cell's RWL) and MRI (W 0.15, L 10 folded as four series L 2.5 segments, as in
+cim8t: Zk1-Zk3 are its U-turns), gate VDDV, with the cell's junction areas.
 Eight in parallel average their mismatch and keep the S ramp short against
 the bitline window (four gave 1.55 ns and 36 mV a step at ss with the
 earlier 3.7 fF; scratch column deck, schematic)} 900 -80 0 0 0.2 0.2 {}
@@ -162,11 +163,14 @@ C {sg13g2_pr/cap_cmim.sym} 1700 -420 0 0 {name=C1 model=cap_cmim w=1.8e-6 l=1.8e
 C {lab_pin.sym} 1700 -450 0 0 {name=p85 sig_type=std_logic lab=S}
 C {lab_pin.sym} 1700 -390 0 0 {name=p86 sig_type=std_logic lab=VSS}
 T {C1: MIM stage capacitor 1.8 x 1.8 um (about 5 fF) with the
-the eight stacks' drains, M9 and the detector (about 4 fF) and
-1.5 um of wire; MIM as the amplifier's hold capacitors, which
-load the bitlines during the window (R7). Sets the window: step
-22.1 mV at count 15, 761 mV at count 16 at the amplifier input
-(step bench, ss, scratch; schematic)} 1740 -440 0 0 0.2 0.2 {}
+eight stacks' drains, M9 and the detector (about 4 fF) and 1.5 um
+of wire; MIM as the amplifier's hold capacitors, which load the
+bitlines during the window (R7). Sets the window: step 22.4 mV at
+count 15, 766 mV at count 16 at the amplifier input (step bench,
+ss, folded read devices, bitlines with their balance MIM;
+schematic). 2.05 um gave 22.3 mV but a held differential of 1.22 mV
+at count 16, 2.5 um 23.5 mV and 2.4 mV: the input switches lag
+the lower level} 1740 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -600 0 0 {name=M22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -570 0 0 {name=p87 sig_type=std_logic lab=DONE}
 C {lab_pin.sym} 1980 -600 0 0 {name=p88 sig_type=std_logic lab=S}
@@ -234,47 +238,48 @@ C {lab_pin.sym} 2820 -480 0 0 {name=p123 sig_type=std_logic lab=SLB}
 C {lab_pin.sym} 2780 -450 0 0 {name=p124 sig_type=std_logic lab=DONE}
 C {lab_pin.sym} 2820 -420 0 0 {name=p125 sig_type=std_logic lab=SL1}
 C {lab_pin.sym} 2820 -450 2 0 {name=p126 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -600 0 0 {name=M32 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -600 0 0 {name=M32 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 -570 0 0 {name=p127 sig_type=std_logic lab=WB}
 C {lab_pin.sym} 2980 -600 0 0 {name=p128 sig_type=std_logic lab=CLKD}
 C {lab_pin.sym} 3020 -630 0 0 {name=p129 sig_type=std_logic lab=VDDV}
 C {lab_pin.sym} 3020 -600 2 0 {name=p130 sig_type=std_logic lab=VDDV}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -600 0 0 {name=M33 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -600 0 0 {name=M33 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3220 -570 0 0 {name=p131 sig_type=std_logic lab=WB}
 C {lab_pin.sym} 3180 -600 0 0 {name=p132 sig_type=std_logic lab=SLB}
 C {lab_pin.sym} 3220 -630 0 0 {name=p133 sig_type=std_logic lab=VDDV}
 C {lab_pin.sym} 3220 -600 2 0 {name=p134 sig_type=std_logic lab=VDDV}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -450 0 0 {name=M34 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -450 0 0 {name=M34 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-ad=0.408p pd=3.08u as=0.12p ps=0.2u}
+ad=0.255p pd=2.18u as=0.075p ps=0.2u}
 C {lab_pin.sym} 3120 -480 0 0 {name=p135 sig_type=std_logic lab=WB}
 C {lab_pin.sym} 3080 -450 0 0 {name=p136 sig_type=std_logic lab=SLB}
 C {lab_pin.sym} 3120 -420 0 0 {name=p137 sig_type=std_logic lab=W1}
 C {lab_pin.sym} 3120 -450 2 0 {name=p138 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -300 0 0 {name=M35 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -300 0 0 {name=M35 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-ad=0.12p pd=0.2u as=0.408p ps=3.08u}
+ad=0.075p pd=0.2u as=0.255p ps=2.18u}
 C {lab_pin.sym} 3120 -330 0 0 {name=p139 sig_type=std_logic lab=W1}
 C {lab_pin.sym} 3080 -300 0 0 {name=p140 sig_type=std_logic lab=CLKD}
 C {lab_pin.sym} 3120 -270 0 0 {name=p141 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3120 -300 2 0 {name=p142 sig_type=std_logic lab=VSS}
 T {M30-M35: SLB = NOT DONE (0.6/0.3: drives WB and the settle
-chain); WB = NAND(CLKD, SLB), W 1.2 for the 8 um output stage:
+chain); WB = NAND(CLKD, SLB), W 0.75 for the 4.8 um output stage:
 WLEN rises with CLKD and falls two gates after DONE} 2780 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -600 0 0 {name=M36 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -600 0 0 {name=M36 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3420 -570 0 0 {name=p143 sig_type=std_logic lab=WLEN}
 C {lab_pin.sym} 3380 -600 0 0 {name=p144 sig_type=std_logic lab=WB}
 C {lab_pin.sym} 3420 -630 0 0 {name=p145 sig_type=std_logic lab=VDDV}
 C {lab_pin.sym} 3420 -600 2 0 {name=p146 sig_type=std_logic lab=VDDV}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3400 -450 0 0 {name=M37 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 -450 0 0 {name=M37 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3420 -480 0 0 {name=p147 sig_type=std_logic lab=WLEN}
 C {lab_pin.sym} 3380 -450 0 0 {name=p148 sig_type=std_logic lab=WB}
 C {lab_pin.sym} 3420 -420 0 0 {name=p149 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3420 -450 2 0 {name=p150 sig_type=std_logic lab=VSS}
-T {M36, M37: WLEN driver, W 5/3: the WLEN net is about 65 fF
-(33 drivers' NAND3 inputs, twelve replica switches and 39 fF
-of wire, onecim); its fall closes the window, so the close
-path is part of the step (DONE to RWL low about 0.55 ns at ss)} 3380 -380 0 0 0.2 0.2 {}
+T {M36, M37: WLEN driver, W 3/1.8: the WLEN net is about 33 fF
+outside it (33 drivers' NAND3 inputs, eight replica switches and
+18 fF of wire at the 5 um pitch, onecim), 0.6 of the 54 fF at the
+11.5 um pitch, where it was 5/3; its fall closes the window, so
+the close path is part of the step (DONE to RWL low about 0.55 ns at ss)} 3380 -380 0 0 0.2 0.2 {}
 C {ipin.sym} -300 -600 0 0 {name=p151 lab=CLKD}
 C {opin.sym} -300 -570 0 0 {name=p152 lab=WLEN}
 C {opin.sym} -300 -540 0 0 {name=p153 lab=TRK}
@@ -341,12 +346,12 @@ C {lab_pin.sym} 1120 120 0 0 {name=q1005 sig_type=std_logic lab=X5}
 C {lab_pin.sym} 1080 150 0 0 {name=q1006 sig_type=std_logic lab=WLEN}
 C {lab_pin.sym} 1120 180 0 0 {name=q1007 sig_type=std_logic lab=Y5}
 C {lab_pin.sym} 1120 150 2 0 {name=q1008 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 300 0 0 {name=M48 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 300 0 0 {name=M48 l=2.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-ad=0.015p pd=0.2u as=0.051p ps=0.98u}
+ad=0.015p pd=0.2u as=0.06p ps=0.8u}
 C {lab_pin.sym} 1120 270 0 0 {name=q1009 sig_type=std_logic lab=Y5}
 C {lab_pin.sym} 1080 300 0 0 {name=q1010 sig_type=std_logic lab=VDDV}
-C {lab_pin.sym} 1120 330 0 0 {name=q1011 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1120 330 0 0 {name=q1011 sig_type=std_logic lab=Z51}
 C {lab_pin.sym} 1120 300 2 0 {name=q1012 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=M49 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -362,12 +367,12 @@ C {lab_pin.sym} 1320 120 0 0 {name=q1017 sig_type=std_logic lab=X6}
 C {lab_pin.sym} 1280 150 0 0 {name=q1018 sig_type=std_logic lab=WLEN}
 C {lab_pin.sym} 1320 180 0 0 {name=q1019 sig_type=std_logic lab=Y6}
 C {lab_pin.sym} 1320 150 2 0 {name=q1020 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 300 0 0 {name=M51 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 300 0 0 {name=M51 l=2.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-ad=0.015p pd=0.2u as=0.051p ps=0.98u}
+ad=0.015p pd=0.2u as=0.06p ps=0.8u}
 C {lab_pin.sym} 1320 270 0 0 {name=q1021 sig_type=std_logic lab=Y6}
 C {lab_pin.sym} 1280 300 0 0 {name=q1022 sig_type=std_logic lab=VDDV}
-C {lab_pin.sym} 1320 330 0 0 {name=q1023 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1320 330 0 0 {name=q1023 sig_type=std_logic lab=Z61}
 C {lab_pin.sym} 1320 300 2 0 {name=q1024 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=M52 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -383,12 +388,12 @@ C {lab_pin.sym} 1520 120 0 0 {name=q1029 sig_type=std_logic lab=X7}
 C {lab_pin.sym} 1480 150 0 0 {name=q1030 sig_type=std_logic lab=WLEN}
 C {lab_pin.sym} 1520 180 0 0 {name=q1031 sig_type=std_logic lab=Y7}
 C {lab_pin.sym} 1520 150 2 0 {name=q1032 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 300 0 0 {name=M54 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 300 0 0 {name=M54 l=2.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-ad=0.015p pd=0.2u as=0.051p ps=0.98u}
+ad=0.015p pd=0.2u as=0.06p ps=0.8u}
 C {lab_pin.sym} 1520 270 0 0 {name=q1033 sig_type=std_logic lab=Y7}
 C {lab_pin.sym} 1480 300 0 0 {name=q1034 sig_type=std_logic lab=VDDV}
-C {lab_pin.sym} 1520 330 0 0 {name=q1035 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 330 0 0 {name=q1035 sig_type=std_logic lab=Z71}
 C {lab_pin.sym} 1520 300 2 0 {name=q1036 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 0 0 0 {name=M55 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -404,12 +409,12 @@ C {lab_pin.sym} 1720 120 0 0 {name=q1041 sig_type=std_logic lab=X8}
 C {lab_pin.sym} 1680 150 0 0 {name=q1042 sig_type=std_logic lab=WLEN}
 C {lab_pin.sym} 1720 180 0 0 {name=q1043 sig_type=std_logic lab=Y8}
 C {lab_pin.sym} 1720 150 2 0 {name=q1044 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 300 0 0 {name=M57 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 300 0 0 {name=M57 l=2.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-ad=0.015p pd=0.2u as=0.051p ps=0.98u}
+ad=0.015p pd=0.2u as=0.06p ps=0.8u}
 C {lab_pin.sym} 1720 270 0 0 {name=q1045 sig_type=std_logic lab=Y8}
 C {lab_pin.sym} 1680 300 0 0 {name=q1046 sig_type=std_logic lab=VDDV}
-C {lab_pin.sym} 1720 330 0 0 {name=q1047 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1720 330 0 0 {name=q1047 sig_type=std_logic lab=Z81}
 C {lab_pin.sym} 1720 300 2 0 {name=q1048 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -900 0 0 {name=M58 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -870 0 0 {name=q1001 sig_type=std_logic lab=PCBB}
@@ -448,8 +453,10 @@ right decision; mac bench: 15 wrong). L 0.45 gains about 0.35 ns: wake
 at ss 23 cycles, step15 20.2 mV, but the held differential then lags the
 bitlines' by up to 6.2 mV at count 16 (about 3 % of the differential;
 0.13 mV at the tie) (step and wake benches, ss, schematic)} 2000 -1000 0 0 0.2 0.2 {}
-T {M58-M61: PCB driver, 0.6/0.3 then 2/1: PCB carries the two 3 um
-precharge PMOS, the equalizer, M9 and about 10 um of wire (about 20 fF)} 600 -1000 0 0 0.2 0.2 {}
+T {M58-M61: PCB driver, 0.6/0.3 then 2/1: PCB carries the two 9 um
+precharge PMOS, the equalizer, M9 and about 10 um of wire (about 37 fF);
+that wire runs from beside the driver column's foot to the precharge, so
+the 5 um pitch leaves the load and the driver as they were} 600 -1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -1200 0 0 {name=M76 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 -1170 0 0 {name=q1001 sig_type=std_logic lab=SLB}
 C {lab_pin.sym} 2780 -1200 0 0 {name=q1002 sig_type=std_logic lab=PCB}
@@ -466,3 +473,171 @@ T {M30, M31, M76, M77: SLB = NAND(DONE, PCB): the window can close only
 after PCB has released it. The stacks' turn-on kick pulls S below the trip
 for about 0.2 ns at ff, 1.32 V, 100 C before M9 restores it; with DONE alone
 that closed and reopened every wordline (scratch column deck, schematic)} 2780 -1300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 750 0 0 {name=M78 l=2.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.06p pd=0.8u as=0.06p ps=0.8u}
+C {lab_pin.sym} 920 720 0 0 {name=f11d sig_type=std_logic lab=Z11}
+C {lab_pin.sym} 880 750 0 0 {name=f11g sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 920 780 0 0 {name=f11s sig_type=std_logic lab=Z12}
+C {lab_pin.sym} 920 750 2 0 {name=f11b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 900 0 0 {name=M79 l=2.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.06p pd=0.8u as=0.06p ps=0.8u}
+C {lab_pin.sym} 920 870 0 0 {name=f12d sig_type=std_logic lab=Z12}
+C {lab_pin.sym} 880 900 0 0 {name=f12g sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 920 930 0 0 {name=f12s sig_type=std_logic lab=Z13}
+C {lab_pin.sym} 920 900 2 0 {name=f12b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1050 0 0 {name=M80 l=2.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.06p pd=0.8u as=0.051p ps=0.98u}
+C {lab_pin.sym} 920 1020 0 0 {name=f13d sig_type=std_logic lab=Z13}
+C {lab_pin.sym} 880 1050 0 0 {name=f13g sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 920 1080 0 0 {name=f13s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 1050 2 0 {name=f13b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 750 0 0 {name=M81 l=2.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.06p pd=0.8u as=0.06p ps=0.8u}
+C {lab_pin.sym} 1120 720 0 0 {name=f21d sig_type=std_logic lab=Z21}
+C {lab_pin.sym} 1080 750 0 0 {name=f21g sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 1120 780 0 0 {name=f21s sig_type=std_logic lab=Z22}
+C {lab_pin.sym} 1120 750 2 0 {name=f21b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 900 0 0 {name=M82 l=2.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.06p pd=0.8u as=0.06p ps=0.8u}
+C {lab_pin.sym} 1120 870 0 0 {name=f22d sig_type=std_logic lab=Z22}
+C {lab_pin.sym} 1080 900 0 0 {name=f22g sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 1120 930 0 0 {name=f22s sig_type=std_logic lab=Z23}
+C {lab_pin.sym} 1120 900 2 0 {name=f22b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1050 0 0 {name=M83 l=2.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.06p pd=0.8u as=0.051p ps=0.98u}
+C {lab_pin.sym} 1120 1020 0 0 {name=f23d sig_type=std_logic lab=Z23}
+C {lab_pin.sym} 1080 1050 0 0 {name=f23g sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 1120 1080 0 0 {name=f23s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1120 1050 2 0 {name=f23b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 750 0 0 {name=M84 l=2.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.06p pd=0.8u as=0.06p ps=0.8u}
+C {lab_pin.sym} 1320 720 0 0 {name=f31d sig_type=std_logic lab=Z31}
+C {lab_pin.sym} 1280 750 0 0 {name=f31g sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 1320 780 0 0 {name=f31s sig_type=std_logic lab=Z32}
+C {lab_pin.sym} 1320 750 2 0 {name=f31b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 900 0 0 {name=M85 l=2.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.06p pd=0.8u as=0.06p ps=0.8u}
+C {lab_pin.sym} 1320 870 0 0 {name=f32d sig_type=std_logic lab=Z32}
+C {lab_pin.sym} 1280 900 0 0 {name=f32g sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 1320 930 0 0 {name=f32s sig_type=std_logic lab=Z33}
+C {lab_pin.sym} 1320 900 2 0 {name=f32b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1050 0 0 {name=M86 l=2.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.06p pd=0.8u as=0.051p ps=0.98u}
+C {lab_pin.sym} 1320 1020 0 0 {name=f33d sig_type=std_logic lab=Z33}
+C {lab_pin.sym} 1280 1050 0 0 {name=f33g sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 1320 1080 0 0 {name=f33s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1320 1050 2 0 {name=f33b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 750 0 0 {name=M87 l=2.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.06p pd=0.8u as=0.06p ps=0.8u}
+C {lab_pin.sym} 1520 720 0 0 {name=f41d sig_type=std_logic lab=Z41}
+C {lab_pin.sym} 1480 750 0 0 {name=f41g sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 1520 780 0 0 {name=f41s sig_type=std_logic lab=Z42}
+C {lab_pin.sym} 1520 750 2 0 {name=f41b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 900 0 0 {name=M88 l=2.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.06p pd=0.8u as=0.06p ps=0.8u}
+C {lab_pin.sym} 1520 870 0 0 {name=f42d sig_type=std_logic lab=Z42}
+C {lab_pin.sym} 1480 900 0 0 {name=f42g sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 1520 930 0 0 {name=f42s sig_type=std_logic lab=Z43}
+C {lab_pin.sym} 1520 900 2 0 {name=f42b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1050 0 0 {name=M89 l=2.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.06p pd=0.8u as=0.051p ps=0.98u}
+C {lab_pin.sym} 1520 1020 0 0 {name=f43d sig_type=std_logic lab=Z43}
+C {lab_pin.sym} 1480 1050 0 0 {name=f43g sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 1520 1080 0 0 {name=f43s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 1050 2 0 {name=f43b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 750 0 0 {name=M90 l=2.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.06p pd=0.8u as=0.06p ps=0.8u}
+C {lab_pin.sym} 1720 720 0 0 {name=f51d sig_type=std_logic lab=Z51}
+C {lab_pin.sym} 1680 750 0 0 {name=f51g sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 1720 780 0 0 {name=f51s sig_type=std_logic lab=Z52}
+C {lab_pin.sym} 1720 750 2 0 {name=f51b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 900 0 0 {name=M91 l=2.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.06p pd=0.8u as=0.06p ps=0.8u}
+C {lab_pin.sym} 1720 870 0 0 {name=f52d sig_type=std_logic lab=Z52}
+C {lab_pin.sym} 1680 900 0 0 {name=f52g sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 1720 930 0 0 {name=f52s sig_type=std_logic lab=Z53}
+C {lab_pin.sym} 1720 900 2 0 {name=f52b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1050 0 0 {name=M92 l=2.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.06p pd=0.8u as=0.051p ps=0.98u}
+C {lab_pin.sym} 1720 1020 0 0 {name=f53d sig_type=std_logic lab=Z53}
+C {lab_pin.sym} 1680 1050 0 0 {name=f53g sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 1720 1080 0 0 {name=f53s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1720 1050 2 0 {name=f53b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 750 0 0 {name=M93 l=2.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.06p pd=0.8u as=0.06p ps=0.8u}
+C {lab_pin.sym} 1920 720 0 0 {name=f61d sig_type=std_logic lab=Z61}
+C {lab_pin.sym} 1880 750 0 0 {name=f61g sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 1920 780 0 0 {name=f61s sig_type=std_logic lab=Z62}
+C {lab_pin.sym} 1920 750 2 0 {name=f61b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 900 0 0 {name=M94 l=2.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.06p pd=0.8u as=0.06p ps=0.8u}
+C {lab_pin.sym} 1920 870 0 0 {name=f62d sig_type=std_logic lab=Z62}
+C {lab_pin.sym} 1880 900 0 0 {name=f62g sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 1920 930 0 0 {name=f62s sig_type=std_logic lab=Z63}
+C {lab_pin.sym} 1920 900 2 0 {name=f62b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1050 0 0 {name=M95 l=2.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.06p pd=0.8u as=0.051p ps=0.98u}
+C {lab_pin.sym} 1920 1020 0 0 {name=f63d sig_type=std_logic lab=Z63}
+C {lab_pin.sym} 1880 1050 0 0 {name=f63g sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 1920 1080 0 0 {name=f63s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1920 1050 2 0 {name=f63b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 750 0 0 {name=M96 l=2.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.06p pd=0.8u as=0.06p ps=0.8u}
+C {lab_pin.sym} 2120 720 0 0 {name=f71d sig_type=std_logic lab=Z71}
+C {lab_pin.sym} 2080 750 0 0 {name=f71g sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 2120 780 0 0 {name=f71s sig_type=std_logic lab=Z72}
+C {lab_pin.sym} 2120 750 2 0 {name=f71b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 900 0 0 {name=M97 l=2.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.06p pd=0.8u as=0.06p ps=0.8u}
+C {lab_pin.sym} 2120 870 0 0 {name=f72d sig_type=std_logic lab=Z72}
+C {lab_pin.sym} 2080 900 0 0 {name=f72g sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 2120 930 0 0 {name=f72s sig_type=std_logic lab=Z73}
+C {lab_pin.sym} 2120 900 2 0 {name=f72b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1050 0 0 {name=M98 l=2.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.06p pd=0.8u as=0.051p ps=0.98u}
+C {lab_pin.sym} 2120 1020 0 0 {name=f73d sig_type=std_logic lab=Z73}
+C {lab_pin.sym} 2080 1050 0 0 {name=f73g sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 2120 1080 0 0 {name=f73s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2120 1050 2 0 {name=f73b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 750 0 0 {name=M99 l=2.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.06p pd=0.8u as=0.06p ps=0.8u}
+C {lab_pin.sym} 2320 720 0 0 {name=f81d sig_type=std_logic lab=Z81}
+C {lab_pin.sym} 2280 750 0 0 {name=f81g sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 2320 780 0 0 {name=f81s sig_type=std_logic lab=Z82}
+C {lab_pin.sym} 2320 750 2 0 {name=f81b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 900 0 0 {name=M100 l=2.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.06p pd=0.8u as=0.06p ps=0.8u}
+C {lab_pin.sym} 2320 870 0 0 {name=f82d sig_type=std_logic lab=Z82}
+C {lab_pin.sym} 2280 900 0 0 {name=f82g sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 2320 930 0 0 {name=f82s sig_type=std_logic lab=Z83}
+C {lab_pin.sym} 2320 900 2 0 {name=f82b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1050 0 0 {name=M101 l=2.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+ad=0.06p pd=0.8u as=0.051p ps=0.98u}
+C {lab_pin.sym} 2320 1020 0 0 {name=f83d sig_type=std_logic lab=Z83}
+C {lab_pin.sym} 2280 1050 0 0 {name=f83g sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 2320 1080 0 0 {name=f83s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2320 1050 2 0 {name=f83b sig_type=std_logic lab=VSS}

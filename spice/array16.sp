@@ -1,17 +1,23 @@
 * array16: the 16-row weight column of ONECIM, 16 cim8t cells on one read
 * bitline RBL and one write pair WBL/WBLB, with estimated wire loads.
 *
-* Wire estimates (schematic; no layout yet). The cell is drawn tall and
-* narrow: its 10 um read device lies along the column, so the cell pitch
-* along the bitlines is about 11.5 um (2.6 um across). RBL, WBL and WBLB run
-* on minimum Metal2 between neighbours through 16 cells (184 um) and about
-* 14 um on to the periphery: 198 um at 0.2 fF/um (the kit's routed-average
-* Metal2 figure is 0.17 fF/um; 0.2 for a line between two neighbours at
-* minimum space) = 40 fF each. With 16 cell drains (about 0.2 fF each) the
-* array's share of C_BL is about 43 fF; the precharge, input switches and
-* amplifier gate add theirs.
+* Wire estimates (schematic; no layout yet). The cell is 2.6 um across; its
+* read device MRI is folded into four L 2.5 um strips beside the storage
+* (cim8t), so the cell pitch along the bitlines is about 5 um: about 1.5 um
+* for the storage and the two read switches (as in the unfolded cell, whose
+* pitch was that and the 10 um device, 11.5 um) and 3.5 um for the fold with
+* its U-turns and the space to the next row. RBL, WBL and WBLB run on minimum
+* Metal2 between neighbours through 16 cells (80 um) and about 14 um on to
+* the periphery: 94 um at 0.2 fF/um (the kit's routed-average Metal2 figure
+* is 0.17 fF/um; 0.2 for a line between two neighbours at minimum space) =
+* 19 fF each (40 fF at the 11.5 um pitch). With 16 cell drains (about 0.2 fF
+* each) the array's wire and drains give about 22 fF of C_BL, and the
+* balance MIM below 21 fF; the precharge, input switches and amplifier gate
+* add theirs.
 * A read wordline RWLi crosses one cell (2.6 um) and about 10 um from its
-* driver: 12.5 um of Metal3 at 0.2 fF/um = 2.5 fF.
+* driver: 12.5 um of Metal3 at 0.2 fF/um = 2.5 fF. The row's two drivers sit
+* side by side in the 5 um row (one above the other at 11.5 um), so the far
+* one is still about 10 um from the array: the estimate does not scale.
 
 .subckt array16 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11
 + WWL12 WWL13 WWL14 WWL15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9
@@ -32,10 +38,18 @@ X12 WWL12 WBL WBLB RWL12 RBL VDD VDDV VSS cim8t
 X13 WWL13 WBL WBLB RWL13 RBL VDD VDDV VSS cim8t
 X14 WWL14 WBL WBLB RWL14 RBL VDD VDDV VSS cim8t
 X15 WWL15 WBL WBLB RWL15 RBL VDD VDDV VSS cim8t
-* bitline wire loads, 198 um of Metal2 each
-CRBL RBL VSS 40f
-CWBL WBL VSS 40f
-CWBLB WBLB VSS 40f
+* bitline wire loads, 94 um of Metal2 each
+CRBL RBL VSS 19f
+* read bitline balance: a 3.7 x 3.7 um MIM (about 21 fF) holds C_BL at its
+* value of the 11.5 um pitch. When TRK falls, the input switches' gates lift
+* the bitline and the held node together only while the two carry the
+* charge in the former ratio: on the 19 fF line alone the bitline rose
+* 36 mV against 27 and the held differential lagged by 2.3 mV at count 0
+* (step bench, ss; schematic). The switches sized for the lighter line
+* would let it go.
+XCRBLB RBL VSS cap_cmim w=3.7u l=3.7u
+CWBL WBL VSS 19f
+CWBLB WBLB VSS 19f
 * read wordline wire loads, 12.5 um of Metal3 each
 CRWL0 RWL0 VSS 2.5f
 CRWL1 RWL1 VSS 2.5f

@@ -13,9 +13,10 @@
 * Wire loads, estimated: the main and reference row drivers sit side by side
 * in one column beside the array, two to a row (RWLRi crosses the main cell to
 * its reference cell, within the 2.5 fF of refcol16's estimate). WLEN, CALB,
-* RDB and PD run along that column: 16 rows at the cell's 11.5 um pitch and
-* about 10 um to saedelay, 194 um of Metal2 at 0.2 fF/um = 39 fF each; TRK and
-* SAE are local to the amplifier (in the leaves' benches).
+* RDB and PD run along that column: 16 rows at the cell's 5 um pitch (the
+* read device folded, cim8t) and about 10 um to saedelay, 90 um of Metal2 at
+* 0.2 fF/um = 18 fF each (39 fF at the 11.5 um pitch); TRK and SAE are local
+* to the amplifier (in the leaves' benches).
 .subckt onecim VDD VSS CLK PD CAL RD A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 A10 A11 A12 A13 A14 A15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 WD WR T0 T1 T2 T3 T4 T5 T6 T7 Y
 
 XPER PD WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 WD WR CAL RD CLK WLEN WWLG0 WWLG1 WWLG2 WWLG3 WWLG4 WWLG5 WWLG6 WWLG7 WWLG8 WWLG9 WWLG10 WWLG11 WWLG12 WWLG13 WWLG14 WWLG15
@@ -63,8 +64,8 @@ XPRE RBL RBLR PCB CAL TRK PD INP INN VDD VDDV VSS precharge
 XSA INP INN SAE T0 T1 T2 T3 T4 T5 T6 T7 Y VDDV VSS senseamp
 
 * estimated wire loads (see above)
-CWLEN WLEN VSS 39f
-CCALB CALB VSS 39f
-CRDB RDB VSS 39f
-CPD PD VSS 39f
+CWLEN WLEN VSS 18f
+CCALB CALB VSS 18f
+CRDB RDB VSS 18f
+CPD PD VSS 18f
 .ends onecim

@@ -85,14 +85,14 @@ XG13 WWL13 VOK PD WWLG13 VDDV VSS wwlgate
 XG14 WWL14 VOK PD WWLG14 VDDV VSS wwlgate
 XG15 WWL15 VOK PD WWLG15 VDDV VSS wwlgate
 * write drivers: buf_2 / inv_2 drive a write bitline of 16 access junctions
-* and its wire (about 20 fF) in well under a nanosecond
+* and its wire (19 fF, array16) in well under a nanosecond
 XWD  WBL   WD VDDV VSS sg13g2_buf_2
 XWDB WBLB  WD VDDV VSS sg13g2_inv_2
 XWR  WBLR  WR VDDV VSS sg13g2_buf_2
 XWRB WBLBR WR VDDV VSS sg13g2_inv_2
 * CAL inverter for the 16 main wordline drivers: CALB is static in a read and
-* settles in the precharge half-period on about 50 fF (16 gates and the driver
-* column's 39 fF of wire, onecim)
+* settles in the precharge half-period on about 30 fF (16 gates and the driver
+* column's 18 fF of wire, onecim)
 XCAL CALB CAL VDDV VSS sg13g2_inv_2
 * phase. CLKD = CLK through two buf_1 starts the replica chain (saedelay),
 * which opens the wordlines (WLEN) and, one release delay later, lets the
@@ -101,7 +101,7 @@ XCK1 CLK1 CLK VDDV VSS sg13g2_buf_1
 XCK2 CLKD CLK1 VDDV VSS sg13g2_buf_1
 * RDB = NOT RD enables the 16 reference-row drivers (rwldrv in onecim, one a
 * row as the main rows'); static during a read, inv_1 on 16 gates and the
-* driver column's 39 fF of wire (onecim); settles within the precharge half-period
+* driver column's 18 fF of wire (onecim); settles within the precharge half-period
 XRDI RDB RD VDDV VSS sg13g2_inv_1
 * VDDV discharge in power-down: a minimum-width NMOS at L = 0.5 um, a weak
 * sink that takes VDDV to 0.5 V in 40-46 ns and below 2 mV 200 ns after PD

@@ -6,9 +6,10 @@
 * both columns (one and2_2 on a 39 fF RWLR gave a tie-point offset of about
 * 1.9 mV a count at ss).
 *
-* Wire estimates (schematic), as in array16: RBLR, WBLR and WBLBR 198 um of
-* Metal2 at 0.2 fF/um = 40 fF each; each RWLRi crosses one cell and about
-* 10 um from its driver: 12.5 um of Metal3 = 2.5 fF.
+* Wire estimates (schematic), as in array16 (cell pitch about 5 um with the
+* folded read device): RBLR, WBLR and WBLBR 94 um of Metal2 at 0.2 fF/um =
+* 19 fF each; each RWLRi crosses one cell and about 10 um from its driver:
+* 12.5 um of Metal3 = 2.5 fF.
 
 .subckt refcol16 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11
 + WWL12 WWL13 WWL14 WWL15 RWLR0 RWLR1 RWLR2 RWLR3 RWLR4 RWLR5 RWLR6 RWLR7
@@ -29,10 +30,18 @@ X12 WWL12 WBLR WBLBR RWLR12 RBLR VDD VDDV VSS cim8t
 X13 WWL13 WBLR WBLBR RWLR13 RBLR VDD VDDV VSS cim8t
 X14 WWL14 WBLR WBLBR RWLR14 RBLR VDD VDDV VSS cim8t
 X15 WWL15 WBLR WBLBR RWLR15 RBLR VDD VDDV VSS cim8t
-* bitline wire loads, 198 um of Metal2 each, equal to array16's
-CRBLR RBLR VSS 40f
-CWBLR WBLR VSS 40f
-CWBLBR WBLBR VSS 40f
+* bitline wire loads, 94 um of Metal2 each, equal to array16's
+CRBLR RBLR VSS 19f
+* read bitline balance: a 3.7 x 3.7 um MIM (about 21 fF) holds C_BL at its
+* value of the 11.5 um pitch. When TRK falls, the input switches' gates lift
+* the bitline and the held node together only while the two carry the
+* charge in the former ratio: on the 19 fF line alone the bitline rose
+* 36 mV against 27 and the held differential lagged by 2.3 mV at count 0
+* (step bench, ss; schematic). The switches sized for the lighter line
+* would let it go.
+XCRBLRB RBLR VSS cap_cmim w=3.7u l=3.7u
+CWBLR WBLR VSS 19f
+CWBLBR WBLBR VSS 19f
 * reference wordline wire loads, 12.5 um of Metal3 each, as array16's RWLi
 CRWLR0 RWLR0 VSS 2.5f
 CRWLR1 RWLR1 VSS 2.5f
