@@ -4,11 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {saedelay: the replica window. Ports: CLKD WLEN TRK SAE PCB VDDV VSS.
-CLKD rises: WLEN rises at once and opens the wordlines (and the twelve replica stacks) while the precharge still holds the bitlines
+T {saedelay: the replica window. Ports: CLKD WLEN TRK SAE PCB WLENB VDDV VSS.
+CLKD rises: WLEN rises at once (it opens the eight replica stacks) and WLENB falls one gate later (it opens the wordlines) while the precharge still holds the bitlines
 and M9 still holds the stage node S, so the turn-on kick of the read stacks is absorbed. REL, CLKD through four inverters, and PCB,
 REL through a two-stage driver, release the bitlines and S with one edge (M9's gate is PCB). The replica stacks discharge S; when S
-crosses the detector's threshold DONE rises and WLEN falls two gates later: the wordlines close and the bitlines stand still. The held
+crosses the detector's threshold DONE rises, WLEN falls two gates later and WLENB rises after it: the wordlines close and the bitlines stand still. The held
 nodes settle on them for a delay of three long-L inverters (SLB to DONED), then TRK falls (the input switches open) and SAE rises one
 inverter later. CLKD low: WLEN 0, PCB 0, TRK 1, SAE 0, S precharged.
 Step per count = I_cell*T/C_BL with T = C_S*(VDDV - V_trip)/(12*I_cell) plus the close path: a capacitance ratio times the supply.
@@ -159,18 +159,17 @@ cim8t: Zk1-Zk3 are its U-turns), gate VDDV, with the cell's junction areas.
 Eight in parallel average their mismatch and keep the S ramp short against
 the bitline window (four gave 1.55 ns and 36 mV a step at ss with the
 earlier 3.7 fF; scratch column deck, schematic)} 900 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1700 -420 0 0 {name=C1 model=cap_cmim w=1.8e-6 l=1.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1700 -420 0 0 {name=C1 model=cap_cmim w=1.2e-6 l=1.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1700 -450 0 0 {name=p85 sig_type=std_logic lab=S}
 C {lab_pin.sym} 1700 -390 0 0 {name=p86 sig_type=std_logic lab=VSS}
-T {C1: MIM stage capacitor 1.8 x 1.8 um (about 5 fF) with the
+T {C1: MIM stage capacitor 1.2 x 1.2 um (about 2.3 fF; the kit's least side is 1.14 um) with the
 eight stacks' drains, M9 and the detector (about 4 fF) and 1.5 um
 of wire; MIM as the amplifier's hold capacitors, which load the
-bitlines during the window (R7). Sets the window: step 22.4 mV at
-count 15, 766 mV at count 16 at the amplifier input (step bench,
-ss, folded read devices, bitlines with their balance MIM;
-schematic). 2.05 um gave 22.3 mV but a held differential of 1.22 mV
-at count 16, 2.5 um 23.5 mV and 2.4 mV: the input switches lag
-the lower level} 1740 -440 0 0 0.2 0.2 {}
+bitlines during the window (R7). Sets the window: step 22.1 mV at
+count 15, 765 mV at count 16 at the amplifier input (step bench,
+ss; schematic). With the NOR row drivers 1.8 um gave 22.6 mV but
+740 mV and a held differential of 1.06 mV at count 16: the input
+switches lag the lower level (step bench, ss; schematic)} 1740 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -600 0 0 {name=M22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -570 0 0 {name=p87 sig_type=std_logic lab=DONE}
 C {lab_pin.sym} 1980 -600 0 0 {name=p88 sig_type=std_logic lab=S}
@@ -265,26 +264,27 @@ C {lab_pin.sym} 3120 -300 2 0 {name=p142 sig_type=std_logic lab=VSS}
 T {M30-M35: SLB = NOT DONE (0.6/0.3: drives WB and the settle
 chain); WB = NAND(CLKD, SLB), W 0.75 for the 4.8 um output stage:
 WLEN rises with CLKD and falls two gates after DONE} 2780 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -600 0 0 {name=M36 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -600 0 0 {name=M36 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3420 -570 0 0 {name=p143 sig_type=std_logic lab=WLEN}
 C {lab_pin.sym} 3380 -600 0 0 {name=p144 sig_type=std_logic lab=WB}
 C {lab_pin.sym} 3420 -630 0 0 {name=p145 sig_type=std_logic lab=VDDV}
 C {lab_pin.sym} 3420 -600 2 0 {name=p146 sig_type=std_logic lab=VDDV}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3400 -450 0 0 {name=M37 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 -450 0 0 {name=M37 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3420 -480 0 0 {name=p147 sig_type=std_logic lab=WLEN}
 C {lab_pin.sym} 3380 -450 0 0 {name=p148 sig_type=std_logic lab=WB}
 C {lab_pin.sym} 3420 -420 0 0 {name=p149 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3420 -450 2 0 {name=p150 sig_type=std_logic lab=VSS}
-T {M36, M37: WLEN driver, W 3/1.8: the WLEN net is about 33 fF
-outside it (33 drivers' NAND3 inputs, eight replica switches and
-18 fF of wire at the 5 um pitch, onecim), 0.6 of the 54 fF at the
-11.5 um pitch, where it was 5/3; its fall closes the window, so
-the close path is part of the step (DONE to RWL low about 0.55 ns at ss)} 3380 -380 0 0 0.2 0.2 {}
+T {M36, M37: WLEN driver, W 1.2/1: WLEN carries the eight replica
+switches and the WLENB driver's gates (about 9 fF, local); its fall
+starts the close: DONE to RWL low is DONE, SLB, WB, WLEN, WLENB and
+each row's NOR (rwldrv), as many gates as with the former NAND3 and
+inverter in the row} 3380 -380 0 0 0.2 0.2 {}
 C {ipin.sym} -300 -600 0 0 {name=p151 lab=CLKD}
 C {opin.sym} -300 -570 0 0 {name=p152 lab=WLEN}
 C {opin.sym} -300 -540 0 0 {name=p153 lab=TRK}
 C {opin.sym} -300 -510 0 0 {name=p154 lab=SAE}
 C {opin.sym} -300 -420 0 0 {name=p157 lab=PCB}
+C {opin.sym} -300 -450 0 0 {name=p158 lab=WLENB}
 C {iopin.sym} -300 -390 0 0 {name=p155 lab=VDDV}
 C {iopin.sym} -300 -360 0 0 {name=p156 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -600 0 0 {name=M38 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -641,3 +641,17 @@ C {lab_pin.sym} 2320 1020 0 0 {name=f83d sig_type=std_logic lab=Z83}
 C {lab_pin.sym} 2280 1050 0 0 {name=f83g sig_type=std_logic lab=VDDV}
 C {lab_pin.sym} 2320 1080 0 0 {name=f83s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2320 1050 2 0 {name=f83b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -900 0 0 {name=M102 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 -870 0 0 {name=w1 sig_type=std_logic lab=WLENB}
+C {lab_pin.sym} 3580 -900 0 0 {name=w2 sig_type=std_logic lab=WLEN}
+C {lab_pin.sym} 3620 -930 0 0 {name=w3 sig_type=std_logic lab=VDDV}
+C {lab_pin.sym} 3620 -900 2 0 {name=w4 sig_type=std_logic lab=VDDV}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -750 0 0 {name=M103 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 -780 0 0 {name=w5 sig_type=std_logic lab=WLENB}
+C {lab_pin.sym} 3580 -750 0 0 {name=w6 sig_type=std_logic lab=WLEN}
+C {lab_pin.sym} 3620 -720 0 0 {name=w7 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3620 -750 2 0 {name=w8 sig_type=std_logic lab=VSS}
+T {M102, M103: WLENB driver, W 4/1.5: WLENB carries the 32 row drivers'
+NOR inputs (0.3 um PMOS and 0.15 um NMOS each, about 0.6 fF) and 18 fF
+of wire along the driver column at the 5 um pitch (onecim), about 40 fF;
+its rise closes every wordline, so the PMOS is the wide one} 3560 -1000 0 0 0.2 0.2 {}
