@@ -67,6 +67,16 @@ SAE 1.40 ns after PCB at ss; mac at tt and ss: decision 0, y_settled 0,
 tie offset 0.107 and 0.126 mV; at 200 MHz (stretch row) 0 wrong and 12
 late at tt, 12 wrong at ss (commit 2faa322).
 
+Also run on commit 2faa322: the column bench at tt (function 0 failures)
+and the powerdown bench at ff (52.46 nA; pd_entry_low -0.074 V against
+-0.040 to -0.046 V before; every row met). Read on the waveforms (scratch
+copy of the energy deck, tt): WLENB falls 0.09 ns after WLEN rises, and
+RWL and RWLR rise together 0.12 ns later through the NOR's PMOS stack,
+0.15 ns before PCB releases the bitlines, and close together 0.06 ns after
+WLENB rises. The opening overlap is shorter than with the former inverter;
+a wider PMOS stack would lengthen it at some energy. Not run: wake, offset,
+trim, sense, and any bench at sf, fs or ff other than powerdown.
+
 A first form of attempt 3, the inverter's PMOS from 0.3 to 0.15 um in the
 old driver, gave 0.851 pJ against 0.872 (energy bench, tt) and was set
 aside for the NOR, which removes the node that PMOS loaded.
