@@ -16,11 +16,11 @@ schematic (cells/*.sch) and hand-written level (spice/*.sp).
 
 | cell | ports, in order | function |
 |---|---|---|
-| cim8t | WWL WBL WBLB RWL RBL VDD VDDV VSS | 6T storage on VDD (Q on the WBL side); read stack RBL - select NMOS gated by Q - RWL switch - long NMOS gated by VDDV (sets the cell current) - VSS. Q = 1 conducts. The long device's channel sits at the bottom of the stack, behind two switches, so its charge cannot reach RBL when RWL closes, and its gate on VDDV collapses in power-down (its gate tunnelling would otherwise dominate the power-down current). |
-| rwldrv | A WLEN CALB PD RWL VDDV VSS | RWL = A AND WLEN AND CALB on VDDV; an NMOS on RWL, gated by PD (always-on level), clamps it low in power-down. The same cell drives each reference row: RWLRi = WLEN AND RDB (A on VDDV, CALB on RDB). |
+| cim8t | WWL WBL WBLB RWL RBL VDD VDDV VSS | 6T storage on VDD (Q on the WBL side); read stack RBL - select NMOS gated by Q - RWL switch - long NMOS gated by VDDV (sets the cell current; folded into four series segments of L 2.5 um, so the cell's pitch along the column is 5 um) - VSS. Q = 1 conducts. The long device's channel sits at the bottom of the stack, behind two switches, so its charge cannot reach RBL when RWL closes, and its gate on VDDV collapses in power-down (its gate tunnelling would otherwise dominate the power-down current). |
+| rwldrv | A WLENB CALB PD RWL VDDV VSS | RWL = NOR(NAND(A, CALB), WLENB) on VDDV: the NAND of the static inputs does not switch in an evaluation, only the NOR on WLENB does; an NMOS on RWL, gated by PD (always-on level), clamps it low in power-down. The same cell drives each reference row: RWLRi = NOT WLENB AND RDB (A on VDDV, CALB on RDB). |
 | precharge | RBL RBLR PCB CAL TRK PD INP INN VDD VDDV VSS | PMOS precharge of RBL and RBLR to VDDV and PMOS equalizer, all on PCB = 0; matched transmission gates RBL->INP (TRK AND NOT CAL), RBLR->INP (TRK AND CAL), RBLR->INN (TRK); thick-oxide PMOS header VDD->VDDV on PD = 0; MOS decap on VDDV. |
 | senseamp | INP INN SAE T0 T1 T2 T3 T4 T5 T6 T7 Y VDDV VSS | current-controlled latch (StrongARM family): held INP and INN (18.9 fF MIM each) on the gates of the NMOS input pair (16u/0.26u), one tail switch below the pair turned on four inverters after SAE, PMOS reset of the pair's drains and the latch outputs while SAE = 0. Signed trim by charge injection onto the held inputs: one binary bank of single-finger unit capacitors (bit k = 2^k units) joined to the side that T7 selects, a dummy of equal capacitance on the other side; static gates pass the SAE edge only to the selected bits, and one side unit is always driven, so no code is balanced. SR latch on equal inverter loads holds Y from one SAE to the next. |
-| saedelay | CLKD WLEN TRK SAE PCB VDDV VSS | replica chain: WLEN rises with CLKD; CLKD through three long-L inverters and a drive stage makes PCB, which releases the bitlines and the stage node S with one edge; eight replica read stacks (the cell's stack, opened by WLEN) discharge S onto a MIM stage capacitor; when S crosses the detector's trip WLEN falls (the wordlines close), TRK falls a settling delay later (three long-L inverters), then SAE rises; all return with CLKD low. |
+| saedelay | CLKD WLEN TRK SAE PCB WLENB VDDV VSS | replica chain: WLEN rises with CLKD, and WLENB, its complement, drives the 32 row drivers; CLKD through three long-L inverters and a drive stage makes PCB, which releases the bitlines and the stage node S with one edge; eight replica read stacks (the cell's stack, opened by WLEN) discharge S onto a MIM stage capacitor; when S crosses the detector's trip WLEN falls (the wordlines close), TRK falls a settling delay later (three long-L inverters), then SAE rises; all return with CLKD low. |
 
 ## Hand-written levels (spice/NAME.sp)
 
@@ -53,16 +53,16 @@ schematic (cells/*.sch) and hand-written level (spice/*.sp).
 
 1. CLK low: PCB = 0, RBL and RBLR precharged and equalized to VDDV; TRK = 1,
    so INP and INN follow them; SAE = 0 resets the amplifier; Y is held.
-2. CLK rises; CLKD (CLK through two buffers) raises WLEN at once: RWL[i] =
-   A[i] and every RWLRi open the read stacks while the precharge still holds
+2. CLK rises; CLKD (CLK through two buffers) raises WLEN and drops WLENB at
+   once: RWL[i] = A[i] and every RWLRi open the read stacks while the precharge still holds
    both bitlines, so the stacks' turn-on kick is restored before the window
    starts.
 3. PCB rises (CLKD through the replica chain's release path in saedelay,
    about 0.25 ns after the wordlines at ss, the time the 9 um precharge
    takes to restore the stacks' kick): the precharge lets go and the window
    starts; the same edge releases the replica node S.
-4. The replica stacks discharge S; when S trips the detector, WLEN falls and
-   every wordline closes (main and reference rows through equal drivers): the
+4. The replica stacks discharge S; when S trips the detector, WLEN falls,
+   WLENB rises and every wordline closes (main and reference rows through equal drivers): the
    window ends and the bitlines stand still. The window (PCB rising to RWL
    falling) is set by replica cells on a replica load, so a step per count
    tracks I_cell / C_BL over process, supply and temperature.
