@@ -509,3 +509,29 @@ all are schematic-level (no layout is drawn yet).
     and the drawn precharge 20 and 18 fF on INP and INN and 30 fF on each
     bitline: the step at count 15 at ss fell from 22.0 mV (schematic) to
     15.1 mV (step bench, scratch, commit 997520d).
+72. **Energy (energy), attempt 2: the folded cell.** The cell's 10 um read
+    device folded into four series segments of L 2.5 um (pitch 11.5 to
+    5 um; saedelay's replica stacks alike); every wire estimate that follows
+    the pitch scaled (bitlines 40 to 19 fF, WLEN, CALB, RDB and PD 39 to
+    18 fF); WLEN driver 5/3 to 3/1.8 um. 0.977 to 0.872 pJ (energy bench,
+    tt, schematic). On the 19 fF bitline the held differential then missed
+    at ss (2.26 mV at count 0, 3.23 mV at count 16): as TRK falls, the
+    input switches' gates lift a light bitline more than the held node
+    (36 against 27 mV), and each switch closes at a level set by its own
+    bitline. Fix: a 3.7 x 3.7 um MIM (about 21 fF) on each read bitline
+    keeps its load at the former value, which gives back most of the
+    bitline's own saving until the precharge and its switches are resized
+    for the lighter column.
+73. **Energy (energy), attempt 3: row drivers with no inner node
+    switching.** rwldrv became a static NAND2 of A and CALB feeding a NOR2
+    on WLENB, which saedelay now drives (4/1.5 um); the WLEN driver 1.2/1
+    um. 0.872 to 0.823 pJ (tt, schematic). The window then closed earlier
+    against TRK: with the stage capacitor C1 at 1.8 um the count-16 level
+    fell to 0.740 V and the held differential reached 1.06 mV at ss. Fix:
+    C1 1.2 um. Each RWL still swings about 4.5 fF rail to rail, 32 times a
+    cycle. Out of reach in this architecture (doc/energy.md): 0.4 pJ at
+    1.2 V is about 280 fF switched rail to rail a cycle, and the 32
+    wordlines with WLENB already switch about 185 fF; the cuts left
+    (precharge resized for the lighter bitline, drivers under the row
+    pitch, the trim's gates off SAE) add up to about 190 fJ, about 0.63 pJ
+    in all.
