@@ -38,7 +38,8 @@
 * (signoff runs at tt, ss, ff, schematic); 4 x 1537 in full mode, about 7
 * minutes a level at tt (scratch, threshold 14), so about 30 for the four.
 * Solver: as in benches/offset.sp (trapezoidal, reltol 1e-3, largest step
-* 0.25 ns, a step pilot through the regeneration).
+* 0.25 ns, a step pilot through the regeneration), the pilot held on, as in
+* the column decks, while the latch has not split (below).
 .options method=trap maxord=2 reltol=1e-3
 
 .param full = 0
@@ -72,8 +73,17 @@ rcal 0 cal 100
 venv env 0 pulse(0 1 0.1n 0.2n 30p 3.9n {tc})
 
 * ---- step pilot (benches/offset.sp): isolated, loads nothing ----
+* on from SAE to 1.1 ns after it (gw), and past that while the latch has not
+* split, as in the column decks (gx, then SAE high and |OP - ON| under half
+* the supply): at ss a trip searched to 0.05 mV had OP - ON at 2 mV 1.0 ns
+* after SAE, and once gw closed the steps doubled to 86 ps and the next one
+* failed Newton at every size (6.22 us, read level; scratch run of the full
+* mode, schematic)
 vgw gw 0 pulse(0 1 2.1n 50p 50p 1.0n {tc})
-bpil pil 0 v = v(gw)*0.5*sin(6.2832*time/200p)
+vgx gx 0 pulse(0 1 3.0n 50p 50p 1.2n {tc})
+bpil pil 0 v = 0.5*sin(6.2832*time/200p)*max(v(gw), v(gx)
++ * max(0, min(1, (v(sae) - 0.3*{vdd})/(0.2*{vdd})))
++ * max(0, min(1, (0.6*{vdd} - abs(v(xsa.op) - v(xsa.on)))/(0.2*{vdd}))))
 cpil pil 0 1p
 
 * ---- windows in the precharge: step, sample, preload, shift ----
