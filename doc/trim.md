@@ -17,23 +17,96 @@ bench with full = 0). All figures are from the schematic.
 | same run | threshold 2 | 75.3 mV | 1.325 mV (not a carry; carries at most 0.750 mV) | no | 3 |
 | same run | threshold 8 | 77.2 mV | 0.850 mV (a carry; 0.808 mV the largest other step) | yes | 0 |
 | same run | threshold 14 | 77.6 mV | 0.850 mV (a carry) | yes | 0 |
-
 | `signoff sim ... trim --corner ff --at full=1`, same commit | read level | 83.4 mV | 1.059 mV (not a carry; carries at most 0.933 mV) | no | 0 |
 | same run | threshold 2 | 84.4 mV | 1.343 mV (not a carry; carries at most 0.950 mV) | no | 0 |
 | same run | threshold 8 | 86.2 mV | 1.117 mV (not a carry; carries at most 0.860 mV) | no | 1 |
 | same run | threshold 14 | 85.7 mV | 0.950 mV (a carry) | yes | 0 |
+| `signoff sim ... trim --corner sf --at full=1`, commit fa061ef (pilot closing 1.1 ns after SAE) | read level | 68.0 mV | 0.872 mV (not a carry; carries at most 0.750 mV) | no | 0 |
+| same run | threshold 2 | 68.7 mV | 1.305 mV (not a carry; carries at most 0.750 mV) | no | 1 |
+| same run | threshold 8 | 69.0 mV | 0.850 mV (a carry; 0.756 mV the largest other step) | yes | 0 |
+| same run | threshold 14 | 69.9 mV | 0.850 mV (a carry; 0.642 mV the largest other step) | yes | 0 |
+| `signoff sim ... trim --corner fs --at full=1`, commit fa061ef | read level | 66.8 mV | 0.770 mV (not a carry; carries at most 0.750 mV) | no | 0 |
+| same run | threshold 2 | 67.4 mV | 0.750 mV (a carry; 0.710 mV the largest other step) | yes | 0 |
+| same run | threshold 8 | 69.1 mV | 0.850 mV (a carry; 0.652 mV the largest other step) | yes | 0 |
+| same run | threshold 14 | 69.5 mV | 0.850 mV (a carry; 0.663 mV the largest other step) | yes | 0 |
+| `signoff sim ... trim --corner ss --at full=1`, commit 188f309 (pilot held until the latch splits) | read level | 65.6 mV | 0.913 mV (not a carry; carries at most 0.750 mV) | no | 0 |
+| same run | threshold 2 | 66.2 mV | 0.961 mV (not a carry; carries at most 0.850 mV) | no | 0 |
+| same run | threshold 8 | 67.8 mV | 0.850 mV (a carry; 0.623 mV the largest other step) | yes | 0 |
+| same run | threshold 14 | 68.7 mV | 0.850 mV (a carry; 0.623 mV the largest other step) | yes | 0 |
 
-The same full mode at ss (1.08 V, 0 C) stopped with a too small time step
-at 6.2 us, node pcb, and gave no figure; the CI mode at ss runs through.
+LSB (mean step from +0 to +64): tt 0.567 (read level), 0.579, 0.602, 0.600
+mV (thresholds 2, 8, 14); sf 0.539, 0.547, 0.546, 0.549 mV and fs 0.521,
+0.524, 0.539, 0.540 mV (commit fa061ef); ss 0.513, 0.517, 0.533, 0.535 mV
+(commit 188f309). Every largest step is inside the specification's 2.5 mV.
+Where the largest step is not a carry (the read level at every corner,
+threshold 2 at tt, ff, sf and ss), the CI mode (carries and -0 -> +0 only)
+reads a largest step below the true one: 0.92 against 0.96 mV at ss.
 
-LSB of the tt run: 0.567 (read level), 0.579, 0.602 and 0.600 mV (thresholds
-2, 8, 14). At the read level and threshold 2 the largest step is not at a
-carry, so the CI mode (carries and -0 -> +0 only) reads a largest step
-below the true one there (0.95 against 1.33 mV); both are inside the
-specification's 2.5 mV. The three non-monotonic steps at each of those two
-levels were not looked at on the waveforms.
+## The stop at ss, and the pilot
 
-Not run yet: the full mode at sf and fs; at ss it stopped (above). The CI mode at
-tt, ss and ff (trim bench, commit 0e4ee59) gave LSB 0.57-0.95 mV and a
-largest step of 0.92 mV (the two-unit -0 -> +0 step), 1.67 mV at threshold
-14 at ss, with one non-monotonic step at the read level at ff.
+The full mode at ss (1.08 V, 0 C) had stopped with a too small time step
+at 6.2 us, "trouble with node pcb". A scratch run of the deck of commit
+fa061ef at ss (read level alone) stopped there, at 6.218 us: code -79, the
+first cycle of its search, 3.37 ns into the cycle. On its waveforms
+the latch was still near balance 1.0 ns after SAE (times from the SAE
+source's edge): OP and ON both at 0.45 V, OP - ON 0.1 mV at 0.7 ns, 0.4 mV
+at 0.8 ns, 5 mV at 1.05 ns and 10 mV at 1.1 ns. The step pilot (a 200 ps
+sine on an isolated 1 pF) closed 1.05-1.1 ns after SAE; the steps then
+doubled from 0.7 to 86 ps as the latch regenerated, and the next one,
+across the fastest part of the split, failed Newton at every size.
+PCB, named by ngspice, stood still at 1.08 V there; it was not the cause.
+
+Fix (commit 188f309): the pilot is held on, as in the column decks, while
+SAE is high and |OP - ON| is under half the supply, from 0.9 ns after SAE;
+before and through that it is the fixed window as before, so a cycle
+whose latch has split before the window closes (1.05 ns) is unchanged. No
+device, source or edge of the circuit changed. The full mode at ss then ran through (table; 2053 s of CPU).
+
+The same slow regeneration decided a step at sf with the fixed pilot. The
+sf run of commit fa061ef found one non-monotonic step at threshold 2,
++80 -> +81 (-0.145 mV), after the largest, +79 -> +80 (1.305 mV). A
+scratch run of that level reproduced both figures. On its waveforms the
+search for +80 took a decision at 43.99 mV, 0.15 mV above the trip that the
+held pilot finds (43.84 mV), whose latch split (|OP - ON| half the supply)
+1.02 ns after SAE, as the pilot closed, and fell the other way from the
+held pilot's decision at 43.99 mV; the trip of +80 came out 0.2 mV high. At sf the latch split 0.72-1.18 ns after SAE in
+these searches. With the held pilot (scratch run, commit 188f309) the same
+level has no non-monotonic step and its largest step is 1.00 mV (+79 ->
++80).
+
+The CI mode (full = 0) with the held pilot, against commit fa061ef, both in
+signoff sim at one corner: at ss the same figures to the fourth digit
+(largest step 0.92467 against 0.92452 mV, LSB 0.51992 against 0.51979 mV at
+the read level; 0 non-monotonic) in 180.7 against 170.9 s of CPU (run side
+by side; 180.0 against 166.1 s in an earlier pair run one after the
+other); at tt 0.92449 against 0.92446 mV, 3 non-monotonic steps in both (2
+at the read level, 1 at threshold 2), 167.2 against 161.6 s (one after the
+other, loaded machine). The held pilot costs some 3 to 8 % of CPU in CI
+mode.
+
+## A non-monotonic step on the waveforms: the 63 -> 64 carry at tt
+
+The CI mode at tt finds the carries into bit 6 going backwards at the read
+level: +63 -> +64 -0.31 mV and -63 -> -64 -0.54 mV, against LSB 0.57 mV
+(scratch run of the CI deck, read level, commit 188f309; the signoff sim
+run above counts two at the read level). On the waveforms of the last
+cycle of each search:
+
+- settled, 0.4 ns after SAE, the injection is right: XP - XN rises by 2.28
+  mV from +63 to +64, as it does by 2.27-2.36 mV at the other carries of
+  the + side, so bit 6 weighs its 64 units;
+- early, it is late: D6 (bit 6's drive) had reached 0.61 V 50 ps after SAE,
+  where D5 was at 0.67 V and D0 at 0.90 V for +63, and 1.18 V at 150 ps,
+  when the tail switch's gate (SAEI) was half-way up. 110 ps after SAE,
+  XP - XN at +64 stood 12.4 mV below its value at +63 (0.6 mV below at the
+  carry into bit 5, 1.9 mV above, against 2.3 mV, at bit 4).
+
+Read together: the latch weighs its input while the tail turns on, and
+part of bit 6's injection arrives after that, so the carry into the
+largest bit loses more than one LSB. This is the mechanism of
+doc/failures.md 31, still there at tt for bit 6; it was not tested by
+changing the amplifier, and it belongs to the amplifier's schematic, not
+to the bench. At sf, threshold 2 (scratch run with the held pilot) the
+carries into bit 6 step +0.01 mV on both sides: the same loss of about one
+LSB, without going below zero. The ff step at threshold 8 and tt's in full
+mode were not looked at.
