@@ -34,9 +34,9 @@
 * and in full mode range_mv_L (trip of +127 less the mid-point of +-0) and
 * carries_largest_L (1 when the largest step of the level is a carry into
 * bit 1..6 or -0 -> +0); then max_step_mv, nonmonotonic and unresolved.
-* Run time: 4 x 131 cycles in CI mode, 2.5-2.9 minutes of CPU a corner
-* (signoff runs at tt, ss, ff, schematic); 4 x 1537 in full mode, about 7
-* minutes a level at tt (scratch, threshold 14), so about 30 for the four.
+* Run time: 4 x 131 cycles in CI mode, 2.5-3 minutes of CPU a corner
+* (signoff runs at tt, ss, ff, schematic); 4 x 1537 in full mode, 31-34
+* minutes of CPU a corner (signoff sim at sf, fs, ss, schematic).
 * Solver: as in benches/offset.sp (trapezoidal, reltol 1e-3, largest step
 * 0.25 ns, a step pilot through the regeneration), the pilot held on, as in
 * the column decks, while the latch has not split (below).
@@ -75,10 +75,10 @@ venv env 0 pulse(0 1 0.1n 0.2n 30p 3.9n {tc})
 * ---- step pilot (benches/offset.sp): isolated, loads nothing ----
 * on from SAE to 1.1 ns after it (gw), and past that while the latch has not
 * split, as in the column decks (gx, then SAE high and |OP - ON| under half
-* the supply): at ss a trip searched to 0.05 mV had OP - ON at 2 mV 1.0 ns
-* after SAE, and once gw closed the steps doubled to 86 ps and the next one
+* the supply): at ss, with the input near its trip, OP - ON was 3 mV 1.0 ns
+* after SAE; once gw closed the steps doubled to 86 ps and the next one
 * failed Newton at every size (6.22 us, read level; scratch run of the full
-* mode, schematic)
+* mode, schematic; doc/trim.md)
 vgw gw 0 pulse(0 1 2.1n 50p 50p 1.0n {tc})
 vgx gx 0 pulse(0 1 3.0n 50p 50p 1.2n {tc})
 bpil pil 0 v = 0.5*sin(6.2832*time/200p)*max(v(gw), v(gx)
