@@ -33,14 +33,39 @@ bench with full = 0). All figures are from the schematic.
 | same run | threshold 2 | 66.2 mV | 0.961 mV (not a carry; carries at most 0.850 mV) | no | 0 |
 | same run | threshold 8 | 67.8 mV | 0.850 mV (a carry; 0.623 mV the largest other step) | yes | 0 |
 | same run | threshold 14 | 68.7 mV | 0.850 mV (a carry; 0.623 mV the largest other step) | yes | 0 |
+| `signoff sim ... trim --corner tt --at full=1`, commit 188f309 | read level | 74.5 mV | 1.329 mV (not a carry; carries at most 0.950 mV) | no | 3 |
+| same run | threshold 2 | 75.4 mV | 1.136 mV (not a carry; carries at most 0.750 mV) | no | 2 |
+| same run | threshold 8 | 77.2 mV | 0.854 mV (not a carry; carries at most 0.850 mV) | no | 0 |
+| same run | threshold 14 | 77.5 mV | 0.850 mV (a carry; 0.694 mV the largest other step) | yes | 0 |
+| `signoff sim ... trim --corner sf --at full=1`, commit 188f309 | read level | 68.0 mV | 1.105 mV (not a carry; carries at most 0.750 mV) | no | 0 |
+| same run | threshold 2 | 68.7 mV | 1.001 mV (not a carry; carries at most 0.750 mV) | no | 0 |
+| same run | threshold 8 | 69.1 mV | 0.850 mV (a carry; 0.756 mV the largest other step) | yes | 0 |
+| same run | threshold 14 | 69.9 mV | 0.850 mV (a carry; 0.659 mV the largest other step) | yes | 0 |
+| `signoff sim ... trim --corner fs --at full=1`, commit 188f309 | read level | 66.8 mV | 0.757 mV (not a carry; carries at most 0.750 mV) | no | 0 |
+| same run | threshold 2 | 67.4 mV | 0.750 mV (a carry; 0.709 mV the largest other step) | yes | 0 |
+| same run | threshold 8 | 69.0 mV | 0.850 mV (a carry; 0.708 mV the largest other step) | yes | 0 |
+| same run | threshold 14 | 69.5 mV | 0.850 mV (a carry; 0.659 mV the largest other step) | yes | 0 |
 
-LSB (mean step from +0 to +64): tt 0.567 (read level), 0.579, 0.602, 0.600
-mV (thresholds 2, 8, 14); sf 0.539, 0.547, 0.546, 0.549 mV and fs 0.521,
-0.524, 0.539, 0.540 mV (commit fa061ef); ss 0.513, 0.517, 0.533, 0.535 mV
-(commit 188f309). Every largest step is inside the specification's 2.5 mV.
-Where the largest step is not a carry (the read level at every corner,
-threshold 2 at tt, ff, sf and ss), the CI mode (carries and -0 -> +0 only)
-reads a largest step below the true one: 0.92 against 0.96 mV at ss.
+LSB (mean step from +0 to +64) in the runs of commit 188f309: tt 0.567
+(read level), 0.580, 0.603, 0.600 mV (thresholds 2, 8, 14); ss 0.513,
+0.517, 0.533, 0.535 mV; sf 0.540, 0.546, 0.546, 0.549 mV; fs 0.520, 0.525,
+0.539, 0.541 mV. Every largest step is inside the specification's 2.5 mV:
+at most 1.33 mV (tt), 0.96 (ss), 1.10 (sf), 0.85 mV (fs). Where the
+largest step is not a carry (the read level at every corner, threshold 2
+at tt, ff, sf and ss, threshold 8 at tt by 0.004 mV), the CI mode (carries and -0 -> +0 only) reads a
+largest step below the true one: 0.92 against 0.96 mV at ss, 0.92 against
+1.33 mV at tt. CPU of a full-mode run: 1895 s (tt), 2053 (ss), 1901 (sf),
+2024 s (fs), three at a time on a loaded machine.
+
+The held pilot moves single trips by up to about 0.2 mV where the latch is
+slow: between the two sf runs the largest step at the read level went from
+0.87 to 1.10 mV and at threshold 2 from 1.30 to 1.00 mV (below). At tt,
+against the `make trim` run of commit 769f2ff, the read level repeated
+(1.329 mV, 3 non-monotonic steps) and threshold 2 went from 1.325 to 1.136
+mV (2 non-monotonic steps against 3). Steps between single codes scatter
+by about +-0.2 mV about the LSB (scratch sf run, threshold 2: 0.30-0.74 mV
+at the carries into bits 0 and 1), four times the search's 0.05 mV
+resolution; the source of that scatter was not looked for.
 
 ## The stop at ss, and the pilot
 
