@@ -85,7 +85,8 @@ Fix (commit 188f309): the pilot is held on, as in the column decks, while
 SAE is high and |OP - ON| is under half the supply, from 0.9 ns after SAE;
 before and through that it is the fixed window as before, so a cycle
 whose latch has split before the window closes (1.05 ns) is unchanged. No
-device, source or edge of the circuit changed. The full mode at ss then ran through (table; 2053 s of CPU).
+device, source or edge of the circuit changed. The full mode at ss then
+ran through (table; 2053 s of CPU).
 
 The same slow regeneration decided a step at sf with the fixed pilot. The
 sf run of commit fa061ef found one non-monotonic step at threshold 2,
@@ -94,8 +95,8 @@ scratch run of that level reproduced both figures. On its waveforms the
 search for +80 took a decision at 43.99 mV, 0.15 mV above the trip that the
 held pilot finds (43.84 mV), whose latch split (|OP - ON| half the supply)
 1.02 ns after SAE, as the pilot closed, and fell the other way from the
-held pilot's decision at 43.99 mV; the trip of +80 came out 0.2 mV high. At sf the latch split 0.72-1.18 ns after SAE in
-these searches. With the held pilot (scratch run, commit 188f309) the same
+held pilot's decision at 43.99 mV; the trip of +80 came out 0.2 mV high.
+At sf the latch split 0.72-1.18 ns after SAE in these searches. With the held pilot (scratch run, commit 188f309) the same
 level has no non-monotonic step and its largest step is 1.00 mV (+79 ->
 +80).
 
