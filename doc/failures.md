@@ -535,3 +535,20 @@ all are schematic-level (no layout is drawn yet).
     (precharge resized for the lighter bitline, drivers under the row
     pitch, the trim's gates off SAE) add up to about 190 fJ, about 0.63 pJ
     in all.
+74. **The trim's full mode stopped at ss.** At 1.08 V and 0 C the latch,
+    started from an input near its trip, was still near balance when the
+    trim deck's fixed 1.1 ns step pilot closed; the steps then grew to
+    86 ps and Newton failed (6.22 us; ngspice named node pcb, which was
+    still). Fix (benches/trim.sp): the pilot stays on while SAE is high and
+    the latch has not split, as in the column decks. The CI mode's figures
+    moved by under 0.1 uV at ss and tt; its CPU rose by 3-8 %.
+75. **A trim step at sf made by the solver.** The same slow split at 1.02 ns
+    put the +80 trip 0.2 mV high: a 1.30 mV step followed by a -0.145 mV
+    one (full mode, sf, former pilot). Fix: the same held pilot (largest
+    step 1.105 mV, no non-monotonic step).
+76. **The carry into bit 6 steps back at tt** (-0.31 and -0.54 mV at
+    +63 -> +64 and -63 -> -64, LSB 0.57 mV; full mode, tt, schematic). Bit
+    6's 64 units inject their full weight once settled, but 110 ps after
+    SAE the injected differential at +64 is still 12.4 mV behind its value
+    at +63 while the tail turns on: entry 31's mechanism, left at tt for
+    bit 6. Not fixed; within the trim step limit.
