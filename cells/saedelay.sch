@@ -439,23 +439,23 @@ C {lab_pin.sym} 820 -780 0 0 {name=q1013 sig_type=std_logic lab=PCB}
 C {lab_pin.sym} 780 -750 0 0 {name=q1014 sig_type=std_logic lab=PCBB}
 C {lab_pin.sym} 820 -720 0 0 {name=q1015 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 -750 2 0 {name=q1016 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -900 0 0 {name=M62 l=0.45u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -900 0 0 {name=M62 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -870 0 0 {name=q1001 sig_type=std_logic lab=DONED}
 C {lab_pin.sym} 2380 -900 0 0 {name=q1002 sig_type=std_logic lab=DN2}
 C {lab_pin.sym} 2420 -930 0 0 {name=q1003 sig_type=std_logic lab=VDDV}
 C {lab_pin.sym} 2420 -900 2 0 {name=q1004 sig_type=std_logic lab=VDDV}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -750 0 0 {name=M63 l=0.45u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -750 0 0 {name=M63 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -780 0 0 {name=q1005 sig_type=std_logic lab=DONED}
 C {lab_pin.sym} 2380 -750 0 0 {name=q1006 sig_type=std_logic lab=DN2}
 C {lab_pin.sym} 2420 -720 0 0 {name=q1007 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2420 -750 2 0 {name=q1008 sig_type=std_logic lab=VSS}
-T {M42-M45, M62, M63: settle delay SLB -> DONED, three inverters of L 0.45:
-with L 0.72 (DONE to TRK about 1.1 ns at ss) SAE came 3.6 ns after CLK
-rose and Y was not valid 0.5 ns before CLK fell at ss (wake bench: no
-right decision; mac bench: 15 wrong). L 0.45 gains about 0.35 ns: wake
-at ss 23 cycles, step15 20.2 mV, but the held differential then lags the
-bitlines' by up to 6.2 mV at count 16 (about 3 % of the differential;
-0.13 mV at the tie) (step and wake benches, ss, schematic)} 2000 -1000 0 0 0.2 0.2 {}
+T {M42-M45, M62, M63: settle delay SLB -> DONED, two inverters of L 0.45
+and M62/M63 of L 0.3 (0.3u/0.15u), which drive DONED onto TRK's 1.2u
+NMOS. All three at L 0.45 made Y late at ss on the drawn leaves
+(mac bench: 2 of 21 not right 1 ns before CLK fell); M62/M63 at
+L 0.13 gave 0 late but a held differential of 1.7 mV; at L 0.3,
+0 late and 0.83 mV (mac and step benches, ss, drawn precharge and
+amplifier, scratch). With L 0.72 SAE came 3.6 ns after CLK at ss} 2000 -1000 0 0 0.2 0.2 {}
 T {M58-M61: PCB driver, 0.6/0.3 then 2/1: PCB carries the two 9 um
 precharge PMOS, the equalizer, M9 and about 10 um of wire (about 37 fF);
 that wire runs from beside the driver column's foot to the precharge, so

@@ -11,9 +11,8 @@
 * the periphery: 94 um at 0.2 fF/um (the kit's routed-average Metal2 figure
 * is 0.17 fF/um; 0.2 for a line between two neighbours at minimum space) =
 * 19 fF each (40 fF at the 11.5 um pitch). With 16 cell drains (about 0.2 fF
-* each) the array's wire and drains give about 22 fF of C_BL, and the
-* balance MIM below 21 fF; the precharge, input switches and amplifier gate
-* add theirs.
+* each) the array's wire and drains give about 22 fF of C_BL; the drawn
+* precharge, input switches and amplifier add theirs.
 * A read wordline RWLi crosses one cell (2.6 um) and about 10 um from its
 * driver: 12.5 um of Metal3 at 0.2 fF/um = 2.5 fF. The row's two drivers sit
 * side by side in the 5 um row (one above the other at 11.5 um), so the far
@@ -40,14 +39,11 @@ X14 WWL14 WBL WBLB RWL14 RBL VDD VDDV VSS cim8t
 X15 WWL15 WBL WBLB RWL15 RBL VDD VDDV VSS cim8t
 * bitline wire loads, 94 um of Metal2 each
 CRBL RBL VSS 19f
-* read bitline balance: a 3.7 x 3.7 um MIM (about 21 fF) holds C_BL at its
-* value of the 11.5 um pitch. When TRK falls, the input switches' gates lift
-* the bitline and the held node together only while the two carry the
-* charge in the former ratio: on the 19 fF line alone the bitline rose
-* 36 mV against 27 and the held differential lagged by 2.3 mV at count 0
-* (step bench, ss; schematic). The switches sized for the lighter line
-* would let it go.
-XCRBLB RBL VSS cap_cmim w=3.7u l=3.7u
+* no balance capacitor: the drawn precharge puts about 30 fF of wiring on
+* each bitline and 20 fF on its held node, which keep the ratio in which
+* TRK's fall lifts the two (step bench on the drawn leaves, ss: held
+* differential 0.25 mV without a 21 fF MIM here, as with it; step15 14.7 to
+* 16.6 mV without it; on the schematic leaves it had lagged by 2.3 mV)
 CWBL WBL VSS 19f
 CWBLB WBLB VSS 19f
 * read wordline wire loads, 12.5 um of Metal3 each

@@ -32,14 +32,7 @@ X14 WWL14 WBLR WBLBR RWLR14 RBLR VDD VDDV VSS cim8t
 X15 WWL15 WBLR WBLBR RWLR15 RBLR VDD VDDV VSS cim8t
 * bitline wire loads, 94 um of Metal2 each, equal to array16's
 CRBLR RBLR VSS 19f
-* read bitline balance: a 3.7 x 3.7 um MIM (about 21 fF) holds C_BL at its
-* value of the 11.5 um pitch. When TRK falls, the input switches' gates lift
-* the bitline and the held node together only while the two carry the
-* charge in the former ratio: on the 19 fF line alone the bitline rose
-* 36 mV against 27 and the held differential lagged by 2.3 mV at count 0
-* (step bench, ss; schematic). The switches sized for the lighter line
-* would let it go.
-XCRBLRB RBLR VSS cap_cmim w=3.7u l=3.7u
+* no balance capacitor, as in array16
 CWBLR WBLR VSS 19f
 CWBLBR WBLBR VSS 19f
 * reference wordline wire loads, 12.5 um of Metal3 each, as array16's RWLi
