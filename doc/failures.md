@@ -552,3 +552,34 @@ all are schematic-level (no layout is drawn yet).
     SAE the injected differential at +64 is still 12.4 mV behind its value
     at +63 while the tail turns on: entry 31's mechanism, left at tt for
     bit 6. Not fixed; within the trim step limit.
+77. **The drawn trim, attempt 1 (not kept).** VSS spines about XD and XT
+    and between D0, D1 and D2, no drive lane inside a row, a VSS lane
+    inside each XT and XD row: D0-XT 6.88 to 0.12 fF, SAE-XT 0.82 to
+    0.06 fF, D6-XT 2.06 to 1.18 fF; but the shields turned the couplings
+    into wiring to VSS, so XT and XD still carry 59 and 57 fF. The divider
+    back-annotated to it (CH 1.5u, CS 8u, CF 2u) gave an LSB of 0.40 mV at
+    the read level (trim bench, tt, drawn amplifier) against 0.13, but the
+    carries into bits 2-6 stepped 1.1-4.3 mV on the positive side and
+    0.4-0.5 mV on the negative (3 non-monotonic, 5 unresolved: max_step 99),
+    and the 97 fF CS loaded the held inputs: step15 11.3 mV, held
+    differential 1.70 mV at ss. Not kept. What it needs: far less wiring on
+    the X nodes, a compact array (16 or 32 columns, gates in metal, short
+    spines), so that the divider need not be large. Two slips of that work:
+    a TopMetal1 strap half-way across a plate under 3.3 um left pieces
+    under TM1.a (fix: the strap covers the plate), and VSS shield tracks
+    between band B's D tracks made Magic's extraction run over 10 minutes
+    without an end (cause not found; free tracks used instead).
+78. **The step on the drawn core (step15), attempts.** At ss the drawn
+    column's step at count 15 is 14.7 mV (schematic leaves: 22.1 mV).
+    Attempt 1, kept: the bitline balance MIM taken out (the drawn
+    precharge's wiring does its work): 16.6 mV. Attempt 2, not kept: the
+    divider of entry 77, 11.3 mV. Attempt 3, not kept: saedelay's stage
+    capacitor C1 1.2 -> 1.4 and 1.55 um (a longer window): 17.2 and
+    17.4 mV, while the held differential rose to 0.94 and 0.96 mV (limit 1)
+    and the count-16 level fell only from 0.812 to 0.801 V (step and mac
+    benches, ss, drawn leaves, scratch). What limits it: each bitline
+    carries during the window the drawn precharge's 30 fF and, through the
+    closed input switch, the held node's 38 fF of wiring in the amplifier
+    and 20 fF in the precharge, against a C_BL of about 90 fF on the
+    schematic; the cure is a smaller drawn amplifier (the trim array's
+    width sets the spines' length).
