@@ -580,6 +580,6 @@ all are schematic-level (no layout is drawn yet).
     benches, ss, drawn leaves, scratch). What limits it: each bitline
     carries during the window the drawn precharge's 30 fF and, through the
     closed input switch, the held node's 38 fF of wiring in the amplifier
-    and 20 fF in the precharge, against a C_BL of about 90 fF on the
-    schematic; the cure is a smaller drawn amplifier (the trim array's
-    width sets the spines' length).
+    and 20 fF in the precharge (extraction of each leaf), which the
+    schematics' estimates did not carry; the cure is a smaller drawn
+    amplifier (the trim array's width sets the spines' length).
