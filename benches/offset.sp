@@ -80,7 +80,12 @@ venv env 0 pulse(0 1 0.1n 0.2n 30p 3.9n {tc})
 
 * ---- step pilot (see Solver above): isolated, loads nothing ----
 vgw gw 0 pulse(0 1 2.1n 50p 50p 1.0n {tc})
-bpil pil 0 v = v(gw)*0.5*sin(6.2832*time/200p)
+* and again from 4.8 to 5.05 ns, where the next cycle's levels and codes step
+* in (on the drawn leaves two samples of 200 stopped there with a too small
+* time step at sf, 240 and 255 ns, node pcb; with this window both ran and a
+* tt sample gave the same residual to five digits, scratch)
+vgw2 gw2 0 pulse(0 1 4.8n 50p 50p 0.2n {tc})
+bpil pil 0 v = (v(gw) + v(gw2))*0.5*sin(6.2832*time/200p)
 cpil pil 0 1p
 
 * ---- cycle index n; CAL and level change 4.85 ns into cycle n - 1 ----
