@@ -195,3 +195,33 @@ machine: make test exit 0, SIGNOFF PASS for the drawn core, SIGNOFF OPEN for
 the column (energy and model_bitline), 1440 s elapsed, 177.1 core-minutes of
 CPU for make test, inside the 200 of the budget. The 211.3 of e6fc9cd was
 the loaded machine, and the ci_cpu row was removed from signoff/pending.
+
+## Full run of commit f81266a: the drawn leaves
+
+From this commit every bench simulates the drawn precharge and amplifier
+(doc/extraction.md), and the cell's read device is folded into four series
+devices (three more transistors and nodes a cell and a replica stack). The
+full run (`signoff run signoff/onecim.toml`, 8 cores, 36 minutes for the
+spec check) took, by each run's `cpu_s` (tools/cpu_table.py):
+
+| bench | runs | core-minutes | budget |
+|---|---|---|---|
+| offset | 200 | 51.9 | 50 |
+| column | 5 | 50.4 | 30 |
+| mac | 10 | 43.5 | 40 |
+| powerdown | 5 | 34.4 | 20 |
+| wake | 5 | 23.9 | 10 |
+| step | 5 | 17.5 | 10 |
+| trim | 5 | 15.7 | 15 |
+| energy | 1 | 1.4 | 2 |
+| sense | 4 | 0.6 | 2 |
+| all decks | 240 | 239.3 | |
+
+Before them (full run of ff2f8b8) the decks took 185.9. The share of the
+drawn leaves' wiring and of the folded cell in the rise was not measured
+apart. Without merging the amplifier's units (make pex) an offset sample
+alone took 80 s (doc/extraction.md). make test comes to about 245
+core-minutes, over the 200 of the budget: pending (ci_cpu). On a 2-core
+machine that is about 123 minutes if both cores stay busy, over the
+120-minute limit; it was not run on 2 cores. The offset deck's second pilot
+window (two sf samples stopped without it) adds about 3 % to its runs.
