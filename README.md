@@ -45,62 +45,58 @@ refcol16, periphery, onecim) and spice/ctrl.sp places the logic
 
 ## Results
 
-Figures are from the schematic (leaf cells netlisted from xschem, with
-junction areas and estimated wire loads) unless marked extracted; no model
-exists yet. "Full run" is `signoff run signoff/onecim.toml` of commit
-ff2f8b8 (2026-12-25; the layout rules on the drawn core of commit 1d17a22);
-"core run" is `make core` (`signoff run signoff/core.toml`, the drawn
-precharge and amplifier: DRC, LVS, extraction, the sense delay on the
-extracted pair) of commit c256816, which ended in SIGNOFF PASS. Rows not met
-stand in signoff/pending with their reasons. The CI runs of commits fa2bcad
-and e6fc9cd (.ci/run on a clean clone with an empty HOME) ended with make
-test exit 0, SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the
-column, in 194.4 and 211.3 core-minutes of CPU (the second on a loaded
-machine; doc/ci-budget.md, pending ci_cpu).
+Every bench simulates the drawn precharge and sense amplifier from their
+extraction (layout/core.py, doc/extraction.md); the other leaves (cim8t,
+rwldrv, saedelay) are not drawn and are simulated from their schematics,
+with junction areas and estimated wire loads. No model exists yet. "Full
+run" is `signoff run signoff/onecim.toml` of commit f81266a (2026-12-26);
+"core run" is `make core` (`signoff run signoff/core.toml`: DRC, LVS and
+extraction of the two drawn leaves and the sense delay on Magic's own
+netlist of them) of commit 3b5c221, which ended in SIGNOFF PASS; "offset
+runs" are `signoff sim signoff/onecim.toml offset --samples 40` at each
+corner with the deck of the commit after the full run (a second step-pilot
+window: two sf samples of the full run stopped without it). Rows not met
+stand in signoff/pending with their reasons. Figures of the earlier
+schematic-leaf column are in the full run of commit ff2f8b8 (README and
+doc/ of that commit).
 
 | row | limit | figure | corner | source, run | status |
 |---|---|---|---|---|---|
-| decision: count = threshold -1, +1 | 0 wrong | 0 at every corner | all | schematic, full run (mac) | met (schematic) |
-| decision_200mhz (stretch, gates nothing) | 0 wrong | 12 tt, 9 ss, 0 ff, 12 sf, 12 fs | all | schematic, full run (mac at 200 MHz) | missed |
-| step15: bitline step at count 15 | >= 20 mV | 22.02 mV | ss | schematic, full run (step) | met |
-| offset_residual: after trim, 40 samples | <= 8 mV | worst 4.5 (tt), 2.5 (ss), 5.5 (ff), 2.5 (sf), 2.5 (fs) mV | all | schematic, full run (offset) | met (schematic) |
-| trim_range: untrimmed over range, 3 sigma | within +-1 | 0.52 at ff (0.18-0.28 elsewhere) | all | schematic, full run (offset) | met |
-| offset_untrimmed (stretch): sigma | printed | 6.29 tt, 3.92 ss, 14.0 ff, 4.15 sf, 6.16 fs mV | all | schematic, full run (offset) | printed |
-| offset_residual_4mv (stretch) | <= 4 mV | 5.5 mV at ff, 4.5 mV at tt (4 of 200 samples above 4) | all | schematic, full run (offset) | missed |
-| trim_step: largest trim step | <= 2.5 mV | 0.72-1.02 mV (CI mode); 1.33 mV tt, 1.34 mV ff (every transition, doc/trim.md) | all | schematic, full run (trim); make trim | met |
-| sense_delay: SAE to Y, 20 mV | <= 1.5 ns | 1.013 ns (schematic); 1.395 ns at 0 C, 1.435 ns at 100 C (extracted) | ss | full run (sense); core run | met |
-| energy: per evaluation, 100 MHz | <= 0.4 pJ | 0.977 pJ (split: doc/energy.md) | tt | schematic, full run (energy) | pending |
-| powerdown_current | <= 100 nA | 52.07 nA (split: doc/powerdown.md) | ff | schematic, full run (powerdown) | met |
-| wake_cycles: PD release to first correct read | <= 64 | 23 at every corner in the full run, 22 at tt once READY is read just before CLK rises (doc/failures.md 61; wake bench, signoff sim, commit bb02b90) | all | schematic with logic | met |
-| function_tt, function: whole column with logic | 0 failures | 0 at every corner | all | schematic with logic, full run (column) | met |
+| decision: count = threshold -1, +1 | 0 wrong | 0 at every corner | all | drawn leaves, full run (mac) | met |
+| decision_200mhz (stretch, gates nothing) | 0 wrong | 0 ff, 12 at tt, ss, sf, fs | all | drawn leaves, full run (mac at 200 MHz) | missed |
+| step15: bitline step at count 15 | >= 20 mV | 16.70 mV (17.48 tt, 16.90 ff, 15.30 sf, 16.42 fs); 22.08 mV with the schematic leaves (step bench, scratch, commit 2faa322) | ss | drawn leaves, full run (step) | pending |
+| offset_residual: after trim, 40 samples | <= 8 mV | OFFSET_RES | all | drawn leaves, offset runs | OFFSET_STATUS |
+| trim_range: untrimmed over range, 3 sigma | within +-1 | TRIM_RANGE | all | drawn leaves, offset runs | TRIM_RANGE_STATUS |
+| offset_untrimmed (stretch): sigma | printed | UNTRIMMED | all | drawn leaves, offset runs | printed |
+| trim_step: largest trim step | <= 2.5 mV | unresolved (99) at tt and ss, 48 non-monotonic steps at every corner on the drawn trim array; 0.85-1.33 mV over every transition on the schematic (make trim, doc/trim.md) | all | drawn amplifier, full run (trim) | pending |
+| sense_delay: SAE to Y, 20 mV | <= 1.5 ns | 1.248 ns at 0 C, 1.283 ns at 100 C (merged netlist, full run; the same on Magic's netlist, core run) | ss | drawn leaves | met |
+| energy: per evaluation, 100 MHz | <= 0.4 pJ | 1.055 pJ on the drawn leaves; 0.823 pJ on the schematic leaves (energy bench, scratch, commit 2faa322; split: doc/energy.md) | tt | full run (energy) | pending |
+| powerdown_current | <= 100 nA | 52.44 nA (split: doc/powerdown.md) | ff | drawn leaves, full run (powerdown) | met |
+| wake_cycles: PD release to first correct read | <= 64 | 22 at every corner | all | drawn leaves with the logic, full run (wake) | met |
+| function_tt, function: whole column with logic | 0 failures | 0 at every corner | all | drawn leaves with the logic, full run (column) | met |
 | model_bitline | <= 5 mV | no model yet | tt | - | pending |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | - | RTL in Icarus, full run (logic) | met |
 | flow_violations, setup, hold slack | 0, >= 0, >= 0 | 0, 0.1929 ns, 0.1352 ns | slow, fast | stock flow on the logic, full run (flow) | met |
 | cosim_delay_margin (own): benches' logic delay over the routed one | >= 0 | 0.04 ns (1 ns against 0.96 ns) | slow | routed logic, full run (flow) | met |
-| tie_offset (own): tie point at the amplifier | <= 2 mV | 0.51-1.15 mV | all | schematic, full run (mac) | met |
-| y_settled (own): Y right 1 ns before CLK falls | 0 late | 0 at every corner | all | schematic, full run (mac) | met |
-| held_differential (own): held against bitline | <= 1 mV | 0.20-0.66 mV | all | schematic, full run (step) | met |
-| level16_floor_ss, level16_over_vth (own) | >= 0.72 V; >= Vth + 0.15 V | 0.761 V at ss; 0.38-0.88 V over Vth | ss; all | schematic, full run (step) | met |
-| hold_after_window (own) | 0 | 0 at every corner | all | schematic, full run (step) | met |
-| pd_entry_undershoot (own): lowest node in power-down entry | >= -0.2 V | -0.040 to -0.046 V | all | schematic, full run (powerdown) | met |
-| wake_from_collapsed, pd_current_flat, pd_vddv_collapsed (own) | 50 mV, +-10 %, 50 mV | 0.77-2.30 mV; -0.61 % at ff; 0.17-0.32 mV | all | schematic, full run | met |
-| write_across_release, pd_decisions (own) | 0, 0 | 0, 0 at every corner | all | schematic with logic, full run (powerdown) | met |
-| lu_b, wide-metal spacing (own, tools/layout_rules.py) | 0 each | 0 each | - | drawn core (1d17a22 in the full run; c256816 in a signoff sim run) | met |
+| tie_offset (own): tie point at the amplifier | <= 2 mV | 0.73-1.19 mV; 2.014 mV at fs | all | drawn leaves, full run (mac) | pending (fs) |
+| y_settled (own): Y right 1 ns before CLK falls | 0 late | 0 at every corner | all | drawn leaves, full run (mac) | met |
+| held_differential (own): held against bitline | <= 1 mV | 0.30-0.83 mV | all | drawn leaves, full run (step) | met |
+| level16_floor_ss, level16_over_vth (own) | >= 0.72 V; >= Vth + 0.15 V | 0.812 V at ss; 0.43-0.87 V over Vth | ss; all | drawn leaves, full run (step) | met |
+| hold_after_window (own) | 0 | 0 at every corner | all | drawn leaves, full run (step) | met |
+| pd_entry_undershoot (own): lowest node in power-down entry | >= -0.2 V | -0.066 to -0.074 V | all | drawn leaves, full run (powerdown) | met |
+| wake_from_collapsed, pd_current_flat, pd_vddv_collapsed (own) | 50 mV, +-10 %, 50 mV | 1.01-3.08 mV; -0.07 % at ff; 0.15-0.45 mV | all | drawn leaves, full run | met |
+| write_across_release, pd_decisions (own) | 0, 0 | 0, 0 at every corner | all | drawn leaves with the logic, full run (powerdown) | met |
+| lu_b, wide-metal spacing (own, tools/layout_rules.py) | 0 each | 0 each | - | drawn core, full run | met |
 | DRC, LVS of the drawn core | clean, matched | 0 errors; 33 and 95 devices matched | - | drawn core, core run | met |
-
-The column benches (decision, offset_residual, function) still simulate the
-schematics of the precharge and the amplifier: with the drawn leaves in
-their place the mac bench at ss showed a systematic offset of 5-6 mV at a
-fixed trim code and a slower Y (doc/failures.md 60; pending:
-extracted_column).
 
 ## Layout
 
 `make core` draws the sense amplifier with its trim and the precharge with
 its switches, equalizer and headers (layout/core.py, KLayout with the kit's
 PCells) and signs them off with signoff/core.toml. doc/layout.md has the
-floorplans, sizes (precharge 2079 um2, sense amplifier 8232 um2) and the
-rounds that brought the extracted sense delay under its limit.
+floorplans, sizes (precharge 2079 um2, sense amplifier 8386 um2) and the
+rounds that brought the extracted sense delay under its limit; make pex
+writes the netlists that the column benches simulate (doc/extraction.md).
 
 ![sense amplifier](layout/senseamp.png)
 ![precharge](layout/precharge.png)

@@ -53,9 +53,16 @@ active more than 20 um from a substrate tie).
 
 One band (`draw_precharge`). The input switches and the bitline precharge
 are mirrored about one vertical axis: in the PMOS row the equalizer MPE1 sits
-on the axis, with MPP1, MPT4, MPT1 on the RBL side and their mirror images
+on the axis, with MPP1, MPT1, MPT4 on the RBL side and their mirror images
 MPP2, MPT3, MPT2 on the RBLR side; in the NMOS row MNT1, MNT4 and their
-mirror images MNT2, MNT3. RBL and RBLR share one track y, RBL's piece on the
+mirror images MNT3, MNT2. The two switches that open in an evaluation (T1,
+RBL to INP; T3, RBLR to INN) are the inner pair, the cal switch T2 and the
+dummy T4 the outer one, so each switching gate's stub lies beside the other
+side's held node alike (G3 by INP 0.70 fF, G1 by INN 0.57 fF). The
+equalizer's gate has no contact of its own: one poly strap joins it to both
+precharge PMOS's gates, so PCB couples 1.77 fF into each bitline (a stub
+beside RBLR's had made it 3.08 against 1.75 fF: a tie offset of 6-8 mV in
+the whole column; doc/failures.md 63). RBL and RBLR share one track y, RBL's piece on the
 left, RBLR's on the right. The switch drivers (CAL inverter and the three
 AND gates of G1, G2, G3) are left of the switches, nearest first. The
 thick-oxide header MPH1 (16 fingers, 80/0.45 um) is at the right end of the
