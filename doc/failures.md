@@ -583,3 +583,11 @@ all are schematic-level (no layout is drawn yet).
     and 20 fF in the precharge (extraction of each leaf), which the
     schematics' estimates did not carry; the cure is a smaller drawn
     amplifier (the trim array's width sets the spines' length).
+79. **The residual offset on the drawn amplifier (offset_residual,
+    trim_range), attempt 1 is entry 77.** With the drawn trim's LSB at
+    0.13-0.15 mV (entry 70) its range is about +-18 mV: 11 of 200 samples
+    stay above 8 mV after trim (tt 1, ff 7, fs 3) and at ff the untrimmed
+    spread reaches -1.42 of the range (offset bench, 40 samples a corner,
+    commit 3b5c221). A larger divider capacitor restores the LSB but loads
+    the held inputs and so the step (entry 77); the compact trim array is
+    the cure for both.
