@@ -225,3 +225,14 @@ core-minutes, over the 200 of the budget: pending (ci_cpu). On a 2-core
 machine that is about 123 minutes if both cores stay busy, over the
 120-minute limit; it was not run on 2 cores. The offset deck's second pilot
 window (two sf samples stopped without it) adds about 3 % to its runs.
+
+## CI run of commit 3c2b5cc
+
+`.ci/run` on a clean clone of commit 3c2b5cc (the drawn leaves in every
+bench, the offset deck's second pilot window) with an empty HOME, 8 cores:
+make test exit 0, SIGNOFF PASS for the drawn core, SIGNOFF OPEN for the
+column (step15, offset_residual, trim_range, trim_step, energy,
+model_bitline and tie_offset failed, all pending), 2118 s elapsed, 239.7
+core-minutes of CPU for make test. By bench: offset 58.2, column 44.4, mac
+41.4, powerdown 34.0, wake 21.2, step 17.4, trim 16.2, energy 1.5, sense
+0.5; all decks 234.9. Over the 200 of the budget: pending (ci_cpu).
