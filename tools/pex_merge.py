@@ -6,6 +6,8 @@ import re
 import sys
 
 PARAMS = ("ad", "pd", "as", "ps")
+# a device written source first: its junction parameters trade places
+SWAP = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 
 
 def parse_device(line):
@@ -19,8 +21,8 @@ def parse_device(line):
     for kv in t[k:]:
         if "=" not in kv:
             raise ValueError("unparsed field %r in: %s" % (kv, line))
-        k, v = kv.split("=", 1)
-        p[k.lower()] = v
+        key, v = kv.split("=", 1)
+        p[key.lower()] = v
     if "m" in p and p["m"] not in ("1", "1.0"):
         raise ValueError("device already multiplied: %s" % line)
     return name, nets, model, p
@@ -72,12 +74,7 @@ def reduce(lines):
                 continue
             ds = tuple(sorted((d, sn)))
             if ds != (d, sn):
-                # written source first: its junctions go with their nets
-                p = dict(p)
-                for a, c in (("ad", "as"), ("pd", "ps")):
-                    if a in p or c in p:
-                        p[a], p[c] = p.pop(c, None), p.pop(a, None)
-                        p = {k: v for k, v in p.items() if v is not None}
+                p = {SWAP.get(k, k): v for k, v in p.items()}
             # the kit's models compute a junction that is given as 0: units
             # whose junctions Magic gave elsewhere stay apart from the rest
             zero = tuple(number(p.get(k, "0")) == 0 for k in PARAMS)
