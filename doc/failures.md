@@ -591,3 +591,11 @@ all are schematic-level (no layout is drawn yet).
     commit 3b5c221). A larger divider capacitor restores the LSB but loads
     the held inputs and so the step (entry 77); the compact trim array is
     the cure for both.
+80. **Y late at ss on the drawn leaves, after the row drivers' change.**
+    With the drawn precharge and amplifier and entry 73's row drivers, 2 of
+    21 decisions of the mac bench at ss were not right 1 ns before CLK
+    fell: the settle chain's last inverter (0.15u, L 0.45) drove DONED onto
+    TRK's 1.2 um NMOS slowly. Fix (commit f81266a): that inverter at L 0.3,
+    0.3u/0.15u: 0 late, held differential 0.83 mV at ss. At L 0.13
+    (0.6u/0.3u) it was 0 late too, but the held differential reached
+    1.70 mV (mac and step benches, ss, scratch).
