@@ -164,7 +164,7 @@ verdict SIGNOFF PASS:
 | lvs | matched: precharge 33 devices and 11 ports, senseamp 95 devices and 14 ports (sizes within 1 %, parallel units merged) |
 | pex | precharge 216.8 fF, senseamp 531.3 fF of wiring (capacitance only) |
 | fault | layout_header_well_via caught by lvs:precharge (the header's n-well cut from VDD) |
-| lock | passes with the note "this configuration includes no locked *.limits.toml, so its limits are its own" |
+| lock | passes with the note "this configuration includes no locked *.limits.toml, so its limits are its own" (the lock now holds signoff/core.limits.toml, with the same corners and row, and signoff/core.toml includes it) |
 | spec sense_delay | met: 1.242 ns (1.2417) at 0 C, 1.279 ns (1.2788) at 100 C (ss, extracted; the fall of Y, the worse edge); Y rises 1.073 and 1.103 ns after SAE (same run) |
 
 The core run on commit c256816 (before the wiring cuts of "Wiring cut
