@@ -164,7 +164,9 @@ split by block in doc/energy.md.
 
 Result: the amplifier took 206 fJ an evaluation at tt (scratch), against
 80 fJ; the whole column 0.98 pJ against 0.4 (energy bench). The energy row
-stands in signoff/pending.
+stands in signoff/pending. At a calibrated code the selected bits' drive
+lines and units switch too: 1.26 pJ at code 174, the code the logic finds at
+tt, against 1.08 pJ at +0 (whole column, drawn leaves, scratch).
 
 R14. VDDV's sag and the header's leakage pulled against each other
 ------------------------------------------------------------------

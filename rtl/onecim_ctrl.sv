@@ -49,7 +49,7 @@
 
 module onecim_ctrl #(
     parameter int WAIT_CYCLES = 4,   // falling edges for VDDV to rise after pd falls
-    parameter int READ_BIAS   = 8    // LSBs added to the read code, about half a count step
+    parameter int READ_BIAS   = 8    // LSBs added to the read code
 ) (
     input  logic       clk,
     input  logic       rst_n,

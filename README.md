@@ -70,11 +70,11 @@ doc/ci-budget.md).
 | decision_200mhz (stretch, gates nothing) | 0 wrong | 0 ff, 12 at tt, ss, sf, fs | all | drawn leaves, full run (mac at 200 MHz) | missed |
 | step15: bitline step at count 15 | >= 20 mV | 16.70 mV (17.48 tt, 16.90 ff, 15.30 sf, 16.42 fs); 22.08 mV with the schematic leaves (step bench, scratch, commit 2faa322) | ss | drawn leaves, full run (step) | pending |
 | offset_residual: after trim, 40 samples | <= 8 mV | worst 8.49 (tt), 3.50 (ss), beyond the trim at ff, 4.50 (sf), 10.49 mV (fs); 11 of 200 samples above 8 mV (tt 1, ff 7, fs 3); on the schematic leaves at most 5.5 mV (full run of ff2f8b8) | all | drawn leaves, offset runs | pending |
-| trim_range: untrimmed over range, 3 sigma | within +-1 | -1.42 to 1.05 at ff; within +-0.83 elsewhere (the drawn trim's LSB is 0.13-0.15 mV) | all | drawn leaves, offset runs | pending (ff) |
+| trim_range: untrimmed over range, 3 sigma | within +-1 | offset bench (ideal 30 ps edges on PCB, TRK and SAE, threshold 14 at VDD - 0.364 V): -1.42 to 1.05 at ff, within +-0.83 at the other corners, with the drawn trim's LSB at 0.13-0.15 mV; whole column at tt (threshold 14, the logic calibrating, one mismatch sample): the threshold search ran to code 255, the end of the range | all | drawn leaves, offset runs; whole column at tt, scratch (tree of commit 146ee30) | pending (ff, tt) |
 | offset_untrimmed (stretch): sigma | printed | 3.4 to 7.5 mV over the five corners | all | drawn leaves, offset runs | printed |
 | trim_step: largest trim step | <= 2.5 mV | unresolved (99) at tt and ss, 48 non-monotonic steps at every corner on the drawn trim array; 0.85-1.33 mV over every transition on the schematic (make trim, doc/trim.md) | all | drawn amplifier, full run (trim) | pending |
 | sense_delay: SAE to Y, 20 mV | <= 1.5 ns | 1.248 ns at 0 C, 1.283 ns at 100 C (merged netlist, full run; the same on Magic's netlist, core run) | ss | drawn leaves | met |
-| energy: per evaluation, 100 MHz | <= 0.4 pJ | 1.055 pJ on the drawn leaves; 0.823 pJ on the schematic leaves (energy bench, scratch, commit 2faa322; split: doc/energy.md) | tt | full run (energy) | pending |
+| energy: per evaluation, 100 MHz | <= 0.4 pJ | 1.055 pJ on the drawn leaves with T at code +0 and A held at all ones (count 15 against 14); 0.823 pJ on the schematic leaves, the same conditions (energy bench, scratch, commit 2faa322; split: doc/energy.md); a calibrated code away from +0 takes more: whole column at tt, T fixed, 1.08 pJ at code 128 (+0), 1.26 pJ at code 174 (the code the logic finds there), 1.41 pJ at code 255, 1.27 pJ with the logic calibrating (scratch, tree of commit 146ee30) | tt | full run (energy) | pending |
 | powerdown_current | <= 100 nA | 52.44 nA (split: doc/powerdown.md) | ff | drawn leaves, full run (powerdown) | met |
 | wake_cycles: PD release to first correct read | <= 64 | 22 at every corner | all | drawn leaves with the logic, full run (wake) | met |
 | function_tt, function: whole column with logic | 0 failures | 0 at every corner | all | drawn leaves with the logic, full run (column) | met |

@@ -4,7 +4,20 @@ The specification's row: at most 0.4 pJ an evaluation at tt, 100 MHz (every
 row active, count 15 against threshold 14). The architecture's budget:
 wordlines and drivers 0.12; bitlines (overlap and recharge) 0.07; sense
 amplifier with trim 0.08; replica chain, WLEN, SAE 0.07; clock and phases
-0.03: 0.37 pJ. All figures are from the schematic (no layout is drawn yet).
+0.03: 0.37 pJ.
+
+The energy bench (benches/energy.sp) writes 15 weights of one and threshold
+14, holds A at all ones (count 15 against 14 every cycle), and holds T at
+code +0 (code 128) with CAL = RD = 0 from the host; at +0 only the trim's
+side unit switches with SAE. On the drawn precharge and amplifier it printed
+1.055 pJ at tt (full run of commit f81266a); the figures in the sections
+below are from the schematic leaves. In use the logic applies the
+calibrated code, and every selected bit's drive line and units then switch
+in each evaluation too, so a code away from +0 takes more. Whole column at
+tt on the drawn leaves, A held at all ones, T fixed (scratch runs, tree of
+commit 146ee30): 1.08 pJ at code 128, 1.26 pJ at code 174 (the code that
+the logic finds there), 1.41 pJ at code 255; with the logic calibrating,
+1.27 pJ.
 
 ## Now: the folded cell and the NOR row drivers
 
@@ -199,7 +212,8 @@ the array's pitch beside their row, so RWL's wire falls from 2.5 to about
 1 fF (about 70 fJ); WLENB's driver resized to match (about 20 fJ); the trim
 bank's drive gates off SAE and an amplifier sized for energy at its floor of
 about 125 fJ (R13), about 55 fJ. Together
-about 190 fJ: near 0.63 pJ. The rest needs the architecture to change: the
+about 190 fJ: near 0.63 pJ at code +0, before the calibrated code's share
+above. The rest needs the architecture to change: the
 reference column's sixteen rows switched every cycle (82 fJ and half of
 WLENB) traded for a reference that keeps the timing replica with fewer
 wordlines, and a lower swing on the wordline and amplifier supplies, which a
