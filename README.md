@@ -58,9 +58,9 @@ corner with the deck of the commit after the full run (a second step-pilot
 window: two sf samples of the full run stopped without it). Rows not met
 stand in signoff/pending with their reasons. Figures of the earlier
 schematic-leaf column are in the full run of commit ff2f8b8 (README and
-doc/ of that commit). The CI run of commit 3c2b5cc (.ci/run on a clean
-clone with an empty HOME) ended with make test exit 0, SIGNOFF PASS for the
-drawn core and SIGNOFF OPEN for the column, in 2118 s and 239.7
+doc/ of that commit). The CI run of commit 7072a07 (.ci/run on a clean
+clone with an empty HOME, 8 cores) ended with make test exit 0, SIGNOFF PASS
+for the drawn core and SIGNOFF OPEN for the column, in 2655 s and 295.5
 core-minutes of CPU, over the 200 of the budget (pending ci_cpu;
 doc/ci-budget.md).
 

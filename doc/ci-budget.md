@@ -236,3 +236,18 @@ model_bitline and tie_offset failed, all pending), 2118 s elapsed, 239.7
 core-minutes of CPU for make test. By bench: offset 58.2, column 44.4, mac
 41.4, powerdown 34.0, wake 21.2, step 17.4, trim 16.2, energy 1.5, sense
 0.5; all decks 234.9. Over the 200 of the budget: pending (ci_cpu).
+
+## CI run of commit 7072a07
+
+`.ci/run` on a clean clone of commit 7072a07 with an empty HOME, 8 cores:
+make test exit 0, SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the
+column with the same failures as in the run of 3c2b5cc, all pending,
+2655 s elapsed, 295.5 core-minutes of CPU for make test. By bench: offset
+75.2, column 53.7, mac 47.5, powerdown 41.6, wake 25.7, trim 22.1, step
+20.9, energy 1.8, sense 0.8; all decks 289.2. Between 965c00f (233.7
+core-minutes, decks 228.9, in its CI run) and 7072a07 no deck, cell,
+netlist or script that a deck runs changed (the commits between change
+documents, comments and the include of signoff/core.toml), so the rise is
+the machine's: each deck took 15 to 36 % more CPU than in the run of
+3c2b5cc. At this rate make test is about 148 minutes on 2 cores if both
+stay busy, over the 120-minute limit: pending (ci_cpu).
