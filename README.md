@@ -62,7 +62,8 @@ doc/ of that commit). The CI run of commit 7072a07 (.ci/run on a clean
 clone with an empty HOME, 8 cores) ended with make test exit 0, SIGNOFF PASS
 for the drawn core and SIGNOFF OPEN for the column, in 2655 s and 295.5
 core-minutes of CPU, over the 200 of the budget (pending ci_cpu;
-doc/ci-budget.md).
+doc/ci-budget.md); that of commit 41fa45f, with the same decks, in 3039 s
+and 345.8 core-minutes.
 
 | row | limit | figure | corner | source, run | status |
 |---|---|---|---|---|---|

@@ -251,3 +251,11 @@ documents, comments and the include of signoff/core.toml), so the rise is
 the machine's: each deck took 15 to 36 % more CPU than in the run of
 3c2b5cc. At this rate make test is about 148 minutes on 2 cores if both
 stay busy, over the 120-minute limit: pending (ci_cpu).
+
+The CI run of commit 41fa45f (a text change after 7072a07) on the same
+machine, the same way: the same verdicts and failing figures, 3039 s
+elapsed, 345.8 core-minutes for make test, 17 % more than the run before it
+with the same decks. By bench: offset 86.1, column 64.5, mac 57.5,
+powerdown 48.9, wake 28.9, trim 26.1, step 24.1, energy 2.0, sense 0.8; all
+decks 338.9. CPU time is not a repeatable measure of these decks from one
+run to the next here; on 2 cores this run's rate is about 173 minutes.
