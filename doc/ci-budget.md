@@ -248,8 +248,10 @@ column with the same failures as in the run of 3c2b5cc, all pending,
 core-minutes, decks 228.9, in its CI run) and 7072a07 no deck, cell,
 netlist or script that a deck runs changed (the commits between change
 documents, comments and the include of signoff/core.toml), so the rise is
-the machine's: each deck took 15 to 36 % more CPU than in the run of
-3c2b5cc. At this rate make test is about 148 minutes on 2 cores if both
+the machine's and the run's (see the next run): each deck took 15 to 36 %
+more CPU than in the run of 3c2b5cc, the last whose table by bench is recorded here, whose
+decks 965c00f changed only by a pex_merge rewrite that wrote build/pex the
+same line for line. At this rate make test is about 148 minutes on 2 cores if both
 stay busy, over the 120-minute limit: pending (ci_cpu).
 
 The CI run of commit 41fa45f (a text change after 7072a07) on the same
